@@ -1,0 +1,53 @@
+# Kinvec build and sign-off
+
+CELLS ?= guard_ring diffpair vga_unit
+KINVEC_KIT ?= ihp-sg13g2
+PYTHON ?= python3
+KLAYOUT ?= klayout
+XSCHEM ?= xschem
+SIGNOFF ?= signoff
+BUILD := build
+
+KIT := $(PDK_ROOT)/$(KINVEC_KIT)
+LIBRARY := $(wildcard kinvec/*.py kinvec/primitives/*.py)
+
+export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
+export KLAYOUT_PYTHONPATH := $(CURDIR)
+
+.PHONY: all netlist layout check test pytest signoff clean
+.DELETE_ON_ERROR:
+
+all: netlist layout
+
+netlist: $(CELLS:%=$(BUILD)/netlist/%.spice)
+
+layout: $(CELLS:%=$(BUILD)/gds/%.gds)
+
+# Netlist each schematic with the kit's xschemrc; xschem wants a .xschem folder in HOME
+$(BUILD)/netlist/%.spice: xschem/%.sch
+	@test -d "$(KIT)" || { echo "kit $(KINVEC_KIT) is not installed under PDK_ROOT='$(PDK_ROOT)'"; exit 1; }
+	@mkdir -p $(@D) $(HOME)/.xschem
+	@rm -f $@
+	$(XSCHEM) -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc \
+		--tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# Draw each layout from its generator, with sizes read from the netlist
+$(BUILD)/gds/%.gds: layout/%.py $(BUILD)/netlist/%.spice $(LIBRARY)
+	@mkdir -p $(@D)
+	KINVEC_KIT=$(KINVEC_KIT) $(KLAYOUT) -zz -r $< -rd netlist=$(BUILD)/netlist/$*.spice -rd gds=$@
+	@test -s $@ || { echo "the generator wrote no layout for $*"; exit 1; }
+
+check: layout
+	$(PYTHON) -m kinvec.checks.structure $(CELLS:%=$(BUILD)/gds/%.gds)
+
+pytest:
+	$(PYTHON) -m pytest -rxX tests
+
+signoff: all
+	$(SIGNOFF) run signoff/phase_shifter.toml
+
+test: all check pytest signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,4 @@
+# Kinvec layout primitives
+from kinvec.cell import Cell, Group
+
+__all__ = ["Cell", "Group"]

@@ -1,0 +1,295 @@
+# Tap ring and dummy check
+import argparse
+import os
+import sys
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from kinvec import tech
+
+CHAIN_GAP = 3.0
+PROBE_OFFSET = 0.01
+
+
+class StructureError(RuntimeError):
+    pass
+
+
+@dataclass
+class Miss:
+    kind: str
+    cell: str
+    x: float
+    y: float
+    text: str
+
+    def __str__(self):
+        return f"{self.kind} miss at ({self.x:.3f}, {self.y:.3f}): {self.text}"
+
+
+@dataclass
+class Finger:
+    box: db.Box
+    polarity: str
+    gate: object = None
+    left: object = None
+    right: object = None
+    dummy: bool = False
+
+    @property
+    def device(self):
+        return (self.gate, frozenset((self.left, self.right)))
+
+
+@dataclass
+class Report:
+    path: str
+    cell: str
+    fingers: int = 0
+    rings: int = 0
+    misses: list = field(default_factory=list)
+    detail: list = field(default_factory=list)
+
+
+def read_top(path):
+    if not os.path.exists(path):
+        raise StructureError(f"{path}: no such file")
+    if not os.path.isfile(path):
+        raise StructureError(f"{path}: not a file")
+
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise StructureError(f"{path}: not a readable layout ({error})") from None
+
+    tops = layout.top_cells()
+    if not tops:
+        raise StructureError(f"{path}: layout has no top cell")
+    if len(tops) > 1:
+        names = ", ".join(sorted(cell.name for cell in tops))
+        raise StructureError(f"{path}: layout has {len(tops)} top cells ({names}), expected one")
+
+    top = tops[0]
+    top.flatten(-1, True)
+    return layout, top
+
+
+def layer_index(layout, name):
+    number, datatype = tech.LAYERS[name]
+    return layout.layer(number, datatype)
+
+
+def hole_region(taps):
+    holes = db.Region()
+    for polygon in taps.each():
+        for hole in range(polygon.holes()):
+            holes.insert(db.Polygon(list(polygon.each_point_hole(hole))))
+    return holes
+
+
+def inner_point(polygon):
+    # Average the corners of one convex piece, because the box centre of a ring lies in its hole
+    piece = polygon.decompose_convex()[0]
+    points = list(piece.each_point())
+    x = sum(point.x for point in points) // len(points)
+    y = sum(point.y for point in points) // len(points)
+    return db.Point(x, y)
+
+
+def centre_um(box, dbu):
+    centre = box.center()
+    return round(centre.x * dbu, 4), round(centre.y * dbu, 4)
+
+
+def inspect(path):
+    layout, top = read_top(path)
+    dbu = layout.dbu
+    index = {name: layer_index(layout, name) for name in tech.LAYERS}
+
+    def flat(name):
+        return db.Region(top.begin_shapes_rec(index[name]))
+
+    activ = flat("Activ")
+    gatpoly = flat("GatPoly")
+    nwell = flat("NWell")
+    psd = flat("pSD")
+
+    # find channels and their polarity
+    channels = (activ & gatpoly).merged()
+    if channels.is_empty():
+        raise StructureError(f"{path}: no MOS finger (GatPoly over Activ) in cell {top.name}")
+
+    nmos = channels.not_overlapping(nwell).not_overlapping(psd)
+    pmos = channels.inside(nwell).inside(psd)
+    nmos_boxes = {polygon.bbox() for polygon in nmos.each()}
+    pmos_boxes = {polygon.bbox() for polygon in pmos.each()}
+
+    report = Report(path, top.name)
+    fingers = []
+    for polygon in channels.each():
+        box = polygon.bbox()
+        if box in nmos_boxes:
+            fingers.append(Finger(box, "nmos"))
+        elif box in pmos_boxes:
+            fingers.append(Finger(box, "pmos"))
+        else:
+            x, y = centre_um(box, dbu)
+            text = "finger is neither NMOS (clear of NWell and pSD) nor PMOS (inside both)"
+            report.misses.append(Miss("ring", top.name, x, y, text))
+    report.fingers = channels.count()
+
+    # merge tap regions
+    ptap = ((activ & psd) - nwell - gatpoly).merged()
+    ntap = ((activ & nwell) - psd - gatpoly).merged()
+    report.rings = sum(1 for polygon in ptap.each() if polygon.holes()) + sum(
+        1 for polygon in ntap.each() if polygon.holes()
+    )
+
+    # check that each finger sits in a ring of the matching tap type
+    enclosed = {
+        "nmos": {polygon.bbox() for polygon in nmos.inside(hole_region(ptap)).each()},
+        "pmos": {polygon.bbox() for polygon in pmos.inside(hole_region(ntap)).each()},
+    }
+    tap_names = {"nmos": "p-tap", "pmos": "n-tap"}
+    for finger in fingers:
+        if finger.box not in enclosed[finger.polarity]:
+            x, y = centre_um(finger.box, dbu)
+            text = f"{finger.polarity.upper()} finger lies in no {tap_names[finger.polarity]} ring"
+            report.misses.append(Miss("ring", top.name, x, y, text))
+
+    if fingers:
+        find_dummies(layout, top, index, fingers, ptap + ntap)
+        report.misses.extend(dummy_misses(fingers, top.name, dbu))
+    report.detail = fingers
+    return report
+
+
+def find_dummies(layout, top, index, fingers, taps):
+    netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+
+    # declare conductors
+    activ = netlist.make_layer(index["Activ"], "Activ")
+    gatpoly = netlist.make_layer(index["GatPoly"], "GatPoly")
+    cont = netlist.make_layer(index["Cont"], "Cont")
+    diffusion = activ - gatpoly
+    netlist.register(diffusion, "diffusion")
+    metals = [netlist.make_layer(index[name], name) for name in tech.METALS]
+    vias = {pair: netlist.make_layer(index[name], name) for pair, name in tech.VIAS.items()}
+
+    # connect the stack
+    for layer in [diffusion, gatpoly, cont, *metals, *vias.values()]:
+        netlist.connect(layer)
+    netlist.connect(diffusion, cont)
+    netlist.connect(gatpoly, cont)
+    netlist.connect(cont, metals[0])
+    for (lower, upper), via in vias.items():
+        netlist.connect(metals[tech.METALS.index(lower)], via)
+        netlist.connect(via, metals[tech.METALS.index(upper)])
+    netlist.extract_netlist()
+
+    def net_at(layer, point):
+        net = netlist.probe_net(layer, point)
+        return net.cluster_id if net is not None else None
+
+    tap_nets = {net_at(diffusion, inner_point(polygon)) for polygon in taps.each()}
+    tap_nets.discard(None)
+
+    # probe gate and both diffusions of every finger
+    offset = max(1, round(PROBE_OFFSET / layout.dbu))
+    for number, finger in enumerate(fingers):
+        box = finger.box
+        middle = box.center().y
+        finger.gate = net_at(gatpoly, box.center())
+        finger.left = net_at(diffusion, db.Point(box.left - offset, middle))
+        finger.right = net_at(diffusion, db.Point(box.right + offset, middle))
+
+        # Give an unconnected terminal a name of its own so that it never matches another one
+        if finger.gate is None:
+            finger.gate = ("open gate", number)
+        if finger.left is None:
+            finger.left = ("open left", number)
+        if finger.right is None:
+            finger.right = ("open right", number)
+
+        finger.dummy = finger.gate == finger.left == finger.right and finger.gate in tap_nets
+
+
+def dummy_misses(fingers, cell, dbu):
+    rows = {}
+    for finger in fingers:
+        box = finger.box
+        key = (finger.polarity, box.bottom, box.top, box.width(), box.height())
+        rows.setdefault(key, []).append(finger)
+
+    misses = []
+    gap = round(CHAIN_GAP / dbu)
+    for row in rows.values():
+        row.sort(key=lambda finger: finger.box.left)
+
+        # split the row into chains
+        chains = [[row[0]]]
+        for finger in row[1:]:
+            if finger.box.left - chains[-1][-1].box.right > gap:
+                chains.append([finger])
+            else:
+                chains[-1].append(finger)
+
+        # check both ends of every matched group
+        for chain in chains:
+            devices = {finger.device for finger in chain if not finger.dummy}
+            if len(devices) < 2:
+                continue
+            for end, finger in (("left", chain[0]), ("right", chain[-1])):
+                if finger.dummy:
+                    continue
+                x, y = centre_um(finger.box, dbu)
+                text = (
+                    f"matched group of {len(chain)} fingers has no dummy at its {end} end "
+                    f"(finger at x {x:.3f})"
+                )
+                misses.append(Miss("dummy", cell, x, y, text))
+    return misses
+
+
+def check(path):
+    return inspect(path).misses
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m kinvec.checks.structure",
+        description="Check that every MOS finger sits in a tap ring and every matched row ends in dummies.",
+    )
+    parser.add_argument("files", nargs="+", metavar="FILE.gds")
+    arguments = parser.parse_args(argv)
+
+    failed = False
+    broken = False
+    for path in arguments.files:
+        print(f"structure: reading {path}", flush=True)
+        try:
+            report = inspect(path)
+        except StructureError as error:
+            print(f"structure: error: {error}", file=sys.stderr, flush=True)
+            broken = True
+            continue
+
+        if report.misses:
+            failed = True
+            for miss in report.misses:
+                print(f"structure: {report.cell}: {miss}", flush=True)
+        else:
+            print(
+                f"structure: {report.cell}: pass, {report.fingers} fingers, {report.rings} rings",
+                flush=True,
+            )
+
+    if broken:
+        return 2
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

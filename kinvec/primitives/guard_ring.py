@@ -1,0 +1,72 @@
+# Closed tap ring
+import klayout.db as db
+
+from kinvec import route, tech
+from kinvec.cell import Group
+
+BAND = tech.um(0.6)
+CONTACT = tech.rule("Cnt.a")
+CONTACT_PITCH = tech.um(0.5)
+IMPLANT = tech.um(0.1)
+WELL = tech.um(0.4)
+
+
+def _contacts(cell, band):
+    """A row of contacts along a band, centred across it, spread evenly along it."""
+    horizontal = band.width() >= band.height()
+    length = band.width() if horizontal else band.height()
+    count = max(1, (length - 2 * tech.um(0.12) - CONTACT) // CONTACT_PITCH + 1)
+    used = (count - 1) * CONTACT_PITCH + CONTACT
+    start = (length - used) // 2
+    centre = band.center()
+    for i in range(count):
+        offset = start + i * CONTACT_PITCH
+        if horizontal:
+            x0, y0 = band.left + offset, centre.y - CONTACT // 2
+        else:
+            x0, y0 = centre.x - CONTACT // 2, band.bottom + offset
+        cell.box("Cont", db.Box(x0, y0, x0 + CONTACT, y0 + CONTACT))
+
+
+def guard_ring(cell, around, tap="p", band=BAND):
+    """A closed ptap (tap='p') or ntap (tap='n') ring whose hole is the box AROUND."""
+    if tap not in ("p", "n"):
+        raise ValueError(f"tap must be 'p' or 'n', not '{tap}'")
+
+    outer = around.enlarged(band, band)
+    bands = {
+        "bottom": db.Box(outer.left, outer.bottom, outer.right, around.bottom),
+        "top": db.Box(outer.left, around.top, outer.right, outer.top),
+        "left": db.Box(outer.left, around.bottom, around.left, around.top),
+        "right": db.Box(around.right, around.bottom, outer.right, around.top),
+    }
+
+    # Draw the diffusion and metal rings
+    ring = db.Region(outer) - db.Region(around)
+    cell.shapes("Activ").insert(ring)
+    cell.shapes("Metal1").insert(ring)
+    for side in ("bottom", "top"):
+        _contacts(cell, bands[side])
+    for side in ("left", "right"):
+        # Keep the side rows clear of the corner contacts of the top and bottom rows
+        inner = bands[side].enlarged(0, -tech.um(0.3))
+        _contacts(cell, inner)
+
+    # Add the implant or the well
+    if tap == "p":
+        implant = db.Region(outer.enlarged(IMPLANT, IMPLANT)) - db.Region(around.enlarged(-IMPLANT, -IMPLANT))
+        cell.shapes("pSD").insert(implant)
+    else:
+        cell.box("NWell", outer.enlarged(WELL, WELL))
+
+    pins = {f"tap_{side}": ("Metal1", box) for side, box in bands.items()}
+    pins["tap"] = pins["tap_left"]
+    return Group(outer, pins)
+
+
+def tie(cell, ring, track):
+    """Join a Metal3 track to the ring's left side with a via stack."""
+    layer, box = track
+    x = ring.pin("tap_left")[1].center().x
+    route.hwire(cell, layer, x, box.left, box.center().y)
+    route.via(cell, x, box.center().y, "Metal1", layer)

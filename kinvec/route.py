@@ -1,0 +1,70 @@
+# Wires, vias and straps
+import klayout.db as db
+
+from kinvec import tech
+
+VIA = tech.um(0.19)
+# Metal pad around a via: covers the enclosure and end-of-line rules on every side
+PAD = tech.um(0.05)
+MIDDLE_PAD = tech.um(0.5)
+WIRE = {"Metal1": tech.um(0.26), "Metal2": tech.um(0.26), "Metal3": tech.um(0.30), "Metal4": tech.um(0.30)}
+
+
+def _span(bottom, top):
+    order = tech.METALS
+    low, high = order.index(bottom), order.index(top)
+    if low > high:
+        low, high = high, low
+    return order[low:high + 1]
+
+
+def via(cell, x, y, bottom, top, columns=1, rows=1):
+    """A via stack centred at (x, y) from metal BOTTOM to metal TOP; returns the top metal's pad."""
+    metals = _span(bottom, top)
+    pitch = VIA + tech.um(0.23)
+    width = columns * VIA + (columns - 1) * (pitch - VIA)
+    height = rows * VIA + (rows - 1) * (pitch - VIA)
+    left, low = x - width // 2, y - height // 2
+    pad = db.Box(left - PAD, low - PAD, left + width + PAD, low + height + PAD)
+    for metal in metals:
+        cell.box(metal, pad)
+    # Stretch pads that no wire joins to the minimum metal area (M2.d)
+    for metal in metals[1:-1]:
+        cell.box(metal, pad.enlarged(max(0, (MIDDLE_PAD - pad.width()) // 2), 0))
+    for lower, upper in zip(metals, metals[1:]):
+        cut = tech.VIAS[(lower, upper)]
+        for column in range(columns):
+            for row in range(rows):
+                x0, y0 = left + column * pitch, low + row * pitch
+                cell.box(cut, db.Box(x0, y0, x0 + VIA, y0 + VIA))
+    return (metals[-1], pad)
+
+
+def hwire(cell, layer, x1, x2, y, width=None):
+    width = width or WIRE[layer]
+    box = db.Box(min(x1, x2), y - width // 2, max(x1, x2), y + width - width // 2)
+    cell.box(layer, box)
+    return (layer, box)
+
+
+def vwire(cell, layer, x, y1, y2, width=None):
+    width = width or WIRE[layer]
+    box = db.Box(x - width // 2, min(y1, y2), x + width - width // 2, max(y1, y2))
+    cell.box(layer, box)
+    return (layer, box)
+
+
+def strap(cell, layer, boxes, y, width=None):
+    """A horizontal strap at height y across a set of boxes, each joined to it by a vertical wire."""
+    width = width or WIRE[layer]
+    left = min(box.left for box in boxes)
+    right = max(box.right for box in boxes)
+    line = hwire(cell, layer, left, right, y, width)
+    for box in boxes:
+        centre = box.center().x
+        vwire(cell, layer, centre, y, box.center().y, min(width, box.width()))
+    return line
+
+
+def label(cell, name, pin):
+    cell.port(name, pin)

@@ -1,0 +1,44 @@
+# Shared test helpers
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SOURCES = ["kinvec", "layout", "xschem", "Makefile", "pyproject.toml"]
+
+
+def copy_project(folder):
+    """Copy the sources that a layout build reads into FOLDER."""
+    for name in SOURCES:
+        source = ROOT / name
+        if source.is_dir():
+            shutil.copytree(source, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
+        else:
+            shutil.copy(source, folder / name)
+    return folder
+
+
+def apply_patch(folder, patch):
+    print(f"applying {patch}")
+    subprocess.run(["patch", "-p1", "--quiet", "-i", str(CASES / patch)], cwd=folder, check=True)
+
+
+def make(folder, *targets, check=True):
+    command = ["make", "--no-print-directory", *targets, f"PYTHON={sys.executable}"]
+    print("running " + " ".join(command))
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    if check and result.returncode != 0:
+        print(result.stdout[-3000:], result.stderr[-3000:])
+        raise AssertionError(f"make {' '.join(targets)} failed in the copy")
+    return result
+
+
+@pytest.fixture(scope="session")
+def clean_build(tmp_path_factory):
+    folder = copy_project(tmp_path_factory.mktemp("clean"))
+    make(folder, "layout")
+    return folder / "build" / "gds"

@@ -1,0 +1,45 @@
+# Planted structure faults on the built cells
+import pytest
+
+from kinvec.checks.structure import check
+from tests.conftest import apply_patch, copy_project, make
+
+
+def build_vga_unit(folder, patch):
+    copy_project(folder)
+    apply_patch(folder, patch)
+    make(folder, "layout", "CELLS=vga_unit")
+    return folder / "build" / "gds" / "vga_unit.gds"
+
+
+def test_clean_cells_pass(clean_build):
+    for name in ("guard_ring", "diffpair", "vga_unit"):
+        print(f"checking the clean {name}")
+        assert check(clean_build / f"{name}.gds") == []
+
+
+@pytest.mark.parametrize("patch, fingers", [("ring_removed.patch", 48), ("ring_gap.patch", 12)])
+def test_ring_faults(tmp_path, patch, fingers):
+    misses = check(build_vga_unit(tmp_path, patch))
+    rings = [miss for miss in misses if miss.kind == "ring"]
+    print(f"{patch}: {len(rings)} ring misses")
+    assert len(rings) == fingers
+
+
+@pytest.mark.parametrize("patch, end", [("left_dummy_removed.patch", "left"), ("right_dummy_removed.patch", "right")])
+def test_dummy_faults(tmp_path, patch, end):
+    misses = check(build_vga_unit(tmp_path, patch))
+    for miss in misses:
+        print(f"  {miss}")
+    assert [miss.kind for miss in misses] == ["dummy"] * 4
+    assert all(f"{end} end" in miss.text for miss in misses)
+    assert len({miss.y for miss in misses}) == 4
+
+
+def test_make_check_fails_on_planted_copy(tmp_path):
+    copy_project(tmp_path)
+    apply_patch(tmp_path, "left_dummy_removed.patch")
+    result = make(tmp_path, "check", "CELLS=vga_unit", check=False)
+    print(result.stdout[-1500:])
+    assert result.returncode != 0
+    assert "no dummy at its left end" in result.stdout

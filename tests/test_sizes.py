@@ -1,0 +1,55 @@
+# Device sizes from netlists
+import pytest
+
+from kinvec.devices import Size
+from kinvec.sizes import NetlistError, from_netlist
+
+NETLIST = """** sch_path: pair.sch
+.subckt pair A B VSS
+XM1 D1 A VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 m=1
+XM2 D2 B VSS VSS sg13_lv_pmos w=2000n l=130n ng=2 m=2
+.ends
+"""
+
+
+def write(tmp_path, text):
+    path = tmp_path / "pair.spice"
+    path.write_text(text)
+    return path
+
+
+def test_sizes_read(tmp_path):
+    sizes = from_netlist(write(tmp_path, NETLIST))
+    print(sizes)
+    assert sizes["XM1"] == Size("sg13_lv_nmos", 4.0, 0.13, 4, 1)
+    assert sizes["XM2"].w == pytest.approx(2.0) and sizes["XM2"].l == pytest.approx(0.13)
+    assert sizes["XM2"].fingers == 4 and sizes["XM2"].kind == "pmos"
+
+
+def test_split_keeps_total_width(tmp_path):
+    size = from_netlist(write(tmp_path, NETLIST))["XM1"]
+    part = size.split(2)
+    assert (part.w, part.ng) == (2.0, 2)
+    with pytest.raises(ValueError):
+        size.split(3)
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "XM1 D1 A VSS VSS sg13_lv_nmos w=4q l=0.13u\n",
+        "XM1 D1 A VSS sg13_lv_nmos w=4u\n",
+        "XM1 D1 A VSS VSS sg13_lv_nmos w=u l=0.13u\n",
+        "R1 A B 100\n",
+        "\x00\x13garbled\xff",
+    ],
+)
+def test_garbled_netlist_fails(tmp_path, text):
+    print(f"reading {text!r}")
+    with pytest.raises(NetlistError):
+        from_netlist(write(tmp_path, text))
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(NetlistError, match="make netlist"):
+        from_netlist(tmp_path / "absent.spice")
