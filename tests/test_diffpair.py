@@ -34,6 +34,28 @@ def test_ring_is_one_polygon_with_one_hole(clean_build):
     assert polygons[0].holes() == 1
 
 
+def test_wiring_is_mirror_symmetric(clean_build):
+    layout = db.Layout()
+    layout.read(str(clean_build / "diffpair.gds"))
+    top = layout.top_cells()[0]
+
+    def region(name):
+        return db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS[name]))).merged()
+
+    # Compare everything inside the ring with its mirror image about the ring's middle
+    taps = (region("Activ") & region("pSD")).merged()
+    ring = list(taps.each())[0]
+    hole = db.Region(db.Polygon(list(ring.each_point_hole(0))))
+    middle = ring.bbox().center().x
+    mirror = db.Trans(db.Trans.M90, 2 * middle, 0)
+    for name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"):
+        inside = region(name) & hole
+        difference = inside ^ inside.transformed(mirror)
+        print(f"{name}: {inside.count()} shapes, {difference.count()} differ from the mirror image")
+        assert inside.count() > 0
+        assert difference.is_empty()
+
+
 @pytest.mark.parametrize("pattern, offset", [("ABBA", 0), ("BAAB", 0), ("ABBAABBA", 0), ("AABB", -2), ("BBAA", 2), ("ABAB", -1)])
 def test_centroid_offset(pattern, offset):
     print(f"pattern {pattern}")

@@ -40,7 +40,7 @@ def diffpair(cell, size_a, size_b, pattern="ABBA", dummies=1, nets=None, tap=Non
     roles = {"A": (unit_a, "a"), "B": (unit_b, "b")}
     units = [(unit_a, None)] * dummies + [roles[letter] for letter in pattern] + [(unit_a, None)] * dummies
 
-    row = mos_row(cell, units, {"a": nets["a"], "b": nets["b"]})
+    row = mos_row(cell, units, {"a": nets["a"], "b": nets["b"]}, mirror=pattern == pattern[::-1])
     ring = guard_ring(cell, row.inside, tap)
 
     for net in tied:

@@ -17,7 +17,8 @@ def _contacts(cell, band):
     length = band.width() if horizontal else band.height()
     count = max(1, (length - 2 * tech.um(0.12) - CONTACT) // CONTACT_PITCH + 1)
     used = (count - 1) * CONTACT_PITCH + CONTACT
-    start = (length - used) // 2
+    grid = tech.um(tech.GRID)
+    start = (length - used) // 2 // grid * grid
     centre = band.center()
     for i in range(count):
         offset = start + i * CONTACT_PITCH

@@ -42,11 +42,13 @@ def _gate_strap(cell, device, reach):
     return route.hwire(cell, "Metal1", left, right, middle, tech.um(0.26))
 
 
-def mos_row(cell, units, nets):
+def mos_row(cell, units, nets, mirror=False):
     """Place UNITS left to right, each (Size, role) with role None for a dummy.
 
     NETS maps each role to its gate, source and drain net names. Drain nets get Metal3 tracks above
     the row, gate and source nets tracks below it; units that share a net name share its track.
+    Units take their gate via in the gap to their right, or with MIRROR those right of the middle
+    of the working units take it in the gap to their left, so that the wiring is symmetric.
     """
     placed = []
     x = 0
@@ -99,13 +101,22 @@ def mos_row(cell, units, nets):
 
     # Connect the units
     ties = []
+    gate_vias = {}
+    working = [device.active for device, role in placed if role is not None]
+    middle = (min(box.left for box in working) + max(box.right for box in working)) // 2 if working else 0
     for device, role in placed:
         if role is None:
             ties.extend(_tie_dummy(cell, device, inside))
             continue
         net = nets[role]
-        gate_x = device.active.right + GAP // 2
-        strap = _gate_strap(cell, device, gate_x + route.PAD + route.VIA // 2)
+        if mirror and device.active.center().x > middle:
+            gate_x = device.active.left - GAP // 2
+            strap = _gate_strap(cell, device, gate_x - route.PAD - route.VIA // 2)
+        else:
+            gate_x = device.active.right + GAP // 2
+            strap = _gate_strap(cell, device, gate_x + route.PAD + route.VIA // 2)
+        if gate_vias.setdefault(gate_x, net["gate"]) != net["gate"]:
+            raise ValueError(f"two gate nets meet in one gap at x {gate_x} dbu; mirror needs a symmetric pattern")
         _drop(cell, gate_x, strap[1].center().y, track_y[net["gate"]])
         for stripe in device.sources:
             _drop(cell, stripe.center().x, stripe.bottom + tech.um(0.145), track_y[net["source"]])
