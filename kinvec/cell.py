@@ -3,7 +3,7 @@ import os
 
 import klayout.db as db
 
-from kinvec import tech
+from kinvec import route, tech
 
 
 class Group:
@@ -29,9 +29,8 @@ class Cell:
 
     def __init__(self, name, layout=None, kit=None):
         tech.check_kit(kit)
-        self.owner = layout is None
         self.layout = layout if layout is not None else db.Layout()
-        if self.owner:
+        if layout is None:
             self.layout.dbu = tech.DBU
             self.layout.technology_name = tech.TECHNOLOGY
         self.name = name
@@ -62,26 +61,16 @@ class Cell:
     def place(self, child, dx=0, dy=0):
         self.cell.insert(db.CellInstArray(child.cell.cell_index(), db.Trans(dx, dy)))
 
-    def pcell(self, name, params, dx=0, dy=0):
-        variant = self.layout.create_cell(name, tech.PCELL_LIBRARY, params)
-        if variant is None:
-            raise tech.KitError(f"PCell {tech.PCELL_LIBRARY}.{name} is not available; set KLAYOUT_PATH to the kit's klayout folder")
-        self.cell.insert(db.CellInstArray(variant.cell_index(), db.Trans(dx, dy)))
-        return variant
-
     def bbox(self):
         return self.cell.bbox()
 
     # Ports
-    def port(self, name, pin, text_at=None):
-        """Label a port on metal: a pin shape on LAYER.pin and a text at its centre."""
-        layer, box = pin
+    def port(self, name, pin):
+        """Label a port on metal in this cell."""
         if name in self.ports:
             raise ValueError(f"port {name} is given twice in {self.name}")
-        self.box(layer + ".pin", box)
-        centre = text_at or box.center()
-        self.shapes(layer + ".pin").insert(db.Text(name, db.Trans(centre.x, centre.y)))
-        self.ports[name] = (layer, box)
+        route.label(self, name, pin)
+        self.ports[name] = pin
 
     def write(self, path):
         folder = os.path.dirname(path)

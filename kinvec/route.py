@@ -54,17 +54,19 @@ def vwire(cell, layer, x, y1, y2, width=None):
     return (layer, box)
 
 
-def strap(cell, layer, boxes, y, width=None):
-    """A horizontal strap at height y across a set of boxes, each joined to it by a vertical wire."""
-    width = width or WIRE[layer]
-    left = min(box.left for box in boxes)
-    right = max(box.right for box in boxes)
-    line = hwire(cell, layer, left, right, y, width)
-    for box in boxes:
-        centre = box.center().x
-        vwire(cell, layer, centre, y, box.center().y, min(width, box.width()))
-    return line
+def strap(cell, layer, boxes, reach=None, height=None):
+    """A bar on LAYER along the top edges of BOXES, stretched to x=REACH if given."""
+    height = height or WIRE[layer]
+    xs = [box.left for box in boxes] + [box.right for box in boxes] + ([reach] if reach is not None else [])
+    low = max(box.top for box in boxes)
+    bar = db.Box(min(xs), low, max(xs), low + height)
+    cell.box(layer, bar)
+    return (layer, bar)
 
 
 def label(cell, name, pin):
-    cell.port(name, pin)
+    """Mark a port: a pin shape over the metal and its name as a text on the same pin layer."""
+    layer, box = pin
+    cell.box(layer + ".pin", box)
+    centre = box.center()
+    cell.shapes(layer + ".pin").insert(db.Text(name, db.Trans(centre.x, centre.y)))

@@ -141,9 +141,5 @@ def _tie_dummy(cell, device, inside):
     gate = _gate_strap(cell, device, reach)
 
     # Join the stripes above the active area
-    stripes = device.stripes
-    low = device.active.top
-    right = max(stripes[-1].right, reach)
-    left = min(stripes[0].left, reach)
-    bar = cell.box("Metal1", db.Box(left, low, right, low + tech.um(0.26)))
-    return [gate, ("Metal1", bar)]
+    bar = route.strap(cell, "Metal1", device.stripes, reach, tech.um(0.26))
+    return [gate, bar]

@@ -94,7 +94,7 @@ cell.write(gds)
 | `kinvec/tech.py` | layers, the few rule values the generators use (named as in the kit's rule deck), kit selection |
 | `kinvec/cell.py` | a cell under construction, its subcells, ports and GDS output |
 | `kinvec/devices.py` | nmos and pmos from the SG13_dev PCells, with terminals found from their pin shapes |
-| `kinvec/route.py` | wires, via stacks and straps |
+| `kinvec/route.py` | wires, via stacks, straps and port labels |
 | `kinvec/sizes.py` | device sizes from the xschem netlist, by instance name |
 | `kinvec/primitives/row.py` | a row of MOS units with gate straps and a Metal3 track per net |
 | `kinvec/primitives/guard_ring.py` | closed ptap or ntap ring around a device group |
