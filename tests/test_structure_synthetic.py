@@ -42,7 +42,7 @@ def test_good_counts(tmp_path):
 
 
 # ring misses
-@pytest.mark.parametrize("builder", [cases.no_ring, cases.gap_ring, cases.pmos_in_ptap, cases.nmos_in_ntap])
+@pytest.mark.parametrize("builder", [cases.no_ring, cases.gap_ring, cases.pmos_in_ptap, cases.nmos_in_ntap, cases.bare_ring])
 def test_ring_miss(builder, tmp_path):
     misses, drawn = run(builder, tmp_path)
     rings = [miss for miss in misses if miss.kind == "ring"]
@@ -98,26 +98,17 @@ def test_two_rows(builder, bare, tmp_path):
     assert misses[0].y != pytest.approx(other_row.centres[0][1])
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason="rows are grouped by channel bottom and top and probed left and right, "
-    "so a stack of fingers with horizontal gates is never seen as a matched group",
-)
 def test_rotated_row(tmp_path):
     misses, _ = run(cases.rotated_bare, tmp_path)
     assert kinds(misses) == ["dummy"]
+    assert "top end" in misses[0].text or "bottom end" in misses[0].text
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason="a finger one grid step off in y forms a row of its own, so the pair is never a matched group",
-)
 def test_shifted_finger(tmp_path):
     misses, _ = run(cases.shifted_pair, tmp_path)
     assert kinds(misses) == ["dummy", "dummy"]
 
 
-@pytest.mark.xfail(strict=True, reason="a dummy counts as tied off when its net reaches a tap of either type")
 def test_dummy_on_wrong_tap(tmp_path):
     misses, _ = run(cases.dummy_on_ntap, tmp_path)
     assert kinds(misses) == ["dummy", "dummy"]

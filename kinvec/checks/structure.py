@@ -36,6 +36,7 @@ class Finger:
     left: object = None
     right: object = None
     dummy: bool = False
+    orientation: str = "vertical"
 
     @property
     def device(self):
@@ -140,9 +141,10 @@ def inspect(path):
             report.misses.append(Miss("ring", top.name, x, y, text))
     report.fingers = channels.count()
 
-    # merge tap regions
-    ptap = ((activ & psd) - nwell - gatpoly).merged()
-    ntap = ((activ & nwell) - psd - gatpoly).merged()
+    # Merge tap regions; a tap with no contact on it ties nothing, so it counts as no ring
+    contacts = flat("Cont")
+    ptap = ((activ & psd) - nwell - gatpoly).merged().interacting(contacts)
+    ntap = ((activ & nwell) - psd - gatpoly).merged().interacting(contacts)
     report.rings = sum(1 for polygon in ptap.each() if polygon.holes()) + sum(
         1 for polygon in ntap.each() if polygon.holes()
     )
@@ -160,13 +162,14 @@ def inspect(path):
             report.misses.append(Miss("ring", top.name, x, y, text))
 
     if fingers:
-        find_dummies(layout, top, index, fingers, ptap + ntap)
+        find_dummies(layout, top, index, fingers, {"nmos": ptap, "pmos": ntap})
         report.misses.extend(dummy_misses(fingers, top.name, dbu))
     report.detail = fingers
     return report
 
 
 def find_dummies(layout, top, index, fingers, taps):
+    """Mark each finger's nets and whether it is a dummy tied to a tap of its own type."""
     netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 
     # declare conductors
@@ -193,17 +196,27 @@ def find_dummies(layout, top, index, fingers, taps):
         net = netlist.probe_net(layer, point)
         return net.cluster_id if net is not None else None
 
-    tap_nets = {net_at(diffusion, inner_point(polygon)) for polygon in taps.each()}
-    tap_nets.discard(None)
+    tap_nets = {}
+    for polarity, region in taps.items():
+        tap_nets[polarity] = {net_at(diffusion, inner_point(polygon)) for polygon in region.each()}
+        tap_nets[polarity].discard(None)
 
     # probe gate and both diffusions of every finger
     offset = max(1, round(PROBE_OFFSET / layout.dbu))
     for number, finger in enumerate(fingers):
         box = finger.box
-        middle = box.center().y
-        finger.gate = net_at(gatpoly, box.center())
-        finger.left = net_at(diffusion, db.Point(box.left - offset, middle))
-        finger.right = net_at(diffusion, db.Point(box.right + offset, middle))
+        centre = box.center()
+        finger.gate = net_at(gatpoly, centre)
+        sides = {
+            "vertical": (db.Point(box.left - offset, centre.y), db.Point(box.right + offset, centre.y)),
+            "horizontal": (db.Point(centre.x, box.bottom - offset), db.Point(centre.x, box.top + offset)),
+        }
+        for orientation, (before, after) in sides.items():
+            finger.orientation = orientation
+            finger.left = net_at(diffusion, before)
+            finger.right = net_at(diffusion, after)
+            if finger.left is not None or finger.right is not None:
+                break
 
         # Give an unconnected terminal a name of its own so that it never matches another one
         if finger.gate is None:
@@ -213,42 +226,67 @@ def find_dummies(layout, top, index, fingers, taps):
         if finger.right is None:
             finger.right = ("open right", number)
 
-        finger.dummy = finger.gate == finger.left == finger.right and finger.gate in tap_nets
+        same = finger.gate == finger.left == finger.right
+        finger.dummy = same and finger.gate in tap_nets[finger.polarity]
+
+
+def _span(finger):
+    """The finger's extent along its row and across it."""
+    box = finger.box
+    if finger.orientation == "vertical":
+        return (box.left, box.right), (box.bottom, box.top)
+    return (box.bottom, box.top), (box.left, box.right)
+
+
+def rows_of(fingers):
+    """Group equal fingers of one polarity and orientation whose spans across the row overlap by half or more."""
+    groups = {}
+    for finger in fingers:
+        key = (finger.polarity, finger.orientation, finger.box.width(), finger.box.height())
+        groups.setdefault(key, []).append(finger)
+
+    rows = []
+    for group in groups.values():
+        group.sort(key=lambda finger: _span(finger)[1][0])
+        found = []
+        for finger in group:
+            low, high = _span(finger)[1]
+            for row in found:
+                first_low, first_high = _span(row[0])[1]
+                if min(high, first_high) - max(low, first_low) >= (high - low) / 2:
+                    row.append(finger)
+                    break
+            else:
+                found.append([finger])
+        rows.extend(found)
+    return rows
 
 
 def dummy_misses(fingers, cell, dbu):
-    rows = {}
-    for finger in fingers:
-        box = finger.box
-        key = (finger.polarity, box.bottom, box.top, box.width(), box.height())
-        rows.setdefault(key, []).append(finger)
-
     misses = []
     gap = round(CHAIN_GAP / dbu)
-    for row in rows.values():
-        row.sort(key=lambda finger: finger.box.left)
+    for row in rows_of(fingers):
+        row.sort(key=lambda finger: _span(finger)[0][0])
 
         # split the row into chains
         chains = [[row[0]]]
         for finger in row[1:]:
-            if finger.box.left - chains[-1][-1].box.right > gap:
+            if _span(finger)[0][0] - _span(chains[-1][-1])[0][1] > gap:
                 chains.append([finger])
             else:
                 chains[-1].append(finger)
 
         # check both ends of every matched group
+        ends = ("left", "right") if row[0].orientation == "vertical" else ("bottom", "top")
         for chain in chains:
             devices = {finger.device for finger in chain if not finger.dummy}
             if len(devices) < 2:
                 continue
-            for end, finger in (("left", chain[0]), ("right", chain[-1])):
+            for end, finger in zip(ends, (chain[0], chain[-1])):
                 if finger.dummy:
                     continue
                 x, y = centre_um(finger.box, dbu)
-                text = (
-                    f"matched group of {len(chain)} fingers has no dummy at its {end} end "
-                    f"(finger at x {x:.3f})"
-                )
+                text = f"matched group of {len(chain)} fingers has no dummy at its {end} end (finger at x {x:.3f}, y {y:.3f})"
                 misses.append(Miss("dummy", cell, x, y, text))
     return misses
 

@@ -122,7 +122,7 @@ def draw_row(sketch, row, x, y):
     return Drawn(db.DBox(x, y - 0.2, right, top), tie, centres)
 
 
-def draw_ring(sketch, content, tap, gap=False):
+def draw_ring(sketch, content, tap, gap=False, contacts=True):
     """Draw a tap ring around content, returning the x of the middle of its left side.
 
     A p-tap ring is Activ under a pSD frame. An n-tap ring is Activ in NWell, where the
@@ -156,18 +156,19 @@ def draw_ring(sketch, content, tap, gap=False):
     sketch.frame("Metal1", outer, inner)
     side = RING_WIDTH / 2
     centre = inner.center()
-    for x, y in [
+    places = [] if not contacts else [
         (centre.x, inner.bottom - side),
         (centre.x, inner.top + side),
         (inner.left - side, centre.y),
         (inner.right + side, centre.y),
-    ]:
+    ]
+    for x, y in places:
         sketch.square("Cont", x, y, CONTACT)
 
     return inner.left - side
 
 
-def build(folder, name, rows, ring="p", gap=False, well=None, rotate=False, tie="ring"):
+def build(folder, name, rows, ring="p", gap=False, well=None, rotate=False, tie="ring", contacts=True):
     """Draw rows stacked upwards, each starting at x 0, and an optional ring around them.
 
     ring is "p", "n" or None. well adds an NWell over the rows alone, for PMOS rows
@@ -193,7 +194,7 @@ def build(folder, name, rows, ring="p", gap=False, well=None, rotate=False, tie=
     if ring:
         pmos = any(row.polarity == "pmos" for row in rows)
         tap = "p" if ring == "p" else ("n-full" if pmos else "n")
-        ring_x = draw_ring(sketch, content, tap, gap)
+        ring_x = draw_ring(sketch, content, tap, gap, contacts)
         if tie == "ntap":
             ring_x = draw_ntap_island(sketch, content)
         for part in drawn:
@@ -330,3 +331,7 @@ def shifted_pair(folder):
 
 def dummy_on_ntap(folder):
     return build(folder, "dummy_on_ntap", [Row("DABBAD")], tie="ntap")
+
+
+def bare_ring(folder):
+    return build(folder, "bare_ring", [Row("DABBAD")], contacts=False)

@@ -110,7 +110,9 @@ The generators run inside KLayout, which holds the kit's PCell library, so the M
 `python -m kinvec.checks.structure FILE.gds ...` reads each layout and fails (exit 1) when:
 
 - an NMOS finger does not lie in the hole of a closed ptap ring, or a PMOS finger in the hole of a closed ntap ring;
-- a matched group (fingers of two or more devices in one row, no gap over 3 um) does not end in a dummy at both ends. A dummy has its gate and both diffusions on one net that reaches a tap.
+- a matched group (equal fingers of two or more devices in one row, no gap over 3 um) does not end in a dummy at both ends. A dummy has its gate and both diffusions on one net that reaches a tap of its own type (ptap for NMOS).
+
+A tap ring counts only when it is closed and carries contacts. Fingers belong to one row when they are equal and their spans across the row overlap by half or more, for vertical and horizontal gates alike.
 
 A missing or unreadable file, or a layout with no MOS finger, is an error (exit 2). The known weaknesses of the check are listed in `docs/misses.md`.
 
