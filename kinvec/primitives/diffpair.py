@@ -43,6 +43,7 @@ def diffpair(cell, size_a, size_b, pattern="ABBA", dummies=1, nets=None, tap=Non
     row = mos_row(cell, units, {"a": nets["a"], "b": nets["b"]}, mirror=pattern == pattern[::-1])
     ring = guard_ring(cell, row.inside, tap)
 
+    # Tie the named nets to the ring
     for net in tied:
         tie(cell, ring, row.pins[net])
 

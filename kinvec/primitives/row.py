@@ -15,13 +15,12 @@ MIN_FINGER = 0.3
 
 
 class Row(Group):
-    """A placed row: pins per net on Metal3 tracks, the box a ring must enclose, dummy ties to reach it."""
+    """A placed row: pins per net on Metal3 tracks, its units, and the box a ring must enclose."""
 
-    def __init__(self, bbox, pins, inside, units, ties):
+    def __init__(self, bbox, pins, inside, units):
         super().__init__(bbox, pins)
         self.inside = inside
         self.units = units
-        self.ties = ties
 
 
 def _gate_strap(cell, device, reach):
@@ -100,13 +99,12 @@ def mos_row(cell, units, nets, mirror=False):
         pins[net] = route.hwire(cell, "Metal3", first.left - OVERHANG, last.right + OVERHANG, y)
 
     # Connect the units
-    ties = []
     gate_vias = {}
     working = [device.active for device, role in placed if role is not None]
     middle = (min(box.left for box in working) + max(box.right for box in working)) // 2 if working else 0
     for device, role in placed:
         if role is None:
-            ties.extend(_tie_dummy(cell, device, inside))
+            _tie_dummy(cell, device, inside)
             continue
         net = nets[role]
         if mirror and device.active.center().x > middle:
@@ -123,8 +121,7 @@ def mos_row(cell, units, nets, mirror=False):
         for stripe in device.drains:
             _drop(cell, stripe.center().x, stripe.top - tech.um(0.145), track_y[net["drain"]])
 
-    bbox = inside.dup()
-    return Row(bbox, pins, inside, placed, ties)
+    return Row(inside.dup(), pins, inside, placed)
 
 
 def _drop(cell, x, y, track):
@@ -138,8 +135,7 @@ def _tie_dummy(cell, device, inside):
     """Short a dummy's gate and diffusions together and run them to the ring side nearest to it."""
     left_side = device.active.center().x - inside.left < inside.right - device.active.center().x
     reach = inside.left - tech.um(0.3) if left_side else inside.right + tech.um(0.3)
-    gate = _gate_strap(cell, device, reach)
+    _gate_strap(cell, device, reach)
 
     # Join the stripes above the active area
-    bar = route.strap(cell, "Metal1", device.stripes, reach, tech.um(0.26))
-    return [gate, bar]
+    route.strap(cell, "Metal1", device.stripes, reach, tech.um(0.26))
