@@ -61,9 +61,6 @@ class Cell:
     def place(self, child, dx=0, dy=0):
         self.cell.insert(db.CellInstArray(child.cell.cell_index(), db.Trans(dx, dy)))
 
-    def bbox(self):
-        return self.cell.bbox()
-
     # Ports
     def port(self, name, pin):
         """Label a port on metal in this cell."""

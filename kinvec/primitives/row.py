@@ -15,12 +15,11 @@ MIN_FINGER = 0.3
 
 
 class Row(Group):
-    """A placed row: pins per net on Metal3 tracks, its units, and the box a ring must enclose."""
+    """A placed row: pins per net on Metal3 tracks and the box a ring must enclose."""
 
-    def __init__(self, bbox, pins, inside, units):
+    def __init__(self, bbox, pins, inside):
         super().__init__(bbox, pins)
         self.inside = inside
-        self.units = units
 
 
 def _gate_strap(cell, device, reach):
@@ -121,7 +120,7 @@ def mos_row(cell, units, nets, mirror=False):
         for stripe in device.drains:
             _drop(cell, stripe.center().x, stripe.top - tech.um(0.145), track_y[net["drain"]])
 
-    return Row(inside.dup(), pins, inside, placed)
+    return Row(inside.dup(), pins, inside)
 
 
 def _drop(cell, x, y, track):
