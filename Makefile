@@ -14,7 +14,7 @@ LIBRARY := $(wildcard kinvec/*.py kinvec/primitives/*.py)
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 export KLAYOUT_PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlist layout check test pytest signoff clean
+.PHONY: all netlist layout check check-schematics test pytest signoff clean
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -23,14 +23,17 @@ netlist: $(CELLS:%=$(BUILD)/netlist/%.spice)
 
 layout: $(CELLS:%=$(BUILD)/gds/%.gds)
 
-# Netlist each schematic with the kit's xschemrc; xschem wants a .xschem folder in HOME
+# Netlist each schematic with the kit's xschemrc; xschem wants a .xschem folder in HOME.
+# The xschemrc reads the kit from PDK, and finds the project's own symbols only
+# through XSCHEM_USER_LIBRARY_PATH, so both are set here.
 $(BUILD)/netlist/%.spice: xschem/%.sch
 	@test -d "$(KIT)" || { echo "kit $(KINVEC_KIT) is not installed under PDK_ROOT='$(PDK_ROOT)'"; exit 1; }
 	@mkdir -p $(@D) $(HOME)/.xschem
 	@rm -f $@
-	$(XSCHEM) -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc \
+	PDK=$(KINVEC_KIT) XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem $(XSCHEM) -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc \
 		--tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+	@! grep -i "is missing" $@ || { echo "xschem found no symbol for the lines above in $*"; rm -f $@; exit 1; }
 
 # Draw each layout from its generator, with sizes read from the netlist
 $(BUILD)/gds/%.gds: layout/%.py $(BUILD)/netlist/%.spice $(LIBRARY)
@@ -38,8 +41,12 @@ $(BUILD)/gds/%.gds: layout/%.py $(BUILD)/netlist/%.spice $(LIBRARY)
 	KINVEC_KIT=$(KINVEC_KIT) $(KLAYOUT) -zz -r $< -rd netlist=$(BUILD)/netlist/$*.spice -rd gds=$@
 	@test -s $@ || { echo "the generator wrote no layout for $*"; exit 1; }
 
-check: layout
+check: check-schematics layout
 	$(PYTHON) -m kinvec.checks.structure $(CELLS:%=$(BUILD)/gds/%.gds)
+
+# Refuse m= on instances of own subcircuits, which the netlist would lose
+check-schematics:
+	$(PYTHON) -m kinvec.checks.multiplicity $(wildcard xschem/*.sch)
 
 pytest:
 	$(PYTHON) -m pytest -rxX tests

@@ -16,7 +16,7 @@ You need the following tools on PATH:
 
 `signoff` is a tool the project needs. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`.
 
-The Python package installs with its dependencies (numpy, scipy, scikit-rf, matplotlib, pytest, pyyaml, klayout), all from PyPI:
+The Python package installs with its dependencies (numpy, scipy, scikit-rf, matplotlib, pytest, pyyaml, klayout, docutils), all from PyPI:
 
 ```
 python3 -m venv .venv
@@ -27,10 +27,10 @@ Two commands then build and test everything:
 
 ```
 make                                  # every netlist (build/netlist) and layout (build/gds)
-make test PYTHON=.venv/bin/python     # structure check, pytest, then signoff run
+make test PYTHON=.venv/bin/python     # schematic and structure checks, pytest, then signoff run
 ```
 
-`make CELLS="vga_unit"` remakes only the named cells. `make check` runs the structure check on every built layout. Note that xschem needs a `.xschem` folder in your home folder, which the Makefile creates. CI runs `.ci/run`, which installs what it uses, calls `make test` and prints the pending list.
+`make CELLS="vga_unit"` remakes only the named cells. `make check` runs the multiplicity check on every schematic and the structure check on every built layout. Note that xschem needs a `.xschem` folder in your home folder, which the Makefile creates. The Makefile also sets `PDK` to the kit for xschem, because the kit's xschemrc reads it, and puts `xschem/` on xschem's library path so that a schematic finds the project's own symbols. A netlist in which xschem reports a missing symbol is an error. CI runs `.ci/run`, which installs what it uses, calls `make test` and prints the pending list.
 
 ## Cells
 
@@ -100,6 +100,7 @@ cell.write(gds)
 | `kinvec/primitives/guard_ring.py` | closed ptap or ntap ring around a device group |
 | `kinvec/primitives/diffpair.py` | common-centroid pair with end dummies inside a ring |
 | `kinvec/checks/structure.py` | tap ring and dummy check from geometry |
+| `kinvec/checks/multiplicity.py` | refuses m= on instances of the project's own subcircuits |
 
 Routing follows one plan in every row. Gate fingers are joined by a poly strap under the active area, sources and drains go up to Metal2 from their own stripes, drain nets get Metal3 tracks above the row and gate and source nets tracks below it. Nets between rows run on Metal4. A finger must be at least 0.3 um wide for the stripe vias to fit, and the unit count of a pattern must divide the device's fingers.
 
@@ -114,7 +115,19 @@ The generators run inside KLayout, which holds the kit's PCell library, so the M
 
 A tap ring counts only when it is closed and carries contacts. Fingers belong to one row when they are equal and their spans across the row overlap by half or more, for vertical and horizontal gates alike.
 
-A missing or unreadable file, or a layout with no MOS finger, is an error (exit 2). The known weaknesses of the check are listed in `docs/misses.md`.
+A missing or unreadable file, or a layout with no MOS finger, is an error (exit 2). The known weaknesses of the check are listed in `doc/misses.md`.
+
+## Multiplicity check
+
+An instance of one of the project's own subcircuits must never carry `m=`. Repeat the instance instead. The own symbols write only `@name @pinlist @symname`, so xschem leaves an `m=` out of the netlist without a word, and ngspice can drop it as well. `python -m kinvec.checks.multiplicity FILE.sch ...` reads each schematic and fails (exit 1) on any `m` attribute (`m=1` included) of an instance whose symbol is a `type=subcircuit` symbol in the schematic's own folder, or on an `m` in such a symbol's template. `m=` on a kit device is fine. A missing file, or one that is not an xschem file (no version record, an unclosed brace, an instance without its placement), is an error (exit 2).
+
+## Documents
+
+| file | content |
+|---|---|
+| `doc/phase_shifter.md` | the block, its ports, the rules for integrators, calibration and benches |
+| `doc/design_review.rst` | every finding of the plan's design review with its severity, fix and covering test or run |
+| `doc/misses.md` | known weaknesses of the project's own checks |
 
 ## Sign-off status
 

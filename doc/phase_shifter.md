@@ -1,0 +1,54 @@
+# Phase shifter
+
+The phase shifter splits a differential RF input into I and Q with a tunable RC polyphase filter (PPF), amplifies each branch in a differential amplifier (DAMP), selects its sign in a quadrant switch, weights it with a 4-bit VGA and sums both currents into a resistive load. Ten bits (SIGN_I, SIGN_Q, GAIN_I, GAIN_Q) select one of 1024 states. PPF and TRIM bits are calibration settings. The cells built so far are listed in the README. The block itself is not laid out yet, and its rows stand on the pending list.
+
+## Ports
+
+| pin | direction | function |
+|---|---|---|
+| IN_P, IN_N | input | RF input, must be AC-coupled (see below) |
+| OUT_P, OUT_N | output | RF output, summed into the internal load |
+| VDD, VSS | supply | 1.2 V nominal |
+| IBIAS | input | 50 uA reference current sunk into the block |
+| PPF[2:0] | input | PPF centre tuning, binary weighted |
+| TRIM_I[2:0], TRIM_Q[2:0] | input | DAMP gain trims |
+| SIGN_I, SIGN_Q | input | quadrant bits |
+| GAIN_I[3:0], GAIN_Q[3:0] | input | VGA weights |
+
+## Rules for integrators
+
+The RF inputs must sit at 0 V common mode. The PPF has no series capacitor of its own and holds its inputs at VSS only through rhigh resistors, which cannot pull a driven input down. A driver at 0.6 V common mode turns the tuning devices on the driven inputs nearly off at the slow corner while those on the other inputs stay on, so I and Q leave quadrature by about 17 degrees, and no trim corrects phase. Couple each input through a capacitor of at least 8 pF, whose reactance at 4 GHz (5 ohm) is a tenth of the 50 ohm source on each side. The benches drive the inputs through that capacitor.
+
+Calibrate at the operating frequency. In the constant-phase connection the I/Q magnitude ratio follows f/fc, so settings found at 5 GHz leave -1.9 dB at 4 GHz and +1.6 dB at 6 GHz, which alone breaks both RMS limits. Settings found at one frequency must not be reused at another.
+
+## Tuning and trims
+
+The PPF is driven in the constant-phase connection, so its outputs stay in quadrature over frequency and the tuning code moves only the I/Q magnitude ratio. The DAMP trims then equalise the two magnitudes.
+
+The code spacing of the PPF must follow the resistor corner, not the transistor corner. Bare binary-weighted triode devices are up to three times stronger at the fast corner, which stretches the first code step to 30 to 60 % and leaves too much for the trims. Each tuning device therefore gets a series rppd leg resistor that dominates its conductance, or its gate is driven from a replica that holds one leg at a fixed ratio to an rppd reference. Adjacent centres must be at most 15 % apart at every corner and temperature, and the PPF bench prints the largest ratio between them.
+
+The trims must not turn the branch phase. Each DAMP output drives fifteen VGA input gates, about 150 fF per side, so its load pole sits near the band, and a trim that changes only the load conductance turns the branch by about 6.6 p degrees per dB, where p = wC/G at the load. Either a capacitance is switched with each trim leg in proportion to its conductance, so that the load time constant stays fixed, or p is kept at 0.3 or below at 6 GHz. Calibration compares magnitudes only and cannot see such a rotation, so the constellation bench prints the I/Q phase difference after calibration. The design target is 1 degree at 4, 5 and 6 GHz.
+
+TRIM_Q's range is centred half a step away from TRIM_I's. With equal steps of about 0.43 dB the I/Q difference could otherwise move only in 0.43 dB steps, and the offset halves the residual without another bit.
+
+## Calibration
+
+Calibration runs at the operating frequency with only the I branch on (a = 15, b = 0) and with only the Q branch on (a = 0, b = 15), and no sign is ever changed by it:
+
+1. Run the eight PPF codes with both trims at code 4.
+2. At the code nearest balance, sweep TRIM_I with the I branch on and TRIM_Q with the Q branch on.
+3. Predict the I/Q magnitude difference in dB of every (code, TRIM_I, TRIM_Q) as the code's difference plus the two trims' changes, and pick the smallest.
+4. Break a tie by the smallest distance of the trims from code 4, then by the lower TRIM_I, then by the lower PPF code.
+5. Confirm the choice with two more runs, and print the confirmed difference.
+
+That is 34 runs: 16 PPF, 8 + 8 trim and 2 confirmation.
+
+## Benches
+
+The constellation bench reads the operating frequency from the parameter `freq_ghz`, which a bench command gets as `SIGNOFF_FREQ_GHZ`, and uses 5 GHz when it is not set. It calibrates at that frequency. The rows rms_phase_error and rms_amplitude_error run it at 5 GHz, and the band-edge rows rms_phase_error_band_edges and rms_amplitude_error_band_edges at 4 and 6 GHz, each under the same RMS limits. signoff runs every `at` combination as its own invocation, so no run is shared between frequencies. The band-edge rows are measured on the schematic together with the 5 GHz rows. Each is narrowed from `ROW*` to `ROW` in the pending list when its schematic item passes, and otherwise stays pending with its best figure.
+
+Every bench runs one ngspice process per invocation and steps its codes inside that process with `alter`, because the setup of an extracted netlist costs several seconds per process. A short-form point is `ac` alone, since `ac` solves its own operating point again after an `op`. The cost of one point on an extracted netlist is measured, first on the extracted VGA.
+
+## Characterisation over mismatch
+
+The I/Q imbalance rows use the full-scale codes only, where every unit of a VGA adds up, so an error between bits is not seen there. `make characterise` also runs the 64 constellation states on each of the 30 calibrated mismatch samples and lists every sample that misses 2.5 degrees or 0.4 dB RMS.
