@@ -106,7 +106,7 @@ def attributes(text):
 
 
 def read_schematic(path):
-    """Return the instances of an xschem schematic or symbol file."""
+    """Return the instances of an xschem schematic or symbol file and the attributes of its K record."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -129,10 +129,11 @@ def read_schematic(path):
         shape = [is_field for _, is_field in fields]
         if shape != [True, False, False, False, False, True]:
             raise SchematicError(f"{path}:{line}: an instance needs a symbol, x, y, rotation, flip and attributes")
-        try:
-            [float(value) for value, _ in fields[1:5]]
-        except ValueError:
-            raise SchematicError(f"{path}:{line}: an instance has a non-numeric placement") from None
+        for value, _ in fields[1:5]:
+            try:
+                float(value)
+            except ValueError:
+                raise SchematicError(f"{path}:{line}: an instance has a non-numeric placement") from None
         instances.append(Instance(fields[0][0], attributes(fields[5][0]), line))
     return instances, header
 
