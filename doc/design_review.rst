@@ -64,7 +64,7 @@ First round
      - ``make`` needed a sign-off run
      - A clean checkout lacked the sign-off table that ``make`` read.
      - medium
-     - ``make`` builds netlists and layouts only. ``make test`` runs the structure check, pytest and ``signoff run``.
+     - ``make`` builds netlists and layouts only. ``make test`` runs the schematic and structure checks, pytest and ``signoff run``.
      - ``.ci/run`` on a clean clone of main with an empty HOME, in every closing note.
    * - R8
      - Faults could not be added with their parts

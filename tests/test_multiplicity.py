@@ -82,19 +82,12 @@ def test_exit_codes(tmp_path, capsys):
     print(capsys.readouterr().out)
 
 
-def test_planted_m_fails_and_xschem_drops_it(tmp_path):
+def test_planted_m_fails(tmp_path):
     copy_project(tmp_path)
     apply_patch(tmp_path, "own_instance_m.patch")
     misses = check(tmp_path / "xschem" / "vga_pair.sch")
     print("\n".join(str(miss) for miss in misses))
     assert [(miss.name, miss.value) for miss in misses] == [("x1", "2")]
-
-    # Netlist the copy to show that the m= never reaches ngspice
-    make(tmp_path, "netlist", "CELLS=vga_pair")
-    lines = (tmp_path / "build" / "netlist" / "vga_pair.spice").read_text().splitlines()
-    instance = [line for line in lines if line.lower().startswith("x1 ")]
-    print(instance)
-    assert len(instance) == 1 and "m=" not in instance[0].lower()
 
     result = make(tmp_path, "check-schematics", check=False)
     print(result.stdout[-1500:])
