@@ -1,6 +1,9 @@
 # Kinvec build and sign-off
 
-CELLS ?= guard_ring diffpair vga_unit
+# Cells with a layout generator, and cells drawn so far as schematics only
+LAID_OUT := guard_ring diffpair vga_unit
+SCHEMATIC_ONLY := ppf damp quadrant_switch vga summing_load bias phase_shifter
+CELLS ?= $(LAID_OUT) $(SCHEMATIC_ONLY)
 KINVEC_KIT ?= ihp-sg13g2
 PYTHON ?= python3
 KLAYOUT ?= klayout
@@ -10,23 +13,25 @@ BUILD := build
 
 KIT := $(PDK_ROOT)/$(KINVEC_KIT)
 LIBRARY := $(wildcard kinvec/*.py kinvec/primitives/*.py)
+DRAWINGS := $(wildcard xschem/*.sch xschem/*.sym)
 
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 export KLAYOUT_PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlist layout check check-schematics test pytest signoff clean
+.PHONY: all netlist layout check check-schematics test pytest signoff ppf-study characterise clean
 .DELETE_ON_ERROR:
 
 all: netlist layout
 
 netlist: $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-layout: $(CELLS:%=$(BUILD)/gds/%.gds)
+layout: $(patsubst %,$(BUILD)/gds/%.gds,$(filter-out $(SCHEMATIC_ONLY),$(CELLS)))
 
 # Netlist each schematic with the kit's xschemrc; xschem wants a .xschem folder in HOME.
 # The xschemrc reads the kit from PDK, and finds the project's own symbols only
-# through XSCHEM_USER_LIBRARY_PATH, so both are set here.
-$(BUILD)/netlist/%.spice: xschem/%.sch
+# through XSCHEM_USER_LIBRARY_PATH, so both are set here. A netlist holds the
+# subcircuits below its cell, so it depends on every schematic and symbol.
+$(BUILD)/netlist/%.spice: xschem/%.sch $(DRAWINGS)
 	@test -d "$(KIT)" || { echo "kit $(KINVEC_KIT) is not installed under PDK_ROOT='$(PDK_ROOT)'"; exit 1; }
 	@mkdir -p $(@D) $(HOME)/.xschem
 	@rm -f $@
@@ -42,14 +47,22 @@ $(BUILD)/gds/%.gds: layout/%.py $(BUILD)/netlist/%.spice $(LIBRARY)
 	@test -s $@ || { echo "the generator wrote no layout for $*"; exit 1; }
 
 check: check-schematics layout
-	$(PYTHON) -m kinvec.checks.structure $(CELLS:%=$(BUILD)/gds/%.gds)
+	$(PYTHON) -m kinvec.checks.structure $(patsubst %,$(BUILD)/gds/%.gds,$(filter-out $(SCHEMATIC_ONLY),$(CELLS)))
 
-# Refuse m= on instances of own subcircuits, which the netlist would lose
+# Refuse m= on instances of own subcircuits, which the netlist would lose,
+# in the schematics and in the bench decks
 check-schematics:
-	$(PYTHON) -m kinvec.checks.multiplicity $(wildcard xschem/*.sch)
+	$(PYTHON) -m kinvec.checks.multiplicity $(wildcard xschem/*.sch benches/*.sp)
 
 pytest:
 	$(PYTHON) -m pytest -rxX tests
+
+# PPF study and cross-corner characterisation, outside CI; both write reports in doc/
+ppf-study: $(BUILD)/netlist/phase_shifter.spice
+	$(PYTHON) benches/ppf_study.py
+
+characterise: $(BUILD)/netlist/phase_shifter.spice
+	$(PYTHON) benches/characterise.py
 
 signoff: all
 	$(SIGNOFF) run signoff/phase_shifter.toml

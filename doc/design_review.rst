@@ -29,7 +29,7 @@ First round
      - With Q leading I, abs(V_I + j V_Q) is zero at quadrature, so the old figure peaked at the sweep ends, centre_low passed for any filter and r1_half went uncaught.
      - high
      - Image rejection is abs(V_I - j V_Q) / abs(V_I + j V_Q).
-     - None yet. The PPF analysis tests (V_Q = +j V_I, V_Q = -j V_I, V_Q = j (f/fc) V_I) come with the PPF bench in step 2. The ppf rows and ``unbuilt:cell:ppf`` are pending.
+     - ``tests/test_ppf_analysis.py``: V_Q = +j V_I gives a ratio above 1e3 and V_Q = -j V_I one below 1e-3, V_Q = j (f/fc) V_I returns fc within 0.5 %, and an ideal R and C in the constant-phase connection, run in ngspice, return 1/(2 pi R C) within 1 %. ``tests/test_benches.py`` runs the ``ppf`` post-processing on eight known centres. The ``ppf`` bench in every ``signoff run``.
    * - R2
      - Calibration chose the PPF code by phase
      - In the constant-phase connection the phase is 90 degrees at every code while the magnitude ratio moves by 6.4 dB, so choosing by phase left up to 5.7 dB for a 1 dB trim and 4.6 degrees RMS phase error.
@@ -41,25 +41,25 @@ First round
      - Centres near 2.9 GHz (slow, all off) and 11 to 13 GHz (fast, all on) fell outside 3 to 8 GHz, and the parabola read a wrapped index.
      - high
      - The sweep runs from 1.5 to 20 GHz on at least 401 log points. Only interior peaks are refined, and an edge peak is reported as the edge.
-     - None yet. Analysis tests with the peak on each end point and one point inside come with the PPF bench in step 2. The ppf rows are pending.
+     - ``tests/test_ppf_analysis.py``: a peak on the low and on the high end point returns that end point, and a peak one point inside each end is refined between its neighbours. A sweep of 400 points, one from 1.6 GHz, one to 19 GHz and a linear one are refused. The ``ppf`` bench sweeps 1.5 to 20 GHz on 405 points.
    * - R4
      - PPF starting point and common mode
      - With R1 at 350 ohm and the filter DC-coupled to an NMOS pair, a tuning device is 22 kohm or off at the slow corner and the tuning ratio falls to 1.17.
      - high
-     - R1 near 450 ohm, the PPF held at 0 V common mode through rhigh and AC-coupled to the DAMP.
-     - None yet. The PPF study report and the ppf rows on the schematic come in step 2. ``unbuilt:cell:ppf`` and the ppf rows are pending.
+     - R1 of 448 ohm, the PPF held at 0 V common mode through rhigh and AC-coupled to the DAMP. The all-on to all-off ratio is at least 1.95 at every corner and temperature. The 2.6 at typical is not met (1.98), because with binary-weighted legs it would make the first code step 1.23, against the 15 % of R12.
+     - ``doc/ppf_study.md`` with the centre of every code at the nine corner and temperature points (``make ppf-study``). ppf_centre_low and ppf_centre_high on the schematic in every ``signoff run``. The extracted rows stay pending until the block is laid out.
    * - R5
      - Corner crossings not run
      - At 0.3 V channel and above, slow-cold is worse than slow-hot for the triode devices (680 against 442 ohm) and the PMOS quadrant switches.
      - high
      - Every binding row but the model rows runs at -40, 25 and 125 C at each corner. The crossings (sf, fs and the passive-against-MOS pairs) run once outside CI in ``make crossings``.
-     - Every ``signoff run`` runs the locked temperatures, but no specification row has a bench yet, so nothing has been simulated at them. ``unbuilt:study:crossings`` is pending.
+     - Every ``signoff run`` runs the ``ppf`` and ``supply`` benches at -40, 25 and 125 C at each corner. ``make characterise`` runs them at sf and fs, and ``doc/characterise.md`` lists no miss. The other crossings are not run, and ``unbuilt:study:crossings`` is pending.
    * - R6
      - VGA bias from the DAMP output breaks the supply row
      - VGA gates at the DAMP output common mode draw about 17 mA at the fast corner against the 10 mA row.
      - high
      - The VGA inputs are AC-coupled through cap_cmim and biased from a mirror of IBIAS through rhigh.
-     - Partly. ``vga_unit`` has no bias of its own, so the VGA can bias it from the mirror. supply_current at fast and a unit-current check come with the VGA and bias schematics in step 2. ``unbuilt:cell:vga``, ``unbuilt:cell:bias`` and supply_current are pending.
+     - supply_current on the schematic in every ``signoff run``, worst at fast and 125 C. ``tests/test_block.py`` holds each VGA unit within 15 % of its replica in the bias cell at five corner and temperature points, the off unit below 0.1 uA, and the supply current within 3 % of the sum of its branches.
    * - R7
      - ``make`` needed a sign-off run
      - A clean checkout lacked the sign-off table that ``make`` read.
@@ -77,13 +77,13 @@ First round
      - ``phase_shifter:spec:ROW*`` covers ROW/schematic, so after the schematic met a row a later schematic regression left CI at SIGNOFF OPEN.
      - medium
      - A row is narrowed to ``phase_shifter:spec:ROW`` in the commit where ROW/schematic first passes.
-     - Reading the pending list when a row first passes on the schematic. No ROW/schematic passes yet, so no row has been narrowed.
+     - Reading the pending list when a row first passes on the schematic. ppf_centre_low, ppf_centre_high and supply_current were narrowed in the change that first met them on the schematic.
    * - R10
      - CI over 60 minutes on 2 cores
      - Counted at 0.5 s per op plus AC point, the plan's benches came to 156 CPU-minutes, about 93 minutes of sign-off on 2 cores.
      - medium
      - Calibration in 34 runs, compression as one stepped transient per corner, two-tone at two powers, and a budget of 60 minutes on 2 cores and 20 on 8.
-     - CI wall time in every closing note. No bench exists yet, so the recorded times hold DRC, LVS and extraction only.
+     - CI wall time in every closing note. The ``ppf`` and ``supply`` benches run on the schematic now, and the constellation, impedance and extracted benches are not written yet.
 
 Second round
 ------------
@@ -109,7 +109,7 @@ Second round
      - A DC-coupled driver at 0.6 V turns the tuning devices on the driven PPF inputs nearly off at the slow corner while the undriven side stays on, so I and Q sit about 17 degrees from quadrature, which no trim corrects.
      - high
      - IN_P and IN_N are AC-coupled outside the block through at least 8 pF per side. The benches include those capacitors, and the block's description states the rule.
-     - None yet. The PPF and constellation benches of step 2 drive the inputs through the coupling capacitors. ``unbuilt:cell:ppf`` carries the case.
+     - The ``ppf`` bench and the PPF study drive IN_P and IN_N from a 100 ohm differential source through 8 pF per side. The constellation bench of step 2 is owed. ``unbuilt:cell:ppf`` carries the case until the PPF is laid out.
    * - S3
      - Mismatch bench blind to errors between VGA bits
      - Bit 8 12 % low and the other units 13.7 % high keep full scale at 15, so both imbalance figures read zero, yet state (8, 7) lands at 48.5 instead of 41.2 degrees.
@@ -121,13 +121,13 @@ Second round
      - 15 VGA gates load each DAMP output with about 150 fF, so p = wC/G is about 1.2 and a trim turns the branch phase by about 7.6 degrees per dB. At fast, 1 dB of trim gives 7.9 degrees of quadrature error, 2.75 degrees RMS, which magnitude-only calibration cannot see.
      - high
      - Phase-neutral trims (a capacitance switched with each leg's conductance) or p at most 0.3 at 6 GHz. The constellation bench prints the I/Q phase difference after calibration, with a design target of 1 degree at 4, 5 and 6 GHz.
-     - None yet. The DAMP schematic and the printed I/Q phase at every corner come in step 2, and the RMS rows judge the result. The constellation rows and ``unbuilt:cell:damp`` are pending.
+     - Partly. The trim legs of the DAMP return to VDD through a capacitor, so they carry no DC, and each leg's PMOS channel capacitance comes in with its conductance. ``make ppf-study`` gives at most 0.42 degrees per trim step at 4 GHz and 0.21 at 5 GHz over the nine points. The printed I/Q phase after calibration comes with the constellation bench, and the constellation rows are pending.
    * - R12
      - PPF code steps too coarse at fast
      - Bare binary triode devices are 1.5 to 3 times stronger at fast, so with the fast all-off centre at 4.5 GHz code 1 lands at 5.8 to 7.2 GHz and leaves 0.9 to 2.2 dB for the trims.
      - high
-     - Series rppd leg resistors, or a replica-biased gate level, so that the code spacing follows the resistor corner. Adjacent centres at most 15 % apart at every corner and temperature.
-     - None yet. The PPF bench prints the largest adjacent ratio in the step 2 study and in every run, and the extracted PPF gets its own row in step 4. ``unbuilt:cell:ppf`` is pending.
+     - Series rppd leg resistors: each tuning leg is a 3.1 kohm rppd unit and a 4 um switch, weighted by ``m``, so that the code spacing follows the resistor corner. Adjacent centres at most 15 % apart at every corner and temperature.
+     - The ``ppf`` bench prints centre_step_ratio in every ``signoff run`` (at most 1.141 on the schematic), and ``doc/ppf_study.md`` gives it at every point. The extracted PPF gets its own row in step 4.
    * - R13
      - Trims too coarse, ties undefined
      - Equal 0.43 dB steps move the I/Q difference only in 0.43 dB multiples and leave 0.21 dB, and eight pairs (k, k) tie at zero and let the common DAMP gain wander by 3 dB.

@@ -93,3 +93,74 @@ def test_planted_m_fails(tmp_path):
     print(result.stdout[-1500:])
     assert result.returncode != 0
     assert "vga_pair.sch" in result.stdout and "m=2" in result.stdout
+
+
+# bench decks
+
+DECK_HEAD = "Bench title\nVDD vdd 0 1.2\n"
+
+
+def deck(folder, body):
+    (folder / "unit.sym").write_text(SYMBOL)
+    (folder / "res.sym").write_text(PRIMITIVE)
+    path = folder / "bench.sp"
+    path.write_text(DECK_HEAD + body + ".end\n")
+    return path
+
+
+@pytest.mark.parametrize("body, value", [
+    ("Xdut a b unit m=2\n", "2"),
+    ("xdut a b unit M=1\n", "1"),
+    ("Xdut a b\n+ unit m=4\n", "4"),
+    ("Xdut a b unit w=1u\n+m=3\n", "3"),
+    ("Xdut a b unit params: m=5\n", "5"),
+    ("Xdut a b unit m = 7\n", "7"),
+    (".subckt local a b\nR1 a b 1k\n.ends\nXdut a b local m=6\n", "6"),
+])
+def test_m_on_own_deck_instance_fails(tmp_path, body, value):
+    misses = multiplicity.check_deck(deck(tmp_path, body), tmp_path)
+    print(misses)
+    assert [(miss.name.lower(), miss.value) for miss in misses] == [("xdut", value)]
+
+
+@pytest.mark.parametrize("body", [
+    "Xdut a b unit\n",
+    "XR1 a b sub res w=1u m=4\n",
+    "XM1 d g s b sg13_lv_nmos w=1u l=0.13u m=8\n",
+    "* Xdut a b unit m=2\n",
+    ".control\nlet m = 2\n.endc\n",
+])
+def test_deck_without_own_m_passes(tmp_path, body):
+    assert multiplicity.check_deck(deck(tmp_path, body), tmp_path) == []
+
+
+def test_committed_decks_pass():
+    paths = sorted((ROOT / "benches").glob("*.sp"))
+    assert paths, "no bench deck found"
+    for path in paths:
+        print(f"checking {path.name}")
+        assert multiplicity.check_deck(path, ROOT / "xschem") == []
+
+
+def test_instance_without_subcircuit_fails(tmp_path):
+    with pytest.raises(SchematicError):
+        multiplicity.check_deck(deck(tmp_path, "Xdut m=2\n"), tmp_path)
+
+
+def test_leading_continuation_fails(tmp_path):
+    path = tmp_path / "bench.sp"
+    path.write_text("Bench title\n+ a b unit m=2\n.end\n")
+    with pytest.raises(SchematicError):
+        multiplicity.check_deck(path, tmp_path)
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(SchematicError):
+        multiplicity.check_deck(tmp_path / "none.sp", tmp_path)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a subcircuit from an included file is not read")
+def test_m_on_included_subcircuit_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text(".subckt inc a b\nR1 a b 1k\n.ends\n")
+    path = deck(tmp_path, ".include cells.spice\nXdut a b inc m=2\n")
+    assert [miss.value for miss in multiplicity.check_deck(path, tmp_path)] == ["2"]

@@ -105,16 +105,19 @@ def attributes(text):
     return pairs
 
 
-def read_schematic(path):
-    """Return the instances of an xschem schematic or symbol file and the attributes of its K record."""
-    path = Path(path)
+def read_text(path):
     try:
-        text = path.read_text()
+        return path.read_text()
     except UnicodeDecodeError:
         raise SchematicError(f"{path}: not a text file") from None
     except OSError as error:
         raise SchematicError(f"{path}: {error.strerror}") from None
 
+
+def read_schematic(path):
+    """Return the instances of an xschem schematic or symbol file and the attributes of its K record."""
+    path = Path(path)
+    text = read_text(path)
     records = _records(_tokens(text, path), path)
     if not records or records[0][0] != "v":
         raise SchematicError(f"{path}: no xschem version record; not a schematic")
@@ -174,19 +177,69 @@ def check(path):
     return misses
 
 
+def deck_lines(path):
+    """Return (line number, words) for every element line of a SPICE deck, continuations joined."""
+    path = Path(path)
+    text = read_text(path)
+
+    # skip the title line, comments and control blocks
+    lines, control = [], False
+    for number, line in enumerate(text.splitlines()[1:], start=2):
+        words = re.sub(r"\s*=\s*", "=", line).split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".control":
+            control = True
+        elif words[0].lower() == ".endc":
+            control = False
+        elif control:
+            continue
+        elif words[0].startswith("+"):
+            if not lines:
+                raise SchematicError(f"{path}:{number}: a continuation line with no line before it")
+            lines[-1][1].extend(([words[0][1:]] if words[0] != "+" else []) + words[1:])
+        else:
+            lines.append((number, words))
+    return lines
+
+
+def check_deck(path, symbols):
+    """Return every X line of a deck that gives m= to a subcircuit the deck defines or SYMBOLS holds."""
+    lines = deck_lines(path)
+    local = {words[1] for _, words in lines if words[0].lower() == ".subckt" and len(words) > 1}
+    misses = []
+    for number, words in lines:
+        if not words[0].lower().startswith("x"):
+            continue
+        names = [word for word in words[1:] if "=" not in word and word.lower() != "params:"]
+        if not names:
+            raise SchematicError(f"{path}:{number}: instance {words[0]} names no subcircuit")
+        subcircuit = names[-1]
+        symbol = Path(symbols) / f"{subcircuit}.sym"
+        own = subcircuit in local or (symbol.is_file() and template(symbol) is not None)
+        if not own:
+            continue
+        for word in words[1:]:
+            key, _, value = word.partition("=")
+            if key.lower() == "m":
+                misses.append(Miss(str(path), number, words[0], subcircuit, value))
+    return misses
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m kinvec.checks.multiplicity",
-        description="Fail on any m= given to an instance of the project's own subcircuits.",
+        description="Fail on any m= given to an instance of the project's own subcircuits, in schematics or decks.",
     )
-    parser.add_argument("files", nargs="+", metavar="FILE.sch")
+    parser.add_argument("files", nargs="+", metavar="FILE.sch|FILE.sp")
+    parser.add_argument("--symbols", default="xschem", help="folder of the own symbols that decks instantiate")
     arguments = parser.parse_args(argv)
 
     failed = False
     broken = False
     for path in arguments.files:
         try:
-            misses = check(path)
+            misses = check_deck(path, arguments.symbols) if path.endswith(".sp") else check(path)
         except SchematicError as error:
             print(f"multiplicity: error: {error}", file=sys.stderr, flush=True)
             broken = True

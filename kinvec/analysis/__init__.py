@@ -1,0 +1,5 @@
+# Bench post-processing
+
+
+class AnalysisError(ValueError):
+    pass

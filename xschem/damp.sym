@@ -1,0 +1,51 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -90 60 -90 {}
+L 4 -60 90 60 90 {}
+L 4 -60 -90 -60 90 {}
+L 4 60 -90 60 90 {}
+L 4 -80 -70 -60 -70 {}
+B 5 -82.5 -72.5 -77.5 -67.5 {name=IN_P dir=in}
+T {IN_P} -55 -76 0 0 0.2 0.2 {}
+L 4 -80 -50 -60 -50 {}
+B 5 -82.5 -52.5 -77.5 -47.5 {name=IN_N dir=in}
+T {IN_N} -55 -56 0 0 0.2 0.2 {}
+L 4 -80 -30 -60 -30 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=TRIM0 dir=in}
+T {TRIM0} -55 -36 0 0 0.2 0.2 {}
+L 4 -80 -10 -60 -10 {}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=TRIM1 dir=in}
+T {TRIM1} -55 -16 0 0 0.2 0.2 {}
+L 4 -80 10 -60 10 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=TRIM2 dir=in}
+T {TRIM2} -55 4 0 0 0.2 0.2 {}
+L 4 -80 30 -60 30 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=HALF dir=in}
+T {HALF} -55 24 0 0 0.2 0.2 {}
+L 4 -80 50 -60 50 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=VBG dir=in}
+T {VBG} -55 44 0 0 0.2 0.2 {}
+L 4 -80 70 -60 70 {}
+B 5 -82.5 67.5 -77.5 72.5 {name=VNB dir=in}
+T {VNB} -55 64 0 0 0.2 0.2 {}
+L 4 80 -70 60 -70 {}
+B 5 77.5 -72.5 82.5 -67.5 {name=OUT_P dir=out}
+T {OUT_P} 55 -76 0 1 0.2 0.2 {}
+L 4 80 -50 60 -50 {}
+B 5 77.5 -52.5 82.5 -47.5 {name=OUT_N dir=out}
+T {OUT_N} 55 -56 0 1 0.2 0.2 {}
+L 4 80 -30 60 -30 {}
+B 5 77.5 -32.5 82.5 -27.5 {name=VDD dir=inout}
+T {VDD} 55 -36 0 1 0.2 0.2 {}
+L 4 80 -10 60 -10 {}
+B 5 77.5 -12.5 82.5 -7.5 {name=VSS dir=inout}
+T {VSS} 55 -16 0 1 0.2 0.2 {}
+T {@symname} -40 95 0 0 0.2 0.2 {}
+T {@name} -40 -110 0 0 0.2 0.2 {}

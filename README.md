@@ -34,7 +34,7 @@ make test PYTHON=.venv/bin/python     # schematic and structure checks, pytest, 
 
 ## Cells
 
-Every cell below passes the kit's DRC, LVS against its schematic and extraction in `signoff run signoff/phase_shifter.toml`. The figures are in the run's `build/signoff/phase_shifter/report.json`.
+The first three cells below are laid out, and each passes the kit's DRC, LVS against its schematic and extraction in `signoff run signoff/phase_shifter.toml`. The figures are in the run's `build/signoff/phase_shifter/report.json`. The cells of the signal path after them exist as schematics only, and the block's benches run on their netlist.
 
 ### guard_ring
 
@@ -73,6 +73,79 @@ One pseudo-differential unit of the 4-bit VGA. The main tree is the RF input pai
 
 An input on IN_P pulls current from OUT_N, so the unit inverts. The unit current is set by the input bias that the VGA's mirror gives; the unit itself has no bias device.
 
+### ppf
+
+The polyphase filter in the constant-phase connection. IN_P and IN_N drive the I resistors and the Q capacitors, and the second input of each pair is VSS, so Q leads I by 90 degrees at every frequency and the tuning code moves only the I/Q magnitude ratio. Each R1 is four rppd legs in parallel (448 ohm), each capacitor a cap_cmim of about 100 fF. Three tuning legs per R1, each an rppd in series with an NMOS switch behind a gate resistor, are weighted 1, 2 and 4. While a leg is off, MH grounds its middle node. rhigh resistors hold IN_P and IN_N at 0 V. The study behind these choices is `doc/ppf_study.md`.
+
+| pin | direction | function |
+|---|---|---|
+| IN_P, IN_N | input | RF input at 0 V common mode |
+| PPF0, PPF1, PPF2 | input | tuning bits, weights 1, 2 and 4; high turns a leg on and raises the centre |
+| I_P, I_N, Q_P, Q_N | output | I and Q outputs, Q leading |
+| VDD, VSS | supply | VDD only for the three bit inverters |
+
+### damp
+
+The differential amplifier of one branch. The inputs are AC-coupled through 18 um cap_cmim and biased from VBG through rhigh. The pair (6 x 4 um) sits on a 1.5 mA tail mirrored from IBIAS, and its load is an rppd pair of about 470 ohm that carries all of the DC current. Three binary-weighted trim legs and a half-weight leg (HALF) each add a PMOS switch and an rppd in parallel with the load, returning to VDD through a 30 um cap_cmim, so a trim never moves the output common mode. A higher trim code lowers the gain. The Q amplifier has HALF tied high, which puts TRIM_Q half a step from TRIM_I.
+
+| pin | direction | function |
+|---|---|---|
+| IN_P, IN_N | input | from the PPF |
+| TRIM0, TRIM1, TRIM2 | input | gain trim, weights 1, 2 and 4 |
+| HALF | input | half-step offset leg, tied off in the block |
+| VBG | input | gate bias from the bias cell |
+| VNB | input | tail gate, the IBIAS node |
+| OUT_P, OUT_N | output | to the quadrant switch; an input on IN_P appears inverted on OUT_P |
+| VDD, VSS | supply | |
+
+### quadrant_switch
+
+Four 16 um PMOS pass devices. SIGN low turns on the straight pair, SIGN high the crossed pair, through an own inverter. Their channels sit at the DAMP output common mode, at least 0.73 V at the slow corner (0.737 V at 125 C).
+
+| pin | direction | function |
+|---|---|---|
+| IN_P, IN_N | input | from the DAMP |
+| SIGN | input | low passes straight, high crossed |
+| OUT_P, OUT_N | inout | to the VGA's coupling capacitors |
+| VDD, VSS | supply | |
+
+### vga
+
+Sixteen `vga_unit` instances, each repeated and never given `m=`. Bit k drives 2^k units (x1, x2 and x3, x4 to x7, x8 to x15), and x16 is held off with both switch pairs low. The inputs are AC-coupled through 20 um cap_cmim and biased from VBV through rhigh. Each GAIN bit goes through two own inverters to B and B_N.
+
+| pin | direction | function |
+|---|---|---|
+| IN_P, IN_N | input | from the quadrant switch |
+| GAIN0 to GAIN3 | input | weight bits, high adds the bit's units to the main tree |
+| VBV | input | input bias from the bias cell |
+| OUT_P, OUT_N | inout | into the summing load, shared with the other VGA |
+| VDD, VSS | supply | |
+
+### summing_load
+
+Two rppd loads to VDD, each four legs of 597 ohm in parallel (149 ohm).
+
+| pin | direction | function |
+|---|---|---|
+| OUT_P, OUT_N | inout | block outputs |
+| VDD | supply | top of the loads |
+| VSS | supply | resistor body |
+
+### bias
+
+Mirrors from the 50 uA IBIAS reference. VBV comes from a replica of one side of a VGA unit at 75 uA, whose M9 stands in for the unit's switch so that the replica's input device sees the unit's drain voltage. VBG comes from a replica of one sixth of the DAMP pair on one twelfth of its tail at 125 uA. The DAMP tails take their gate from the IBIAS node.
+
+| pin | direction | function |
+|---|---|---|
+| IBIAS | input | 50 uA sunk into the block |
+| VBG | output | DAMP input bias |
+| VBV | output | VGA input bias |
+| VDD, VSS | supply | |
+
+### phase_shifter
+
+The block, drawn as a schematic. Its ports are those of `doc/phase_shifter.md`, with each bus written bit by bit (PPF0 to PPF2, TRIM_I0 to TRIM_I2, TRIM_Q0 to TRIM_Q2, GAIN_I0 to GAIN_I3, GAIN_Q0 to GAIN_Q3). On the schematic, with the I branch alone at full scale, PPF code 4, trims at code 4 and a 1 V open-circuit differential source of 100 ohm at 5 GHz, the differential output is 0.18 V at the typical corner and 25 C, 0.10 to 0.26 V over the nine corner and temperature points (`ppf` bench of `signoff run`).
+
 ## Layout primitives
 
 A generator script places primitives into a `Cell` and labels its ports:
@@ -100,7 +173,10 @@ cell.write(gds)
 | `kinvec/primitives/guard_ring.py` | closed ptap or ntap ring around a device group |
 | `kinvec/primitives/diffpair.py` | common-centroid pair with end dummies inside a ring |
 | `kinvec/checks/structure.py` | tap ring and dummy check from geometry |
-| `kinvec/checks/multiplicity.py` | refuses m= on instances of the project's own subcircuits |
+| `kinvec/checks/multiplicity.py` | refuses m= on instances of the project's own subcircuits, in schematics and decks |
+| `kinvec/analysis/ppf.py` | image rejection, PPF centre search, I/Q ratio and the calibration choices |
+| `kinvec/analysis/spice_data.py` | reader for ngspice `wrdata` output |
+| `kinvec/spice.py` | ngspice runs at the kit's corners for studies outside signoff |
 
 Routing follows one plan in every row. Gate fingers are joined by a poly strap under the active area, sources and drains go up to Metal2 from their own stripes, drain nets get Metal3 tracks above the row and gate and source nets tracks below it. Nets between rows run on Metal4. A finger must be at least 0.3 um wide for the stripe vias to fit, and the unit count of a pattern must divide the device's fingers.
 
@@ -121,12 +197,33 @@ A missing or unreadable file, or a layout with no MOS finger, is an error (exit 
 
 An instance of one of the project's own subcircuits must never carry `m=`. Repeat the instance instead. The own symbols write only `@name @pinlist @symname`, so xschem leaves an `m=` out of the netlist without a word, and ngspice can drop it as well. `python -m kinvec.checks.multiplicity FILE.sch ...` reads each schematic and fails (exit 1) on any `m` attribute (`m=1` included) of an instance whose symbol is a `type=subcircuit` symbol in the schematic's own folder, or on an `m` in such a symbol's template. `m=` on a kit device is fine. A missing file, or one that is not an xschem file (no version record, an unclosed brace, an instance without its placement), is an error (exit 2).
 
+A file ending in `.sp` is read as a SPICE deck instead. Every `X` line, with its continuation lines, that names a subcircuit with an own `type=subcircuit` symbol in `--symbols` (default `xschem/`) must carry no `m`. `make check-schematics` reads every schematic and every bench deck.
+
+## Benches and studies
+
+The benches that `signoff run` runs are ngspice decks in `benches/`. Each instantiates `phase_shifter`, drives IN_P and IN_N from a 100 ohm differential source at 0 V through 8 pF per side, loads each output with 100 fF, and steps its codes with `alter` in one single-threaded ngspice process.
+
+| bench | content | prints |
+|---|---|---|
+| `ppf` | I-only and Q-only output vectors of every PPF code from 1.5 to 20 GHz (405 log points), trims at code 4; `benches/ppf_post.py` finds each centre with `kinvec/analysis/ppf.py` | centre_low_ghz, centre_high_ghz, centre_step_ratio, and each code's centre |
+| `supply` | the DC operating point of six states, each with both trims at 0 and at 7 | idd_ma for every state; the row judges each |
+
+Two make targets run studies outside CI on the schematic netlist, with the runner `kinvec/spice.py`, and write reports that say they are generated:
+
+| target | runs | report |
+|---|---|---|
+| `make ppf-study` | the PPF outputs in both connections and the DAMP trims at the nine corner and temperature points | `doc/ppf_study_tables.md` |
+| `make characterise` | the `ppf`, `supply` and unit-current benches at the MOS corners sf and fs | `doc/characterise.md` |
+
 ## Documents
 
 | file | content |
 |---|---|
 | `doc/phase_shifter.md` | the block, its ports, the rules for integrators, calibration and benches |
 | `doc/design_review.rst` | every finding of the plan's design review with its severity, fix and covering test or run |
+| `doc/ppf_study.md` | the PPF study: the choice of connection, its figures and the commands that made them |
+| `doc/ppf_study_tables.md` | generated by `make ppf-study` |
+| `doc/characterise.md` | generated by `make characterise` |
 | `doc/misses.md` | known weaknesses of the project's own checks |
 
 ## Sign-off status

@@ -2,7 +2,9 @@
 
 A case that one of the project's own checks gets wrong stays in the tests as an expected failure and is listed here, so that CI prints it without failing on it.
 
-No case is known to fail today.
+| case | test | why |
+|---|---|---|
+| `m=` on an instance of a subcircuit that a deck takes from an `.include` file | `tests/test_multiplicity.py::test_m_on_included_subcircuit_fails` | the deck check reads the deck alone; no bench includes an own netlist today, because signoff supplies the cells |
 
 ## Structure check
 
@@ -17,4 +19,4 @@ The structure check once missed the following cases, and each is now a passing t
 
 ## Multiplicity check
 
-The check reads xschem schematics only. An `m=` on an `X` line of a SPICE deck written without xschem is not seen, and no such deck exists yet, so the benches that bring the first deck must either netlist from xschem or extend the check to decks. An own symbol counts as own only when it lies in the schematic's own folder, which holds for every schematic under `xschem/`.
+The check reads xschem schematics and SPICE decks (`.sp`). In a deck it knows a subcircuit as own by a `type=subcircuit` symbol of the same name in `xschem/` or by a `.subckt` in the deck itself. A subcircuit that a deck pulls in with `.include` or `.lib` is not read, and a kit subcircuit is not meant to be. In a schematic an own symbol counts as own only when it lies in the schematic's own folder, which holds for every schematic under `xschem/`. A deck file whose name does not end in `.sp` is read as a schematic and refused as garbled, which fails safe.

@@ -1,6 +1,6 @@
 # Phase shifter
 
-The phase shifter splits a differential RF input into I and Q with a tunable RC polyphase filter (PPF), amplifies each branch in a differential amplifier (DAMP), selects its sign in a quadrant switch, weights it with a 4-bit VGA and sums both currents into a resistive load. Ten bits (SIGN_I, SIGN_Q, GAIN_I, GAIN_Q) select one of 1024 states. PPF and TRIM bits are calibration settings. The cells built so far are listed in the README. The block itself is not laid out yet, and its rows stand on the pending list.
+The phase shifter splits a differential RF input into I and Q with a tunable RC polyphase filter (PPF), amplifies each branch in a differential amplifier (DAMP), selects its sign in a quadrant switch, weights it with a 4-bit VGA and sums both currents into a resistive load. Ten bits (SIGN_I, SIGN_Q, GAIN_I, GAIN_Q) select one of 1024 states. PPF and TRIM bits are calibration settings. Every cell of the signal path is drawn as a schematic, and the README describes each. The block itself is not laid out yet, and its rows stand on the pending list.
 
 ## Ports
 
@@ -10,10 +10,12 @@ The phase shifter splits a differential RF input into I and Q with a tunable RC 
 | OUT_P, OUT_N | output | RF output, summed into the internal load |
 | VDD, VSS | supply | 1.2 V nominal |
 | IBIAS | input | 50 uA reference current sunk into the block |
-| PPF[2:0] | input | PPF centre tuning, binary weighted |
-| TRIM_I[2:0], TRIM_Q[2:0] | input | DAMP gain trims |
-| SIGN_I, SIGN_Q | input | quadrant bits |
+| PPF[2:0] | input | PPF centre tuning, binary weighted; a higher code raises the centre |
+| TRIM_I[2:0], TRIM_Q[2:0] | input | DAMP gain trims; a higher code lowers the gain |
+| SIGN_I, SIGN_Q | input | quadrant bits, low is positive |
 | GAIN_I[3:0], GAIN_Q[3:0] | input | VGA weights |
+
+The schematic writes each bus bit by bit, PPF0 to PPF2 and so on, with bit 0 the least significant.
 
 ## Rules for integrators
 
@@ -25,11 +27,11 @@ Calibrate at the operating frequency. In the constant-phase connection the I/Q m
 
 The PPF is driven in the constant-phase connection, so its outputs stay in quadrature over frequency and the tuning code moves only the I/Q magnitude ratio. The DAMP trims then equalise the two magnitudes.
 
-The code spacing of the PPF must follow the resistor corner, not the transistor corner. Bare binary-weighted triode devices are up to three times stronger at the fast corner, which stretches the first code step to 30 to 60 % and leaves too much for the trims. Each tuning device therefore gets a series rppd leg resistor that dominates its conductance, or its gate is driven from a replica that holds one leg at a fixed ratio to an rppd reference. Adjacent centres must be at most 15 % apart at every corner and temperature, and the PPF bench prints the largest ratio between them.
+The code spacing of the PPF must follow the resistor corner, not the transistor corner. Bare binary-weighted triode devices are up to three times stronger at the fast corner, which stretches the first code step to 30 to 60 % and leaves too much for the trims. Each tuning device therefore has a series rppd leg resistor that dominates its conductance. Adjacent centres must be at most 15 % apart at every corner and temperature, and the PPF bench prints the largest ratio between them (at most 1.141 on the schematic). While a leg is off, a shunt NMOS grounds the node between its resistor and its switch, because the off switch would otherwise couple a capacitance across R1 and turn the I/Q phase by up to 4 degrees. `doc/ppf_study.md` gives the figures.
 
-The trims must not turn the branch phase. Each DAMP output drives fifteen VGA input gates, about 150 fF per side, so its load pole sits near the band, and a trim that changes only the load conductance turns the branch by about 6.6 p degrees per dB, where p = wC/G at the load. Either a capacitance is switched with each trim leg in proportion to its conductance, so that the load time constant stays fixed, or p is kept at 0.3 or below at 6 GHz. Calibration compares magnitudes only and cannot see such a rotation, so the constellation bench prints the I/Q phase difference after calibration. The design target is 1 degree at 4, 5 and 6 GHz.
+The trims must not turn the branch phase. Each DAMP output drives fifteen VGA input gates, about 150 fF per side, so its load pole sits near the band, and a trim that changes only the load conductance turns the branch by about 6.6 p degrees per dB, where p = wC/G at the load. Either a capacitance is switched with each trim leg in proportion to its conductance, so that the load time constant stays fixed, or p is kept at 0.3 or below at 6 GHz. In the DAMP the switched capacitance is the channel of each leg's PMOS switch, which comes and goes with the leg, and the legs return to VDD through a capacitor, so they carry no DC and a trim leaves the output common mode alone. A trim step turns the branch by at most 0.42 degrees at 4 GHz and 0.21 degrees at 5 GHz over the corners. Calibration compares magnitudes only and cannot see such a rotation, so the constellation bench prints the I/Q phase difference after calibration. The design target is 1 degree at 4, 5 and 6 GHz.
 
-TRIM_Q's range is centred half a step away from TRIM_I's. With equal steps of about 0.43 dB the I/Q difference could otherwise move only in 0.43 dB steps, and the offset halves the residual without another bit.
+TRIM_Q's range is centred half a step away from TRIM_I's. With equal steps of about 0.5 dB the I/Q difference could otherwise move only in whole steps, and the offset halves the residual without another bit. The Q DAMP has a half-weight leg switched on for this, so with both trims at code 4 the Q branch is about 0.25 dB below the I branch. The PPF centre, which is measured at those trims, therefore reads about 3 % higher at the block output than at the filter.
 
 ## Calibration
 
@@ -47,8 +49,12 @@ That is 34 runs: 16 PPF, 8 + 8 trim and 2 confirmation.
 
 The constellation bench reads the operating frequency from the parameter `freq_ghz`, which a bench command gets as `SIGNOFF_FREQ_GHZ`, and uses 5 GHz when it is not set. It calibrates at that frequency. The rows rms_phase_error and rms_amplitude_error run it at 5 GHz, and the band-edge rows rms_phase_error_band_edges and rms_amplitude_error_band_edges at 4 and 6 GHz, each under the same RMS limits. signoff runs every `at` combination as its own invocation, so no run is shared between frequencies. The band-edge rows are measured on the schematic together with the 5 GHz rows. Each is narrowed from `ROW*` to `ROW` in the pending list when its schematic item passes, and otherwise stays pending with its best figure.
 
+The `ppf` bench sweeps the I-only (a = 15, b = 0) and Q-only (a = 0, b = 15) outputs of every PPF code from 1.5 to 20 GHz with both trims at code 4, and `benches/ppf_post.py` finds each code's centre as the peak of the image rejection. The `supply` bench takes the DC operating point of six states, each with both trims at 0 and at 7, and the row judges every one. That is the average current with no RF applied. The current under a large input is left to the compression bench.
+
 Every bench runs one ngspice process per invocation and steps its codes inside that process with `alter`, because the setup of an extracted netlist costs several seconds per process. A short-form point is `ac` alone, since `ac` solves its own operating point again after an `op`. The cost of one point on an extracted netlist is measured, first on the extracted VGA.
 
-## Characterisation over mismatch
+## Characterisation
 
-The I/Q imbalance rows use the full-scale codes only, where every unit of a VGA adds up, so an error between bits is not seen there. `make characterise` also runs the 64 constellation states on each of the 30 calibrated mismatch samples and lists every sample that misses 2.5 degrees or 0.4 dB RMS.
+`make characterise` runs the `ppf` and `supply` benches, and a check of each VGA unit's current against its bias replica, at the MOS corners sf and fs, and writes `doc/characterise.md` with every miss.
+
+The I/Q imbalance rows use the full-scale codes only, where every unit of a VGA adds up, so an error between bits is not seen there. Once the mismatch bench exists, `make characterise` will also run the 64 constellation states on each of the 30 calibrated mismatch samples and list every sample that misses 2.5 degrees or 0.4 dB RMS.
