@@ -95,7 +95,7 @@ The differential amplifier of one branch. The inputs are AC-coupled through 18 u
 | HALF | input | half-step offset leg, tied off in the block |
 | VBG | input | gate bias from the bias cell |
 | VNB | input | tail gate, the IBIAS node |
-| OUT_P, OUT_N | output | to the quadrant switch; an input on IN_P appears inverted on OUT_P |
+| OUT_P, OUT_N | output | to the quadrant switch; M1 on IN_P drains OUT_N, so OUT_P - OUT_N follows IN_P - IN_N |
 | VDD, VSS | supply | |
 
 ### quadrant_switch
