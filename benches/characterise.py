@@ -81,7 +81,7 @@ def report(results, bounds, found):
         for corner in CORNERS:
             for temp in TEMPS:
                 values = next(v for b, c, t, v in results if (b, c, t) == (bench, corner, temp))[name]
-                worst = max(values) if "max" in bounds.get(figure, {"max": 0}) else min(values)
+                worst = min(values) if "min" in bounds.get(figure, {}) else max(values)
                 cells.append(f"{worst:.4g}")
         bound = " ".join(f"{key} {value:g}" for key, value in bounds.get(figure, {}).items()) or "reported"
         out.append(f"| {figure} | " + " | ".join(cells) + f" | {bound} |")

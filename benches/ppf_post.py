@@ -12,11 +12,11 @@ from kinvec.analysis.spice_data import read_complex  # noqa: E402
 CODES = range(8)
 
 
-def centres(folder):
+def centres(folder, prefix="ppf_"):
     found = []
     for code in CODES:
-        freqs, v_i = read_complex(folder / f"ppf_i{code}")
-        freqs_q, v_q = read_complex(folder / f"ppf_q{code}")
+        freqs, v_i = read_complex(folder / f"{prefix}i{code}")
+        freqs_q, v_q = read_complex(folder / f"{prefix}q{code}")
         if freqs != freqs_q:
             raise AnalysisError(f"code {code}: the I and Q sweeps have different frequencies")
         found.append(find_centre(freqs, v_i, v_q))

@@ -9,7 +9,7 @@ import pytest
 from kinvec.analysis import AnalysisError
 from kinvec.analysis.ppf import log_sweep
 from kinvec.spice import SimulationError
-from tests.conftest import CASES, ROOT
+from tests.conftest import ROOT
 
 sys.path.insert(0, str(ROOT / "benches"))
 import characterise  # noqa: E402
@@ -93,15 +93,21 @@ def test_post_fails_on_short_sweep(tmp_path):
 
 # constant-amplitude rewiring of the ppf subcircuit
 
-NETLIST = (CASES / "ppf_connection.spice").read_text()
+PPF_NETLIST = ROOT / "build" / "netlist" / "ppf.spice"
+
+
+@pytest.fixture(scope="module")
+def netlist():
+    assert PPF_NETLIST.is_file(), f"{PPF_NETLIST} is missing; run make netlist first"
+    return PPF_NETLIST.read_text()
 
 
 def nodes(text, name):
     return next(line.split() for line in text.splitlines() if line.split()[:1] == [name])
 
 
-def test_constant_amplitude_rewires_the_second_inputs():
-    text = ppf_study.constant_amplitude(NETLIST)
+def test_constant_amplitude_rewires_the_second_inputs(netlist):
+    text = ppf_study.constant_amplitude(netlist)
     assert nodes(text, "XR2")[1:4] == ["IN_P", "Q_P", "VSS"]
     assert nodes(text, "XRL42")[1:4] == ["IN_N", "X42", "VSS"]
     assert nodes(text, "XC1")[1:3] == ["I_P", "IN_N"]
@@ -113,14 +119,14 @@ def test_constant_amplitude_rewires_the_second_inputs():
     assert nodes(text, "XRB1")[1:4] == ["IN_P", "VSS", "VSS"]
 
 
-def test_constant_amplitude_needs_every_instance():
+def test_constant_amplitude_needs_every_instance(netlist):
     with pytest.raises(AnalysisError, match="XRL41"):
-        ppf_study.constant_amplitude(NETLIST.replace("XRL41 ", "XRL99 "))
+        ppf_study.constant_amplitude(netlist.replace("XRL41 ", "XRL99 "))
 
 
-def test_constant_amplitude_refuses_an_unexpected_net():
+def test_constant_amplitude_refuses_an_unexpected_net(netlist):
     with pytest.raises(AnalysisError, match="XC1"):
-        ppf_study.constant_amplitude(NETLIST.replace("XC1 I_P VSS", "XC1 I_P IN_N"))
+        ppf_study.constant_amplitude(netlist.replace("XC1 I_P VSS", "XC1 I_P IN_N"))
 
 
 def test_trim_run_with_missing_points_fails(tmp_path):
