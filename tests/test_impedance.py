@@ -1,17 +1,34 @@
 # Output impedance change
 import math
+import shutil
+import subprocess
+import sys
 import tomllib
 
 import pytest
 
+from kinvec import spice
 from kinvec.analysis import AnalysisError
 from kinvec.analysis.impedance import CODES, label, read_zout, zout_change_pct
 from tests.conftest import CASES, ROOT
+
+FREQ = 5e9
 
 
 def limit():
     rows = tomllib.loads((ROOT / "signoff" / "phase_shifter.limits.toml").read_text())["spec"]
     return next(row["max"] for row in rows if row["figure"] == "impedance.zout_change_pct")
+
+
+def run_post(folder):
+    command = [sys.executable, str(ROOT / "benches" / "impedance_post.py")]
+    print("running " + " ".join(command) + f" on {folder}")
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
+
+
+def printed(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
 
 
 # figure from known impedances
@@ -87,3 +104,59 @@ def test_bad_line_fails(tmp_path, line, message):
     with pytest.raises(AnalysisError, match=message) as error:
         read_zout(tmp_path / "run.log")
     print(error.value)
+
+
+# post-processing script
+
+def test_post_prints_the_figure(tmp_path):
+    shutil.copy(CASES / "impedance_good.txt", tmp_path / "run.log")
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = printed(result.stdout)
+    expected = 100 * 8.5 / abs(180.5 - 140j)
+    print(f"zout_change_pct {found['zout_change_pct']}, by hand {expected:.4f}")
+    assert found["zout_change_pct"] == pytest.approx(expected, abs=1e-4)
+    assert found["z_code_a15b15_ohm"] == pytest.approx(abs(189 - 140j), abs=1e-4)
+    assert len(found) == len(CODES) + 1
+
+
+@pytest.mark.parametrize("name", ["impedance_garbled.txt", "impedance_missing.txt"])
+def test_post_fails_on_a_bad_log(tmp_path, name):
+    shutil.copy(CASES / name, tmp_path / "run.log")
+    result = run_post(tmp_path)
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert "impedance_post" in result.stderr and "zout_change_pct" not in result.stdout
+
+
+def test_post_fails_without_a_log(tmp_path):
+    result = run_post(tmp_path)
+    assert result.returncode != 0 and "no such file" in result.stderr
+
+
+# bench on a network of known impedance
+
+def network(gain_i, gain_q):
+    """150 ohm per side, 100 fF across, and 10 uS per GAIN_I step and 20 uS per GAIN_Q step across."""
+    admittance = 1 / 300 + 1e-5 * (gain_i + 2 * gain_q) + 2j * math.pi * FREQ * 100e-15
+    return 1 / admittance
+
+
+def test_bench_against_the_closed_form(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    spice.run_deck(ROOT / "benches" / "impedance.sp", CASES / "impedance_network.spice", tmp_path, "typical", 25)
+
+    # compare every code, real and imaginary parts apart
+    found = read_zout(tmp_path / "run.log")
+    for gain_i, gain_q in CODES:
+        value, expected = found[label(gain_i, gain_q)], network(gain_i, gain_q)
+        print(f"{label(gain_i, gain_q)}: {value:.3f} ohm, closed form {expected:.3f} ohm")
+        assert value.real == pytest.approx(expected.real, rel=0.01)
+        assert value.imag == pytest.approx(expected.imag, rel=0.01)
+
+    # the figure from the post-processing
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    expected = zout_change_pct([network(*code) for code in CODES])
+    print(f"zout_change_pct {printed(result.stdout)['zout_change_pct']}, closed form {expected:.4f}")
+    assert printed(result.stdout)["zout_change_pct"] == pytest.approx(expected, rel=0.01)
