@@ -18,7 +18,7 @@ DRAWINGS := $(wildcard xschem/*.sch xschem/*.sym)
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 export KLAYOUT_PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlist layout check check-schematics test pytest signoff ppf-study characterise clean
+.PHONY: all netlist layout check check-schematics test pytest signoff ppf-study characterise constellation clean
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -57,12 +57,16 @@ check-schematics:
 pytest:
 	$(PYTHON) -m pytest -rxX tests
 
-# PPF study and cross-corner characterisation, outside CI; both write reports in doc/
+# Studies outside CI; each writes its report in doc/
 ppf-study: $(BUILD)/netlist/phase_shifter.spice
 	$(PYTHON) benches/ppf_study.py
 
 characterise: $(BUILD)/netlist/phase_shifter.spice
 	$(PYTHON) benches/characterise.py
+
+# Every state at every corner, with the plot and the impedance of every VGA code
+constellation: $(BUILD)/netlist/phase_shifter.spice $(BUILD)/netlist/vga_unit.spice
+	$(PYTHON) benches/constellation_full.py
 
 signoff: all
 	$(SIGNOFF) run signoff/phase_shifter.toml

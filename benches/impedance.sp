@@ -58,18 +58,20 @@ compose gain_i values 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 15 0
 compose gain_q values 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 0 15
 
 * print the impedance V(OUT_P) - V(OUT_N) of every code at 5 GHz
-foreach state 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
+let state = 0
+while state < length(const.gain_i)
   foreach bit 0 1 2 3
-    alter vgi$bit dc = (floor(const.gain_i[$state] / 2^$bit) % 2) * $high
-    alter vgq$bit dc = (floor(const.gain_q[$state] / 2^$bit) % 2) * $high
+    alter vgi$bit dc = (floor(const.gain_i[state] / 2^$bit) % 2) * $high
+    alter vgq$bit dc = (floor(const.gain_q[state] / 2^$bit) % 2) * $high
   end
   ac lin 1 5e9 5e9
-  let code_i = const.gain_i[$state]
-  let code_q = const.gain_q[$state]
+  let code_i = const.gain_i[state]
+  let code_q = const.gain_q[state]
   let z_re = real(v(outp) - v(outn))
   let z_im = imag(v(outp) - v(outn))
   echo "zout $&code_i $&code_q $&z_re $&z_im"
   destroy all
+  let state = state + 1
 end
 .endc
 .end

@@ -35,7 +35,7 @@ First round
      - In the constant-phase connection the phase is 90 degrees at every code while the magnitude ratio moves by 6.4 dB, so choosing by phase left up to 5.7 dB for a 1 dB trim and 4.6 degrees RMS phase error.
      - high
      - The PPF code is chosen by the I-only/Q-only magnitude ratio nearest 0 dB, then the trims by magnitude, with the tie rule of R13.
-     - None yet. The calibration analysis test with eight codes of equal phase and unequal magnitude comes with the constellation bench in step 2. The constellation rows are pending.
+     - ``tests/test_constellation.py``: eight codes of equal phase and magnitudes from +1.6 to -4.8 dB give the code nearest 0 dB in both orders, a tie takes the lower code, and the bench's calibration picks the same on a model block. The ``constellation`` bench prints ppf_code, trim_i_code and trim_q_code in every ``signoff run``.
    * - R3
      - PPF search window too narrow
      - Centres near 2.9 GHz (slow, all off) and 11 to 13 GHz (fast, all on) fell outside 3 to 8 GHz, and the parabola read a wrapped index.
@@ -83,7 +83,7 @@ First round
      - Counted at 0.5 s per op plus AC point, the plan's benches came to 156 CPU-minutes, about 93 minutes of sign-off on 2 cores.
      - medium
      - Calibration in 34 runs, compression as one stepped transient per corner, two-tone at two powers, and a budget of 60 minutes on 2 cores and 20 on 8.
-     - CI wall time in every closing note. The ``ppf`` and ``supply`` benches run on the schematic now, and the constellation, impedance and extracted benches are not written yet.
+     - CI wall time in every closing note. The ``ppf``, ``supply``, ``constellation`` and ``impedance`` benches run on the schematic, the constellation bench with 34 calibration runs and 64 states per invocation (about 19 s on one core at typical). The extracted benches are not written yet.
 
 Second round
 ------------
@@ -103,13 +103,13 @@ Second round
      - In the constant-phase connection abs(V_Q/V_I) follows f/fc, so 5 GHz settings leave -1.9 dB at 4 GHz and +1.6 dB at 6 GHz, which alone gives 4.5 and 3.7 degrees RMS against 2.5, while every row passed.
      - high
      - The constellation bench reads ``freq_ghz`` and calibrates at that frequency. The locked rows rms_phase_error_band_edges and rms_amplitude_error_band_edges run it at 4 and 6 GHz.
-     - The band-edge rows in every ``signoff run``, once the constellation bench exists in step 2. Both rows are pending.
+     - The band-edge rows in every ``signoff run``: on the schematic at most 0.76 degrees and 0.137 dB RMS at 4 and 6 GHz (fast, -40 C, 4 GHz), calibrated at each (``doc/constellation.md``). The extracted items stay pending until the block is laid out.
    * - S2
      - RF inputs need 0 V common mode
      - A DC-coupled driver at 0.6 V turns the tuning devices on the driven PPF inputs nearly off at the slow corner while the undriven side stays on, so I and Q sit about 17 degrees from quadrature, which no trim corrects.
      - high
      - IN_P and IN_N are AC-coupled outside the block through at least 8 pF per side. The benches include those capacitors, and the block's description states the rule.
-     - The ``ppf`` bench and the PPF study drive IN_P and IN_N from a 100 ohm differential source through 8 pF per side. The constellation bench of step 2 is owed. ``unbuilt:cell:ppf`` carries the case until the PPF is laid out.
+     - The ``ppf``, ``constellation`` and ``impedance`` benches and the PPF study drive IN_P and IN_N from a 100 ohm differential source through 8 pF per side. ``unbuilt:cell:ppf`` carries the case until the PPF is laid out.
    * - S3
      - Mismatch bench blind to errors between VGA bits
      - Bit 8 12 % low and the other units 13.7 % high keep full scale at 15, so both imbalance figures read zero, yet state (8, 7) lands at 48.5 instead of 41.2 degrees.
@@ -121,7 +121,7 @@ Second round
      - 15 VGA gates load each DAMP output with about 150 fF, so p = wC/G is about 1.2 and a trim turns the branch phase by about 7.6 degrees per dB. At fast, 1 dB of trim gives 7.9 degrees of quadrature error, 2.75 degrees RMS, which magnitude-only calibration cannot see.
      - high
      - Phase-neutral trims (a capacitance switched with each leg's conductance) or p at most 0.3 at 6 GHz. The constellation bench prints the I/Q phase difference after calibration, with a design target of 1 degree at 4, 5 and 6 GHz.
-     - Partly. The trim legs of the DAMP return to VDD through a capacitor, so they carry no DC, and each leg's PMOS channel capacitance comes in with its conductance. ``make ppf-study`` gives at most 0.42 degrees per trim step at 4 GHz and 0.21 at 5 GHz over the nine points. The printed I/Q phase after calibration comes with the constellation bench, and the constellation rows are pending.
+     - Partly. The trim legs of the DAMP return to VDD through a capacitor, so they carry no DC, and each leg's PMOS channel capacitance comes in with its conductance. ``make ppf-study`` gives at most 0.42 degrees per trim step at 4 GHz and 0.21 at 5 GHz over the nine points. The ``constellation`` bench prints iq_phase_error_deg after calibration in every ``signoff run``. On the schematic it is within 0.64 degrees at 5 GHz and 0.94 at 6 GHz, but reaches -1.92 degrees at 4 GHz (fast, -40 C) and -1.38 (fast, 125 C), where calibration takes TRIM_Q four steps from code 4. That misses the 1 degree design target, while the RMS rows pass there at 0.76 degrees.
    * - R12
      - PPF code steps too coarse at fast
      - Bare binary triode devices are 1.5 to 3 times stronger at fast, so with the fast all-off centre at 4.5 GHz code 1 lands at 5.8 to 7.2 GHz and leaves 0.9 to 2.2 dB for the trims.
@@ -133,10 +133,10 @@ Second round
      - Equal 0.43 dB steps move the I/Q difference only in 0.43 dB multiples and leave 0.21 dB, and eight pairs (k, k) tie at zero and let the common DAMP gain wander by 3 dB.
      - medium
      - TRIM_Q's range is offset from TRIM_I's by half a step. The code and both trims are chosen together by predicted difference, ties going to the trims nearest code 4, then the lower TRIM_I, then the lower code, and two runs confirm the choice.
-     - None yet. Calibration analysis tests with ties given in both orders, and the printed confirmed difference, come with the constellation bench in step 2.
+     - ``tests/test_constellation.py``: ties between trim distances, between TRIM_I values and between codes, each with the codes given in both orders, and a behavioural block run through the bench's decks in ngspice that ties four settings and must pick TRIM_I 4. The ``constellation`` bench prints confirmed_difference_db in every ``signoff run`` (within 0.04 dB on the schematic).
    * - R14
      - Bench budget does not close
      - Each ``at`` combination is its own invocation, so 2592 constellation runs, 960 mismatch, 1056 resolution and 1026 fault re-runs come to about 78 CPU-minutes at 10 ms per solve, 39 minutes on 2 cores before DRC, LVS and extraction.
      - medium
      - One ngspice process per invocation stepping its codes with alter, ``ac`` alone (KLU where it agrees with the default solver), a coarse PPF sweep with bounded refinement, and two tones at 4.9 and 5.1 GHz.
-     - None yet. The per-run cost of one AC point on the extracted VGA is timed with the VGA layout in step 3, and CI is timed on two cores once the block is extracted in step 5.
+     - Partly. The ``constellation`` and ``impedance`` benches step their codes with ``alter`` and run ``ac`` alone. The constellation bench needs three ngspice processes per invocation, because Python chooses the PPF code and then the trims between them, which on the extracted block adds about 8 s to each of its 27 invocations. The per-run cost of one AC point on the extracted VGA is timed with the VGA layout in step 3, and CI is timed on two cores once the block is extracted in step 5.

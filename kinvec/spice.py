@@ -57,18 +57,23 @@ def run_deck(deck, netlist, folder, corner, temp, kit=KIT):
     title, _, body = deck.read_text().partition("\n")
 
     # write the run's deck, with the corner's models and the cells ahead of the body
-    folder.mkdir(parents=True, exist_ok=True)
     text = "\n".join([title, header(corner, temp, kit), f".include {netlist.resolve()}", body])
-    (folder / "run.sp").write_text(text)
+    print(f"running {deck.name} at {corner} {temp} C in {folder}")
+    return run_text(text, folder, "run", kit)
+
+
+def run_text(text, folder, name, kit=KIT):
+    """Run the deck TEXT as NAME.sp in FOLDER with one single-threaded ngspice; return the log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
     shutil.copy(kit_path(kit) / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
 
-    # run one single-threaded ngspice in the folder
-    print(f"running {deck.name} at {corner} {temp} C in {folder}")
     environment = dict(os.environ, PDK=kit, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
+    (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited with {result.returncode} in {folder}:\n{log[-2000:]}")
     errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]

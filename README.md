@@ -60,7 +60,7 @@ The example cell of the differential pair primitive. XM1 and XM2 (sg13_lv_nmos, 
 
 ### vga_unit
 
-One pseudo-differential unit of the 4-bit VGA. The main tree is the RF input pair XM1 and XM2 under the switch pair XM3 and XM4. The dummy tree is the input pair XM5 and XM6, biased without RF, under the switch pair XM7 and XM8. Both trees drain into OUT_P and OUT_N, so each unit always has one switch pair on and the output impedance and DC current do not depend on the bit. Each pair is a common-centroid diffpair in its own ring, and the four rings share their sides.
+One pseudo-differential unit of the 4-bit VGA. The main tree is the RF input pair XM1 and XM2 under the switch pair XM3 and XM4. The dummy tree is the input pair XM5 and XM6, biased without RF, under the switch pair XM7 and XM8. Both trees drain into OUT_P and OUT_N, so each unit always has one switch pair on, and its own output admittance and DC current do not depend on the bit (3.34 uS and 2.72 fF differential at 5 GHz at the typical corner and 25 C in both states, `make constellation`). Each pair is a common-centroid diffpair in its own ring, and the four rings share their sides.
 
 | pin | direction | function |
 |---|---|---|
@@ -144,7 +144,7 @@ Mirrors from the 50 uA IBIAS reference. VBV comes from a replica of one side of 
 
 ### phase_shifter
 
-The block, drawn as a schematic. Its ports are those of `doc/phase_shifter.md`, with each bus written bit by bit (PPF0 to PPF2, TRIM_I0 to TRIM_I2, TRIM_Q0 to TRIM_Q2, GAIN_I0 to GAIN_I3, GAIN_Q0 to GAIN_Q3). On the schematic, with the I branch alone at full scale, PPF code 4, trims at code 4 and a 1 V open-circuit differential source of 100 ohm at 5 GHz, the differential output is 0.18 V at the typical corner and 25 C, 0.10 to 0.26 V over the nine corner and temperature points (`ppf` bench of `signoff run`).
+The block, drawn as a schematic. Its ports are those of `doc/phase_shifter.md`, with each bus written bit by bit (PPF0 to PPF2, TRIM_I0 to TRIM_I2, TRIM_Q0 to TRIM_Q2, GAIN_I0 to GAIN_I3, GAIN_Q0 to GAIN_Q3). On the schematic, with the I branch alone at full scale, PPF code 4, trims at code 4 and a 1 V open-circuit differential source of 100 ohm at 5 GHz, the differential output is 0.18 V at the typical corner and 25 C, 0.10 to 0.26 V over the nine corner and temperature points (`ppf` bench of `signoff run`). After calibration the short-form constellation on the schematic is within 0.76 degrees and 0.14 dB RMS at 4, 5 and 6 GHz at every corner and temperature, every ring down to 8 dB meets both RMS limits, and the output impedance changes by at most 2.6 % over the VGA codes. `doc/constellation.md` gives the figures and the runs that made them.
 
 ## Layout primitives
 
@@ -207,13 +207,16 @@ The benches that `signoff run` runs are ngspice decks in `benches/`. Each instan
 |---|---|---|
 | `ppf` | I-only and Q-only output vectors of every PPF code from 1.5 to 20 GHz (405 log points), trims at code 4; `benches/ppf_post.py` finds each centre with `kinvec/analysis/ppf.py` | centre_low_ghz, centre_high_ghz, centre_step_ratio, and each code's centre |
 | `supply` | the DC operating point of six states, each with both trims at 0 and at 7 | idd_ma for every state; the row judges each |
+| `constellation` | a bench command, `benches/constellation.py`: 34 calibration runs and the 64 short-form states at `freq_ghz` (5 GHz unless set), in three ngspice processes; Python picks the setting between them with `kinvec/analysis/constellation.py` | rms_phase_error_deg, rms_amplitude_error_db, amplitude_range_db, the chosen codes, the confirmed I/Q difference and phase, and each ring's RMS errors |
+| `impedance` | the differential output impedance at 5 GHz of 18 VGA codes with the input terminated and no next-stage load; `benches/impedance_post.py` | zout_change_pct and each code's magnitude |
 
-Two make targets run studies outside CI on the schematic netlist, with the runner `kinvec/spice.py`, and write reports that say they are generated:
+Three make targets run studies outside CI on the schematic netlist, with the runner `kinvec/spice.py`, and write reports that say they are generated:
 
 | target | runs | report |
 |---|---|---|
 | `make ppf-study` | the PPF outputs in both connections and the DAMP trims at the nine corner and temperature points | `doc/ppf_study_tables.md` |
 | `make characterise` | the `ppf`, `supply` and unit-current benches at the MOS corners sf and fs | `doc/characterise.md` |
+| `make constellation` | all 1024 states, the impedance of all 256 VGA codes and the VGA unit's output admittance (`benches/unit_admittance.sp`) at the nine corner and temperature points | `doc/constellation_tables.md`, `doc/constellation.png` |
 
 ## Documents
 
@@ -224,6 +227,8 @@ Two make targets run studies outside CI on the schematic netlist, with the runne
 | `doc/ppf_study.md` | the PPF study: the choice of connection, its figures and the commands that made them |
 | `doc/ppf_study_tables.md` | generated by `make ppf-study` |
 | `doc/characterise.md` | generated by `make characterise` |
+| `doc/constellation.md` | the constellation and output impedance benches, their figures and the commands that made them |
+| `doc/constellation_tables.md`, `doc/constellation.png` | generated by `make constellation` |
 | `doc/misses.md` | known weaknesses of the project's own checks |
 
 ## Sign-off status

@@ -40,18 +40,20 @@ Calibration runs at the operating frequency with only the I branch on (a = 15, b
 1. Run the eight PPF codes with both trims at code 4.
 2. At the code nearest balance, sweep TRIM_I with the I branch on and TRIM_Q with the Q branch on.
 3. Predict the I/Q magnitude difference in dB of every (code, TRIM_I, TRIM_Q) as the code's difference plus the two trims' changes, and pick the smallest.
-4. Break a tie by the smallest distance of the trims from code 4, then by the lower TRIM_I, then by the lower PPF code.
+4. Break a tie (predictions within 0.001 dB) by the smallest distance of the trims from code 4, summed over both, then by the lower TRIM_I, then by the lower PPF code, then by the lower TRIM_Q.
 5. Confirm the choice with two more runs, and print the confirmed difference.
 
 That is 34 runs: 16 PPF, 8 + 8 trim and 2 confirmation.
 
 ## Benches
 
-The constellation bench reads the operating frequency from the parameter `freq_ghz`, which a bench command gets as `SIGNOFF_FREQ_GHZ`, and uses 5 GHz when it is not set. It calibrates at that frequency. The rows rms_phase_error and rms_amplitude_error run it at 5 GHz, and the band-edge rows rms_phase_error_band_edges and rms_amplitude_error_band_edges at 4 and 6 GHz, each under the same RMS limits. signoff runs every `at` combination as its own invocation, so no run is shared between frequencies. The band-edge rows are measured on the schematic together with the 5 GHz rows. Each is narrowed from `ROW*` to `ROW` in the pending list when its schematic item passes, and otherwise stays pending with its best figure.
+The constellation bench reads the operating frequency from the parameter `freq_ghz`, which a bench command gets as `SIGNOFF_FREQ_GHZ`, and uses 5 GHz when it is not set. It calibrates at that frequency. The rows rms_phase_error and rms_amplitude_error run it at 5 GHz, and the band-edge rows rms_phase_error_band_edges and rms_amplitude_error_band_edges at 4 and 6 GHz, each under the same RMS limits. signoff runs every `at` combination as its own invocation, so no run is shared between frequencies. The band-edge rows are measured on the schematic together with the 5 GHz rows, and all of them pass there.
 
 The `ppf` bench sweeps the I-only (a = 15, b = 0) and Q-only (a = 0, b = 15) outputs of every PPF code from 1.5 to 20 GHz with both trims at code 4, and `benches/ppf_post.py` finds each code's centre as the peak of the image rejection. The `supply` bench takes the DC operating point of six states, each with both trims at 0 and at 7, and the row judges every one. That is the average current with no RF applied. The current under a large input is left to the compression bench.
 
-Every bench runs one ngspice process per invocation and steps its codes inside that process with `alter`, because the setup of an extracted netlist costs several seconds per process. A short-form point is `ac` alone, since `ac` solves its own operating point again after an `op`. The cost of one point on an extracted netlist is measured, first on the extracted VGA.
+The constellation bench calibrates as above and then runs the 64 short-form states, and the `impedance` bench measures the differential output impedance at 5 GHz over 18 VGA codes with the input terminated. `doc/constellation.md` describes both and gives their figures.
+
+Every bench steps its codes inside one ngspice process with `alter`, because the setup of an extracted netlist costs several seconds per process. The constellation bench needs three processes per invocation, one each for the PPF runs, the trim runs and the states, because the PPF code and then the trims are chosen in Python between them. On the extracted block that will add two setups, about 8 s, to each of its 27 invocations. A short-form point is `ac` alone, since `ac` solves its own operating point again after an `op`. The cost of one point on an extracted netlist is measured, first on the extracted VGA.
 
 ## Characterisation
 
