@@ -22,6 +22,18 @@ def copy_project(folder):
     return folder
 
 
+def run_script(script, folder):
+    """Run a bench's post-processing script on a run folder, as signoff does."""
+    command = [sys.executable, str(ROOT / "benches" / script)]
+    print("running " + " ".join(command) + f" on {folder}")
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
+
+
+def printed(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
 def apply_patch(folder, patch):
     print(f"applying {patch}")
     subprocess.run(["patch", "-p1", "--quiet", "-i", str(CASES / patch)], cwd=folder, check=True)

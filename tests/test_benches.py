@@ -1,7 +1,6 @@
 # Bench post-processing, the PPF study and the characterisation
 import cmath
 import math
-import subprocess
 import sys
 
 import pytest
@@ -9,7 +8,7 @@ import pytest
 from kinvec.analysis import AnalysisError
 from kinvec.analysis.ppf import log_sweep
 from kinvec.spice import SimulationError
-from tests.conftest import ROOT
+from tests.conftest import ROOT, printed, run_script
 
 sys.path.insert(0, str(ROOT / "benches"))
 import characterise  # noqa: E402
@@ -31,14 +30,7 @@ def write_codes(folder, centres=CENTRES):
 
 
 def run_post(folder):
-    command = [sys.executable, str(ROOT / "benches" / "ppf_post.py")]
-    print("running " + " ".join(command) + f" on {folder}")
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
-                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
-
-
-def printed(text):
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+    return run_script("ppf_post.py", folder)
 
 
 # ppf bench post-processing

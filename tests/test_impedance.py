@@ -1,8 +1,6 @@
 # Output impedance change
 import math
 import shutil
-import subprocess
-import sys
 import tomllib
 
 import pytest
@@ -10,7 +8,7 @@ import pytest
 from kinvec import spice
 from kinvec.analysis import AnalysisError
 from kinvec.analysis.impedance import CODES, label, read_zout, zout_change_pct
-from tests.conftest import CASES, ROOT
+from tests.conftest import CASES, ROOT, printed, run_script
 
 FREQ = 5e9
 
@@ -21,14 +19,7 @@ def limit():
 
 
 def run_post(folder):
-    command = [sys.executable, str(ROOT / "benches" / "impedance_post.py")]
-    print("running " + " ".join(command) + f" on {folder}")
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
-                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
-
-
-def printed(text):
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+    return run_script("impedance_post.py", folder)
 
 
 # figure from known impedances
@@ -37,7 +28,7 @@ def printed(text):
 def test_two_codes_give_the_hand_value(values):
     expected = 100 * 10 / abs(100 + 10j)
     found = zout_change_pct(values)
-    print(f"{values}: {found:.4f} %, by hand {expected:.4f} %")
+    print(f"{values}: {found:.4f} %, closed form {expected:.4f} %")
     assert found == pytest.approx(expected, rel=1e-12)
 
 
@@ -114,7 +105,7 @@ def test_post_prints_the_figure(tmp_path):
     assert result.returncode == 0, result.stderr
     found = printed(result.stdout)
     expected = 100 * 8.5 / abs(180.5 - 140j)
-    print(f"zout_change_pct {found['zout_change_pct']}, by hand {expected:.4f}")
+    print(f"zout_change_pct {found['zout_change_pct']}, closed form {expected:.4f}")
     assert found["zout_change_pct"] == pytest.approx(expected, abs=1e-4)
     assert found["z_code_a15b15_ohm"] == pytest.approx(abs(189 - 140j), abs=1e-4)
     assert len(found) == len(CODES) + 1
