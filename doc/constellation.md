@@ -66,7 +66,7 @@ The table gives each corner and temperature at 5 GHz and at the band edges, from
 | 6 | fast | 25 | 6/5/1 | -0.0005 | 0.40 | 0.309 | 0.0789 | 8 |
 | 6 | fast | 125 | 3/6/6 | 0.0056 | 0.13 | 0.264 | 0.0743 | 8 |
 
-Every row is met with margin: at most 0.76 degrees and 0.137 dB RMS against 2.5 degrees and 0.4 dB, and every ring down to 8 dB meets both limits, against the 6 dB that amplitude_range asks. The confirmed I/Q difference stays within 0.04 dB of the prediction.
+Every row is met with margin: at most 0.76 degrees and 0.137 dB RMS against 2.5 degrees and 0.4 dB, and every ring down to 8 dB meets both limits, against the 6 dB that amplitude_range asks. The confirmed I/Q difference is within 0.04 dB of zero at every point, and within 0.02 dB of its prediction.
 
 The I/Q phase after calibration misses its design target of 1 degree at 4 GHz at the fast corner: -1.92 degrees at -40 C and -1.38 degrees at 125 C. There the PPF centre lies furthest above 4 GHz, and calibration takes TRIM_Q to code 0, four steps from the middle. A trim step turns the branch by up to 0.42 degrees at 4 GHz (`doc/ppf_study.md`), so four steps account for most of it. The RMS rows still pass there (0.76 and 0.56 degrees). The target is met at 5 and 6 GHz everywhere (at most 0.64 and 0.94 degrees).
 
