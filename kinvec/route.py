@@ -7,7 +7,7 @@ VIA = tech.um(0.19)
 # Metal pad around a via: covers the enclosure and end-of-line rules on every side
 PAD = tech.um(0.05)
 MIDDLE_PAD = tech.um(0.5)
-WIRE = {"Metal1": tech.um(0.26), "Metal2": tech.um(0.26), "Metal3": tech.um(0.30), "Metal4": tech.um(0.30)}
+WIRE = {"Metal1": tech.um(0.26), "Metal2": tech.um(0.26), "Metal3": tech.um(0.30), "Metal4": tech.um(0.30), "Metal5": tech.um(0.30)}
 
 
 def _span(bottom, top):

@@ -28,10 +28,23 @@ LAYERS = {
     "Metal4": (50, 0),
     "Metal4.pin": (50, 2),
     "Metal4.text": (50, 25),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal1.pin": (126, 2),
+    "TopMetal1.text": (126, 25),
 }
 
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
-VIAS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3"}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = {
+    ("Metal1", "Metal2"): "Via1",
+    ("Metal2", "Metal3"): "Via2",
+    ("Metal3", "Metal4"): "Via3",
+    ("Metal4", "Metal5"): "Via4",
+}
 
 # Rule values in um, named as in the kit's rule deck
 RULES = {
@@ -53,10 +66,13 @@ RULES = {
     "M3.b": 0.21,
     "M4.a": 0.20,
     "M4.b": 0.21,
+    "M5.a": 0.20,
+    "M5.b": 0.21,
     "V1.a": 0.19,
     "V1.b": 0.22,
     "V2.a": 0.19,
     "V3.a": 0.19,
+    "V4.a": 0.19,
     "pSD.c1": 0.03,
     "NW.b1": 1.8,
 }
