@@ -1,7 +1,7 @@
 # Kinvec build and sign-off
 
 # Cells with a layout generator, and cells drawn so far as schematics only
-LAID_OUT := guard_ring diffpair vga_unit
+LAID_OUT := guard_ring diffpair vga_unit unit_array
 SCHEMATIC_ONLY := ppf damp quadrant_switch vga summing_load bias phase_shifter
 CELLS ?= $(LAID_OUT) $(SCHEMATIC_ONLY)
 KINVEC_KIT ?= ihp-sg13g2

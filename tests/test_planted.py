@@ -5,15 +5,19 @@ from kinvec.checks.structure import check
 from tests.conftest import apply_patch, copy_project, make
 
 
-def build_vga_unit(folder, patch):
+def build_cell(folder, patch, name):
     copy_project(folder)
     apply_patch(folder, patch)
-    make(folder, "layout", "CELLS=vga_unit")
-    return folder / "build" / "gds" / "vga_unit.gds"
+    make(folder, "layout", f"CELLS={name}")
+    return folder / "build" / "gds" / f"{name}.gds"
+
+
+def build_vga_unit(folder, patch):
+    return build_cell(folder, patch, "vga_unit")
 
 
 def test_clean_cells_pass(clean_build):
-    for name in ("guard_ring", "diffpair", "vga_unit"):
+    for name in ("guard_ring", "diffpair", "vga_unit", "unit_array"):
         print(f"checking the clean {name}")
         assert check(clean_build / f"{name}.gds") == []
 
@@ -43,3 +47,16 @@ def test_make_check_fails_on_planted_copy(tmp_path):
     print(result.stdout[-1500:])
     assert result.returncode != 0
     assert "no dummy at its left end" in result.stdout
+
+
+@pytest.mark.parametrize("patch, text", [
+    ("array_edge_dummy_removed.patch", "column 1, row 1 has no neighbour unit on its left side"),
+    ("array_corner_dummy_removed.patch", "column 1, row 1 has no neighbour unit at its lower left corner"),
+    ("array_dummy_floating.patch", "column 1, row 0 is a dummy that is not tied off"),
+])
+def test_array_faults(tmp_path, patch, text):
+    misses = check(build_cell(tmp_path, patch, "unit_array"))
+    for miss in misses:
+        print(f"  {miss}")
+    assert misses and all(miss.kind == "array" for miss in misses)
+    assert any(text in miss.text for miss in misses)

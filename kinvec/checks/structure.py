@@ -10,6 +10,7 @@ from kinvec import tech
 
 CHAIN_GAP = 3.0
 PROBE_OFFSET = 0.01
+ARRAY_SIDE = 3
 
 
 class StructureError(RuntimeError):
@@ -44,11 +45,29 @@ class Finger:
 
 
 @dataclass
+class ArrayUnit:
+    column: int
+    row: int
+    box: db.Box
+    state: str = "empty"
+
+
+@dataclass
+class UnitArray:
+    cell: str
+    units: list
+
+    def at(self, column, row):
+        return next((unit for unit in self.units if (unit.column, unit.row) == (column, row)), None)
+
+
+@dataclass
 class Report:
     path: str
     cell: str
     fingers: int = 0
     rings: int = 0
+    arrays: int = 0
     misses: list = field(default_factory=list)
     detail: list = field(default_factory=list)
 
@@ -72,9 +91,7 @@ def read_top(path):
         names = ", ".join(sorted(cell.name for cell in tops))
         raise StructureError(f"{path}: layout has {len(tops)} top cells ({names}), expected one")
 
-    top = tops[0]
-    top.flatten(-1, True)
-    return layout, top
+    return layout, tops[0]
 
 
 def layer_index(layout, name):
@@ -108,6 +125,11 @@ def inspect(path):
     layout, top = read_top(path)
     dbu = layout.dbu
     index = {name: layer_index(layout, name) for name in tech.LAYERS}
+
+    # Arrays and port labels come from the hierarchy, the rest from the flat layout
+    arrays = find_arrays(layout, top)
+    labels = top_labels(layout, top)
+    top.flatten(-1, True)
 
     def flat(name):
         return db.Region(top.begin_shapes_rec(index[name]))
@@ -162,14 +184,21 @@ def inspect(path):
             report.misses.append(Miss("ring", top.name, x, y, text))
 
     if fingers:
-        find_dummies(layout, top, index, fingers, {"nmos": ptap, "pmos": ntap})
+        tap_nets, label_nets = find_dummies(layout, top, index, fingers, {"nmos": ptap, "pmos": ntap}, labels)
         report.misses.extend(dummy_misses(fingers, top.name, dbu))
+        for array in arrays:
+            report.misses.extend(array_misses(array, fingers, tap_nets, label_nets, top.name, dbu))
+    report.arrays = len(arrays)
     report.detail = fingers
     return report
 
 
-def find_dummies(layout, top, index, fingers, taps):
-    """Mark each finger's nets and whether it is a dummy tied to a tap of its own type."""
+def find_dummies(layout, top, index, fingers, taps, labels=()):
+    """Mark each finger's nets and whether it is a dummy tied to a tap of its own type.
+
+    Returns the tap nets of each polarity and the nets that carry one of LABELS, each a
+    (metal name, point) in the top cell.
+    """
     netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 
     # declare conductors
@@ -228,6 +257,10 @@ def find_dummies(layout, top, index, fingers, taps):
 
         same = finger.gate == finger.left == finger.right
         finger.dummy = same and finger.gate in tap_nets[finger.polarity]
+
+    label_nets = {net_at(metals[tech.METALS.index(metal)], point) for metal, point in labels}
+    label_nets.discard(None)
+    return tap_nets, label_nets
 
 
 def _span(finger):
@@ -291,6 +324,131 @@ def dummy_misses(fingers, cell, dbu):
     return misses
 
 
+def top_labels(layout, top):
+    """The texts on metal pin and text layers of the top cell itself, as (metal name, point)."""
+    found = []
+    for metal in tech.METALS:
+        number = tech.LAYERS[metal][0]
+        for datatype in (2, 25):
+            index = layout.find_layer(number, datatype)
+            if index is None:
+                continue
+            for shape in top.shapes(index).each(db.Shapes.STexts):
+                found.append((metal, shape.text.trans.disp.to_p()))
+    return found
+
+
+def placements(layout, top):
+    """Every transformation that brings each cell under TOP into the top cell's coordinates."""
+    found = {top.cell_index(): [db.ICplxTrans()]}
+    for index in layout.each_cell_top_down():
+        if index not in found:
+            continue
+        for instance in layout.cell(index).each_inst():
+            for trans in instance.cell_inst.each_cplx_trans():
+                child = found.setdefault(instance.cell_index, [])
+                child.extend(parent * trans for parent in found[index])
+    return found
+
+
+def lattice(values):
+    """Integer steps of VALUES on their smallest spacing, or None when they are not on one grid."""
+    distinct = sorted(set(values))
+    if len(distinct) < ARRAY_SIDE:
+        return None
+    pitch = min(high - low for low, high in zip(distinct, distinct[1:]))
+    steps = {}
+    for value in distinct:
+        step, rest = divmod(value - distinct[0], pitch)
+        if min(rest, pitch - rest) > 1:
+            return None
+        steps[value] = step + (1 if rest > pitch // 2 else 0)
+    return steps
+
+
+def find_arrays(layout, top):
+    """Unit arrays: instances of one cell in one parent on a grid of at least 3 x 3 places, in top coordinates."""
+    where = placements(layout, top)
+    arrays = []
+    for index, transforms in where.items():
+        parent = layout.cell(index)
+        groups = {}
+        for instance in parent.each_inst():
+            for trans in instance.cell_inst.each_cplx_trans():
+                box = layout.cell(instance.cell_index).bbox().transformed(trans)
+                groups.setdefault(instance.cell_index, []).append(box)
+        for child, boxes in groups.items():
+            if len({(box.width(), box.height()) for box in boxes}) != 1:
+                continue
+            columns = lattice([box.center().x for box in boxes])
+            rows = lattice([box.center().y for box in boxes])
+            if columns is None or rows is None:
+                continue
+            for trans in transforms:
+                units = [ArrayUnit(columns[box.center().x], rows[box.center().y], box.transformed(trans)) for box in boxes]
+                arrays.append(UnitArray(layout.cell(child).name, units))
+    return arrays
+
+
+NEIGHBOURS = {
+    (-1, 0): "on its left side", (1, 0): "on its right side", (0, -1): "on its bottom side", (0, 1): "on its top side",
+    (-1, -1): "at its lower left corner", (1, -1): "at its lower right corner",
+    (-1, 1): "at its upper left corner", (1, 1): "at its upper right corner",
+}
+
+
+def classify(array, fingers, tap_nets, label_nets):
+    """Mark each unit active, tied (a dummy tied off) or loose (a dummy not tied off), from its fingers' nets."""
+    owner = {}
+    for number, unit in enumerate(array.units):
+        for finger in fingers:
+            if finger.box.inside(unit.box):
+                owner[id(finger)] = number
+
+    # A net is outside a unit when a finger of another unit or of no unit, or a port label, is on it
+    seen = {}
+    for finger in fingers:
+        for net in (finger.gate, finger.left, finger.right):
+            seen.setdefault(net, set()).add(owner.get(id(finger), -1))
+    taps = tap_nets["nmos"] | tap_nets["pmos"]
+
+    for number, unit in enumerate(array.units):
+        own = [finger for finger in fingers if owner.get(id(finger)) == number]
+        if not own:
+            unit.state = "empty"
+            continue
+
+        def outside(net):
+            return net in label_nets or bool(seen[net] - {number})
+
+        if any(finger.gate not in taps and outside(finger.gate) for finger in own):
+            unit.state = "active"
+        elif all(finger.gate in tap_nets[finger.polarity] for finger in own) and all(
+            net in taps or not outside(net) for finger in own for net in (finger.left, finger.right)
+        ):
+            unit.state = "tied"
+        else:
+            unit.state = "loose"
+
+
+def array_misses(array, fingers, tap_nets, label_nets, cell, dbu):
+    """Every active unit needs a unit at all eight places around it, and every other unit must be tied off."""
+    classify(array, fingers, tap_nets, label_nets)
+    misses = []
+    for unit in array.units:
+        x, y = centre_um(unit.box, dbu)
+        place = f"{array.cell} unit at column {unit.column}, row {unit.row}"
+        if unit.state == "loose":
+            misses.append(Miss("array", cell, x, y, f"{place} is a dummy that is not tied off"))
+        if unit.state != "active":
+            continue
+        for (dx, dy), side in NEIGHBOURS.items():
+            neighbour = array.at(unit.column + dx, unit.row + dy)
+            if neighbour is None or neighbour.state == "empty":
+                misses.append(Miss("array", cell, x, y, f"active {place} has no neighbour unit {side}"))
+    return misses
+
+
 def check(path):
     return inspect(path).misses
 
@@ -320,7 +478,7 @@ def main(argv=None):
                 print(f"structure: {report.cell}: {miss}", flush=True)
         else:
             print(
-                f"structure: {report.cell}: pass, {report.fingers} fingers, {report.rings} rings",
+                f"structure: {report.cell}: pass, {report.fingers} fingers, {report.rings} rings, {report.arrays} unit arrays",
                 flush=True,
             )
 

@@ -46,12 +46,12 @@ def guard_ring(cell, around, tap="p", band=BAND):
     ring = db.Region(outer) - db.Region(around)
     cell.shapes("Activ").insert(ring)
     cell.shapes("Metal1").insert(ring)
+    # Leave the corners bare, so that rings which share a side or a corner never bring two contact grids together
     for side in ("bottom", "top"):
-        _contacts(cell, bands[side])
+        inner = db.Box(around.left, bands[side].bottom, around.right, bands[side].top)
+        _contacts(cell, inner.enlarged(-tech.um(0.3), 0))
     for side in ("left", "right"):
-        # Keep the side rows clear of the corner contacts of the top and bottom rows
-        inner = bands[side].enlarged(0, -tech.um(0.3))
-        _contacts(cell, inner)
+        _contacts(cell, bands[side].enlarged(0, -tech.um(0.3)))
 
     # Add the implant or the well
     if tap == "p":
