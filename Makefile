@@ -1,8 +1,8 @@
 # Kinvec build and sign-off
 
 # Cells with a layout generator, and cells drawn so far as schematics only
-LAID_OUT := guard_ring diffpair vga_unit unit_array
-SCHEMATIC_ONLY := ppf damp quadrant_switch vga summing_load bias phase_shifter
+LAID_OUT := guard_ring diffpair vga_unit unit_array vga
+SCHEMATIC_ONLY := ppf damp quadrant_switch summing_load bias phase_shifter
 CELLS ?= $(LAID_OUT) $(SCHEMATIC_ONLY)
 KINVEC_KIT ?= ihp-sg13g2
 PYTHON ?= python3
@@ -12,7 +12,7 @@ SIGNOFF ?= signoff
 BUILD := build
 
 KIT := $(PDK_ROOT)/$(KINVEC_KIT)
-LIBRARY := $(wildcard kinvec/*.py kinvec/primitives/*.py)
+LIBRARY := $(wildcard kinvec/*.py kinvec/primitives/*.py layout/__init__.py)
 DRAWINGS := $(wildcard xschem/*.sch xschem/*.sym)
 
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
@@ -45,6 +45,9 @@ $(BUILD)/gds/%.gds: layout/%.py $(BUILD)/netlist/%.spice $(LIBRARY)
 	@mkdir -p $(@D)
 	KINVEC_KIT=$(KINVEC_KIT) $(KLAYOUT) -zz -r $< -rd netlist=$(BUILD)/netlist/$*.spice -rd gds=$@
 	@test -s $@ || { echo "the generator wrote no layout for $*"; exit 1; }
+
+# The VGA draws its units with the unit cell's own generator
+$(BUILD)/gds/vga.gds: layout/vga_unit.py
 
 check: check-schematics layout
 	$(PYTHON) -m kinvec.checks.structure $(patsubst %,$(BUILD)/gds/%.gds,$(filter-out $(SCHEMATIC_ONLY),$(CELLS)))

@@ -10,6 +10,7 @@ DUMMY = "."
 CLEAR = tech.um(0.8)
 BUS_PITCH = tech.um(1.0)
 SPINE_GAP = tech.um(1.5)
+SPINE_SPACE = tech.um(0.8)
 STUB = tech.um(0.6)
 
 
@@ -106,9 +107,11 @@ def unit_array(cell, unit, pattern, ring=1):
     return Array(bbox, {}, placed, (pitch_x, pitch_y))
 
 
-def tie_off(cell, unit, shift):
-    """Join every port of a dummy unit to the tap side that the unit names for it."""
+def tie_off(cell, unit, shift, ports=None):
+    """Join every port of a dummy unit, or only PORTS, to the tap side that the unit names for it."""
     for port, (layer, track) in unit.ports.items():
+        if ports is not None and port not in ports:
+            continue
         track = track.transformed(shift)
         band = unit.ties[port][1].transformed(shift)
         x = band.center().x
@@ -148,7 +151,7 @@ def route_buses(cell, array, unit, nets, sides, widths=None, spine_widths=None, 
     for net in order:
         side = sides[net]
         width = spine_widths.get(net, route.WIRE["Metal4"])
-        step = width + SPINE_GAP
+        step = width + SPINE_SPACE
         if side == "left":
             spine_x[net] = offsets["left"] - width // 2
             offsets["left"] -= step
