@@ -5,18 +5,20 @@ import klayout.db as db
 
 from kinvec import tech
 
-MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos", "rppd": "rppd", "rhigh": "rhigh", "cmim": "cap_cmim"}
+RESISTORS = ("rppd", "rhigh")
 
 
 @dataclass
 class Size:
-    """One device's size as the schematic gives it (um, fingers, multiplier)."""
+    """One device's size as the schematic gives it (um, fingers, multiplier, resistor bends)."""
 
     model: str
     w: float
     l: float
     ng: int = 1
     m: int = 1
+    b: int = 0
 
     @property
     def kind(self):
@@ -60,6 +62,21 @@ class Mos:
         return self.stripes[1::2]
 
 
+@dataclass
+class Passive:
+    """A placed resistor leg or MIM and its two terminals as (layer, box), in the netlist's node order.
+
+    A resistor's terminals are its lower and its upper end, a MIM's its top plate (TopMetal1) and
+    its bottom plate (Metal5). BODY is the resistor poly or the MIM layer, BBOX the whole device.
+    """
+
+    kind: str
+    size: Size
+    body: db.Box
+    bbox: db.Box
+    terminals: tuple
+
+
 def _text(value):
     return f"{value:.4g}u"
 
@@ -101,3 +118,53 @@ def mos(cell, size, x, y):
     stripes = [metal[0].moved(i * pitch, 0).transformed(shift) for i in range(size.ng + 1)]
     gates = [poly[0].moved(i * pitch, 0).transformed(shift) for i in range(size.ng)]
     return Mos(size.kind, size, active.transformed(shift), stripes, gates)
+
+
+def _variant(cell, kind, params):
+    variant = cell.layout.create_cell(kind, tech.PCELL_LIBRARY, params)
+    if variant is None:
+        raise tech.KitError(f"PCell {tech.PCELL_LIBRARY}.{kind} is not available; set KLAYOUT_PATH to the kit's klayout folder")
+    return variant
+
+
+def _place(cell, kind, size, variant, body_layer, terminals, x, y):
+    """Insert VARIANT with its body's lower left corner at (x, y) and return it as a Passive."""
+    index = cell.layout.find_layer(*tech.LAYERS[body_layer])
+    body = db.Region(variant.begin_shapes_rec(index)).merged().bbox() if index is not None else db.Box()
+    if body.empty():
+        raise tech.KitError(f"PCell {kind} draws no {body_layer} body")
+    shift = db.Trans(x - body.left, y - body.bottom)
+    cell.cell.insert(db.CellInstArray(variant.cell_index(), shift))
+    pins = tuple((layer, box.transformed(shift)) for layer, box in terminals)
+    return Passive(kind, size, body.transformed(shift), variant.bbox().transformed(shift), pins)
+
+
+def resistor(cell, size, x, y):
+    """Place one leg (m=1) of an SG13_dev rppd or rhigh, upright, with its poly body's lower left corner at (x, y)."""
+    kind = size.kind
+    if kind not in RESISTORS:
+        raise ValueError(f"{size.model} is not a resistor")
+    params = {"w": _text(size.w), "l": _text(size.l), "b": str(size.b), "m": "1"}
+    variant = _variant(cell, kind, params)
+
+    # Find the two ends from the PCell's pin shapes, lower end first
+    ends = sorted(_terminals(cell.layout, variant, "Metal1"), key=lambda box: box.bottom)
+    if len(ends) != 2:
+        raise tech.KitError(f"PCell {kind} shows {len(ends)} Metal1 terminals, not 2")
+    return _place(cell, kind, size, variant, "PolyRes", [("Metal1", box) for box in ends], x, y)
+
+
+def mim(cell, size, x, y):
+    """Place an SG13_dev cmim with its MIM layer's lower left corner at (x, y)."""
+    if size.kind != "cmim":
+        raise ValueError(f"{size.model} is not a MIM capacitor")
+    variant = _variant(cell, "cmim", {"w": _text(size.w), "l": _text(size.l), "m": "1"})
+
+    # Find the plates; this kit release draws no pin shapes on cmim, so the drawn plates stand in
+    plates = []
+    for layer in ("TopMetal1", "Metal5"):
+        boxes = _terminals(cell.layout, variant, layer)
+        if len(boxes) != 1:
+            raise tech.KitError(f"PCell cmim shows {len(boxes)} {layer} plates, not 1")
+        plates.append((layer, boxes[0]))
+    return _place(cell, "cmim", size, variant, "MIM", plates, x, y)

@@ -7,7 +7,9 @@ VIA = tech.um(0.19)
 # Metal pad around a via: covers the enclosure and end-of-line rules on every side
 PAD = tech.um(0.05)
 MIDDLE_PAD = tech.um(0.5)
-WIRE = {"Metal1": tech.um(0.26), "Metal2": tech.um(0.26), "Metal3": tech.um(0.30), "Metal4": tech.um(0.30), "Metal5": tech.um(0.30)}
+WIRE = {"Metal1": tech.um(0.26), "Metal2": tech.um(0.26), "Metal3": tech.um(0.30), "Metal4": tech.um(0.30), "Metal5": tech.um(0.30),
+        "TopMetal1": tech.rule("TM1.a")}
+TOP_VIA = tech.rule("TV1.a")
 
 
 def _span(bottom, top):
@@ -38,6 +40,22 @@ def via(cell, x, y, bottom, top, columns=1, rows=1):
                 x0, y0 = left + column * pitch, low + row * pitch
                 cell.box(cut, db.Box(x0, y0, x0 + VIA, y0 + VIA))
     return (metals[-1], pad)
+
+
+def top_via(cell, x, y, bottom="Metal5"):
+    """A TopVia1 centred at (x, y) on a stack from metal BOTTOM; returns the TopMetal1 pad.
+
+    The pad is TopMetal1's minimum width square, wider than its enclosure of the via needs.
+    """
+    if bottom != "Metal5":
+        via(cell, x, y, bottom, "Metal5")
+    cut = db.Box(x - TOP_VIA // 2, y - TOP_VIA // 2, x + TOP_VIA - TOP_VIA // 2, y + TOP_VIA - TOP_VIA // 2)
+    cell.box("TopVia1", cut)
+    cell.box("Metal5", cut.enlarged(tech.rule("TV1.c"), tech.rule("TV1.c")))
+    reach = max(tech.rule("TV1.d"), (tech.rule("TM1.a") - TOP_VIA) // 2)
+    pad = cut.enlarged(reach, reach)
+    cell.box("TopMetal1", pad)
+    return ("TopMetal1", pad)
 
 
 def hwire(cell, layer, x1, x2, y, width=None):

@@ -24,6 +24,7 @@ LAYERS = {
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
     "NWell": (31, 0),
+    "MIM": (36, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
     "Metal4.pin": (50, 2),
@@ -36,6 +37,7 @@ LAYERS = {
     "TopMetal1": (126, 0),
     "TopMetal1.pin": (126, 2),
     "TopMetal1.text": (126, 25),
+    "PolyRes": (128, 0),
 }
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
@@ -73,6 +75,13 @@ RULES = {
     "V2.a": 0.19,
     "V3.a": 0.19,
     "V4.a": 0.19,
+    "TV1.a": 0.42,
+    "TV1.b": 0.42,
+    "TV1.c": 0.10,
+    "TV1.d": 0.42,
+    "TM1.a": 1.64,
+    "TM1.b": 1.64,
+    "MIM.c": 0.60,
     "pSD.c1": 0.03,
     "NW.b1": 1.8,
 }
