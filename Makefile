@@ -1,8 +1,10 @@
 # Kinvec build and sign-off
 
 # Cells with a layout generator, and cells drawn so far as schematics only
-LAID_OUT := guard_ring diffpair vga_unit
-SCHEMATIC_ONLY := ppf damp quadrant_switch vga summing_load bias phase_shifter
+LAID_OUT := guard_ring diffpair vga_unit summing_load
+SCHEMATIC_ONLY := ppf damp quadrant_switch vga bias phase_shifter
+# Cells that the structure check reads; it refuses a layout without MOS fingers
+STRUCTURED := guard_ring diffpair vga_unit
 CELLS ?= $(LAID_OUT) $(SCHEMATIC_ONLY)
 KINVEC_KIT ?= ihp-sg13g2
 PYTHON ?= python3
@@ -47,7 +49,7 @@ $(BUILD)/gds/%.gds: layout/%.py $(BUILD)/netlist/%.spice $(LIBRARY)
 	@test -s $@ || { echo "the generator wrote no layout for $*"; exit 1; }
 
 check: check-schematics layout
-	$(PYTHON) -m kinvec.checks.structure $(patsubst %,$(BUILD)/gds/%.gds,$(filter-out $(SCHEMATIC_ONLY),$(CELLS)))
+	$(PYTHON) -m kinvec.checks.structure $(patsubst %,$(BUILD)/gds/%.gds,$(filter $(STRUCTURED),$(CELLS)))
 
 # Refuse m= on instances of own subcircuits, which the netlist would lose,
 # in the schematics and in the bench decks
