@@ -30,11 +30,11 @@ make                                  # every netlist (build/netlist) and layout
 make test PYTHON=.venv/bin/python     # schematic and structure checks, pytest, then signoff run
 ```
 
-`make CELLS="vga_unit"` remakes only the named cells. `make check` runs the multiplicity check on every schematic and the structure check on every built layout. Note that xschem needs a `.xschem` folder in your home folder, which the Makefile creates. The Makefile also sets `PDK` to the kit for xschem, because the kit's xschemrc reads it, and puts `xschem/` on xschem's library path so that a schematic finds the project's own symbols. A netlist in which xschem reports a missing symbol is an error. CI runs `.ci/run`, which installs what it uses, calls `make test` and prints the pending list.
+`make CELLS="vga_unit"` remakes only the named cells. `make check` runs the multiplicity check on every schematic and the structure check on every built layout that holds MOS devices (`STRUCTURED` in the Makefile), which leaves out the summing load. Note that xschem needs a `.xschem` folder in your home folder, which the Makefile creates. The Makefile also sets `PDK` to the kit for xschem, because the kit's xschemrc reads it, and puts `xschem/` on xschem's library path so that a schematic finds the project's own symbols. A netlist in which xschem reports a missing symbol is an error. CI runs `.ci/run`, which installs what it uses, calls `make test` and prints the pending list.
 
 ## Cells
 
-The first three cells below are laid out, and each passes the kit's DRC, LVS against its schematic and extraction in `signoff run signoff/phase_shifter.toml`. The figures are in the run's `build/signoff/phase_shifter/report.json`. The cells of the signal path after them exist as schematics only, and the block's benches run on their netlist.
+The first three cells below and the summing load are laid out, and each passes the kit's DRC, LVS against its schematic and extraction in `signoff run signoff/phase_shifter.toml`. The figures are in the run's `build/signoff/phase_shifter/report.json`. The other cells of the signal path exist as schematics only, and the block's benches run on their netlist.
 
 ### guard_ring
 
@@ -113,6 +113,15 @@ Four 16 um PMOS pass devices. SIGN low turns on the straight pair, SIGN high the
 
 Sixteen `vga_unit` instances, each repeated and never given `m=`. Bit k drives 2^k units (x1, x2 and x3, x4 to x7, x8 to x15), and x16 is held off with both switch pairs low. The inputs are AC-coupled through 20 um cap_cmim and biased from VBV through rhigh. Each GAIN bit goes through two own inverters to B and B_N.
 
+The input network is drawn by `draw(cell, sizes)` in `layout/vga_input.py`, for the VGA's generator to place. C1, R1, R2 and C2 stand side by side in that order, the C2/R2 side mirroring the C1/R1 side. Each top plate reaches its rhigh end through a TopMetal1 tab, a TopVia1 beside the plate and Metal5 over the ring, and R1 and R2 sit in a ptap ring. The returned group has its lower left corner at the origin and these pins:
+
+| pin | layer | place |
+|---|---|---|
+| IN_P, IN_N | Metal5 | bottom plates of C1 and C2 |
+| VP, VN | Metal4 | stubs that end on the bottom edge, beside the ring |
+| VBV | Metal4 | stub that ends on the top edge, on the middle line |
+| VSS | Metal1 | bottom side of the ring |
+
 | pin | direction | function |
 |---|---|---|
 | IN_P, IN_N | input | from the quadrant switch |
@@ -124,6 +133,8 @@ Sixteen `vga_unit` instances, each repeated and never given `m=`. Bit k drives 2
 ### summing_load
 
 Two rppd loads to VDD, each four legs of 597 ohm in parallel (149 ohm).
+
+The eight legs stand in one row in the order ABBAABBA, with A for R1 and B for R2, and a dummy leg at each end whose two ends are tied to the ptap ring around the row. The upper ends join a Metal3 VDD track above the row, and the lower ends join the OUT_P and OUT_N Metal3 tracks below it. signoff drops the shorted dummies, so the schematic holds R1 and R2 alone.
 
 | pin | direction | function |
 |---|---|---|
@@ -166,9 +177,9 @@ cell.write(gds)
 |---|---|
 | `kinvec/tech.py` | layers, the few rule values the generators use (named as in the kit's rule deck), kit selection |
 | `kinvec/cell.py` | a cell under construction, its subcells, ports and GDS output |
-| `kinvec/devices.py` | nmos and pmos from the SG13_dev PCells, with terminals found from their pin shapes |
-| `kinvec/route.py` | wires, via stacks, straps and port labels |
-| `kinvec/sizes.py` | device sizes from the xschem netlist, by instance name |
+| `kinvec/devices.py` | nmos, pmos, rppd, rhigh and cmim from the SG13_dev PCells, with terminals found from their pin shapes (a cmim's from its drawn plates, since it has no pin shapes) |
+| `kinvec/route.py` | wires, via stacks up to TopMetal1, straps and port labels |
+| `kinvec/sizes.py` | MOS, resistor and MIM sizes from the xschem netlist, by instance name |
 | `kinvec/primitives/row.py` | a row of MOS units with gate straps and a Metal3 track per net |
 | `kinvec/primitives/guard_ring.py` | closed ptap or ntap ring around a device group |
 | `kinvec/primitives/diffpair.py` | common-centroid pair with end dummies inside a ring |
