@@ -1,0 +1,60 @@
+VGA gain and output impedance bench
+* The input sits at 0.9 V, the DAMP output common mode, behind 50 ohm per side.
+* The summing load carries this VGA alone, and the next stage is left off.
+VDD vdd 0 {vdd}
+VIB vib 0 {vdd}
+IB vib ibias 50u
+VCM cm 0 0.9
+VDP sp cm dc 0 ac 0.5
+VDN cm sn dc 0 ac 0.5
+RSP sp inp 50
+RSN sn inn 50
+
+* gain bits follow the supply, switched by their gain in the loop below
+EG0 g0 0 vdd 0 0
+EG1 g1 0 vdd 0 0
+EG2 g2 0 vdd 0 0
+EG3 g3 0 vdd 0 0
+
+Xbias ibias vbg vbv vdd 0 bias
+Xdut inp inn g0 g1 g2 g3 vbv outp outn vdd 0 vga
+Xload outp outn vdd 0 summing_load
+
+* test current into OUT_P and out of OUT_N, off while the gain is read
+IT outn outp dc 0 ac 0
+
+.control
+set num_threads=1
+
+* gain and impedance of every code at 5 GHz
+* Each ac solves its own operating point, so no op runs ahead of it.
+let code = 0
+while code < 16
+  foreach bit 0 1 2 3
+    alter eg$bit gain = floor(code / 2^$bit) % 2
+  end
+
+  alter vdp ac = 0.5
+  alter vdn ac = 0.5
+  alter it ac = 0
+  ac lin 1 5e9 5e9
+  let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
+  let g_re = real(gain)
+  let g_im = imag(gain)
+  set g_re = "$&g_re"
+  set g_im = "$&g_im"
+  destroy all
+
+  alter vdp ac = 0
+  alter vdn ac = 0
+  alter it ac = 1
+  ac lin 1 5e9 5e9
+  let z_re = real(v(outp) - v(outn))
+  let z_im = imag(v(outp) - v(outn))
+  echo "vga_code $&code $g_re $g_im $&z_re $&z_im"
+  destroy all
+
+  let code = code + 1
+end
+.endc
+.end

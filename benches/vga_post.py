@@ -1,0 +1,27 @@
+# VGA gain steps and output impedance from the vga bench's log
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from kinvec.analysis import AnalysisError  # noqa: E402
+from kinvec.analysis.vga import figures, read_vga  # noqa: E402
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "."))
+    try:
+        found = figures(read_vga(folder / "run.log"))
+    except AnalysisError as error:
+        print(f"vga_post: {error}", file=sys.stderr)
+        return 1
+
+    # print every code's gain, then the judged figures
+    for name, value in found.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
