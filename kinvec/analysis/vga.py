@@ -27,7 +27,7 @@ def gain_steps(gains):
     if len(magnitudes) != len(CODES):
         raise AnalysisError(f"the gain steps need {len(CODES)} codes, got {len(magnitudes)}")
 
-    # A full scale at or below code 0 would turn every ratio's sign, so it is refused.
+    # Refuse a full scale at or below code 0, because it would turn the sign of every ratio.
     ideal = (magnitudes[-1] - magnitudes[0]) / (len(magnitudes) - 1)
     if ideal <= 0:
         raise AnalysisError(f"|G(15)| = {magnitudes[-1]:g} is not above |G(0)| = {magnitudes[0]:g}")
