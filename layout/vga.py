@@ -7,7 +7,7 @@ from kinvec.primitives.guard_ring import tie
 from kinvec.primitives.unit_array import route_buses, tie_off, unit_array
 from kinvec.sizes import from_netlist
 from kinvec.tech import um
-from layout import vga_unit
+from layout import vga_input, vga_unit
 
 BITS = range(4)
 
@@ -121,11 +121,35 @@ for bit in BITS:
     x, low, high = verticals[f"GAIN{bit}"]
     route.vwire(inverter, "Metal4", x, low, high)
 
-# Join the inverters' p-tap rings to the array's ring on Metal1
-nmos_ring = placed[0][0].pin("tap_right")[1].moved(dx, dy)
+# Input network in the upper left corner, level with the top dummy row
+network_cell = cell.subcell("vga_input")
+network = vga_input.draw(network_cell, sizes)
+top_row = max(each.bbox.top for each in array.units)
+spine_top = max(spines[net][1].top for net in ("VP", "VN", "VBV"))
+nx = left_edge - um(6.0) - network.bbox.right
+ny = top_row - um(3.0) - network.bbox.top
+cell.place(network_cell, nx, ny)
+network = network.moved(nx, ny)
+
+# Take VP and VN down below the network and VBV up above it, then across to their spines on Metal5
+joins = [("VP", network.bbox.bottom - um(2.0)), ("VN", network.bbox.bottom - um(3.5)), ("VBV", network.bbox.top + um(1.5))]
+for net, y in joins:
+    pin = network.pin(net)[1]
+    x = pin.center().x
+    route.vwire(cell, "Metal4", x, y, pin.top if y > pin.top else pin.bottom, pin.width())
+    route.via(cell, x, y, "Metal4", "Metal5")
+    spine = spines[net][1]
+    route.vwire(cell, "Metal4", spine.center().x, spine.top - spine.width(), y + um(0.3), spine.width())
+    route.via(cell, spine.center().x, y, "Metal4", "Metal5")
+    route.hwire(cell, "Metal5", x, spine.center().x, y)
+
+# Join the p-tap rings of the inverters and of the input network to the array's ring on Metal1
 array_ring = unit.ties["IN_P"][1].transformed(array.units[0].shift)
-strap = db.Box(nmos_ring.left, nmos_ring.bottom, array_ring.right, nmos_ring.bottom + um(2.0))
-cell.box("Metal1", strap)
+nmos_ring = placed[0][0].pin("tap_right")[1].moved(dx, dy)
+cell.box("Metal1", db.Box(nmos_ring.left, nmos_ring.bottom, array_ring.right, nmos_ring.bottom + um(2.0)))
+network_ring = network.pin("VSS")[1]
+cell.box("Metal1", db.Box(network_ring.left, network_ring.bottom, network_ring.right, network.bbox.bottom - um(5.0)))
+cell.box("Metal1", db.Box(network_ring.left, network.bbox.bottom - um(7.0), array_ring.right, network.bbox.bottom - um(5.0)))
 
 # Label the ports
 for bit in BITS:
@@ -133,6 +157,8 @@ for bit in BITS:
     cell.port(f"GAIN{bit}", ("Metal4", db.Box(x - um(0.15) + dx, low + dy, x + um(0.15) + dx, high + dy)))
 for net in ("OUT_P", "OUT_N", "VBV"):
     cell.port(net, spines[net])
+cell.port("IN_P", network.pin("IN_P"))
+cell.port("IN_N", network.pin("IN_N"))
 cell.port("VSS", ("Metal1", array_ring))
 cell.port("VDD", ("Metal1", placed[2][0].pin("tap_left")[1].moved(dx, dy)))
 cell.write(gds)  # noqa: F821
