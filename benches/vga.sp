@@ -26,6 +26,10 @@ IT outn outp dc 0 ac 0
 .control
 set num_threads=1
 
+* KLU solves the extracted VGA ten to twenty times faster than the default solver, and
+* tests/test_vga_extracted.py holds the two solvers' gains equal at full scale
+option klu
+
 * gain and impedance of every code at 5 GHz
 * Each ac solves its own operating point, so no op runs ahead of it.
 let code = 0

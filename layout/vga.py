@@ -89,14 +89,23 @@ array = unit_array(cell, unit, MAP)
 for each in array.units:
     if each.role == "X":
         tie_off(cell, unit, each.shift, ports=("B", "B_N"))
+for role, error in array.centroid_errors().items():
+    print(f"vga: the centroid of units {role} lies {error:.2f} um from the middle of the array")
 roles = {role: unit_nets(role) for role in "0123X"}
-sides = {"VP": "left", "VN": "left", "VBV": "left"}
-sides.update({f"B{bit}": "left" for bit in BITS})
+# Spines outwards from the array, and each bus at a height in the unit near the track it serves.
+# Static bit lines sit between VP and VN and between the spines, and stubs are kept short,
+# because the two sides of a differential net side by side over the whole array couple enough
+# to halve the gain at 5 GHz.
+sides = {"VP": "left", "B3": "left", "VN": "left", "VBV": "left"}
+sides.update({f"B{bit}": "left" for bit in (0, 1, 2)})
 sides.update({f"B{bit}_N": "left" for bit in BITS})
 sides.update({"OUT_P": "right", "OUT_N": "right"})
+buses = {"B3": -3.0, "VN": -1.3, "B2": 0.4, "VP": 2.1, "B1": 3.8, "B0": 5.5, "B0_N": 7.6, "B1_N": 9.5,
+         "VBV": 15.2, "B2_N": 17.6, "B3_N": 20.0, "OUT_N": 25.6, "OUT_P": 29.1}
+buses = {net: um(y) for net, y in buses.items()}
 widths = {"OUT_P": um(1.0), "OUT_N": um(1.0)}
 spine_widths = {"OUT_P": um(2.0), "OUT_N": um(2.0), "VP": um(0.6), "VN": um(0.6), "VBV": um(0.6)}
-spines = route_buses(cell, array, unit, roles, sides, widths, spine_widths, pitch=um(1.6))
+spines = route_buses(cell, array, unit, roles, sides, buses, widths, spine_widths, {"OUT_N": um(5.0)})
 
 # Bit inverters, left of the spines and level with the bottom dummy row
 inverter = cell.subcell("vga_inverters")

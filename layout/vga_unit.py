@@ -7,6 +7,10 @@ from kinvec.tech import um
 
 PORTS = ("IN_P", "IN_N", "VB", "B", "B_N", "OUT_P", "OUT_N")
 
+# The two output tracks of a switch row lie this far apart, because at the track pitch of 0.7 um
+# their coupling over the sixteen units of the VGA is the largest load on the outputs at 5 GHz
+DRAIN_PITCH = um(2.0)
+
 # Stub columns for an array, clear of the Metal4 pairs near the middle
 STUB_OFFSETS = {"OUT_N": -3.0, "OUT_P": 3.0, "IN_P": -3.8, "IN_N": 3.8, "VB": -4.6, "B": 4.6, "B_N": -5.4}
 
@@ -33,7 +37,8 @@ def draw(cell, sizes):
     left = top = None
     for name, device_a, device_b, nets, tied in rows:
         part = cell.subcell(f"{cell.name}_{name}")
-        group = diffpair(part, sizes[device_a], sizes[device_b], pattern="ABBA", dummies=1, nets=nets, tied=tied)
+        group = diffpair(part, sizes[device_a], sizes[device_b], pattern="ABBA", dummies=1, nets=nets, tied=tied,
+                         drain_pitch=DRAIN_PITCH)
         if left is None:
             dx, dy = 0, 0
             left = group.bbox.left

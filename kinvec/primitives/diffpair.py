@@ -1,7 +1,7 @@
 # Common-centroid differential pair
 from kinvec.cell import Group
 from kinvec.primitives.guard_ring import guard_ring, tie
-from kinvec.primitives.row import mos_row
+from kinvec.primitives.row import TRACK_PITCH, mos_row
 
 DEFAULT_NETS = {
     "a": {"gate": "gate_a", "drain": "drain_a", "source": "source"},
@@ -18,7 +18,7 @@ def centroid_offset(pattern):
     return sum(a) / len(a) - sum(b) / len(b)
 
 
-def diffpair(cell, size_a, size_b, pattern="ABBA", dummies=1, nets=None, tap=None, tied=()):
+def diffpair(cell, size_a, size_b, pattern="ABBA", dummies=1, nets=None, tap=None, tied=(), drain_pitch=TRACK_PITCH):
     """Two matched devices split into units in PATTERN, DUMMIES dummy units at each end, in a tap ring.
 
     NETS maps 'a' and 'b' to their gate, drain and source net names; a name the two share is one
@@ -40,7 +40,7 @@ def diffpair(cell, size_a, size_b, pattern="ABBA", dummies=1, nets=None, tap=Non
     roles = {"A": (unit_a, "a"), "B": (unit_b, "b")}
     units = [(unit_a, None)] * dummies + [roles[letter] for letter in pattern] + [(unit_a, None)] * dummies
 
-    row = mos_row(cell, units, {"a": nets["a"], "b": nets["b"]}, mirror=pattern == pattern[::-1])
+    row = mos_row(cell, units, {"a": nets["a"], "b": nets["b"]}, mirror=pattern == pattern[::-1], drain_pitch=drain_pitch)
     ring = guard_ring(cell, row.inside, tap)
 
     # Tie the named nets to the ring

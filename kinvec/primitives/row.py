@@ -40,13 +40,14 @@ def _gate_strap(cell, device, reach):
     return route.hwire(cell, "Metal1", left, right, middle, tech.um(0.26))
 
 
-def mos_row(cell, units, nets, mirror=False):
+def mos_row(cell, units, nets, mirror=False, drain_pitch=TRACK_PITCH):
     """Place UNITS left to right, each (Size, role) with role None for a dummy.
 
     NETS maps each role to its gate, source and drain net names. Drain nets get Metal3 tracks above
     the row, gate and source nets tracks below it; units that share a net name share its track.
     Units take their gate via in the gap to their right, or with MIRROR those right of the middle
     of the working units take it in the gap to their left, so that the wiring is symmetric.
+    DRAIN_PITCH spaces the drain tracks, wider for drains whose coupling counts.
     """
     placed = []
     x = 0
@@ -82,7 +83,7 @@ def mos_row(cell, units, nets, mirror=False):
     strap_low = min(device.gates[0].bottom for device, _ in placed) - STRAP
     track_y = {}
     for k, net in enumerate(above):
-        track_y[net] = top + TRACK_CLEAR + k * TRACK_PITCH
+        track_y[net] = top + TRACK_CLEAR + k * drain_pitch
     for k, net in enumerate(below):
         track_y[net] = strap_low - TRACK_CLEAR + tech.um(0.3) - k * TRACK_PITCH
 

@@ -9,6 +9,7 @@ from kinvec.cell import Group
 DUMMY = "."
 CLEAR = tech.um(0.8)
 BUS_PITCH = tech.um(1.0)
+BUS_SPACE = tech.um(0.4)
 SPINE_GAP = tech.um(1.5)
 SPINE_SPACE = tech.um(0.8)
 STUB = tech.um(0.6)
@@ -123,16 +124,22 @@ def tie_off(cell, unit, shift, ports=None):
         route.via(cell, x, y, unit.ties[port][0], layer)
 
 
-def route_buses(cell, array, unit, nets, sides, widths=None, spine_widths=None, pitch=BUS_PITCH):
+def route_buses(cell, array, unit, nets, sides, buses=None, widths=None, spine_widths=None, spaces=None, pitch=BUS_PITCH):
     """Join every active unit's ports to Metal5 buses, one per net in every array row, and the buses to Metal4 spines.
 
     NETS maps each role to {port: net}. SIDES maps each net to 'left' or 'right', the side of the
-    array where its spine runs. A port whose net is None is left as the unit draws it. Returns the
-    spines as pins of ARRAY, by net.
+    array where its spine runs, in order outwards from the array. BUSES gives each bus's height in
+    the unit's coordinates, or only their order from the bottom of a row up, PITCH apart (the order
+    of SIDES by default). SPACES gives any wider space ahead of a spine, so that the two sides of a
+    differential net can be kept apart. A port whose net is None is left as the unit draws it.
+    Returns the spines as pins of ARRAY, by net.
     """
     widths = widths or {}
     spine_widths = spine_widths or {}
-    order = [net for net in sides]
+    spaces = spaces or {}
+    order = list(buses or sides)
+    if sorted(order) != sorted(sides):
+        raise ValueError(f"the buses {sorted(order)} and the spines {sorted(sides)} name different nets")
     used = {net for role, ports in nets.items() for net in ports.values() if net is not None}
     missing = used - set(order)
     if missing:
@@ -140,24 +147,35 @@ def route_buses(cell, array, unit, nets, sides, widths=None, spine_widths=None, 
 
     # Bus heights, the same in every array row
     rows = sorted({each.row for each in array.units if not each.dummy})
-    bottom = unit.bbox.bottom + CLEAR
-    local = {net: bottom + k * pitch for k, net in enumerate(order)}
-    if bottom + len(order) * pitch > unit.bbox.top - CLEAR:
-        raise ValueError(f"{len(order)} buses do not fit in a unit {unit.bbox.height()} dbu high")
+    if isinstance(buses, dict):
+        local = dict(buses)
+    else:
+        bottom = unit.bbox.bottom + CLEAR + pitch // 2
+        local = {net: bottom + k * pitch for k, net in enumerate(order)}
+    # Keep each bus within its own row's pitch, and apart from its neighbours in this row and the next
+    for net, y in local.items():
+        half = widths.get(net, route.WIRE["Metal5"]) // 2
+        if not unit.bbox.bottom + unit.overlap // 2 <= y - half < y + half <= unit.bbox.top - unit.overlap // 2:
+            raise ValueError(f"bus {net} at {y} dbu does not fit in the unit's height")
+    ranked = sorted(local, key=local.get)
+    pairs = [(low, high, 0) for low, high in zip(ranked, ranked[1:])] + [(ranked[-1], ranked[0], array.pitch[1])]
+    for low, high, step in pairs:
+        edges = (widths.get(low, route.WIRE["Metal5"]) + widths.get(high, route.WIRE["Metal5"])) // 2
+        if local[high] + step - local[low] - edges < BUS_SPACE:
+            raise ValueError(f"buses {low} and {high} lie closer than {BUS_SPACE} dbu")
 
     # Spine positions outside the array
     spine_x = {}
     offsets = {"left": array.bbox.left - SPINE_GAP, "right": array.bbox.right + SPINE_GAP}
-    for net in order:
-        side = sides[net]
+    for net, side in sides.items():
         width = spine_widths.get(net, route.WIRE["Metal4"])
-        step = width + SPINE_SPACE
+        space = spaces.get(net, 0)
         if side == "left":
-            spine_x[net] = offsets["left"] - width // 2
-            offsets["left"] -= step
+            spine_x[net] = offsets["left"] - space - width // 2
+            offsets["left"] -= space + width + SPINE_SPACE
         elif side == "right":
-            spine_x[net] = offsets["right"] + width // 2
-            offsets["right"] += step
+            spine_x[net] = offsets["right"] + space + width // 2
+            offsets["right"] += space + width + SPINE_SPACE
         else:
             raise ValueError(f"net {net}: side must be 'left' or 'right', not '{side}'")
 
