@@ -4,6 +4,15 @@ VGA gain and output impedance bench
 VDD vdd 0 {vdd}
 VIB vib 0 {vdd}
 IB vib ibias 50u
+
+* VBV from the bias cell's VGA branch, drawn here device for device: the bias cell has no
+* layout yet, and signoff judges a row on extracted cells only when every cell it runs is laid out
+XMB1 ibias ibias 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=2
+XMB2 pb ibias 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=2
+XMB3 pb pb vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m=2
+XMB4 vbv pb vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m=3
+XMB9 vbv vdd nv 0 sg13_lv_nmos w=4u l=0.13u ng=4 m=1
+XMB5 nv vbv 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 m=1
 VCM cm 0 0.9
 VDP sp cm dc 0 ac 0.5
 VDN cm sn dc 0 ac 0.5
@@ -16,7 +25,6 @@ EG1 g1 0 vdd 0 0
 EG2 g2 0 vdd 0 0
 EG3 g3 0 vdd 0 0
 
-Xbias ibias vbg vbv vdd 0 bias
 Xdut inp inn g0 g1 g2 g3 vbv outp outn vdd 0 vga
 Xload outp outn vdd 0 summing_load
 

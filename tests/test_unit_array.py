@@ -18,25 +18,34 @@ def run(builder, folder):
 
 @pytest.mark.parametrize("values", [[0, 100, 200], [200, 0, 100], [200, 100, 0]])
 def test_lattice_any_order(values):
-    assert lattice(values) == {0: 0, 100: 1, 200: 2}
+    assert lattice(values, 100) == {0: 0, 100: 1, 200: 2}
 
 
 def test_lattice_smallest_spacing_both_orders():
     print("a grid of 100 with a place left out keeps its pitch")
-    assert lattice([0, 100, 300]) == {0: 0, 100: 1, 300: 3}
-    assert lattice([300, 100, 0]) == {0: 0, 100: 1, 300: 3}
+    assert lattice([0, 100, 300], 100) == {0: 0, 100: 1, 300: 3}
+    assert lattice([300, 100, 0], 100) == {0: 0, 100: 1, 300: 3}
 
 
 def test_lattice_needs_three_places():
-    assert lattice([0, 100]) is None
-    assert lattice([0, 100, 100, 0]) is None
-    assert lattice([0, 100, 200]) is not None
+    assert lattice([0, 100], 100) is None
+    assert lattice([0, 100, 100, 0], 100) is None
+    assert lattice([0, 100, 200], 100) is not None
+
+
+def test_lattice_place_closer_than_half_a_unit():
+    print("a unit moved 40 off its place on a grid of 100 is off the grid, not a grid of 40")
+    assert lattice([0, 100, 200, 240], 100) == {}
+    assert lattice([240, 200, 100, 0], 100) == {}
+    assert lattice([0, 100, 200, 260], 100) == {}
+    assert lattice([0, 50, 100], 100) == {0: 0, 50: 1, 100: 2}
 
 
 def test_lattice_one_grid_step_off():
     print("one database unit off the grid is still on it, two are not")
-    assert lattice([0, 100, 201]) == {0: 0, 100: 1, 201: 2}
-    assert lattice([0, 100, 202]) is None
+    assert lattice([0, 100, 201], 100) == {0: 0, 100: 1, 201: 2}
+    assert lattice([0, 100, 202], 100) == {}
+    assert lattice([202, 100, 0], 100) == {}
 
 
 # synthetic arrays
@@ -66,3 +75,11 @@ def test_dummy_not_tied(builder, place, tmp_path):
         print(f"  {miss}")
     assert len(misses) == 1
     assert place in misses[0].text and "not tied off" in misses[0].text
+
+
+def test_unit_off_the_grid(tmp_path):
+    misses = check(cases.shifted_unit(tmp_path))
+    for miss in misses:
+        print(f"  {miss}")
+    assert [miss.kind for miss in misses] == ["array"]
+    assert "do not sit on one grid" in misses[0].text

@@ -1,6 +1,7 @@
 # VGA gain and output impedance bench
 import cmath
 import math
+import re
 import shutil
 import tomllib
 
@@ -252,3 +253,37 @@ def test_full_scale_gain_against_gm_and_impedance(tmp_path):
     # IN_P draws current from OUT_N, so the output follows the input within 90 degrees
     print(f"phase of G(15) {math.degrees(cmath.phase(gain)):.1f} degrees")
     assert gain.real > 0
+
+
+# the bench's copy of the bias cell's VGA branch
+
+@pytest.mark.parametrize("corner, temp", [("typical", 25), ("slow", 125), ("fast", -40)])
+def test_bias_copy_gives_the_bias_cells_vbv(tmp_path, corner, temp):
+    copy = [re.sub(r"\b(ibias|vbv|nv|pb)\b", r"\1_copy", line)
+            for line in DECK.read_text().splitlines() if line.startswith("XMB")]
+    assert len(copy) == 6, "the bench no longer holds the six devices of the bias cell's VGA branch"
+    deck = tmp_path / "bias_copy.sp"
+    deck.write_text("\n".join([
+        "Bias cell against the vga bench's copy of its VGA branch",
+        "VDD vdd 0 {vdd}",
+        "VIB vib 0 {vdd}",
+        "IB vib ibias 50u",
+        "IBC vib ibias_copy 50u",
+        "Xbias ibias vbg vbv vdd 0 bias",
+        *copy,
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let vbv_v = v(vbv)",
+        "let copy_v = v(vbv_copy)",
+        'echo "vbv_v = $&vbv_v"',
+        'echo "copy_v = $&copy_v"',
+        ".endc",
+        ".end",
+    ]) + "\n")
+    netlist = tmp_path / "bias.spice"
+    shutil.copy(ROOT / "build" / "netlist" / "bias.spice", netlist)
+    found = spice.figures(spice.run_deck(deck, netlist, tmp_path / "run", corner, temp))
+    print(f"{corner} {temp} C: bias cell VBV {found['vbv_v'][0]:.6f} V, bench copy {found['copy_v'][0]:.6f} V")
+    assert found["copy_v"][0] == pytest.approx(found["vbv_v"][0], abs=1e-6)
+    assert 0.3 < found["vbv_v"][0] < 0.9

@@ -351,17 +351,23 @@ def placements(layout, top):
     return found
 
 
-def lattice(values):
-    """Integer steps of VALUES on their smallest spacing, or None when they are not on one grid."""
+def lattice(values, size):
+    """Integer steps of VALUES on their smallest spacing; None for fewer than three places, {} off one grid.
+
+    Units of SIZE overlap by a shared side at most, so two places closer than half of it are one
+    place with a unit moved off it.
+    """
     distinct = sorted(set(values))
     if len(distinct) < ARRAY_SIDE:
         return None
     pitch = min(high - low for low, high in zip(distinct, distinct[1:]))
+    if pitch < size / 2:
+        return {}
     steps = {}
     for value in distinct:
         step, rest = divmod(value - distinct[0], pitch)
         if min(rest, pitch - rest) > 1:
-            return None
+            return {}
         steps[value] = step + (1 if rest > pitch // 2 else 0)
     return steps
 
@@ -380,12 +386,16 @@ def find_arrays(layout, top):
         for child, boxes in groups.items():
             if len({(box.width(), box.height()) for box in boxes}) != 1:
                 continue
-            columns = lattice([box.center().x for box in boxes])
-            rows = lattice([box.center().y for box in boxes])
+            columns = lattice([box.center().x for box in boxes], boxes[0].width())
+            rows = lattice([box.center().y for box in boxes], boxes[0].height())
             if columns is None or rows is None:
                 continue
             for trans in transforms:
-                units = [ArrayUnit(columns[box.center().x], rows[box.center().y], box.transformed(trans)) for box in boxes]
+                # Units off one grid are kept, so that the check reports them instead of passing them by
+                if not columns or not rows:
+                    units = [ArrayUnit(0, 0, box.transformed(trans), "off grid") for box in boxes]
+                else:
+                    units = [ArrayUnit(columns[box.center().x], rows[box.center().y], box.transformed(trans)) for box in boxes]
                 arrays.append(UnitArray(layout.cell(child).name, units))
     return arrays
 
@@ -433,6 +443,14 @@ def classify(array, fingers, tap_nets, label_nets):
 
 def array_misses(array, fingers, tap_nets, label_nets, cell, dbu):
     """Every active unit needs a unit at all eight places around it, and every other unit must be tied off."""
+    if any(unit.state == "off grid" for unit in array.units):
+        box = db.Box()
+        for unit in array.units:
+            box += unit.box
+        x, y = centre_um(box, dbu)
+        text = f"{len(array.units)} units of {array.cell} in one cell do not sit on one grid"
+        return [Miss("array", cell, x, y, text)]
+
     classify(array, fingers, tap_nets, label_nets)
     misses = []
     for unit in array.units:

@@ -26,11 +26,12 @@ def draw_unit(sketch):
     return unit, tracks, ring_x
 
 
-def build(folder, name, places, loose=(), signal=()):
+def build(folder, name, places, loose=(), signal=(), shift=None):
     """Units on a grid: PLACES maps (column, row) to 'a' (active) or 'd' (dummy).
 
     Active units carry a label on their gate track. A dummy in LOOSE is left untied; a dummy in
-    SIGNAL has its gate tied and its drain track labelled as a signal net.
+    SIGNAL has its gate tied and its drain track labelled as a signal net. SHIFT moves one place
+    by a distance in um, as (column, row, dx).
     """
     sketch = Sketch(name)
     unit, tracks, ring_x = draw_unit(sketch)
@@ -40,6 +41,8 @@ def build(folder, name, places, loose=(), signal=()):
 
     for (column, row), kind in places.items():
         dx, dy = column * pitch_x, row * pitch_y
+        if shift and shift[:2] == (column, row):
+            dx += shift[2]
         sketch.cell.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(dx, dy)))
         if kind == "a":
             sketch.cell.shapes(sketch.layout.layer(10, 2)).insert(db.DText("G", db.DTrans(dx + gate.center().x, dy + gate.center().y)))
@@ -91,3 +94,7 @@ def two_rows(folder):
 
 def wide(folder):
     return build(folder, "array_wide", grid(5, 3, {(1, 1), (2, 1), (3, 1)}))
+
+
+def shifted_unit(folder):
+    return build(folder, "array_shifted_unit", grid(3, 3, {(1, 1)}), shift=(2, 1, 0.01))

@@ -58,6 +58,19 @@ The example cell of the differential pair primitive. XM1 and XM2 (sg13_lv_nmos, 
 | TAIL | inout | joined sources |
 | VSS | supply | ptap ring, dummies and body |
 
+### unit_array
+
+The example cell of the unit array primitive. Four `diffpair` units stand in a 2 x 2 map with A on one diagonal and B on the other, so both centroids fall on the middle of the array, and twelve dummy units surround them. A dummy unit is the same cell with every port tied to its own ring, which is VSS. Units overlap by one ring side, so neighbouring units share it. Each port of an active unit goes up on a short Metal4 stub to a Metal5 bus that crosses the array row, and the buses of a net join on a Metal4 spine beside the array. The dummy units are in the schematic too (xd1 to xd12, every pin on VSS).
+
+| pin | direction | function |
+|---|---|---|
+| IN_P, IN_N | input | gates of every active unit |
+| OUT_P, OUT_N | inout | drains of every active unit |
+| TAIL_A, TAIL_B | inout | sources of the A units and of the B units |
+| VSS | supply | rings of all units, and every port of a dummy unit |
+
+A generator gives `unit_array` a `Unit`: the unit's cell and box, each port's track, the ring side that a dummy ties each port to, how far neighbours overlap, and the x of each port's stub, clear of the unit's own Metal4. `route_buses` takes each bus's height in the unit, or only their order, and each spine's side.
+
 ### vga_unit
 
 One pseudo-differential unit of the 4-bit VGA. The main tree is the RF input pair XM1 and XM2 under the switch pair XM3 and XM4. The dummy tree is the input pair XM5 and XM6, biased without RF, under the switch pair XM7 and XM8. Both trees drain into OUT_P and OUT_N, so each unit always has one switch pair on, and its own output admittance and DC current do not depend on the bit (3.34 uS and 2.72 fF differential at 5 GHz at the typical corner and 25 C in both states, `make constellation`). Each pair is a common-centroid diffpair in its own ring, and the four rings share their sides.
@@ -183,6 +196,7 @@ cell.write(gds)
 | `kinvec/primitives/row.py` | a row of MOS units with gate straps and a Metal3 track per net |
 | `kinvec/primitives/guard_ring.py` | closed ptap or ntap ring around a device group |
 | `kinvec/primitives/diffpair.py` | common-centroid pair with end dummies inside a ring |
+| `kinvec/primitives/unit_array.py` | copies of a unit cell on a grid from a common-centroid map, in a ring of dummy units, with Metal5 buses and Metal4 spines |
 | `kinvec/checks/structure.py` | tap ring and dummy check from geometry |
 | `kinvec/checks/multiplicity.py` | refuses m= on instances of the project's own subcircuits, in schematics and decks |
 | `kinvec/analysis/ppf.py` | image rejection, PPF centre search, I/Q ratio and the calibration choices |
@@ -201,6 +215,14 @@ The generators run inside KLayout, which holds the kit's PCell library, so the M
 - a matched group (equal fingers of two or more devices in one row, no gap over 3 um) does not end in a dummy at both ends. A dummy has its gate and both diffusions on one net that reaches a tap of its own type (ptap for NMOS).
 
 A tap ring counts only when it is closed and carries contacts. Fingers belong to one row when they are equal and their spans across the row overlap by half or more, for vertical and horizontal gates alike.
+
+The check also reads every unit array, that is instances of one cell in one parent cell whose centres fill at least three columns and three rows of one grid. A unit is active when a gate inside it lies on a net that leaves the unit (to another unit, another device or a port label) and is not a tap. Any other unit is a dummy, and it is tied off when every gate inside it lies on a tap of its own type and no diffusion reaches a net outside the unit other than a tap. The check fails when:
+
+- an active unit has no unit at one of the eight places around it (four sides and four corners);
+- a dummy unit is not tied off;
+- units of one cell fill three columns and three rows but stand off one grid.
+
+The planted cases in `tests/cases/array_*.patch` remove an edge dummy and a corner dummy from the `unit_array` cell and leave one dummy floating, and each must fail.
 
 A missing or unreadable file, or a layout with no MOS finger, is an error (exit 2). The known weaknesses of the check are listed in `doc/misses.md`.
 

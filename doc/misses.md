@@ -17,6 +17,19 @@ The structure check once missed the following cases, and each is now a passing t
 | NMOS dummies tied to an ntap instead of a ptap | `test_dummy_on_wrong_tap` |
 | a closed tap ring with no contact on it | `test_ring_miss[bare_ring]` |
 
+### Unit arrays
+
+The check reads a unit array from the hierarchy: instances of one cell, all of one size, in one parent cell, whose centres sit on a grid of at least three columns and three rows. It then judges each unit from the nets of the MOS fingers inside it. The following cases are not read as unit arrays, so no dummy neighbour is asked for there:
+
+| case | why |
+|---|---|
+| an array drawn flat, or from copies of a unit under different cell names | the check finds units only as instances of one cell |
+| an array of two rows or two columns | the grid must hold three places each way (`tests/test_unit_array.py::test_clean_arrays_pass[two_rows-0]`) |
+| units rotated against each other by 90 degrees | their boxes differ in size, so they do not form one group |
+| a unit array of resistors or capacitors | a unit with no MOS finger counts as an empty place; such arrays come with the resistor and MIM checks |
+
+Units of one cell that fill three columns and three rows but stand off one grid by more than one database unit are reported as such (`test_unit_off_the_grid`). A unit counts as active when one of its gates lies on a net that leaves the unit and is not a tap. A dummy unit whose gates are tied but whose drain lies on a signal net is reported as not tied off, and one whose gates float is too.
+
 ## Multiplicity check
 
 The check reads xschem schematics and SPICE decks (`.sp`). In a deck it knows a subcircuit as own by a `type=subcircuit` symbol of the same name in `xschem/` or by a `.subckt` in the deck itself. A subcircuit that a deck pulls in with `.include` or `.lib` is not read, and a kit subcircuit is not meant to be. In a schematic an own symbol counts as own only when it lies in the schematic's own folder, which holds for every schematic under `xschem/`. A deck file whose name does not end in `.sp` is read as a schematic and refused as garbled, which fails safe.
