@@ -101,9 +101,9 @@ sides.update({f"B{bit}": "left" for bit in (0, 1, 2)})
 sides.update({f"B{bit}_N": "left" for bit in BITS})
 sides.update({"OUT_P": "right", "OUT_N": "right"})
 buses = {"B3": -3.0, "VN": -1.3, "B2": 0.4, "VP": 2.1, "B1": 3.8, "B0": 5.5, "B0_N": 7.6, "B1_N": 9.5,
-         "VBV": 15.2, "B2_N": 17.6, "B3_N": 20.0, "OUT_N": 25.6, "OUT_P": 29.1}
+         "VBV": 15.2, "B2_N": 17.6, "B3_N": 20.0, "OUT_N": 24.6, "OUT_P": 27.8}
 buses = {net: um(y) for net, y in buses.items()}
-widths = {"OUT_P": um(1.0), "OUT_N": um(1.0)}
+widths = {"OUT_P": um(0.6), "OUT_N": um(0.6)}
 spine_widths = {"OUT_P": um(2.0), "OUT_N": um(2.0), "VP": um(0.6), "VN": um(0.6), "VBV": um(0.6)}
 spines = route_buses(cell, array, unit, roles, sides, buses, widths, spine_widths, {"OUT_N": um(5.0)})
 

@@ -34,7 +34,7 @@ make test PYTHON=.venv/bin/python     # schematic and structure checks, pytest, 
 
 ## Cells
 
-The first three cells below and the summing load are laid out, and each passes the kit's DRC, LVS against its schematic and extraction in `signoff run signoff/phase_shifter.toml`. The figures are in the run's `build/signoff/phase_shifter/report.json`. The other cells of the signal path exist as schematics only, and the block's benches run on their netlist.
+The example cells `guard_ring`, `diffpair` and `unit_array`, and the cells `vga_unit`, `vga` and `summing_load`, are laid out, and each passes the kit's DRC, LVS against its schematic and extraction in `signoff run signoff/phase_shifter.toml`. The figures are in the run's `build/signoff/phase_shifter/report.json`. The other cells of the signal path exist as schematics only, and the block's benches run on their netlist.
 
 ### guard_ring
 
@@ -125,6 +125,51 @@ Four 16 um PMOS pass devices. SIGN low turns on the straight pair, SIGN high the
 ### vga
 
 Sixteen `vga_unit` instances, each repeated and never given `m=`. Bit k drives 2^k units (x1, x2 and x3, x4 to x7, x8 to x15), and x16 is held off with both switch pairs low. The inputs are AC-coupled through 20 um cap_cmim and biased from VBV through rhigh. Each GAIN bit goes through two own inverters to B and B_N.
+
+The layout places the sixteen units in a 4 x 4 common-centroid map inside a ring of twenty dummy units, which the schematic holds as xd1 to xd20 with every pin on VSS. The map, top row first, with X for the off unit:
+
+```
+2 3 3 2
+3 1 0 3
+3 X 1 3
+2 3 3 2
+```
+
+Bit 3 takes the eight edge places, bit 2 the corners, bit 1 one diagonal of the middle and bit 0 with X the other. The unit pitch is 15.92 um across and 33.22 um up, and the generator prints each bit's centroid error:
+
+| bit | units | centroid error |
+|---|---|---|
+| 0 | 1 | 18.42 um |
+| 1 | 2 | 0 |
+| 2 | 4 | 0 |
+| 3 | 8 | 0 |
+
+A single unit cannot sit on the middle of an even grid, so bit 0 is 18.42 um off it (half a pitch each way), and the off unit X the same distance on the other side.
+
+Each port of an active unit goes up a short Metal4 stub to a Metal5 bus that crosses its array row at the height of the track it serves. The static bit buses lie between VP and VN and next to the outputs, and the output tracks inside each unit are 2 um apart, because the two sides of a differential net side by side over sixteen units couple enough to cost several dB at 5 GHz. The spines of VP, VN, VBV and the bit lines run on the left of the array, with B3 between VP and VN, and those of OUT_P and OUT_N on the right, 5 um apart. The bit inverters stand in the lower left in two p-tap rings (NMOS) and two n-tap rings (PMOS), each row of four ending in dummies, and the input network in the upper left. The VGA measures 35825 um2.
+
+On the extracted VGA with its summing load at 5 GHz (the `vga` bench of `signoff run`, nine corner and temperature points), every gain step lies between 0.955 and 1.038 ideal steps and the output impedance changes by at most 0.83 % over the 16 codes. The extracted gain is 6.1 to 6.9 dB below the schematic's at every code (typical, 25 C, table below). Of that, 2.0 dB is lost at the input, where the wiring of VP and VN adds to the gate load behind the 20 um coupling capacitors, and the rest at the output, where about 135 fF of wiring per side (91 fF of it inside the sixteen units) loads the 149 ohm summing load. A VGA whose wiring is left out of the extracted netlist has 1.23 times the gain at full scale (`make vga-cost` netlist with its capacitors removed, typical, 25 C).
+
+| code | schematic (dB) | extracted (dB) | difference (dB) |
+|---|---|---|---|
+| 0 | -97.20 | -49.44 | +47.76 |
+| 1 | -20.82 | -26.93 | -6.11 |
+| 2 | -14.81 | -21.24 | -6.43 |
+| 3 | -11.30 | -17.84 | -6.55 |
+| 4 | -8.81 | -15.43 | -6.62 |
+| 5 | -6.88 | -13.55 | -6.67 |
+| 6 | -5.31 | -12.01 | -6.70 |
+| 7 | -3.98 | -10.71 | -6.73 |
+| 8 | -2.83 | -9.57 | -6.74 |
+| 9 | -1.82 | -8.58 | -6.77 |
+| 10 | -0.91 | -7.70 | -6.79 |
+| 11 | -0.10 | -6.91 | -6.81 |
+| 12 | 0.65 | -6.19 | -6.83 |
+| 13 | 1.33 | -5.52 | -6.85 |
+| 14 | 1.96 | -4.91 | -6.87 |
+| 15 | 2.55 | -4.34 | -6.89 |
+
+At code 0 the extracted VGA passes -49 dB from input to output through wiring coupling, against -97 dB on the schematic.
 
 The input network is drawn by `draw(cell, sizes)` in `layout/vga_input.py`, for the VGA's generator to place. C1, R1, R2 and C2 stand side by side in that order, the C2/R2 side mirroring the C1/R1 side. Each top plate reaches its rhigh end through a TopMetal1 tab, a TopVia1 beside the plate and Metal5 over the ring, and R1 and R2 sit in a ptap ring. The returned group has its lower left corner at the origin and these pins:
 
