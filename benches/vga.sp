@@ -34,9 +34,13 @@ IT outn outp dc 0 ac 0
 .control
 set num_threads=1
 
-* KLU solves the extracted VGA ten to twenty times faster than the default solver, and
-* tests/test_vga_extracted.py holds the two solvers' gains equal at full scale
+* KLU solves the extracted VGA about ten times faster than the default solver. Gmin stepping
+* under KLU can take over half an hour on the faulted VGA at -40 C, so the operating point goes
+* from Newton straight to source stepping, and 1 Tohm from every node holds the dummy units'
+* floating inner nodes. tests/test_vga_extracted.py holds these options' gains equal to the
+* default solver's at full scale.
 option klu
+option gminsteps=-1 rshunt=1e12
 
 * gain and impedance of every code at 5 GHz
 * Each ac solves its own operating point, so no op runs ahead of it.

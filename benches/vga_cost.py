@@ -53,9 +53,10 @@ def main():
     for net, value in wiring(unit, ["OUT_P", "OUT_N", "IN_P", "IN_N"]).items():
         print(f"vga_cost: vga_unit wiring on {net}: {value:.2f} fF", flush=True)
 
-    # run the deck with each solver, one thread each, one after the other, then without wiring
+    # run the deck with the default solver and with the vga bench's options, then without wiring
     deck = (ROOT / "benches" / "vga_cost.sp").read_text()
-    runs = (("default", "", netlist), ("klu", "option klu", netlist), ("klu_no_wiring_c", "option klu", bare))
+    options = "\n".join(line for line in (ROOT / "benches" / "vga.sp").read_text().splitlines() if line.startswith("option"))
+    runs = (("default", "", netlist), ("bench_options", options, netlist), ("no_wiring_c", options, bare))
     for name, line, cells in runs:
         run = folder / name
         run.mkdir(exist_ok=True)

@@ -71,7 +71,7 @@ First round
      - Faults on rows judged on the extracted block could exist only once the block was laid out, and a fault entry with no build kept the unpatched build on the planted copy.
      - medium
      - Until the block is laid out whole, each fault targets the schematic item of its row, and every [[fault]] has a ``build`` that remakes the touched cells.
-     - None yet. No [[fault]] is listed, and the three faults are pending as ``unbuilt:fault:*``. dummy_drive_high comes in step 3 and r1_half in step 4.
+     - Partly. dummy_drive_high is a [[fault]] in two named entries with the same patch, ``tests/faults/dummy_drive_high.patch``, and ``build = "make netlist layout CELLS='vga phase_shifter'"``, which remakes only the VGA's layout and the two netlists that hold it. One entry fails ``spec:zout_change/schematic`` and the other the VGA's own extracted row ``spec:vga_zout_change``. Both are caught in every ``signoff run``; the figures are in the VGA's section of the README. The fault stays pending as ``unbuilt:fault:dummy_drive_high`` until the block is laid out. r1_half comes in step 4 and quadrant_gates_swapped in step 5.
    * - R9
      - Wildcard pending rows hide a schematic regression
      - ``phase_shifter:spec:ROW*`` covers ROW/schematic, so after the schematic met a row a later schematic regression left CI at SIGNOFF OPEN.
@@ -83,7 +83,7 @@ First round
      - Counted at 0.5 s per op plus AC point, the plan's benches came to 156 CPU-minutes, about 93 minutes of sign-off on 2 cores.
      - medium
      - Calibration in 34 runs, compression as one stepped transient per corner, two-tone at two powers, and a budget of 60 minutes on 2 cores and 20 on 8.
-     - CI wall time in every closing note. The ``ppf``, ``supply``, ``constellation`` and ``impedance`` benches run on the schematic, the constellation bench with 34 calibration runs and 64 states per invocation (about 19 s on one core at typical). The extracted benches are not written yet.
+     - CI wall time in every closing note. The ``ppf``, ``supply``, ``constellation`` and ``impedance`` benches run on the schematic, the constellation bench with 34 calibration runs and 64 states per invocation (about 19 s on one core at typical). The ``vga`` bench runs on the extracted VGA, 32 ``ac`` points per invocation at nine points, and its fault entry runs it again on a second extraction. CI on two cores is timed once the block is extracted in step 5.
 
 Second round
 ------------
@@ -139,4 +139,4 @@ Second round
      - Each ``at`` combination is its own invocation, so 2592 constellation runs, 960 mismatch, 1056 resolution and 1026 fault re-runs come to about 78 CPU-minutes at 10 ms per solve, 39 minutes on 2 cores before DRC, LVS and extraction.
      - medium
      - One ngspice process per invocation stepping its codes with alter, ``ac`` alone (KLU where it agrees with the default solver), a coarse PPF sweep with bounded refinement, and two tones at 4.9 and 5.1 GHz.
-     - Partly. The ``constellation`` and ``impedance`` benches step their codes with ``alter`` and run ``ac`` alone. The constellation bench needs three ngspice processes per invocation, because Python chooses the PPF code and then the trims between them, which on the extracted block adds about 8 s to each of its 27 invocations. The per-run cost of one AC point on the extracted VGA is timed with the VGA layout in step 3, and CI is timed on two cores once the block is extracted in step 5.
+     - Partly. The ``constellation``, ``impedance`` and ``vga`` benches step their codes with ``alter`` and run ``ac`` alone. The constellation bench needs three ngspice processes per invocation, because Python chooses the PPF code and then the trims between them, which on the extracted block adds about 8 s to each of its 27 invocations. On the extracted VGA with its summing load (``make vga-cost``, typical, 25 C, one thread, four runs, each on its own extraction of one layout) one ``op`` takes 11 to 23 s and one ``ac`` point, which solves its own operating point, 12 to 22 s with the default solver, and with KLU 0.8 to 5.0 s and 1.5 to 7.1 s. The spread between extractions is as large as that between runs, so each figure is a range. The ``vga`` bench therefore runs with KLU. Under the dummy_drive_high fault at -40 C, KLU's gmin stepping ran past signoff's 30 minutes for one invocation, so the bench also goes from Newton straight to source stepping and puts 1 Tohm from every node to ground, after which that invocation took about 2 minutes. ``tests/test_vga_extracted.py`` holds the full-scale gain with the bench's options within 1e-4 of the default solver's on the extracted VGA. The project does not set KLU for the other benches yet. CI is timed on two cores once the block is extracted in step 5.

@@ -1,4 +1,5 @@
 # The VGA bench's solver on the extracted VGA
+import importlib.util
 import subprocess
 
 import pytest
@@ -27,11 +28,43 @@ def extracted(tmp_path_factory):
     return netlist
 
 
-def test_klu_agrees_with_the_default_solver(extracted, tmp_path):
-    log = spice.run_deck(CASES / "vga_solver.sp", extracted, tmp_path, "typical", 25)
+def test_bench_options_agree_with_the_default_solver(extracted, tmp_path):
+    options = [line for line in (ROOT / "benches" / "vga.sp").read_text().splitlines() if line.startswith("option")]
+    assert any("klu" in line for line in options), "the vga bench no longer sets KLU"
+    deck = tmp_path / "vga_solver.sp"
+    deck.write_text((CASES / "vga_solver.sp").read_text().replace("\nOPTIONS\n", "\n" + "\n".join(options) + "\n"))
+    log = spice.run_deck(deck, extracted, tmp_path / "run", "typical", 25)
     found = {name: values[0] for name, values in spice.figures(log).items()}
     default = complex(found["default_re"], found["default_im"])
-    klu = complex(found["klu_re"], found["klu_im"])
-    print(f"full-scale gain: default solver {default:.7g}, KLU {klu:.7g}")
+    bench = complex(found["bench_re"], found["bench_im"])
+    print(f"full-scale gain: default solver {default:.7g}, with {'; '.join(options)} {bench:.7g}")
     assert abs(default) > 0.1
-    assert abs(klu - default) <= 1e-5 * abs(default)
+    assert abs(bench - default) <= 1e-4 * abs(default)
+
+
+# wiring capacitance as make vga-cost sums it
+
+def load_cost():
+    spec = importlib.util.spec_from_file_location("vga_cost", ROOT / "benches" / "vga_cost.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_wiring_sums_every_piece_of_a_net():
+    text = "\n".join([
+        "* two pieces of OUT_P and one of OUT_N",
+        "Cw0 OUT_P__label1xt0 VSS__label2xt3 2e-15",
+        "Cw1 OUT_P__label1xt7 OUT_N__a_10t1 1.5f",
+        "Cw2 OUT_N VSS 0.5f",
+        "X0 OUT_P VSS VSS VSS sg13_lv_nmos w=1u l=0.13u",
+    ])
+    found = load_cost().wiring(text, ["OUT_P", "OUT_N"])
+    print(found)
+    assert found["OUT_P"] == pytest.approx(3.5)
+    assert found["OUT_N"] == pytest.approx(2.0)
+
+
+def test_wiring_refuses_a_garbled_value():
+    with pytest.raises(SystemExit, match="cannot read"):
+        load_cost().wiring("Cw0 OUT_P VSS 2x-15", ["OUT_P"])

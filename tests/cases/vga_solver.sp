@@ -1,5 +1,6 @@
 VGA bench circuit at full scale with both solvers
-* The circuit of the vga bench at code 15, solved first with the default solver, then with KLU.
+* The circuit of the vga bench at code 15, solved first with the default solver, then with
+* the bench's own solver options, which the test writes over the marker line below.
 VDD vdd 0 {vdd}
 VIB vib 0 {vdd}
 IB vib ibias 50u
@@ -26,13 +27,13 @@ echo "default_re = $&g_re"
 echo "default_im = $&g_im"
 destroy all
 
-* KLU
-option klu
+* the bench's options
+OPTIONS
 ac lin 1 5e9 5e9
 let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
 let g_re = real(gain)
 let g_im = imag(gain)
-echo "klu_re = $&g_re"
-echo "klu_im = $&g_im"
+echo "bench_re = $&g_re"
+echo "bench_im = $&g_im"
 .endc
 .end

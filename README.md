@@ -135,41 +135,41 @@ The layout places the sixteen units in a 4 x 4 common-centroid map inside a ring
 2 3 3 2
 ```
 
-Bit 3 takes the eight edge places, bit 2 the corners, bit 1 one diagonal of the middle and bit 0 with X the other. The unit pitch is 15.92 um across and 33.22 um up, and the generator prints each bit's centroid error:
+Bit 3 takes the eight edge places, bit 2 the corners, bit 1 one diagonal of the middle and bit 0 with X the other. The unit pitch is 15.72 um across and 33.22 um up, and the generator prints each bit's centroid error:
 
 | bit | units | centroid error |
 |---|---|---|
-| 0 | 1 | 18.42 um |
+| 0 | 1 | 18.38 um |
 | 1 | 2 | 0 |
 | 2 | 4 | 0 |
 | 3 | 8 | 0 |
 
-A single unit cannot sit on the middle of an even grid, so bit 0 is 18.42 um off it (half a pitch each way), and the off unit X the same distance on the other side.
+A single unit cannot sit on the middle of an even grid, so bit 0 is 18.38 um off it (half a pitch each way), and the off unit X the same distance on the other side.
 
 Each port of an active unit goes up a short Metal4 stub to a Metal5 bus that crosses its array row at the height of the track it serves. The static bit buses lie between VP and VN and next to the outputs, and the output tracks inside each unit are 2 um apart, because the two sides of a differential net side by side over sixteen units couple enough to cost several dB at 5 GHz. The spines of VP, VN, VBV and the bit lines run on the left of the array, with B3 between VP and VN, and those of OUT_P and OUT_N on the right, 5 um apart. The bit inverters stand in the lower left in two p-tap rings (NMOS) and two n-tap rings (PMOS), each row of four ending in dummies, and the input network in the upper left. The VGA measures 35825 um2.
 
-On the extracted VGA with its summing load at 5 GHz (the `vga` bench of `signoff run`, nine corner and temperature points), every gain step lies between 0.955 and 1.038 ideal steps and the output impedance changes by at most 0.83 % over the 16 codes. The extracted gain is 6.1 to 6.9 dB below the schematic's at every code (typical, 25 C, table below). Of that, 2.0 dB is lost at the input, where the wiring of VP and VN adds to the gate load behind the 20 um coupling capacitors, and the rest at the output, where about 135 fF of wiring per side (91 fF of it inside the sixteen units) loads the 149 ohm summing load. A VGA whose wiring is left out of the extracted netlist has 1.23 times the gain at full scale (`make vga-cost` netlist with its capacitors removed, typical, 25 C).
+On the extracted VGA with its summing load at 5 GHz (the `vga` bench of `signoff run`, nine corner and temperature points), every gain step lies between 0.953 and 1.046 ideal steps and the output impedance changes by at most 0.88 % over the 16 codes. The extracted gain is 6.0 to 6.7 dB below the schematic's at every code from 1 to 15 (typical, 25 C, table below, the schematic from `signoff sim signoff/phase_shifter.toml vga --schematic`). Wiring capacitance takes nearly all of it. `make vga-cost` finds 135 and 131 fF of wiring on OUT_P and OUT_N, 5.7 fF of it inside each of the sixteen units, and 128 and 143 fF on VP and VN behind the 20 um coupling capacitors. With every wiring capacitor taken out of the extracted netlist the full-scale gain is 1.235 instead of 0.623 (typical, 25 C). The block's benches will see this loss once the block is extracted, and the coupling capacitors, the unit's drain wiring and the load are where it can be won back.
 
 | code | schematic (dB) | extracted (dB) | difference (dB) |
 |---|---|---|---|
-| 0 | -97.20 | -49.44 | +47.76 |
-| 1 | -20.82 | -26.93 | -6.11 |
-| 2 | -14.81 | -21.24 | -6.43 |
-| 3 | -11.30 | -17.84 | -6.55 |
-| 4 | -8.81 | -15.43 | -6.62 |
-| 5 | -6.88 | -13.55 | -6.67 |
-| 6 | -5.31 | -12.01 | -6.70 |
-| 7 | -3.98 | -10.71 | -6.73 |
-| 8 | -2.83 | -9.57 | -6.74 |
-| 9 | -1.82 | -8.58 | -6.77 |
-| 10 | -0.91 | -7.70 | -6.79 |
-| 11 | -0.10 | -6.91 | -6.81 |
-| 12 | 0.65 | -6.19 | -6.83 |
-| 13 | 1.33 | -5.52 | -6.85 |
-| 14 | 1.96 | -4.91 | -6.87 |
-| 15 | 2.55 | -4.34 | -6.89 |
+| 0 | -97.20 | -53.15 | +44.06 |
+| 1 | -20.82 | -26.86 | -6.04 |
+| 2 | -14.81 | -21.07 | -6.26 |
+| 3 | -11.30 | -17.65 | -6.35 |
+| 4 | -8.81 | -15.21 | -6.41 |
+| 5 | -6.88 | -13.33 | -6.45 |
+| 6 | -5.31 | -11.78 | -6.47 |
+| 7 | -3.98 | -10.48 | -6.50 |
+| 8 | -2.83 | -9.36 | -6.53 |
+| 9 | -1.82 | -8.37 | -6.55 |
+| 10 | -0.91 | -7.48 | -6.57 |
+| 11 | -0.10 | -6.69 | -6.59 |
+| 12 | 0.65 | -5.96 | -6.61 |
+| 13 | 1.33 | -5.30 | -6.63 |
+| 14 | 1.96 | -4.68 | -6.65 |
+| 15 | 2.55 | -4.12 | -6.67 |
 
-At code 0 the extracted VGA passes -49 dB from input to output through wiring coupling, against -97 dB on the schematic.
+At code 0 the extracted VGA passes -53 dB from input to output through wiring coupling, against -97 dB on the schematic.
 
 The input network is drawn by `draw(cell, sizes)` in `layout/vga_input.py`, for the VGA's generator to place. C1, R1, R2 and C2 stand side by side in that order, the C2/R2 side mirroring the C1/R1 side. Each top plate reaches its rhigh end through a TopMetal1 tab, a TopVia1 beside the plate and Metal5 over the ring, and R1 and R2 sit in a ptap ring. The returned group has its lower left corner at the origin and these pins:
 
@@ -279,7 +279,7 @@ A file ending in `.sp` is read as a SPICE deck instead. Every `X` line, with its
 
 ## Benches and studies
 
-The benches that `signoff run` runs are ngspice decks in `benches/`. Each instantiates `phase_shifter`, drives IN_P and IN_N from a 100 ohm differential source at 0 V through 8 pF per side, loads each output with 100 fF, and steps its codes with `alter` in one single-threaded ngspice process.
+The benches that `signoff run` runs are ngspice decks in `benches/`. Each of the block's benches instantiates `phase_shifter`, drives IN_P and IN_N from a 100 ohm differential source at 0 V through 8 pF per side, loads each output with 100 fF, and steps its codes with `alter` in one single-threaded ngspice process. The `vga` bench runs the VGA alone in the same way.
 
 | bench | content | prints |
 |---|---|---|
@@ -287,14 +287,16 @@ The benches that `signoff run` runs are ngspice decks in `benches/`. Each instan
 | `supply` | the DC operating point of six states, each with both trims at 0 and at 7 | idd_ma for every state; the row judges each |
 | `constellation` | a bench command, `benches/constellation.py`: 34 calibration runs and the 64 short-form states at `freq_ghz` (5 GHz unless set), in three ngspice processes; Python picks the setting between them with `kinvec/analysis/constellation.py` | rms_phase_error_deg, rms_amplitude_error_db, amplitude_range_db, the chosen codes, the confirmed I/Q difference and phase, and each ring's RMS errors |
 | `impedance` | the differential output impedance at 5 GHz of 18 VGA codes with the input terminated and no next-stage load; `benches/impedance_post.py` | zout_change_pct and each code's magnitude |
+| `vga` | the extracted VGA on its extracted summing load, driven from 100 ohm at 0.9 V: the gain and the differential output impedance of each of the 16 codes at 5 GHz, with KLU; VBV comes from the bench's own copy of the bias cell's VGA branch, because the bias cell has no layout yet; `benches/vga_post.py` with `kinvec/analysis/vga.py` | gain_step_min and gain_step_max (each step in ideal steps, the ideal step being (\|G(15)\| - \|G(0)\|) / 15), zout_change_pct and each code's gain in dB |
 
-Three make targets run studies outside CI on the schematic netlist, with the runner `kinvec/spice.py`, and write reports that say they are generated:
+Four make targets run studies outside CI with the runner `kinvec/spice.py`. The first three use the schematic netlist and write reports that say they are generated, and `make vga-cost` prints its figures:
 
 | target | runs | report |
 |---|---|---|
 | `make ppf-study` | the PPF outputs in both connections and the DAMP trims at the nine corner and temperature points | `doc/ppf_study_tables.md` |
 | `make characterise` | the `ppf`, `supply` and unit-current benches at the MOS corners sf and fs | `doc/characterise.md` |
 | `make constellation` | all 1024 states, the impedance of all 256 VGA codes and the VGA unit's output admittance (`benches/unit_admittance.sp`) at the nine corner and temperature points | `doc/constellation_tables.md`, `doc/constellation.png` |
+| `make vga-cost` | `signoff extract` of the VGA, its load and the unit, then one `op` and one `ac` point at full scale with each solver, and once without the wiring capacitors (`benches/vga_cost.py`, typical, 25 C) | printed: the times, the gains and the wiring capacitance of the VGA's outputs and inputs |
 
 ## Documents
 
@@ -312,3 +314,13 @@ Three make targets run studies outside CI on the schematic netlist, with the run
 ## Sign-off status
 
 The sign-off configuration is `signoff/phase_shifter.toml`. It includes the specification's limits, `signoff/phase_shifter.limits.toml`, which is a copy of the locked file and is never edited. Every specification row whose bench or layout does not exist yet, and every cell, fault and view not built yet, stands in `signoff/pending`, so the verdict is `SIGNOFF OPEN` until the block is finished.
+
+The configuration adds the project's own rows for the extracted VGA on its summing load, at every corner and at -40, 25 and 125 C:
+
+| row | figure | limit |
+|---|---|---|
+| vga_zout_change | vga.zout_change_pct | at most 5 % |
+| vga_gain_step_min | vga.gain_step_min | at least 0.5 |
+| vga_gain_step_max | vga.gain_step_max | at most 1.5 |
+
+A step at or below zero would break the gain's monotonic rise, and the least step must stay at or above 0.5. The fault dummy_drive_high (`tests/faults/dummy_drive_high.patch`) ties the dummy-tree switch gates of units x1 to x15 to VDD in the schematic and in the layout generator, and two entries of it must fail the block's zout_change row on the schematic and the VGA's vga_zout_change row on the extraction.

@@ -33,3 +33,9 @@ Units of one cell that fill three columns and three rows but stand off one grid 
 ## Multiplicity check
 
 The check reads xschem schematics and SPICE decks (`.sp`). In a deck it knows a subcircuit as own by a `type=subcircuit` symbol of the same name in `xschem/` or by a `.subckt` in the deck itself. A subcircuit that a deck pulls in with `.include` or `.lib` is not read, and a kit subcircuit is not meant to be. In a schematic an own symbol counts as own only when it lies in the schematic's own folder, which holds for every schematic under `xschem/`. A deck file whose name does not end in `.sp` is read as a schematic and refused as garbled, which fails safe.
+
+## Faults
+
+| case | figure | why |
+|---|---|---|
+| dummy_drive_high on the extracted VGA (`spec:vga_zout_change`) | caught at one of the nine points only; the other eight stay under 5 % | The `vga` bench has one VGA on the summing load. In the block both VGAs draw their doubled current through that load, which pulls the outputs far lower, and the block's impedance bench reads 38 to 49 % under the fault at every point. The entry is kept as the issue gives it, and the schematic entry (`spec:zout_change/schematic`) catches the fault at all nine points. |

@@ -1,6 +1,6 @@
 # Phase shifter
 
-The phase shifter splits a differential RF input into I and Q with a tunable RC polyphase filter (PPF), amplifies each branch in a differential amplifier (DAMP), selects its sign in a quadrant switch, weights it with a 4-bit VGA and sums both currents into a resistive load. Ten bits (SIGN_I, SIGN_Q, GAIN_I, GAIN_Q) select one of 1024 states. PPF and TRIM bits are calibration settings. Every cell of the signal path is drawn as a schematic, and the README describes each. The block itself is not laid out yet, and its rows stand on the pending list.
+The phase shifter splits a differential RF input into I and Q with a tunable RC polyphase filter (PPF), amplifies each branch in a differential amplifier (DAMP), selects its sign in a quadrant switch, weights it with a 4-bit VGA and sums both currents into a resistive load. Ten bits (SIGN_I, SIGN_Q, GAIN_I, GAIN_Q) select one of 1024 states. PPF and TRIM bits are calibration settings. Every cell of the signal path is drawn as a schematic, and the README describes each. The VGA and the summing load are laid out and extracted. The block itself is not laid out yet, and its rows stand on the pending list.
 
 ## Ports
 
@@ -53,7 +53,7 @@ The `ppf` bench sweeps the I-only (a = 15, b = 0) and Q-only (a = 0, b = 15) out
 
 The constellation bench calibrates as above and then runs the 64 short-form states, and the `impedance` bench measures the differential output impedance at 5 GHz over 18 VGA codes with the input terminated. `doc/constellation.md` describes both and gives their figures.
 
-Every bench steps its codes inside one ngspice process with `alter`, because the setup of an extracted netlist costs several seconds per process. The constellation bench needs three processes per invocation, one each for the PPF runs, the trim runs and the states, because the PPF code and then the trims are chosen in Python between them. On the extracted block that will add two setups, about 8 s, to each of its 27 invocations. A short-form point is `ac` alone, since `ac` solves its own operating point again after an `op`. The cost of one point on an extracted netlist is measured, first on the extracted VGA.
+Every bench steps its codes inside one ngspice process with `alter`, because the setup of an extracted netlist costs several seconds per process. The constellation bench needs three processes per invocation, one each for the PPF runs, the trim runs and the states, because the PPF code and then the trims are chosen in Python between them. On the extracted block that will add two setups, about 8 s, to each of its 27 invocations. A short-form point is `ac` alone, since `ac` solves its own operating point again after an `op`. On the extracted VGA with its summing load, one `ac` point takes 12 to 22 s with ngspice's default solver and 1.5 to 7.1 s with KLU, which gives the same gain (`make vga-cost`), so the `vga` bench runs with KLU.
 
 ## Characterisation
 
