@@ -1,9 +1,8 @@
 # Output impedance change over the VGA codes
 import math
 from collections.abc import Mapping
-from pathlib import Path
 
-from kinvec.analysis import AnalysisError
+from kinvec.analysis import AnalysisError, read_tagged
 
 # the short set: GAIN_I = GAIN_Q from 0 to 15, then each branch alone at full scale
 CODES = [(gain, gain) for gain in range(16)] + [(15, 0), (0, 15)]
@@ -58,23 +57,5 @@ def parse_line(path, number, line):
 
 def read_zout(path, codes=CODES):
     """Impedances from the bench's 'zout GAIN_I GAIN_Q RE IM' lines, by code label, in the order of CODES."""
-    path = Path(path)
-    if not path.is_file():
-        raise AnalysisError(f"{path}: no such file")
-
-    # collect the tagged lines, each code once
-    found = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        if line.split()[:1] != [TAG]:
-            continue
-        code, value = parse_line(path, number, line)
-        if code not in codes:
-            raise AnalysisError(f"{path}:{number}: code {label(*code)} is not one of the bench's codes")
-        if code in found:
-            raise AnalysisError(f"{path}:{number}: code {label(*code)} is given twice")
-        found[code] = value
-
-    missing = [label(*code) for code in codes if code not in found]
-    if missing:
-        raise AnalysisError(f"{path}: no impedance for code {', '.join(missing)}")
-    return {label(*code): found[code] for code in codes}
+    found = read_tagged(path, TAG, parse_line, codes, "impedance", lambda code: label(*code))
+    return {label(*code): value for code, value in found.items()}

@@ -1,8 +1,7 @@
 # VGA gain steps and output impedance
 import math
-from pathlib import Path
 
-from kinvec.analysis import AnalysisError
+from kinvec.analysis import AnalysisError, read_tagged
 from kinvec.analysis.impedance import zout_change_pct
 
 CODES = list(range(16))
@@ -70,27 +69,11 @@ def parse_line(path, number, line):
     return code, gain, impedance
 
 
+def parse_code(path, number, line):
+    code, gain, impedance = parse_line(path, number, line)
+    return code, (gain, impedance)
+
+
 def read_vga(path):
     """{code: (gain, impedance)} from the bench's 'vga_code CODE G_RE G_IM Z_RE Z_IM' lines, codes 0 to 15."""
-    path = Path(path)
-    if not path.is_file():
-        raise AnalysisError(f"{path}: no such file")
-
-    # collect the tagged lines, each code once
-    found = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        if line.split()[:1] != [TAG]:
-            continue
-        code, gain, impedance = parse_line(path, number, line)
-        if code not in CODES:
-            raise AnalysisError(f"{path}:{number}: code {code} is not one of the bench's codes")
-        if code in found:
-            raise AnalysisError(f"{path}:{number}: code {code} is given twice")
-        found[code] = (gain, impedance)
-
-    if not found:
-        raise AnalysisError(f"{path}: no '{TAG}' line")
-    missing = [str(code) for code in CODES if code not in found]
-    if missing:
-        raise AnalysisError(f"{path}: no gain and impedance for code {', '.join(missing)}")
-    return {code: found[code] for code in CODES}
+    return read_tagged(path, TAG, parse_code, CODES, "gain and impedance")

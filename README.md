@@ -323,4 +323,4 @@ The configuration adds the project's own rows for the extracted VGA on its summi
 | vga_gain_step_min | vga.gain_step_min | at least 0.5 |
 | vga_gain_step_max | vga.gain_step_max | at most 1.5 |
 
-A step at or below zero would break the gain's monotonic rise, and the least step must stay at or above 0.5. The fault dummy_drive_high (`tests/faults/dummy_drive_high.patch`) ties the dummy-tree switch gates of units x1 to x15 to VDD in the schematic and in the layout generator, and two entries of it must fail the block's zout_change row on the schematic and the VGA's vga_zout_change row on the extraction.
+A step at or below zero would break the gain's monotonic rise, and the least step must stay at or above 0.5. The fault dummy_drive_high (`tests/faults/dummy_drive_high.patch`) ties the dummy-tree switch gates of units x1 to x15 to VDD in the schematic and in the layout generator, and two entries of it must fail the block's zout_change row on the schematic and the VGA's vga_zout_change row on the extraction. In `signoff run` the first reads 38.4 to 49.3 % under the fault at the nine points, against at most 2.6 % clean, and the second 1.87 to 6.23 %, against at most 0.88 % clean, so it is caught at fast, 125 C alone (`doc/misses.md`).

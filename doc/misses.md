@@ -38,4 +38,4 @@ The check reads xschem schematics and SPICE decks (`.sp`). In a deck it knows a 
 
 | case | figure | why |
 |---|---|---|
-| dummy_drive_high on the extracted VGA (`spec:vga_zout_change`) | caught at one of the nine points only; the other eight stay under 5 % | The `vga` bench has one VGA on the summing load. In the block both VGAs draw their doubled current through that load, which pulls the outputs far lower, and the block's impedance bench reads 38 to 49 % under the fault at every point. The entry is kept as the issue gives it, and the schematic entry (`spec:zout_change/schematic`) catches the fault at all nine points. |
+| dummy_drive_high on the extracted VGA (`spec:vga_zout_change`) | caught at one of the nine points only (6.23 % at fast, 125 C); the other eight read 1.87 to 4.21 % | The `vga` bench has one VGA on the summing load. In the block both VGAs draw their doubled current through that load, which pulls the outputs far lower, and the block's impedance bench reads 38 to 49 % under the fault at every point. The entry is kept as the issue gives it, and the schematic entry (`spec:zout_change/schematic`) catches the fault at all nine points. |
