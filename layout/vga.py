@@ -93,9 +93,9 @@ for role, error in array.centroid_errors().items():
     print(f"vga: the centroid of units {role} lies {error:.2f} um from the middle of the array")
 roles = {role: unit_nets(role) for role in "0123X"}
 # Spines outwards from the array, and each bus at a height in the unit near the track it serves.
-# Static bit lines sit between VP and VN and between the spines, and stubs are kept short,
-# because the two sides of a differential net side by side over the whole array couple enough
-# to halve the gain at 5 GHz.
+# Static bit lines sit between VP and VN and beside the outputs, and stubs are kept short,
+# because the two sides of a differential net side by side over the whole array couple into
+# each other as a capacitance that the 149 ohm load sees twice.
 sides = {"VP": "left", "B3": "left", "VN": "left", "VBV": "left"}
 sides.update({f"B{bit}": "left" for bit in (0, 1, 2)})
 sides.update({f"B{bit}_N": "left" for bit in BITS})
@@ -122,7 +122,7 @@ for k, net in enumerate(f"B{bit}{suffix}" for bit in BITS for suffix in ("", "_N
     y = below - k * JOIN_PITCH
     route.vwire(inverter, "Metal4", x, y - dy, high)
     route.via(cell, x + dx, y, "Metal4", "Metal5")
-    spine_layer, spine = spines[net]
+    spine = spines[net][1]
     route.vwire(cell, "Metal4", spine.center().x, y - um(0.3), spine.bottom, spine.width())
     route.via(cell, spine.center().x, y, "Metal4", "Metal5")
     route.hwire(cell, "Metal5", x + dx, spine.center().x, y)
@@ -134,7 +134,6 @@ for bit in BITS:
 network_cell = cell.subcell("vga_input")
 network = vga_input.draw(network_cell, sizes)
 top_row = max(each.bbox.top for each in array.units)
-spine_top = max(spines[net][1].top for net in ("VP", "VN", "VBV"))
 nx = left_edge - um(6.0) - network.bbox.right
 ny = top_row - um(3.0) - network.bbox.top
 cell.place(network_cell, nx, ny)

@@ -7,8 +7,9 @@ from kinvec.tech import um
 
 PORTS = ("IN_P", "IN_N", "VB", "B", "B_N", "OUT_P", "OUT_N")
 
-# The two output tracks of a switch row lie this far apart, because at the track pitch of 0.7 um
-# their coupling over the sixteen units of the VGA is the largest load on the outputs at 5 GHz
+# The two drain tracks of each row lie this far apart, because at the track pitch of 0.7 um the
+# coupling between the output tracks over the sixteen units of the VGA is the largest load on
+# the outputs at 5 GHz
 DRAIN_PITCH = um(2.0)
 
 # Stub columns for an array, clear of the Metal4 pairs near the middle

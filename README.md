@@ -146,7 +146,7 @@ Bit 3 takes the eight edge places, bit 2 the corners, bit 1 one diagonal of the 
 
 A single unit cannot sit on the middle of an even grid, so bit 0 is 18.38 um off it (half a pitch each way), and the off unit X the same distance on the other side.
 
-Each port of an active unit goes up a short Metal4 stub to a Metal5 bus that crosses its array row at the height of the track it serves. The static bit buses lie between VP and VN and next to the outputs, and the output tracks inside each unit are 2 um apart, because the two sides of a differential net side by side over sixteen units couple enough to cost several dB at 5 GHz. The spines of VP, VN, VBV and the bit lines run on the left of the array, with B3 between VP and VN, and those of OUT_P and OUT_N on the right, 5 um apart. The bit inverters stand in the lower left in two p-tap rings (NMOS) and two n-tap rings (PMOS), each row of four ending in dummies, and the input network in the upper left. The VGA measures 35825 um2.
+Each port of an active unit goes up a short Metal4 stub to a Metal5 bus that crosses its array row at the height of the track it serves. The static bit buses lie between VP and VN and next to the outputs, and the output tracks inside each unit are 2 um apart, because a capacitance between the two sides of a differential net loads each side twice over, and over sixteen units it would be the largest load on the outputs. The spines of VP, VN, VBV and the bit lines run on the left of the array, with B3 between VP and VN, and those of OUT_P and OUT_N on the right, 5 um apart. The bit inverters stand in the lower left in two p-tap rings (NMOS) and two n-tap rings (PMOS), each row of four ending in dummies, and the input network in the upper left. The VGA measures 35825 um2.
 
 On the extracted VGA with its summing load at 5 GHz (the `vga` bench of `signoff run`, nine corner and temperature points), every gain step lies between 0.953 and 1.046 ideal steps and the output impedance changes by at most 0.88 % over the 16 codes. The extracted gain is 6.0 to 6.7 dB below the schematic's at every code from 1 to 15 (typical, 25 C, table below, the schematic from `signoff sim signoff/phase_shifter.toml vga --schematic`). Wiring capacitance takes nearly all of it. `make vga-cost` finds 135 and 131 fF of wiring on OUT_P and OUT_N, 5.7 fF of it inside each of the sixteen units, and 128 and 143 fF on VP and VN behind the 20 um coupling capacitors. With every wiring capacitor taken out of the extracted netlist the full-scale gain is 1.235 instead of 0.623 (typical, 25 C). The block's benches will see this loss once the block is extracted, and the coupling capacitors, the unit's drain wiring and the load are where it can be won back.
 
