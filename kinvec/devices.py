@@ -99,9 +99,7 @@ def _terminals(layout, variant, layer_name):
 def mos(cell, size, x, y):
     """Place an SG13_dev nmos or pmos with its active area's lower left corner at (x, y)."""
     params = {"model": size.model, "w": _text(size.w), "l": _text(size.l), "ng": str(size.ng), "m": "1"}
-    variant = cell.layout.create_cell(size.kind, tech.PCELL_LIBRARY, params)
-    if variant is None:
-        raise tech.KitError(f"PCell {tech.PCELL_LIBRARY}.{size.kind} is not available; set KLAYOUT_PATH to the kit's klayout folder")
+    variant = _variant(cell, size.kind, params)
 
     # Find terminals from the PCell's pin shapes
     metal = _terminals(cell.layout, variant, "Metal1")

@@ -49,10 +49,14 @@ def parse_line(path, number, line):
     if not (math.isfinite(value.real) and math.isfinite(value.imag)):
         raise AnalysisError(f"{where}: NaN or infinite impedance in {line.strip()!r}")
 
-    # a passive output has a positive real part, so a negative one means a reversed test current
+    check_passive(where, value)
+    return (gain_i, gain_q), value
+
+
+def check_passive(where, value):
+    """A passive output has a positive real part, so a negative one means a reversed test current."""
     if value.real <= 0:
         raise AnalysisError(f"{where}: real part {value.real:g} ohm is not positive; is the test current reversed?")
-    return (gain_i, gain_q), value
 
 
 def read_zout(path, codes=CODES):

@@ -2,7 +2,7 @@
 import math
 
 from kinvec.analysis import AnalysisError, read_tagged
-from kinvec.analysis.impedance import zout_change_pct
+from kinvec.analysis.impedance import check_passive, zout_change_pct
 
 CODES = list(range(16))
 TAG = "vga_code"
@@ -63,17 +63,10 @@ def parse_line(path, number, line):
     if not (finite(gain) and finite(impedance)):
         raise AnalysisError(f"{where}: NaN or infinite value in {line.strip()!r}")
 
-    # a passive output has a positive real part, so a negative one means a reversed test current
-    if impedance.real <= 0:
-        raise AnalysisError(f"{where}: real part {impedance.real:g} ohm is not positive; is the test current reversed?")
-    return code, gain, impedance
-
-
-def parse_code(path, number, line):
-    code, gain, impedance = parse_line(path, number, line)
+    check_passive(where, impedance)
     return code, (gain, impedance)
 
 
 def read_vga(path):
     """{code: (gain, impedance)} from the bench's 'vga_code CODE G_RE G_IM Z_RE Z_IM' lines, codes 0 to 15."""
-    return read_tagged(path, TAG, parse_code, CODES, "gain and impedance")
+    return read_tagged(path, TAG, parse_line, CODES, "gain and impedance")
