@@ -101,40 +101,48 @@ class Bench:
 
 
 def calibrate(simulate):
-    """PPF code and trims from 8 + 8 PPF runs and 8 + 8 trim runs; no sign is changed."""
+    """PPF code and trims from 16 PPF runs and 14 trim runs; no sign is changed."""
     middle = analysis.TRIM_MIDDLE
 
     # run every PPF code with one branch on, trims at code 4
     runs = [analysis.I_ONLY + (code, middle, middle) for code in analysis.PPF_CODES]
     runs += [analysis.Q_ONLY + (code, middle, middle) for code in analysis.PPF_CODES]
     values = simulate("ppf", runs)
-    differences = analysis.code_differences(dict(enumerate(values[:8])), dict(enumerate(values[8:])))
+    i_only, q_only = dict(enumerate(values[:8])), dict(enumerate(values[8:]))
+    differences = analysis.code_differences(i_only, q_only)
     balance = analysis.balance_code(differences)
 
-    # sweep each trim at the code nearest balance
-    runs = [analysis.I_ONLY + (balance, trim, middle) for trim in analysis.TRIM_CODES]
-    runs += [analysis.Q_ONLY + (balance, middle, trim) for trim in analysis.TRIM_CODES]
+    # sweep each trim at the balance code; code 4 is the PPF run made there
+    codes = [code for code in analysis.TRIM_CODES if code != middle]
+    runs = [analysis.I_ONLY + (balance, trim, middle) for trim in codes]
+    runs += [analysis.Q_ONLY + (balance, middle, trim) for trim in codes]
     values = simulate("trim", runs)
-    changes_i = analysis.trim_changes(dict(enumerate(values[:8])), "TRIM_I")
-    changes_q = analysis.trim_changes(dict(enumerate(values[8:])), "TRIM_Q")
+    trims_i = {middle: i_only[balance], **dict(zip(codes, values[:len(codes)]))}
+    trims_q = {middle: q_only[balance], **dict(zip(codes, values[len(codes):]))}
 
-    choice = analysis.choose(differences, changes_i, changes_q)
-    choice.update(balance=balance, differences=differences, changes_i=changes_i, changes_q=changes_q)
+    i_vectors, q_vectors = analysis.ppf_vectors(i_only, q_only)
+    choice = analysis.choose(i_vectors, q_vectors, analysis.trim_vectors(trims_i, "TRIM_I"),
+                             analysis.trim_vectors(trims_q, "TRIM_Q"), balance)
+    choice.update(balance=balance, differences=differences)
     return choice
 
 
 def measure(simulate, choice, states):
-    """Confirm the calibration and run every state at it."""
+    """Run every state at the chosen setting; the two full-scale axis states confirm it."""
     if len(set(states)) != len(states):
         raise AnalysisError("the state list holds a state twice")
+    for axis in (analysis.I_ONLY, analysis.Q_ONLY):
+        if axis not in states:
+            raise AnalysisError(f"the state list lacks the axis state {axis} that confirms the calibration")
     setting = (choice["ppf"], choice["trim_i"], choice["trim_q"])
-    runs = [analysis.I_ONLY + setting, analysis.Q_ONLY + setting] + [state + setting for state in states]
-    values = simulate("states", runs)
+    measured = dict(zip(states, simulate("states", [state + setting for state in states])))
+    v_i, v_q = measured[analysis.I_ONLY], measured[analysis.Q_ONLY]
     confirmed = {
-        "confirmed_db": analysis.difference_db(values[0], values[1]),
-        "iq_phase_error_deg": analysis.iq_phase_error(values[0], values[1]),
+        "confirmed_error": analysis.iq_error(v_i, v_q),
+        "confirmed_db": analysis.difference_db(v_i, v_q),
+        "confirmed_phase_deg": analysis.iq_phase_error(v_i, v_q),
     }
-    return confirmed, dict(zip(states, values[2:]))
+    return confirmed, measured
 
 
 def run(simulate, states, phase_limit, amplitude_limit):
@@ -149,12 +157,16 @@ def run(simulate, states, phase_limit, amplitude_limit):
 
 def report(result):
     lines = [
+        f"balance_code = {result['balance']}",
         f"ppf_code = {result['ppf']}",
         f"trim_i_code = {result['trim_i']}",
         f"trim_q_code = {result['trim_q']}",
+        f"predicted_iq_error = {result['predicted_error']:.5f}",
+        f"confirmed_iq_error = {result['confirmed_error']:.5f}",
         f"predicted_difference_db = {result['predicted_db']:.4f}",
         f"confirmed_difference_db = {result['confirmed_db']:.4f}",
-        f"iq_phase_error_deg = {result['iq_phase_error_deg']:.4f}",
+        f"predicted_iq_phase_error_deg = {result['predicted_phase_deg']:.4f}",
+        f"confirmed_iq_phase_error_deg = {result['confirmed_phase_deg']:.4f}",
         f"common_rotation_deg = {result['rotation_deg']:.3f}",
         f"common_gain_db = {result['gain_db']:.3f}",
     ]

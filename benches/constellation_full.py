@@ -90,8 +90,9 @@ def summary(result):
     worst = max(window, key=lambda state: abs(analysis.wrap_deg(found[state][0] - result["rotation_deg"])))
     return {
         "setting": f"{result['ppf']}/{result['trim_i']}/{result['trim_q']}",
+        "error": result["confirmed_error"],
         "confirmed": result["confirmed_db"],
-        "iq_phase": result["iq_phase_error_deg"],
+        "iq_phase": result["confirmed_phase_deg"],
         "rms_phase": result["rms_phase_error_deg"],
         "rms_amplitude": result["rms_amplitude_error_db"],
         "range": result["amplitude_range_db"],
@@ -175,15 +176,16 @@ def tables(summaries):
         "",
         "All 1024 states at 5 GHz after calibration. The RMS figures are over the 6 dB window (564 states, "
         "532 distinct points); the short-form columns take the 64 states of the signoff bench from the same runs. "
-        "Setting is PPF code / TRIM_I / TRIM_Q.",
+        "Setting is PPF code / TRIM_I / TRIM_Q, and the I/Q error, difference and phase error are those confirmed "
+        "by the two full-scale axis states.",
         "",
-        "| corner | temp (C) | setting | confirmed (dB) | I/Q phase error (deg) | RMS phase (deg) | RMS amplitude (dB) "
+        "| corner | temp (C) | setting | I/Q error | I/Q difference (dB) | I/Q phase error (deg) | RMS phase (deg) | RMS amplitude (dB) "
         "| range (dB) | short-form phase (deg) | short-form amplitude (dB) | mean step (deg) | worst state | its phase error (deg) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for (corner, temp), found in summaries.items():
         lines.append(
-            f"| {corner} | {temp} | {found['setting']} | {found['confirmed']:.4f} | {found['iq_phase']:.3f} "
+            f"| {corner} | {temp} | {found['setting']} | {found['error']:.4f} | {found['confirmed']:.4f} | {found['iq_phase']:.3f} "
             f"| {found['rms_phase']:.3f} | {found['rms_amplitude']:.4f} | {found['range']} "
             f"| {found['short_phase']:.3f} | {found['short_amplitude']:.4f} | {found['step']:.4f} "
             f"| {found['worst_state']} | {found['worst_phase']:.2f} |")

@@ -178,6 +178,40 @@ def test_mean_phase_step_of_the_full_lattice():
 
 # calibration choice
 
+def vector(db=0.0, deg=0.0):
+    return cmath.rect(10 ** (db / 20), math.radians(deg))
+
+
+def ppf_runs(differences, phases=None):
+    """I-only and Q-only vectors whose I/Q difference is DIFFERENCES dB and whose Q leads by 90 + PHASES deg."""
+    phases = phases or [0.0] * len(differences)
+    return [vector(db) for db in differences], [1j * vector(0.0, deg) for deg in phases]
+
+
+def trim_runs(gains_db, turns_deg=None):
+    """Trim vectors with the given gain in dB and turn in degrees at each code."""
+    turns_deg = turns_deg or [0.0] * len(gains_db)
+    return [vector(db, deg) for db, deg in zip(gains_db, turns_deg)]
+
+
+def choose(differences, trims_i, trims_q, phases=None):
+    i_vectors, q_vectors = ppf_runs(differences, phases)
+    balance = analysis.balance_code(analysis.code_differences(dict(enumerate(i_vectors)), dict(enumerate(q_vectors))))
+    choice = analysis.choose(i_vectors, q_vectors, trims_i, trims_q, balance)
+    print(f"balance code {balance}, chosen {choice['ppf']}/{choice['trim_i']}/{choice['trim_q']}, "
+          f"error {choice['predicted_error']:.5f}")
+    return choice
+
+
+def magnitude_rule(differences, steps_i, steps_q):
+    """The former rule: smallest predicted dB difference, ties within 0.001 dB to the trims nearest code 4."""
+    candidates = [(abs(differences[code] + steps_i[trim_i] - steps_q[trim_q]), code, trim_i, trim_q)
+                  for code in range(8) for trim_i in range(8) for trim_q in range(8)]
+    best = min(candidate[0] for candidate in candidates)
+    tied = [candidate for candidate in candidates if candidate[0] <= best + 1e-3]
+    return min(tied, key=lambda c: (abs(c[2] - 4) + abs(c[3] - 4), c[2], c[1], c[3]))[1:]
+
+
 def test_ppf_code_by_magnitude_not_phase():
     print("equal phases, magnitudes from +1.6 to -4.8 dB: the code nearest 0 dB")
     differences = [1.6, 0.7, -0.2, -1.1, -2.0, -2.9, -3.8, -4.8]
@@ -201,61 +235,175 @@ def test_bench_picks_ppf_code_by_magnitude():
 
 STEPS_I = [0.4 * (code - 4) for code in range(8)]
 STEPS_Q = [0.3 * (code - 4) for code in range(8)]
+FLAT = trim_runs([0.0] * 8)
 
 
 def test_choice_predicts_from_code_and_trims():
-    choice = analysis.choose([3.0, 2.3, 1.6, 0.95, 0.25, -0.5, -1.2, -1.9], STEPS_I, STEPS_Q)
-    print(choice)
+    choice = choose([3.0, 2.3, 1.6, 0.95, 0.25, -0.5, -1.2, -1.9], trim_runs(STEPS_I), trim_runs(STEPS_Q))
     assert (choice["ppf"], choice["trim_i"], choice["trim_q"]) == (5, 6, 5)
-    assert choice["predicted_db"] == pytest.approx(0.0, abs=1e-12)
+    assert choice["predicted_db"] == pytest.approx(0.0, abs=1e-9)
+    assert choice["predicted_phase_deg"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_trim_rotation_keeps_trims_near_code_four(order):
+    print("trims of 0.43 dB and 0.5 degrees a step: the magnitude rule goes three steps out, the complex rule does not")
+    differences = [2.2, 1.5, 0.8, 0.1, -0.6, -1.3, -2.0, -2.7][::order]
+    steps = [0.43 * (code - 4) for code in range(8)]
+    turns = [0.5 * (code - 4) for code in range(8)]
+    code, trim_i, trim_q = magnitude_rule(differences, steps, steps)
+    print(f"magnitude rule {code}/{trim_i}/{trim_q}")
+    assert max(abs(trim_i - 4), abs(trim_q - 4)) >= 3
+
+    choice = choose(differences, trim_runs(steps, turns), trim_runs(steps, turns))
+    assert abs(choice["trim_i"] - 4) <= 1 and abs(choice["trim_q"] - 4) <= 1
+    assert abs(choice["predicted_phase_deg"]) <= 0.5
+
+
+def test_step_law_of_r16_chooses_three_four():
+    print("gain linear in trim code, steps from 0.50 to 0.37 dB, 0.446 dB to remove at the balance code")
+    x = 0.058895
+    gains = [20 * math.log10((1 + x * code) / (1 + 4 * x)) for code in range(8)]
+    steps = [gains[code + 1] - gains[code] for code in range(7)]
+    print(f"steps {[round(step, 3) for step in steps]}")
+    assert steps[0] == pytest.approx(0.50, abs=0.005) and steps[-1] == pytest.approx(0.37, abs=0.005)
+    assert steps[2] == pytest.approx(0.446, abs=1e-4)
+
+    differences = [5.0, 4.0, 3.0, 0.446, -3.0, -4.0, -5.0, -6.0]
+    choice = choose(differences, trim_runs(gains), trim_runs(gains))
+    assert (choice["ppf"], choice["trim_i"], choice["trim_q"]) == (3, 3, 4)
+    assert choice["predicted_error"] == pytest.approx(0.0025, abs=1e-4)
+
+
+def tie_case(gap, balance, other):
+    """Balance code at 0 dB with a phase error, another code 0.1 % low with none, their errors GAP apart."""
+    differences = [3.0] * 8
+    phases = [0.0] * 8
+    differences[other] = -20 * math.log10(1 - 0.001)
+    phases[balance] = math.degrees(2 * math.asin((0.001 + gap) / 2))
+    differences[balance] = 0.0
+    return choose(differences, FLAT, FLAT, phases)
+
+
+@pytest.mark.parametrize("balance, other", [(2, 5), (5, 2)])
+def test_errors_within_the_tie_band_go_to_the_balance_code(balance, other):
+    assert tie_case(0.0029, balance, other)["ppf"] == balance
+
+
+@pytest.mark.parametrize("balance, other", [(2, 5), (5, 2)])
+def test_errors_past_the_tie_band_go_to_the_smaller(balance, other):
+    assert tie_case(0.0031, balance, other)["ppf"] == other
+
+
+@pytest.mark.parametrize("balance, other", [(2, 5), (5, 2)])
+def test_equal_errors_go_to_the_balance_code(balance, other):
+    assert tie_case(0.0, balance, other)["ppf"] == balance
 
 
 def test_choice_tie_goes_to_trims_nearest_four():
-    # code 4 balances with TRIM_I 5 and TRIM_Q 6, or with TRIM_I 2 and TRIM_Q 2
+    print("code 4 balances with TRIM_I 5 and TRIM_Q 6, or with TRIM_I 2 and TRIM_Q 2")
     differences = [9.0] * 8
     differences[4] = 0.2
-    choice = analysis.choose(differences, STEPS_I, STEPS_Q)
+    choice = choose(differences, trim_runs(STEPS_I), trim_runs(STEPS_Q))
     assert (choice["ppf"], choice["trim_i"], choice["trim_q"]) == (4, 5, 6)
 
 
-def test_choice_tie_goes_to_lower_trim_i_then_lower_code():
-    # codes 3, 4, 5 and 6 all balance with trims three steps from code 4
-    differences = [3.0, 2.3, 1.6, 0.9, 0.2, -0.5, -1.2, -1.9]
-    choice = analysis.choose(differences, STEPS_I, STEPS_Q)
-    assert (choice["ppf"], choice["trim_i"], choice["trim_q"]) == (3, 4, 7)
-    swapped = differences[::-1]
-    choice = analysis.choose(swapped, STEPS_I, STEPS_Q)
-    print(f"reversed codes: {choice}")
-    assert (choice["ppf"], choice["trim_i"], choice["trim_q"]) == (4, 4, 7)
+@pytest.mark.parametrize("balance", [0, 7])
+def test_tie_away_from_the_balance_code_goes_to_the_lower_code(balance):
+    print("the balance code is 10 degrees out, codes 2 and 5 are 0.01 dB out")
+    differences, phases = [9.0] * 8, [0.0] * 8
+    differences[balance], phases[balance] = 0.0, 10.0
+    differences[2] = differences[5] = 0.01
+    assert choose(differences, FLAT, FLAT, phases)["ppf"] == 2
 
-    # two codes balance alone
+
+def test_tie_goes_to_the_lower_trim_i_before_the_lower_code():
+    print("code 5 balances with TRIM_I 3 and code 2 with TRIM_I 5")
+    differences, phases = [9.0] * 8, [0.0] * 8
+    differences[7], phases[7] = 0.0, 10.0
+    differences[2], differences[5] = -0.3, 0.3
+    gains = [9.0] * 8
+    gains[3], gains[4], gains[5] = -0.3, 0.0, 0.3
+    choice = choose(differences, trim_runs(gains), FLAT, phases)
+    assert (choice["ppf"], choice["trim_i"], choice["trim_q"]) == (5, 3, 4)
+
+
+def test_tie_goes_to_the_lower_trim_q_last():
     differences = [9.0] * 8
-    differences[2] = differences[5] = 0.0
-    assert analysis.choose(differences, STEPS_I, STEPS_Q)["ppf"] == 2
+    differences[4] = 0.2
+    gains = [-9.0] * 8
+    gains[3], gains[4], gains[5] = 0.2, 0.0, 0.2
+    choice = choose(differences, FLAT, trim_runs(gains))
+    assert (choice["ppf"], choice["trim_i"], choice["trim_q"]) == (4, 4, 3)
 
 
-def test_choice_prefers_smaller_difference_in_both_orders():
+def test_choice_prefers_smaller_error_in_both_orders():
     differences = [9.0] * 8
     differences[1], differences[6] = 0.05, -0.04
-    assert analysis.choose(differences, [0.0] * 8, [0.0] * 8)["ppf"] == 6
+    assert choose(differences, FLAT, FLAT)["ppf"] == 6
     differences[1], differences[6] = 0.04, -0.05
-    assert analysis.choose(differences, [0.0] * 8, [0.0] * 8)["ppf"] == 1
+    assert choose(differences, FLAT, FLAT)["ppf"] == 1
 
 
-def test_choice_needs_eight_finite_values():
+def test_choice_needs_eight_vectors():
+    i_vectors, q_vectors = ppf_runs([0.0] * 8)
     with pytest.raises(AnalysisError, match="TRIM_Q has 7"):
-        analysis.choose([0.0] * 8, [0.0] * 8, [0.0] * 7)
-    with pytest.raises(AnalysisError, match="not finite"):
-        analysis.choose([0.0] * 7 + [math.nan], [0.0] * 8, [0.0] * 8)
+        analysis.choose(i_vectors, q_vectors, FLAT, FLAT[:7], 0)
 
 
-# missing and garbled input
+# zero and non-finite calibration vectors
+
+@pytest.mark.parametrize("branch, code, value", [(0, 6, complex(math.nan, 0)), (1, 3, 0j), (1, 0, complex(0, math.inf))])
+def test_bad_ppf_vector_names_its_run(branch, code, value):
+    runs = [dict(enumerate(vectors)) for vectors in ppf_runs([0.0] * 8)]
+    runs[branch][code] = value
+    name = ("I-only", "Q-only")[branch]
+    with pytest.raises(AnalysisError, match=f"{name} run at PPF code {code}"):
+        analysis.code_differences(*runs)
+
+
+@pytest.mark.parametrize("code, value", [(2, 0j), (7, complex(1.0, math.nan)), (4, 0j)])
+def test_bad_trim_vector_names_its_run(code, value):
+    runs = dict(enumerate(trim_runs(STEPS_I)))
+    runs[code] = value
+    with pytest.raises(AnalysisError, match=f"TRIM_Q run at trim code {code}"):
+        analysis.trim_vectors(runs, "TRIM_Q")
+
+
+def test_missing_trim_run_fails():
+    runs = dict(enumerate(trim_runs(STEPS_I)))
+    del runs[5]
+    with pytest.raises(AnalysisError, match=r"TRIM_I trim runs lack codes \[5\]"):
+        analysis.trim_vectors(runs, "TRIM_I")
+
+
+def test_zero_trim_at_code_four_fails_in_the_choice():
+    print("a zero T_I(4) would make every prediction NaN")
+    i_vectors, q_vectors = ppf_runs([0.0] * 8)
+    trims = list(FLAT)
+    trims[4] = 0j
+    with pytest.raises(AnalysisError, match="TRIM_I run at code 4"):
+        analysis.choose(i_vectors, q_vectors, trims, FLAT, 0)
+    trims[4] = complex(math.nan, 0)
+    with pytest.raises(AnalysisError, match="TRIM_I run at code 4 .* not finite"):
+        analysis.choose(i_vectors, q_vectors, trims, FLAT, 0)
+
+
+@pytest.mark.parametrize("stage, run, name", [("ppf", 11, "Q-only run at PPF code 3"),
+                                              ("trim", 12, "TRIM_Q run at trim code 6")])
+def test_bench_names_a_nan_run(stage, run, name):
+    block = FakeBlock(spoilt=(stage, run))
+    with pytest.raises(AnalysisError, match=name):
+        bench.calibrate(block.simulate)
+
 
 def test_missing_calibration_code_fails():
     runs = {code: 1 + 0j for code in range(7)}
     with pytest.raises(AnalysisError, match="not 0 to 7"):
         analysis.code_differences(runs, {code: 1j for code in range(8)})
 
+
+# missing and garbled input
 
 def test_nan_state_fails():
     measured = measure(modulator())
@@ -325,9 +473,10 @@ def test_limits_come_from_the_specification(tmp_path):
 class FakeBlock:
     """I/Q modulator in which the PPF code moves the I/Q ratio and the trims move each branch."""
 
-    def __init__(self, code_db=None, sign_i=1, quadrature_deg=0.0):
+    def __init__(self, code_db=None, sign_i=1, quadrature_deg=0.0, spoilt=None):
         self.code_db = code_db or [0.9 - 0.7 * (code - 3) for code in range(8)]
         self.sign_i, self.quadrature_deg = sign_i, quadrature_deg
+        self.spoilt = spoilt
         self.stages = []
 
     def simulate(self, stage, runs):
@@ -338,24 +487,35 @@ class FakeBlock:
             q_gain = 10 ** (STEPS_Q[trim_q] / 20)
             output = modulator(20 * math.log10(q_gain / i_gain), self.quadrature_deg, self.sign_i)
             values.append(i_gain * output((sign_i, gain_i, sign_q, gain_q)))
+        if self.spoilt and self.spoilt[0] == stage:
+            values[self.spoilt[1]] = complex(math.nan, math.nan)
         return values
 
 
-def test_bench_runs_34_calibration_runs_and_the_states():
+def test_bench_runs_30_calibration_runs_and_the_states():
     block = FakeBlock(quadrature_deg=1.0)
     result = bench.run(block.simulate, STATES, PHASE_LIMIT, AMPLITUDE_LIMIT)
-    print(block.stages, result["ppf"], result["trim_i"], result["trim_q"])
-    assert block.stages == [("ppf", 16), ("trim", 16), ("states", 66)]
-    assert (result["ppf"], result["trim_i"], result["trim_q"]) == (3, 4, 7)
+    print(block.stages, result["ppf"], result["trim_i"], result["trim_q"], result["predicted_error"])
+    assert block.stages == [("ppf", 16), ("trim", 14), ("states", 64)]
+    assert (result["ppf"], result["trim_i"], result["trim_q"]) == (4, 5, 6)
     assert result["confirmed_db"] == pytest.approx(0.0, abs=1e-9)
-    assert result["iq_phase_error_deg"] == pytest.approx(-1.0, abs=1e-9)
+    assert result["confirmed_phase_deg"] == pytest.approx(-1.0, abs=1e-9)
+    assert result["confirmed_error"] == pytest.approx(result["predicted_error"], abs=1e-12)
+
+
+def test_states_without_an_axis_state_fail():
+    states = [state for state in STATES if state != analysis.Q_ONLY]
+    with pytest.raises(AnalysisError, match="axis state"):
+        bench.run(FakeBlock().simulate, states, PHASE_LIMIT, AMPLITUDE_LIMIT)
 
 
 def test_report_prints_the_judged_figures():
     result = bench.run(FakeBlock().simulate, STATES, PHASE_LIMIT, AMPLITUDE_LIMIT)
     lines = dict(line.split(" = ") for line in bench.report(result).splitlines())
     for name in ["rms_phase_error_deg", "rms_amplitude_error_db", "amplitude_range_db", "ppf_code",
-                 "trim_i_code", "trim_q_code", "confirmed_difference_db", "iq_phase_error_deg"]:
+                 "trim_i_code", "trim_q_code", "balance_code", "predicted_iq_error", "confirmed_iq_error",
+                 "predicted_difference_db", "confirmed_difference_db", "predicted_iq_phase_error_deg",
+                 "confirmed_iq_phase_error_deg"]:
         assert name in lines
     assert float(lines["amplitude_range_db"]) == 8
 
@@ -368,18 +528,26 @@ def test_bench_deck_on_ideal_modulator(tmp_path):
     simulator = bench.Bench(tmp_path, tmp_path / "header.spice", CASES / "constellation_ideal.spice", 5e9)
     result = bench.run(simulator.simulate, STATES, PHASE_LIMIT, AMPLITUDE_LIMIT)
 
-    # the tie between four settings three trim steps from code 4 goes to TRIM_I 4
-    assert (result["ppf"], result["balance"], result["trim_i"], result["trim_q"]) == (3, 4, 4, 7)
-    assert result["confirmed_db"] == pytest.approx(0.0, abs=1e-3)
-    assert result["iq_phase_error_deg"] == pytest.approx(-3.0, abs=1e-3)
+    # the balance code leaves 0.2 dB and TRIM_Q 5 leaves -0.1 dB, which ties with the best (3 degrees alone)
+    assert (result["ppf"], result["balance"], result["trim_i"], result["trim_q"]) == (4, 4, 4, 5)
+    assert result["confirmed_db"] == pytest.approx(-0.1, abs=1e-3)
+    assert result["confirmed_phase_deg"] == pytest.approx(-3.0, abs=1e-3)
+
+    # compare the I/Q error with its hand calculation from 0.1 dB and 3 degrees
+    q_over_i = 10 ** (0.1 / 20)
+    by_hand = math.sqrt((q_over_i - 1) ** 2 + 2 * q_over_i * (1 - math.cos(math.radians(3))))
+    print(f"I/Q error {result['confirmed_error']:.5f}, predicted {result['predicted_error']:.5f}, "
+          f"by hand {by_hand:.5f}")
+    assert result["confirmed_error"] == pytest.approx(by_hand, abs=1e-4)
+    assert result["predicted_error"] == pytest.approx(by_hand, abs=1e-4)
 
     # check one state's vector, which catches a swapped bit or sign
     measured = result["measured"]
     ratio = measured[(1, 5, 0, 12)] / measured[(0, 15, 0, 0)]
-    expected = (-5 + 12 * cmath.exp(1j * math.radians(87))) / 15
+    expected = (-5 + 12 * q_over_i * cmath.exp(1j * math.radians(87))) / 15
     assert abs(ratio - expected) < 1e-4
 
-    phase, amplitude = closed_form(STATES, 0.0, 3.0)
+    phase, amplitude = closed_form(STATES, 0.1, 3.0)
     print(f"RMS {result['rms_phase_error_deg']:.4f} deg against {phase:.4f}")
     assert result["rms_phase_error_deg"] == pytest.approx(phase, abs=1e-3)
     assert result["rms_amplitude_error_db"] == pytest.approx(amplitude, abs=1e-3)

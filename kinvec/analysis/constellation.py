@@ -14,8 +14,8 @@ WINDOW_DB = 6
 RING_DB = 1
 RINGS = 8
 
-# predicted differences closer than this are a tie, far below any measurable step
-TIE_DB = 1e-3
+# predicted I/Q errors closer than this are a tie; 0.003 costs at most about 0.06 deg and 0.01 dB RMS
+TIE_ERROR = 0.003
 
 # a state is (SIGN_I, GAIN_I, SIGN_Q, GAIN_Q); SIGN low is positive
 I_ONLY = (0, FULL_SCALE, 0, 0)
@@ -176,12 +176,36 @@ def difference_db(v_i, v_q):
     return 20 * math.log10(abs(v_i) / abs(v_q))
 
 
-def code_differences(i_only, q_only):
-    """I/Q difference in dB of each PPF code from its I-only and Q-only runs."""
+def iq_error(v_i, v_q):
+    """abs(V_Q / (j V_I) - 1), zero when Q leads I by 90 degrees at equal magnitude."""
+    if v_i == 0:
+        raise AnalysisError("an I vector of zero has no I/Q error")
+    return abs(v_q / (1j * v_i) - 1)
+
+
+def check_vector(value, run):
+    """Refuse a zero or non-finite calibration vector, naming its run."""
+    if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+        raise AnalysisError(f"{run} was measured as {value}, which is not finite")
+    if value == 0:
+        raise AnalysisError(f"{run} was measured as zero")
+    return value
+
+
+def ppf_vectors(i_only, q_only):
+    """I-only and Q-only vectors of the eight PPF codes, each checked."""
+    vectors = []
     for name, runs in (("I-only", i_only), ("Q-only", q_only)):
         if sorted(runs) != list(PPF_CODES):
             raise AnalysisError(f"{name} runs cover PPF codes {sorted(runs)}, not 0 to 7")
-    return [difference_db(i_only[code], q_only[code]) for code in PPF_CODES]
+        vectors.append([check_vector(runs[code], f"the {name} run at PPF code {code}") for code in PPF_CODES])
+    return vectors
+
+
+def code_differences(i_only, q_only):
+    """I/Q difference in dB of each PPF code from its I-only and Q-only runs."""
+    i_vectors, q_vectors = ppf_vectors(i_only, q_only)
+    return [difference_db(v_i, v_q) for v_i, v_q in zip(i_vectors, q_vectors)]
 
 
 def balance_code(differences):
@@ -189,41 +213,46 @@ def balance_code(differences):
     return nearest(differences, 0.0)
 
 
-def trim_changes(runs, name):
-    """Gain change in dB of each trim code against code 4, from one branch's runs."""
-    if sorted(runs) != list(TRIM_CODES):
-        raise AnalysisError(f"{name} trim runs cover codes {sorted(runs)}, not 0 to 7")
-    for code, value in runs.items():
-        if value == 0 or not (math.isfinite(value.real) and math.isfinite(value.imag)):
-            raise AnalysisError(f"{name} trim code {code} was measured as {value}")
-    middle = abs(runs[TRIM_MIDDLE])
-    return [20 * math.log10(abs(runs[code]) / middle) for code in TRIM_CODES]
+def trim_vectors(runs, name):
+    """One branch's vectors at trim codes 0 to 7, code 4 being the PPF run at the balance code."""
+    missing = [code for code in TRIM_CODES if code not in runs]
+    extra = [code for code in runs if code not in TRIM_CODES]
+    if missing or extra:
+        raise AnalysisError(f"{name} trim runs lack codes {missing} and hold codes {extra} beyond 0 to 7")
+    return [check_vector(runs[code], f"the {name} run at trim code {code}") for code in TRIM_CODES]
 
 
-def choose(differences, changes_i, changes_q):
-    """PPF code, TRIM_I and TRIM_Q whose predicted I/Q difference is smallest.
+def choose(i_vectors, q_vectors, trims_i, trims_q, balance):
+    """PPF code, TRIM_I and TRIM_Q whose predicted I/Q error is smallest.
 
-    A tie goes to the trims nearest code 4, then the lower TRIM_I, then the lower PPF
-    code, then the lower TRIM_Q.
+    Each trim scales its branch by T(trim) / T(4), measured at the balance code. Candidates
+    within TIE_ERROR of the smallest tie, and a tie goes to the trims nearest code 4, then the
+    balance code, then the lower TRIM_I, the lower PPF code and the lower TRIM_Q.
     """
-    for name, values, size in (("PPF", differences, 8), ("TRIM_I", changes_i, 8), ("TRIM_Q", changes_q, 8)):
-        if len(values) != size:
-            raise AnalysisError(f"{name} has {len(values)} values, {size} are needed")
-        if not all(math.isfinite(value) for value in values):
-            raise AnalysisError(f"{name} holds a value that is not finite")
+    for name, values in (("I-only PPF", i_vectors), ("Q-only PPF", q_vectors),
+                         ("TRIM_I", trims_i), ("TRIM_Q", trims_q)):
+        if len(values) != 8:
+            raise AnalysisError(f"{name} has {len(values)} vectors, 8 are needed")
+        for code, value in enumerate(values):
+            check_vector(value, f"the {name} run at code {code}")
+    if balance not in PPF_CODES:
+        raise AnalysisError(f"balance code {balance} is not a PPF code")
 
+    # predict every setting from the complex runs
     candidates = []
     for code in PPF_CODES:
         for trim_i in TRIM_CODES:
+            v_i = i_vectors[code] * trims_i[trim_i] / trims_i[TRIM_MIDDLE]
             for trim_q in TRIM_CODES:
-                predicted = differences[code] + changes_i[trim_i] - changes_q[trim_q]
-                candidates.append((abs(predicted), predicted, code, trim_i, trim_q))
+                v_q = q_vectors[code] * trims_q[trim_q] / trims_q[TRIM_MIDDLE]
+                candidates.append((iq_error(v_i, v_q), code, trim_i, trim_q, v_i, v_q))
 
     best = min(candidate[0] for candidate in candidates)
-    tied = [candidate for candidate in candidates if candidate[0] <= best + TIE_DB]
-    _, predicted, code, trim_i, trim_q = min(
-        tied, key=lambda c: (abs(c[3] - TRIM_MIDDLE) + abs(c[4] - TRIM_MIDDLE), c[3], c[2], c[4]))
-    return {"ppf": code, "trim_i": trim_i, "trim_q": trim_q, "predicted_db": predicted}
+    tied = [candidate for candidate in candidates if candidate[0] <= best + TIE_ERROR]
+    error, code, trim_i, trim_q, v_i, v_q = min(tied, key=lambda c: (
+        abs(c[2] - TRIM_MIDDLE) + abs(c[3] - TRIM_MIDDLE), c[1] != balance, c[2], c[1], c[3]))
+    return {"ppf": code, "trim_i": trim_i, "trim_q": trim_q, "predicted_error": error,
+            "predicted_db": difference_db(v_i, v_q), "predicted_phase_deg": iq_phase_error(v_i, v_q)}
 
 
 def iq_phase_error(v_i, v_q):
