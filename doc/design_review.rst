@@ -34,7 +34,7 @@ First round
      - Calibration chose the PPF code by phase
      - In the constant-phase connection the phase is 90 degrees at every code while the magnitude ratio moves by 6.4 dB, so choosing by phase left up to 5.7 dB for a 1 dB trim and 4.6 degrees RMS phase error.
      - high
-     - The PPF code is chosen by the I-only/Q-only magnitude ratio nearest 0 dB, then the trims by magnitude, with the tie rule of R13.
+     - The balance code is the one whose I-only/Q-only magnitude ratio is nearest 0 dB. The trims are swept there, and the setting is then chosen by predicted complex I/Q error (R15).
      - ``tests/test_constellation.py``: eight codes of equal phase and magnitudes from +1.6 to -4.8 dB give the code nearest 0 dB in both orders, a tie takes the lower code, and the bench's calibration picks the same on a model block. The ``constellation`` bench prints ppf_code, trim_i_code and trim_q_code in every ``signoff run``.
    * - R3
      - PPF search window too narrow
@@ -82,8 +82,8 @@ First round
      - CI over 60 minutes on 2 cores
      - Counted at 0.5 s per op plus AC point, the plan's benches came to 156 CPU-minutes, about 93 minutes of sign-off on 2 cores.
      - medium
-     - Calibration in 34 runs, compression as one stepped transient per corner, two-tone at two powers, and a budget of 60 minutes on 2 cores and 20 on 8.
-     - CI wall time in every closing note. The ``ppf``, ``supply``, ``constellation`` and ``impedance`` benches run on the schematic, the constellation bench with 34 calibration runs and 64 states per invocation (about 19 s on one core at typical). The ``vga`` bench runs on the extracted VGA, 32 ``ac`` points per invocation at nine points, and its fault entry runs it again on a second extraction. CI on two cores is timed once the block is extracted in step 5.
+     - Calibration in 30 runs (R18), compression as one stepped transient per corner, two-tone at two powers, and a budget of 60 minutes on 2 cores and 20 on 8.
+     - CI wall time in every closing note. The ``ppf``, ``supply``, ``constellation`` and ``impedance`` benches run on the schematic, the constellation bench with 30 calibration runs and 64 states per invocation (19.4 s on one core at typical, 25 C, 5 GHz). The ``vga`` bench runs on the extracted VGA, 32 ``ac`` points per invocation at nine points, and its fault entry runs it again on a second extraction. CI on two cores is timed once the block is extracted in step 5.
 
 Second round
 ------------
@@ -121,7 +121,7 @@ Second round
      - 15 VGA gates load each DAMP output with about 150 fF, so p = wC/G is about 1.2 and a trim turns the branch phase by about 7.6 degrees per dB. At fast, 1 dB of trim gives 7.9 degrees of quadrature error, 2.75 degrees RMS, which magnitude-only calibration cannot see.
      - high
      - Phase-neutral trims (a capacitance switched with each leg's conductance) or p at most 0.3 at 6 GHz. The constellation bench prints the I/Q phase difference after calibration, with a design target of 1 degree at 4, 5 and 6 GHz.
-     - Partly. The trim legs of the DAMP return to VDD through a capacitor, so they carry no DC, and each leg's PMOS channel capacitance comes in with its conductance. ``make ppf-study`` gives at most 0.42 degrees per trim step at 4 GHz and 0.21 at 5 GHz over the nine points. The ``constellation`` bench prints iq_phase_error_deg after calibration in every ``signoff run``. On the schematic it is within 0.64 degrees at 5 GHz and 0.94 at 6 GHz, but reaches -1.92 degrees at 4 GHz (fast, -40 C) and -1.38 (fast, 125 C), where calibration takes TRIM_Q four steps from code 4. That misses the 1 degree design target, while the RMS rows pass there at 0.76 degrees.
+     - Partly. The trim legs of the DAMP return to VDD through a capacitor, so they carry no DC, and each leg's PMOS channel capacitance comes in with its conductance. ``make ppf-study`` gives at most 0.42 degrees per trim step at 4 GHz and 0.21 at 5 GHz over the nine points. Calibration weighs that rotation in the predicted I/Q error (R15), and the ``constellation`` bench prints the confirmed I/Q phase error in every ``signoff run``. On the schematic it is at most 0.47 degrees at 4, 5 and 6 GHz (typical, 125 C, 6 GHz), within the 1 degree target (Constellation and output impedance, section Results on the schematic, names the run).
    * - R12
      - PPF code steps too coarse at fast
      - Bare binary triode devices are 1.5 to 3 times stronger at fast, so with the fast all-off centre at 4.5 GHz code 1 lands at 5.8 to 7.2 GHz and leaves 0.9 to 2.2 dB for the trims.
@@ -132,11 +132,63 @@ Second round
      - Trims too coarse, ties undefined
      - Equal 0.43 dB steps move the I/Q difference only in 0.43 dB multiples and leave 0.21 dB, and eight pairs (k, k) tie at zero and let the common DAMP gain wander by 3 dB.
      - medium
-     - TRIM_Q's range is offset from TRIM_I's by half a step. The code and both trims are chosen together by predicted difference, ties going to the trims nearest code 4, then the lower TRIM_I, then the lower code, and two runs confirm the choice.
-     - ``tests/test_constellation.py``: ties between trim distances, between TRIM_I values and between codes, each with the codes given in both orders, and a behavioural block run through the bench's decks in ngspice that ties four settings and must pick TRIM_I 4. The ``constellation`` bench prints confirmed_difference_db in every ``signoff run`` (within 0.04 dB on the schematic).
+     - TRIM_Q's range is offset from TRIM_I's by half a step. The code and both trims are chosen together, and the tie rule is that of R16.
+     - ``tests/test_constellation.py``: ties between trim distances, between TRIM_I values, between codes and between TRIM_Q values, with the codes given in both orders where they differ, and a behavioural block run through the bench's decks in ngspice whose tie must go to the balance code with TRIM_Q one step from code 4. The ``constellation`` bench prints confirmed_difference_db in every ``signoff run`` (within 0.13 dB on the schematic, fast, -40 C, 4 GHz).
    * - R14
      - Bench budget does not close
      - Each ``at`` combination is its own invocation, so 2592 constellation runs, 960 mismatch, 1056 resolution and 1026 fault re-runs come to about 78 CPU-minutes at 10 ms per solve, 39 minutes on 2 cores before DRC, LVS and extraction.
      - medium
      - One ngspice process per invocation stepping its codes with alter, ``ac`` alone (KLU where it agrees with the default solver), a coarse PPF sweep with bounded refinement, and two tones at 4.9 and 5.1 GHz.
      - Partly. The ``constellation``, ``impedance`` and ``vga`` benches step their codes with ``alter`` and run ``ac`` alone. The constellation bench needs three ngspice processes per invocation, because Python chooses the PPF code and then the trims between them, which on the extracted block adds about 8 s to each of its 27 invocations. On the extracted VGA with its summing load (``make vga-cost``, typical, 25 C, one thread, four runs, each on its own extraction of one layout) one ``op`` takes 11 to 23 s and one ``ac`` point, which solves its own operating point, 12 to 22 s with the default solver, and with KLU 0.8 to 5.0 s and 1.5 to 7.1 s. The spread between extractions is as large as that between runs, so each figure is a range. The ``vga`` bench therefore runs with KLU. Under the dummy_drive_high fault at -40 C, KLU's gmin stepping ran past signoff's 30 minutes for one invocation, so the bench also goes from Newton straight to source stepping and puts 1 Tohm from every node to ground, after which that invocation took about 2 minutes. ``tests/test_vga_extracted.py`` holds the full-scale gain with the bench's options within 1e-4 of the default solver's on the extracted VGA. The project does not set KLU for the other benches yet. CI is timed on two cores once the block is extracted in step 5.
+
+Third round
+-----------
+
+The calibration was run with two choice rules on the block's schematic, and the changed part of the plan was read again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 7 25 20
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - R15
+     - Magnitude-only calibration leaves trim rotation as quadrature error
+     - Fast, -40 C, 4 GHz: the smallest predicted dB difference took TRIM_Q to code 0, four steps from the middle, to gain 0.02 dB. Each step turns the branch by up to 0.42 degrees at 4 GHz, so the I/Q phase was -1.92 degrees and the RMS phase error 0.760 degrees. No row was missed, but that margin is what extraction will spend.
+     - low
+     - The calibration predicts complex I-only and Q-only vectors, V_I = V_I(code) T_I(TRIM_I) / T_I(4) and V_Q = V_Q(code) T_Q(TRIM_Q) / T_Q(4), and picks the smallest abs(V_Q / (j V_I) - 1).
+     - ``tests/test_constellation.py``: trims of 0.43 dB and 0.5 degrees a step, with the PPF codes in both orders, where the former rule takes a trim three steps from code 4 and the new one keeps both within one step. The sign-off run: 0/3/2 at that point, -0.42 degrees and 0.415 degrees RMS, and the I/Q phase within 0.47 degrees at all 27 points.
+   * - R16
+     - Tie band too narrow
+     - A trim whose gain is linear in its code, with steps from 0.50 to 0.37 dB, and 0.446 dB to remove at the balance code: 2/3 removes it exactly and 3/4 misses by 0.022 dB (error 0.0025), so a band of 1e-4 takes trims three steps from code 4 to chase under 0.05 degrees RMS.
+     - low
+     - Candidates within 0.003 of the smallest error tie. A tie goes to the trims' summed distance from code 4, then the balance code, then the lower TRIM_I, the lower code and the lower TRIM_Q.
+     - ``tests/test_constellation.py``: that step law chooses 3/4; errors 0.0029 apart tie and 0.0031 apart do not, and an equal error goes to the balance code, each with the balance code above and below the other code.
+   * - R17
+     - Design notes still said magnitude-only
+     - With trims that turn 0.42 degrees a step, the error rule takes 1.05 degrees at 0.00 dB (error 0.0183) over 0.95 degrees at 0.09 dB (0.0197), so separate targets of 1 degree and 0.1 dB can each miss while RMS is better.
+     - low
+     - One design target in the error's own terms, a confirmed I/Q error of 0.0175 or less at every corner and band edge. The block description and the constellation document say so.
+     - The ``constellation`` bench prints confirmed_iq_error in every ``signoff run``: at most 0.0161 (fast, -40 C, 4 GHz) at all 27 points on the schematic. It is a design target, not a row.
+   * - R18
+     - Repeated runs and extra processes
+     - Trim code 4 repeated the PPF run at the balance code, and the two confirmation runs repeated the short form's full-scale axis states.
+     - low
+     - 30 calibration runs and 64 states, 94 in all, with the PPF run standing in for trim code 4 and the axis states confirming the choice. The bench still uses three ngspice processes. On the schematic a process takes about 1.7 s to start (typical, 25 C, one core, a 2-run and a 12-run table timed against each other), so the two extra starts cost about 3.3 s of an invocation. Keeping one process open through libngspice is left to the block layout, where each start costs about 4 s.
+     - ``tests/test_constellation.py``: a model block sees 16, 14 and 64 runs, and a state list without an axis state fails. One invocation takes 19.4 s on one core (typical, 25 C, 5 GHz).
+   * - R19
+     - Build step 6 could not close
+     - The two model rows are binding and need the Verilog-A model of step 8.
+     - low
+     - Step 6 covers every binding row but the model rows.
+     - The pending list at the block layout's review.
+   * - R20
+     - A non-finite vector picks an arbitrary setting
+     - A minimum over [0.02, nan, 0.001] can return the NaN's place, and a zero T_I(4) makes every prediction NaN.
+     - low
+     - The former calibration already refused such vectors. The new one checks every calibration vector, and a zero or non-finite one is an error that names its run.
+     - ``tests/test_constellation.py``: a zero and a non-finite vector in the PPF runs, in the trim runs and at trim code 4 of the choice, a missing trim run, and a NaN from a model block in each stage of the bench, each failing with the run's name.

@@ -213,7 +213,7 @@ Mirrors from the 50 uA IBIAS reference. VBV comes from a replica of one side of 
 
 ### phase_shifter
 
-The block, drawn as a schematic. Its ports are those of `doc/phase_shifter.md`, with each bus written bit by bit (PPF0 to PPF2, TRIM_I0 to TRIM_I2, TRIM_Q0 to TRIM_Q2, GAIN_I0 to GAIN_I3, GAIN_Q0 to GAIN_Q3). On the schematic, with the I branch alone at full scale, PPF code 4, trims at code 4 and a 1 V open-circuit differential source of 100 ohm at 5 GHz, the differential output is 0.18 V at the typical corner and 25 C, 0.10 to 0.26 V over the nine corner and temperature points (`ppf` bench of `signoff run`). After calibration the short-form constellation on the schematic is within 0.76 degrees and 0.14 dB RMS at 4, 5 and 6 GHz at every corner and temperature, every ring down to 8 dB meets both RMS limits, and the output impedance changes by at most 2.6 % over the VGA codes. `doc/constellation.md` gives the figures and the runs that made them.
+The block, drawn as a schematic. Its ports are those of `doc/phase_shifter.md`, with each bus written bit by bit (PPF0 to PPF2, TRIM_I0 to TRIM_I2, TRIM_Q0 to TRIM_Q2, GAIN_I0 to GAIN_I3, GAIN_Q0 to GAIN_Q3). On the schematic, with the I branch alone at full scale, PPF code 4, trims at code 4 and a 1 V open-circuit differential source of 100 ohm at 5 GHz, the differential output is 0.18 V at the typical corner and 25 C, 0.10 to 0.26 V over the nine corner and temperature points (`ppf` bench of `signoff run`). After calibration the short-form constellation on the schematic is within 0.51 degrees and 0.13 dB RMS at 4, 5 and 6 GHz at every corner and temperature, the confirmed I/Q error is at most 0.0161, every ring down to 8 dB meets both RMS limits, and the output impedance changes by at most 2.6 % over the VGA codes. `doc/constellation.md` gives the figures and the runs that made them.
 
 ## Layout primitives
 
@@ -285,7 +285,7 @@ The benches that `signoff run` runs are ngspice decks in `benches/`. Each of the
 |---|---|---|
 | `ppf` | I-only and Q-only output vectors of every PPF code from 1.5 to 20 GHz (405 log points), trims at code 4; `benches/ppf_post.py` finds each centre with `kinvec/analysis/ppf.py` | centre_low_ghz, centre_high_ghz, centre_step_ratio, and each code's centre |
 | `supply` | the DC operating point of six states, each with both trims at 0 and at 7 | idd_ma for every state; the row judges each |
-| `constellation` | a bench command, `benches/constellation.py`: 34 calibration runs and the 64 short-form states at `freq_ghz` (5 GHz unless set), in three ngspice processes; Python picks the setting between them with `kinvec/analysis/constellation.py` | rms_phase_error_deg, rms_amplitude_error_db, amplitude_range_db, the chosen codes, the confirmed I/Q difference and phase, and each ring's RMS errors |
+| `constellation` | a bench command, `benches/constellation.py`: 30 calibration runs and the 64 short-form states at `freq_ghz` (5 GHz unless set), in three ngspice processes; Python picks the setting with the smallest predicted I/Q error between them with `kinvec/analysis/constellation.py` | rms_phase_error_deg, rms_amplitude_error_db, amplitude_range_db, the balance code and chosen codes, the predicted and confirmed I/Q error, difference and phase, and each ring's RMS errors |
 | `impedance` | the differential output impedance at 5 GHz of 18 VGA codes with the input terminated and no next-stage load; `benches/impedance_post.py` | zout_change_pct and each code's magnitude |
 | `vga` | the extracted VGA on its extracted summing load, driven from 100 ohm at 0.9 V: the gain and the differential output impedance of each of the 16 codes at 5 GHz, with KLU; VBV comes from the bench's own copy of the bias cell's VGA branch, because the bias cell has no layout yet; `benches/vga_post.py` with `kinvec/analysis/vga.py` | gain_step_min and gain_step_max (each step in ideal steps, the ideal step being (\|G(15)\| - \|G(0)\|) / 15), zout_change_pct and each code's gain in dB |
 

@@ -29,7 +29,7 @@ The PPF is driven in the constant-phase connection, so its outputs stay in quadr
 
 The code spacing of the PPF must follow the resistor corner, not the transistor corner. Bare binary-weighted triode devices are up to three times stronger at the fast corner, which stretches the first code step to 30 to 60 % and leaves too much for the trims. Each tuning device therefore has a series rppd leg resistor that dominates its conductance. Adjacent centres must be at most 15 % apart at every corner and temperature, and the PPF bench prints the largest ratio between them (at most 1.141 on the schematic). While a leg is off, a shunt NMOS grounds the node between its resistor and its switch, because the off switch would otherwise couple a capacitance across R1 and turn the I/Q phase by up to 4 degrees. `doc/ppf_study.md` gives the figures.
 
-The trims must not turn the branch phase. Each DAMP output drives fifteen VGA input gates, about 150 fF per side, so its load pole sits near the band, and a trim that changes only the load conductance turns the branch by about 6.6 p degrees per dB, where p = wC/G at the load. Either a capacitance is switched with each trim leg in proportion to its conductance, so that the load time constant stays fixed, or p is kept at 0.3 or below at 6 GHz. In the DAMP the switched capacitance is the channel of each leg's PMOS switch, which comes and goes with the leg, and the legs return to VDD through a capacitor, so they carry no DC and a trim leaves the output common mode alone. A trim step turns the branch by at most 0.42 degrees at 4 GHz and 0.21 degrees at 5 GHz over the corners. Calibration compares magnitudes only and cannot see such a rotation, so the constellation bench prints the I/Q phase difference after calibration. The design target is 1 degree at 4, 5 and 6 GHz.
+The trims must not turn the branch phase. Each DAMP output drives fifteen VGA input gates, about 150 fF per side, so its load pole sits near the band, and a trim that changes only the load conductance turns the branch by about 6.6 p degrees per dB, where p = wC/G at the load. Either a capacitance is switched with each trim leg in proportion to its conductance, so that the load time constant stays fixed, or p is kept at 0.3 or below at 6 GHz. In the DAMP the switched capacitance is the channel of each leg's PMOS switch, which comes and goes with the leg, and the legs return to VDD through a capacitor, so they carry no DC and a trim leaves the output common mode alone. A trim step turns the branch by at most 0.42 degrees at 4 GHz and 0.21 degrees at 5 GHz over the corners. Calibration sees that rotation in its complex trim runs and weighs it against the magnitude each step buys, but it cannot remove it.
 
 TRIM_Q's range is centred half a step away from TRIM_I's. With equal steps of about 0.5 dB the I/Q difference could otherwise move only in whole steps, and the offset halves the residual without another bit. The Q DAMP has a half-weight leg switched on for this, so with both trims at code 4 the Q branch is about 0.25 dB below the I branch. The PPF centre, which is measured at those trims, therefore reads about 3 % higher at the block output than at the filter.
 
@@ -37,13 +37,15 @@ TRIM_Q's range is centred half a step away from TRIM_I's. With equal steps of ab
 
 Calibration runs at the operating frequency with only the I branch on (a = 15, b = 0) and with only the Q branch on (a = 0, b = 15), and no sign is ever changed by it:
 
-1. Run the eight PPF codes with both trims at code 4.
-2. At the code nearest balance, sweep TRIM_I with the I branch on and TRIM_Q with the Q branch on.
-3. Predict the I/Q magnitude difference in dB of every (code, TRIM_I, TRIM_Q) as the code's difference plus the two trims' changes, and pick the smallest.
-4. Break a tie (predictions within 0.001 dB) by the smallest distance of the trims from code 4, summed over both, then by the lower TRIM_I, then by the lower PPF code, then by the lower TRIM_Q.
-5. Confirm the choice with two more runs, and print the confirmed difference.
+1. Run the eight PPF codes with both trims at code 4, and take the balance code, whose I/Q magnitude difference is nearest 0 dB (the lower code on a tie).
+2. At the balance code, sweep TRIM_I with the I branch on and TRIM_Q with the Q branch on. Trim code 4 is the PPF run already made there, so 14 runs are new.
+3. Predict the I-only and Q-only vectors of every (code, TRIM_I, TRIM_Q) as V_I = V_I(code) T_I(TRIM_I) / T_I(4) and V_Q = V_Q(code) T_Q(TRIM_Q) / T_Q(4), and pick the smallest I/Q error abs(V_Q / (j V_I) - 1).
+4. Treat candidates within 0.003 of the smallest as a tie, which costs at most about 0.06 degrees and 0.01 dB RMS. A tie goes to the smallest summed distance of the trims from code 4, then to the balance code, then to the lower TRIM_I, the lower PPF code and the lower TRIM_Q.
+5. Run the states at the chosen setting. The two full-scale axis states among them confirm the choice.
 
-That is 34 runs: 16 PPF, 8 + 8 trim and 2 confirmation.
+That is 30 calibration runs and 64 states, 94 in all. A zero or non-finite vector among the calibration runs is an error that names the run.
+
+The I/Q error weighs gain and phase imbalance alike: 0.1 dB and 0.66 degrees each give 0.0115. A choice by magnitude alone would chase thousandths of a dB with trims far from code 4 and leave their rotation as quadrature error. The design target is a confirmed I/Q error of 0.0175 or less (1 degree or 0.15 dB alone) at every corner and temperature at 4, 5 and 6 GHz, and the constellation bench prints the predicted and confirmed I/Q error, I/Q difference and I/Q phase error.
 
 ## Benches
 
