@@ -108,8 +108,8 @@ def calibrate(simulate):
     runs = [analysis.I_ONLY + (code, middle, middle) for code in analysis.PPF_CODES]
     runs += [analysis.Q_ONLY + (code, middle, middle) for code in analysis.PPF_CODES]
     values = simulate("ppf", runs)
-    i_only, q_only = dict(enumerate(values[:8])), dict(enumerate(values[8:]))
-    differences = analysis.code_differences(i_only, q_only)
+    i_vectors, q_vectors = analysis.ppf_vectors(dict(enumerate(values[:8])), dict(enumerate(values[8:])))
+    differences = analysis.code_differences(i_vectors, q_vectors)
     balance = analysis.balance_code(differences)
 
     # sweep each trim at the balance code; code 4 is the PPF run made there
@@ -117,10 +117,9 @@ def calibrate(simulate):
     runs = [analysis.I_ONLY + (balance, trim, middle) for trim in codes]
     runs += [analysis.Q_ONLY + (balance, middle, trim) for trim in codes]
     values = simulate("trim", runs)
-    trims_i = {middle: i_only[balance], **dict(zip(codes, values[:len(codes)]))}
-    trims_q = {middle: q_only[balance], **dict(zip(codes, values[len(codes):]))}
+    trims_i = {middle: i_vectors[balance], **dict(zip(codes, values[:len(codes)]))}
+    trims_q = {middle: q_vectors[balance], **dict(zip(codes, values[len(codes):]))}
 
-    i_vectors, q_vectors = analysis.ppf_vectors(i_only, q_only)
     choice = analysis.choose(i_vectors, q_vectors, analysis.trim_vectors(trims_i, "TRIM_I"),
                              analysis.trim_vectors(trims_q, "TRIM_Q"), balance)
     choice.update(balance=balance, differences=differences)

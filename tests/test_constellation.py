@@ -196,7 +196,7 @@ def trim_runs(gains_db, turns_deg=None):
 
 def choose(differences, trims_i, trims_q, phases=None):
     i_vectors, q_vectors = ppf_runs(differences, phases)
-    balance = analysis.balance_code(analysis.code_differences(dict(enumerate(i_vectors)), dict(enumerate(q_vectors))))
+    balance = analysis.balance_code(analysis.code_differences(i_vectors, q_vectors))
     choice = analysis.choose(i_vectors, q_vectors, trims_i, trims_q, balance)
     print(f"balance code {balance}, chosen {choice['ppf']}/{choice['trim_i']}/{choice['trim_q']}, "
           f"error {choice['predicted_error']:.5f}")
@@ -349,6 +349,8 @@ def test_choice_needs_eight_vectors():
     i_vectors, q_vectors = ppf_runs([0.0] * 8)
     with pytest.raises(AnalysisError, match="TRIM_Q has 7"):
         analysis.choose(i_vectors, q_vectors, FLAT, FLAT[:7], 0)
+    with pytest.raises(AnalysisError, match="not finite"):
+        analysis.choose(i_vectors[:7] + [complex(math.nan, 0)], q_vectors, FLAT, FLAT, 0)
 
 
 # zero and non-finite calibration vectors
@@ -359,7 +361,7 @@ def test_bad_ppf_vector_names_its_run(branch, code, value):
     runs[branch][code] = value
     name = ("I-only", "Q-only")[branch]
     with pytest.raises(AnalysisError, match=f"{name} run at PPF code {code}"):
-        analysis.code_differences(*runs)
+        analysis.ppf_vectors(*runs)
 
 
 @pytest.mark.parametrize("code, value", [(2, 0j), (7, complex(1.0, math.nan)), (4, 0j)])
@@ -400,7 +402,7 @@ def test_bench_names_a_nan_run(stage, run, name):
 def test_missing_calibration_code_fails():
     runs = {code: 1 + 0j for code in range(7)}
     with pytest.raises(AnalysisError, match="not 0 to 7"):
-        analysis.code_differences(runs, {code: 1j for code in range(8)})
+        analysis.ppf_vectors(runs, {code: 1j for code in range(8)})
 
 
 # missing and garbled input

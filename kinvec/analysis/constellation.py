@@ -202,9 +202,8 @@ def ppf_vectors(i_only, q_only):
     return vectors
 
 
-def code_differences(i_only, q_only):
-    """I/Q difference in dB of each PPF code from its I-only and Q-only runs."""
-    i_vectors, q_vectors = ppf_vectors(i_only, q_only)
+def code_differences(i_vectors, q_vectors):
+    """I/Q difference in dB of each PPF code from the vectors that ppf_vectors gives."""
     return [difference_db(v_i, v_q) for v_i, v_q in zip(i_vectors, q_vectors)]
 
 
