@@ -38,6 +38,7 @@ LAYERS = {
     "TopMetal1.pin": (126, 2),
     "TopMetal1.text": (126, 25),
     "PolyRes": (128, 0),
+    "Vmim": (129, 0),
 }
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]

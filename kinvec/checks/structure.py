@@ -11,6 +11,8 @@ from kinvec import tech
 CHAIN_GAP = 3.0
 PROBE_OFFSET = 0.01
 ARRAY_SIDE = 3
+LABEL_METALS = [*tech.METALS, "TopMetal1"]
+LEG_ENDS = {"vertical": ("bottom", "top"), "horizontal": ("left", "right")}
 
 
 class StructureError(RuntimeError):
@@ -43,6 +45,44 @@ class Finger:
     def device(self):
         return (self.gate, frozenset((self.left, self.right)))
 
+    @property
+    def family(self):
+        return self.polarity
+
+    @property
+    def nets(self):
+        return (self.gate, self.left, self.right)
+
+
+@dataclass(eq=False)
+class Leg:
+    """One resistor leg: its body's box and its poly ends, the lower or left end first."""
+
+    box: db.Box
+    ends: list
+    orientation: str = "vertical"
+    nets: list = field(default_factory=list)
+    dummy: bool = False
+    family = "resistor"
+
+    @property
+    def device(self):
+        return id(self)
+
+
+@dataclass(eq=False)
+class Mim:
+    """One MIM capacitor: the box of its MIM layer, a point inside it and the nets of its two plates."""
+
+    box: db.Box
+    point: db.Point
+    top: object = None
+    bottom: object = None
+
+    @property
+    def nets(self):
+        return (self.top, self.bottom)
+
 
 @dataclass
 class ArrayUnit:
@@ -66,10 +106,14 @@ class Report:
     path: str
     cell: str
     fingers: int = 0
+    legs: int = 0
+    mims: int = 0
     rings: int = 0
     arrays: int = 0
     misses: list = field(default_factory=list)
     detail: list = field(default_factory=list)
+    resistors: list = field(default_factory=list)
+    capacitors: list = field(default_factory=list)
 
 
 def read_top(path):
@@ -139,11 +183,14 @@ def inspect(path):
     nwell = flat("NWell")
     psd = flat("pSD")
 
-    # find channels and their polarity
+    # find channels, resistor legs and MIMs
     channels = (activ & gatpoly).merged()
-    if channels.is_empty():
-        raise StructureError(f"{path}: no MOS finger (GatPoly over Activ) in cell {top.name}")
+    legs = find_legs(gatpoly, flat("PolyRes"))
+    mims = [Mim(polygon.bbox(), inner_point(polygon)) for polygon in flat("MIM").merged().each()]
+    if channels.is_empty() and not legs and not mims:
+        raise StructureError(f"{path}: no MOS finger (GatPoly over Activ), resistor leg or MIM in cell {top.name}")
 
+    # sort the channels by polarity
     nmos = channels.not_overlapping(nwell).not_overlapping(psd)
     pmos = channels.inside(nwell).inside(psd)
     nmos_boxes = {polygon.bbox() for polygon in nmos.each()}
@@ -162,6 +209,8 @@ def inspect(path):
             text = "finger is neither NMOS (clear of NWell and pSD) nor PMOS (inside both)"
             report.misses.append(Miss("ring", top.name, x, y, text))
     report.fingers = channels.count()
+    report.legs = len(legs)
+    report.mims = len(mims)
 
     # Merge tap regions; a tap with no contact on it ties nothing, so it counts as no ring
     contacts = flat("Cont")
@@ -183,151 +232,249 @@ def inspect(path):
             text = f"{finger.polarity.upper()} finger lies in no {tap_names[finger.polarity]} ring"
             report.misses.append(Miss("ring", top.name, x, y, text))
 
-    if fingers:
-        tap_nets, label_nets = find_dummies(layout, top, index, fingers, {"nmos": ptap, "pmos": ntap}, labels)
-        report.misses.extend(dummy_misses(fingers, top.name, dbu))
-        for array in arrays:
-            report.misses.extend(array_misses(array, fingers, tap_nets, label_nets, top.name, dbu))
+    # judge dummies, resistor rows and arrays from the nets
+    devices = [*fingers, *legs, *mims]
+    tap_nets, label_nets = find_nets(layout, top, index, devices, {"nmos": ptap, "pmos": ntap}, labels)
+    report.misses.extend(dummy_misses(fingers, top.name, dbu))
+    report.misses.extend(resistor_misses(legs, devices, tap_nets, label_nets, top.name, dbu))
+    for array in arrays:
+        report.misses.extend(array_misses(array, devices, tap_nets, label_nets, top.name, dbu))
     report.arrays = len(arrays)
     report.detail = fingers
+    report.resistors = legs
+    report.capacitors = mims
     return report
 
 
-def find_dummies(layout, top, index, fingers, taps, labels=()):
-    """Mark each finger's nets and whether it is a dummy tied to a tap of its own type.
+def find_legs(gatpoly, polyres):
+    """Resistor legs: each merged PolyRes body that poly touches, with the poly pieces at its ends.
+
+    The body is found from PolyRes, but a leg needs poly beyond the body to count, so a marker
+    alone makes no leg. The kit's rppd and rhigh draw GatPoly at the ends only, and GatPoly under
+    the body is cut away here as well.
+    """
+    bodies = polyres.merged()
+    pieces = (gatpoly - bodies).merged()
+    legs = []
+    for body in bodies.each():
+        ends = list(pieces.interacting(db.Region(body)).each())
+        if not ends:
+            continue
+        box = body.bbox()
+        upright = any(end.bbox().top <= box.bottom or end.bbox().bottom >= box.top for end in ends)
+        if upright:
+            ends.sort(key=lambda end: (end.bbox().center().y, end.bbox().center().x))
+        else:
+            ends.sort(key=lambda end: (end.bbox().center().x, end.bbox().center().y))
+        legs.append(Leg(box, ends, "vertical" if upright else "horizontal"))
+    return legs
+
+
+def find_nets(layout, top, index, devices, taps, labels=()):
+    """Probe the nets of every finger, leg and MIM in DEVICES and mark the dummies among fingers and legs.
 
     Returns the tap nets of each polarity and the nets that carry one of LABELS, each a
     (metal name, point) in the top cell.
     """
     netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 
+    def layer(name):
+        return netlist.make_layer(index[name], name)
+
     # declare conductors
-    activ = netlist.make_layer(index["Activ"], "Activ")
-    gatpoly = netlist.make_layer(index["GatPoly"], "GatPoly")
-    cont = netlist.make_layer(index["Cont"], "Cont")
+    activ = layer("Activ")
+    gatpoly = layer("GatPoly")
+    cont = layer("Cont")
     diffusion = activ - gatpoly
     netlist.register(diffusion, "diffusion")
-    metals = [netlist.make_layer(index[name], name) for name in tech.METALS]
-    vias = {pair: netlist.make_layer(index[name], name) for pair, name in tech.VIAS.items()}
+    # Cut the resistor bodies out of the poly, so that the two ends of a leg stay two nets
+    poly = gatpoly - layer("PolyRes")
+    netlist.register(poly, "poly")
+    metals = {name: layer(name) for name in LABEL_METALS}
+    vias = {pair: layer(name) for pair, name in tech.VIAS.items()}
+
+    # A TopVia1 or Vmim over the MIM lands on the top plate, never on the Metal5 plate below it
+    mim = layer("MIM")
+    top_via = layer("TopVia1")
+    plate_via = (top_via + layer("Vmim")) & mim
+    netlist.register(plate_via, "plate_via")
+    metal_via = top_via - mim
+    netlist.register(metal_via, "metal_via")
 
     # connect the stack
-    for layer in [diffusion, gatpoly, cont, *metals, *vias.values()]:
-        netlist.connect(layer)
+    for conductor in [diffusion, poly, cont, *metals.values(), *vias.values(), mim, plate_via, metal_via]:
+        netlist.connect(conductor)
     netlist.connect(diffusion, cont)
-    netlist.connect(gatpoly, cont)
-    netlist.connect(cont, metals[0])
+    netlist.connect(poly, cont)
+    netlist.connect(cont, metals["Metal1"])
     for (lower, upper), via in vias.items():
-        netlist.connect(metals[tech.METALS.index(lower)], via)
-        netlist.connect(via, metals[tech.METALS.index(upper)])
+        netlist.connect(metals[lower], via)
+        netlist.connect(via, metals[upper])
+    netlist.connect(metals["Metal5"], metal_via)
+    netlist.connect(metal_via, metals["TopMetal1"])
+    netlist.connect(mim, plate_via)
+    netlist.connect(plate_via, metals["TopMetal1"])
     netlist.extract_netlist()
 
-    def net_at(layer, point):
-        net = netlist.probe_net(layer, point)
+    def net_at(conductor, point):
+        net = netlist.probe_net(conductor, point)
         return net.cluster_id if net is not None else None
 
     tap_nets = {}
     for polarity, region in taps.items():
         tap_nets[polarity] = {net_at(diffusion, inner_point(polygon)) for polygon in region.each()}
         tap_nets[polarity].discard(None)
+    every_tap = tap_nets["nmos"] | tap_nets["pmos"]
 
-    # probe gate and both diffusions of every finger
+    # probe every device
     offset = max(1, round(PROBE_OFFSET / layout.dbu))
-    for number, finger in enumerate(fingers):
-        box = finger.box
-        centre = box.center()
-        finger.gate = net_at(gatpoly, centre)
-        sides = {
-            "vertical": (db.Point(box.left - offset, centre.y), db.Point(box.right + offset, centre.y)),
-            "horizontal": (db.Point(centre.x, box.bottom - offset), db.Point(centre.x, box.top + offset)),
-        }
-        for orientation, (before, after) in sides.items():
-            finger.orientation = orientation
-            finger.left = net_at(diffusion, before)
-            finger.right = net_at(diffusion, after)
-            if finger.left is not None or finger.right is not None:
-                break
+    for number, device in enumerate(devices):
+        if isinstance(device, Finger):
+            probe_finger(device, number, offset, lambda point: net_at(poly, point), lambda point: net_at(diffusion, point))
+            same = device.gate == device.left == device.right
+            device.dummy = same and device.gate in tap_nets[device.polarity]
+        elif isinstance(device, Leg):
+            nets = [net_at(poly, inner_point(end)) for end in device.ends]
+            device.nets = [("open end", number, k) if net is None else net for k, net in enumerate(nets)]
+            device.dummy = len(device.nets) == 2 and all(net in every_tap for net in device.nets)
+        else:
+            device.top = net_at(mim, device.point)
+            device.bottom = net_at(metals["Metal5"], device.point)
+            if device.top is None:
+                device.top = ("open top plate", number)
+            if device.bottom is None:
+                device.bottom = ("open bottom plate", number)
 
-        # Give an unconnected terminal a name of its own so that it never matches another one
-        if finger.gate is None:
-            finger.gate = ("open gate", number)
-        if finger.left is None:
-            finger.left = ("open left", number)
-        if finger.right is None:
-            finger.right = ("open right", number)
-
-        same = finger.gate == finger.left == finger.right
-        finger.dummy = same and finger.gate in tap_nets[finger.polarity]
-
-    label_nets = {net_at(metals[tech.METALS.index(metal)], point) for metal, point in labels}
+    label_nets = {net_at(metals[metal], point) for metal, point in labels}
     label_nets.discard(None)
     return tap_nets, label_nets
 
 
-def _span(finger):
-    """The finger's extent along its row and across it."""
+def probe_finger(finger, number, offset, gate_at, diffusion_at):
+    """Probe the gate and both diffusions of a finger, trying vertical and then horizontal gates."""
     box = finger.box
-    if finger.orientation == "vertical":
+    centre = box.center()
+    finger.gate = gate_at(centre)
+    sides = {
+        "vertical": (db.Point(box.left - offset, centre.y), db.Point(box.right + offset, centre.y)),
+        "horizontal": (db.Point(centre.x, box.bottom - offset), db.Point(centre.x, box.top + offset)),
+    }
+    for orientation, (before, after) in sides.items():
+        finger.orientation = orientation
+        finger.left = diffusion_at(before)
+        finger.right = diffusion_at(after)
+        if finger.left is not None or finger.right is not None:
+            break
+
+    # Give an unconnected terminal a name of its own so that it never matches another one
+    if finger.gate is None:
+        finger.gate = ("open gate", number)
+    if finger.left is None:
+        finger.left = ("open left", number)
+    if finger.right is None:
+        finger.right = ("open right", number)
+
+
+def _span(element):
+    """The finger's or leg's extent along its row and across it."""
+    box = element.box
+    if element.orientation == "vertical":
         return (box.left, box.right), (box.bottom, box.top)
     return (box.bottom, box.top), (box.left, box.right)
 
 
-def rows_of(fingers):
-    """Group equal fingers of one polarity and orientation whose spans across the row overlap by half or more."""
+def rows_of(elements):
+    """Group equal fingers or legs of one family and orientation whose spans across the row overlap by half or more."""
     groups = {}
-    for finger in fingers:
-        key = (finger.polarity, finger.orientation, finger.box.width(), finger.box.height())
-        groups.setdefault(key, []).append(finger)
+    for element in elements:
+        key = (element.family, element.orientation, element.box.width(), element.box.height())
+        groups.setdefault(key, []).append(element)
 
     rows = []
     for group in groups.values():
-        group.sort(key=lambda finger: _span(finger)[1][0])
+        group.sort(key=lambda element: _span(element)[1][0])
         found = []
-        for finger in group:
-            low, high = _span(finger)[1]
+        for element in group:
+            low, high = _span(element)[1]
             for row in found:
                 first_low, first_high = _span(row[0])[1]
                 if min(high, first_high) - max(low, first_low) >= (high - low) / 2:
-                    row.append(finger)
+                    row.append(element)
                     break
             else:
-                found.append([finger])
+                found.append([element])
         rows.extend(found)
     return rows
 
 
-def dummy_misses(fingers, cell, dbu):
+def dummy_misses(elements, cell, dbu, kind="dummy", noun="finger"):
+    """Every chain of a row that holds two or more devices must end in a dummy at both ends.
+
+    A MOS device is its gate and diffusion nets, so the fingers of one device count once, while
+    every leg of a resistor row counts as a device of its own.
+    """
     misses = []
     gap = round(CHAIN_GAP / dbu)
-    for row in rows_of(fingers):
-        row.sort(key=lambda finger: _span(finger)[0][0])
+    for row in rows_of(elements):
+        row.sort(key=lambda element: _span(element)[0][0])
 
         # split the row into chains
         chains = [[row[0]]]
-        for finger in row[1:]:
-            if _span(finger)[0][0] - _span(chains[-1][-1])[0][1] > gap:
-                chains.append([finger])
+        for element in row[1:]:
+            if _span(element)[0][0] - _span(chains[-1][-1])[0][1] > gap:
+                chains.append([element])
             else:
-                chains[-1].append(finger)
+                chains[-1].append(element)
 
         # check both ends of every matched group
         ends = ("left", "right") if row[0].orientation == "vertical" else ("bottom", "top")
         for chain in chains:
-            devices = {finger.device for finger in chain if not finger.dummy}
+            devices = {element.device for element in chain if not element.dummy}
             if len(devices) < 2:
                 continue
-            for end, finger in zip(ends, (chain[0], chain[-1])):
-                if finger.dummy:
+            for end, element in zip(ends, (chain[0], chain[-1])):
+                if element.dummy:
                     continue
-                x, y = centre_um(finger.box, dbu)
-                text = f"matched group of {len(chain)} fingers has no dummy at its {end} end (finger at x {x:.3f}, y {y:.3f})"
-                misses.append(Miss("dummy", cell, x, y, text))
+                x, y = centre_um(element.box, dbu)
+                text = f"matched group of {len(chain)} {noun}s has no dummy at its {end} end ({noun} at x {x:.3f}, y {y:.3f})"
+                misses.append(Miss(kind, cell, x, y, text))
+    return misses
+
+
+def anchors(devices, tap_nets, label_nets):
+    """For every net, the devices on it, with "tap" and "label" for a tap or a port label."""
+    found = {}
+    for device in devices:
+        for net in device.nets:
+            found.setdefault(net, set()).add(id(device))
+    for net in tap_nets["nmos"] | tap_nets["pmos"]:
+        found.setdefault(net, set()).add("tap")
+    for net in label_nets:
+        found.setdefault(net, set()).add("label")
+    return found
+
+
+def resistor_misses(legs, devices, tap_nets, label_nets, cell, dbu):
+    """Every leg needs two poly ends, neither of which floats, and every matched row of legs ends in dummy legs."""
+    misses = []
+    reach = anchors(devices, tap_nets, label_nets)
+    for leg in legs:
+        x, y = centre_um(leg.box, dbu)
+        if len(leg.ends) != 2:
+            misses.append(Miss("resistor", cell, x, y, f"leg has {len(leg.ends)} poly ends, not 2"))
+            continue
+        for end, net in zip(LEG_ENDS[leg.orientation], leg.nets):
+            if not reach[net] - {id(leg)}:
+                text = f"leg floats at its {end} end, which reaches no tap, port or other device"
+                misses.append(Miss("resistor", cell, x, y, text))
+    misses.extend(dummy_misses(legs, cell, dbu, "resistor", "leg"))
     return misses
 
 
 def top_labels(layout, top):
     """The texts on metal pin and text layers of the top cell itself, as (metal name, point)."""
     found = []
-    for metal in tech.METALS:
+    for metal in LABEL_METALS:
         number = tech.LAYERS[metal][0]
         for datatype in (2, 25):
             index = layout.find_layer(number, datatype)
@@ -407,23 +554,23 @@ NEIGHBOURS = {
 }
 
 
-def classify(array, fingers, tap_nets, label_nets):
-    """Mark each unit active, tied (a dummy tied off) or loose (a dummy not tied off), from its fingers' nets."""
+def classify(array, devices, tap_nets, label_nets):
+    """Mark each unit active, tied (a dummy tied off) or loose (a dummy not tied off), from the nets of its devices."""
     owner = {}
     for number, unit in enumerate(array.units):
-        for finger in fingers:
-            if finger.box.inside(unit.box):
-                owner[id(finger)] = number
+        for device in devices:
+            if device.box.inside(unit.box):
+                owner[id(device)] = number
 
-    # A net is outside a unit when a finger of another unit or of no unit, or a port label, is on it
+    # A net is outside a unit when a device of another unit or of no unit, or a port label, is on it
     seen = {}
-    for finger in fingers:
-        for net in (finger.gate, finger.left, finger.right):
-            seen.setdefault(net, set()).add(owner.get(id(finger), -1))
+    for device in devices:
+        for net in device.nets:
+            seen.setdefault(net, set()).add(owner.get(id(device), -1))
     taps = tap_nets["nmos"] | tap_nets["pmos"]
 
     for number, unit in enumerate(array.units):
-        own = [finger for finger in fingers if owner.get(id(finger)) == number]
+        own = [device for device in devices if owner.get(id(device)) == number]
         if not own:
             unit.state = "empty"
             continue
@@ -431,17 +578,29 @@ def classify(array, fingers, tap_nets, label_nets):
         def outside(net):
             return net in label_nets or bool(seen[net] - {number})
 
-        if any(finger.gate not in taps and outside(finger.gate) for finger in own):
+        # judge a finger by its gate, a leg or MIM by both its terminals
+        def state(device):
+            if isinstance(device, Finger):
+                if device.gate not in taps and outside(device.gate):
+                    return "active"
+                tied = device.gate in tap_nets[device.polarity] and all(
+                    net in taps or not outside(net) for net in (device.left, device.right)
+                )
+                return "tied" if tied else "loose"
+            if any(net not in taps and outside(net) for net in device.nets):
+                return "active"
+            return "tied" if all(net in taps for net in device.nets) else "loose"
+
+        states = {state(device) for device in own}
+        if "active" in states:
             unit.state = "active"
-        elif all(finger.gate in tap_nets[finger.polarity] for finger in own) and all(
-            net in taps or not outside(net) for finger in own for net in (finger.left, finger.right)
-        ):
+        elif states == {"tied"}:
             unit.state = "tied"
         else:
             unit.state = "loose"
 
 
-def array_misses(array, fingers, tap_nets, label_nets, cell, dbu):
+def array_misses(array, devices, tap_nets, label_nets, cell, dbu):
     """Every active unit needs a unit at all eight places around it, and every other unit must be tied off."""
     if any(unit.state == "off grid" for unit in array.units):
         box = db.Box()
@@ -451,7 +610,7 @@ def array_misses(array, fingers, tap_nets, label_nets, cell, dbu):
         text = f"{len(array.units)} units of {array.cell} in one cell do not sit on one grid"
         return [Miss("array", cell, x, y, text)]
 
-    classify(array, fingers, tap_nets, label_nets)
+    classify(array, devices, tap_nets, label_nets)
     misses = []
     for unit in array.units:
         x, y = centre_um(unit.box, dbu)
@@ -474,7 +633,7 @@ def check(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m kinvec.checks.structure",
-        description="Check that every MOS finger sits in a tap ring and every matched row ends in dummies.",
+        description="Check tap rings around MOS fingers, end dummies of matched MOS and resistor rows, and unit arrays.",
     )
     parser.add_argument("files", nargs="+", metavar="FILE.gds")
     arguments = parser.parse_args(argv)
@@ -496,7 +655,8 @@ def main(argv=None):
                 print(f"structure: {report.cell}: {miss}", flush=True)
         else:
             print(
-                f"structure: {report.cell}: pass, {report.fingers} fingers, {report.rings} rings, {report.arrays} unit arrays",
+                f"structure: {report.cell}: pass, {report.fingers} fingers, {report.rings} rings, "
+                f"{report.legs} resistor legs, {report.mims} MIM units, {report.arrays} unit arrays",
                 flush=True,
             )
 

@@ -261,7 +261,13 @@ The generators run inside KLayout, which holds the kit's PCell library, so the M
 
 A tap ring counts only when it is closed and carries contacts. Fingers belong to one row when they are equal and their spans across the row overlap by half or more, for vertical and horizontal gates alike.
 
-The check also reads every unit array, that is instances of one cell in one parent cell whose centres fill at least three columns and three rows of one grid. A unit is active when a gate inside it lies on a net that leaves the unit (to another unit, another device or a port label) and is not a tap. Any other unit is a dummy, and it is tied off when every gate inside it lies on a tap of its own type and no diffusion reaches a net outside the unit other than a tap. The check fails when:
+Resistor legs (rppd and rhigh) are read from the PolyRes body together with the poly beyond each of its ends, so a PolyRes shape without poly is no leg. Each end's net is taken from its poly and contacts, never from a marker. Legs of equal body size and orientation form rows and chains in the same way as fingers, and the check fails when:
+
+- a chain holding two or more legs that are not dummies does not end in a dummy leg at both ends. A dummy leg has both ends on tap nets (ptap or ntap);
+- an end of any leg reaches no tap, port label or other device (the leg floats);
+- a PolyRes body has poly at one end only, or at more than two places.
+
+The check also reads every unit array, that is instances of one cell in one parent cell whose centres fill at least three columns and three rows of one grid. Units may hold MOS fingers, resistor legs or MIM capacitors (cmim placed directly as the unit). A unit is active when a gate, a leg end or a MIM plate inside it lies on a net that leaves the unit (to another unit, another device or a port label) and is not a tap. Any other unit is a dummy. A dummy is tied off when every gate inside it lies on a tap of its own type and no diffusion reaches a net outside the unit other than a tap, and when both ends of each leg and both plates of each MIM lie on tap nets. The check fails when:
 
 - an active unit has no unit at one of the eight places around it (four sides and four corners);
 - a dummy unit is not tied off;
@@ -269,7 +275,9 @@ The check also reads every unit array, that is instances of one cell in one pare
 
 The planted cases in `tests/cases/array_*.patch` remove an edge dummy and a corner dummy from the `unit_array` cell and leave one dummy floating, and each must fail.
 
-A missing or unreadable file, or a layout with no MOS finger, is an error (exit 2). The known weaknesses of the check are listed in `doc/misses.md`.
+Nets run from diffusion and poly through every metal up to TopMetal1. The resistor body is cut out of the poly, so the two ends of a leg stay two nets. A TopVia1 or Vmim over the MIM joins TopMetal1 to the top plate only, and a TopVia1 away from the MIM joins Metal5 to TopMetal1, as in the kit's LVS. Port labels are read from the top cell on Metal1 to Metal5 and TopMetal1. A passing layout prints its counts of fingers, rings, resistor legs, MIM units and unit arrays.
+
+A missing or unreadable file, or a layout with no MOS finger, resistor leg or MIM, is an error (exit 2). The known weaknesses of the check are listed in `doc/misses.md`.
 
 ## Multiplicity check
 

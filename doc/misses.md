@@ -19,16 +19,30 @@ The structure check once missed the following cases, and each is now a passing t
 
 ### Unit arrays
 
-The check reads a unit array from the hierarchy: instances of one cell, all of one size, in one parent cell, whose centres sit on a grid of at least three columns and three rows. It then judges each unit from the nets of the MOS fingers inside it. The following cases are not read as unit arrays, so no dummy neighbour is asked for there:
+The check reads a unit array from the hierarchy: instances of one cell, all of one size, in one parent cell, whose centres sit on a grid of at least three columns and three rows. It then judges each unit from the nets of the MOS fingers, resistor legs and MIM capacitors inside it. The following cases are not read as unit arrays, so no dummy neighbour is asked for there:
 
 | case | why |
 |---|---|
 | an array drawn flat, or from copies of a unit under different cell names | the check finds units only as instances of one cell |
 | an array of two rows or two columns | the grid must hold three places each way (`tests/test_unit_array.py::test_clean_arrays_pass[two_rows-0]`) |
 | units rotated against each other by 90 degrees | their boxes differ in size, so they do not form one group |
-| a unit array of resistors or capacitors | a unit with no MOS finger counts as an empty place; such arrays come with the resistor and MIM checks |
 
 Units of one cell that fill three columns and three rows but stand off one grid by more than one database unit are reported as such (`test_unit_off_the_grid`). A unit counts as active when one of its gates lies on a net that leaves the unit and is not a tap. A dummy unit whose gates are tied but whose drain lies on a signal net is reported as not tied off, and one whose gates float is too.
+
+### Resistor rows and MIM units
+
+The cases below are tested in `tests/test_structure_passives.py` on layouts drawn with the kit's PCells. The check does not see the following:
+
+| case | why |
+|---|---|
+| a resistor row or MIM array outside a tap ring | rings are asked for around MOS fingers only |
+| a dummy leg tied to an ntap inside a p-tap ring | a dummy leg may sit on any tap net |
+| two dummy legs tied only to each other | each end reaches another device, so neither floats; the chain is still reported for its missing end dummy |
+| rppd and rhigh legs of equal body size in one row | legs are grouped by body size and orientation, not by resistor type |
+| an active MIM unit with one plate floating, or with both plates on one net | a unit is active when one plate leaves it on a signal net; opens and shorts are for LVS (`test_mim_plates_on_one_net`) |
+| a MIM capacitor outside a unit array | only its count is reported |
+
+Every leg of a row counts as a device of its own, so two parallel legs of one resistor already form a matched group and need end dummies, unlike two fingers of one MOS device.
 
 ## Multiplicity check
 
