@@ -10,13 +10,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-sys.path.insert(0, str(ROOT / "benches"))
-
 from kinvec.analysis import AnalysisError  # noqa: E402
-from kinvec.analysis.ppf import iq_ratio, pick_by_magnitude, pick_by_phase, summarise  # noqa: E402
+from kinvec.analysis.ppf import iq_ratio, pick_by_magnitude, pick_by_phase, read_centres, summarise  # noqa: E402
 from kinvec.analysis.spice_data import read_complex  # noqa: E402
 from kinvec.spice import run_deck  # noqa: E402
-from ppf_post import centres as find_centres  # noqa: E402
 
 DECK = ROOT / "benches" / "ppf_study.sp"
 TRIM_DECK = ROOT / "benches" / "trim_study.sp"
@@ -58,7 +55,7 @@ def constant_amplitude(netlist):
 
 def measure(folder, connection):
     """Centres, 5 GHz ratios and phases of every code, and the calibration choice."""
-    centres = find_centres(folder, "node_")
+    centres = read_centres(folder, "node_")
     ratios, phases = [], []
     for code in CODES:
         _, at5_i = read_complex(folder / f"at5_i{code}")

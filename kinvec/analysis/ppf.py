@@ -2,7 +2,9 @@
 import math
 
 from kinvec.analysis import AnalysisError
+from kinvec.analysis.spice_data import read_complex
 
+CODES = range(8)
 SWEEP_START = 1.5e9
 SWEEP_STOP = 20e9
 SWEEP_POINTS = 401
@@ -97,7 +99,30 @@ def summarise(centres):
             raise AnalysisError(f"code {code} has centre {centre}, not a positive finite frequency")
 
     steps = [max(high / low, low / high) for low, high in zip(centres, centres[1:])]
-    return {"centre_low": min(centres), "centre_high": max(centres), "step_ratio": max(steps)}
+    return {"centre_low": min(centres), "centre_high": max(centres), "step_ratio": max(steps),
+            "on_off_ratio": centres[-1] / centres[0]}
+
+
+def read_centres(folder, prefix):
+    """Centre of every code from the I and Q sweeps that a bench wrote as PREFIXi0, PREFIXq0 and so on."""
+    found = []
+    for code in CODES:
+        freqs, v_i = read_complex(folder / f"{prefix}i{code}")
+        freqs_q, v_q = read_complex(folder / f"{prefix}q{code}")
+        if freqs != freqs_q:
+            raise AnalysisError(f"code {code}: the I and Q sweeps have different frequencies")
+        found.append(find_centre(freqs, v_i, v_q))
+    return found
+
+
+def centre_figures(centres):
+    """Figures that the centre benches print: every code's centre, the lowest, the highest and the largest step."""
+    summary = summarise(centres)
+    found = {f"centre_code{code}_ghz": centre / 1e9 for code, centre in enumerate(centres)}
+    found["centre_low_ghz"] = summary["centre_low"] / 1e9
+    found["centre_high_ghz"] = summary["centre_high"] / 1e9
+    found["centre_step_ratio"] = summary["step_ratio"]
+    return found
 
 
 def iq_ratio(v_i, v_q):
