@@ -1,7 +1,7 @@
 # Kinvec build and sign-off
 
 # Cells with a layout generator, and cells drawn so far as schematics only
-LAID_OUT := guard_ring diffpair vga_unit unit_array vga summing_load
+LAID_OUT := guard_ring diffpair vga_unit unit_array vga summing_load mim_array
 SCHEMATIC_ONLY := ppf damp quadrant_switch bias phase_shifter
 # Cells that the structure check reads; it refuses a layout without MOS fingers
 STRUCTURED := guard_ring diffpair vga_unit unit_array vga

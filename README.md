@@ -34,7 +34,7 @@ make test PYTHON=.venv/bin/python     # schematic and structure checks, pytest, 
 
 ## Cells
 
-The example cells `guard_ring`, `diffpair` and `unit_array`, and the cells `vga_unit`, `vga` and `summing_load`, are laid out, and each passes the kit's DRC, LVS against its schematic and extraction in `signoff run signoff/phase_shifter.toml`. The figures are in the run's `build/signoff/phase_shifter/report.json`. The other cells of the signal path exist as schematics only, and the block's benches run on their netlist.
+The example cells `guard_ring`, `diffpair`, `unit_array` and `mim_array`, and the cells `vga_unit`, `vga` and `summing_load`, are laid out, and each passes the kit's DRC, LVS against its schematic and extraction in `signoff run signoff/phase_shifter.toml`. The figures are in the run's `build/signoff/phase_shifter/report.json`. The other cells of the signal path exist as schematics only, and the block's benches run on their netlist.
 
 ### guard_ring
 
@@ -70,6 +70,33 @@ The example cell of the unit array primitive. Four `diffpair` units stand in a 2
 | VSS | supply | rings of all units, and every port of a dummy unit |
 
 A generator gives `unit_array` a `Unit`: the unit's cell and box, each port's track, the ring side that a dummy ties each port to, how far neighbours overlap, and the x of each port's stub, clear of the unit's own Metal4. `route_buses` takes each bus's height in the unit, or only their order, and each spine's side.
+
+### mim_array
+
+The example cell of the MIM array primitive, and the capacitor array that the PPF will use. C1 to C4 (cap_cmim, four units of 4.14 um by 4.14 um each) stand as A to D in the PPF's 4 x 4 map, with the rows BDCA, ACDB, CABD and DBAC from the top. Every row and every column holds each capacitor once, every centroid falls on the middle, and the map turns into itself when mirrored about either axis, with A and B, or A and C, exchanged. Twenty dummy units with both plates on VSS surround the map, and a ptap ring surrounds the dummies. The dummies are in the schematic as CD (m=20, both ends on VSS).
+
+| pin | direction | function |
+|---|---|---|
+| TOP_A, TOP_C | inout | top plates of C1 and C3 (I_P and I_N in the PPF), on Metal4 spines to the left |
+| TOP_B, TOP_D | inout | top plates of C2 and C4 (Q_P and Q_N), on spines to the right |
+| BOT_B | inout | bottom plate of C2 (IN_P), on a spine above the ring |
+| BOT_D | inout | bottom plate of C4 (IN_N), on a spine below the ring |
+| VSS | supply | ring, dummies, and the bottom plates of C1 and C3 |
+
+You give `mim_array` one unit's size, the map, each role's top and bottom plate nets and each net's spine side. It places one cmim PCell instance per unit, all of one variant on one grid, and refuses a map in which any role's centroid lies off the middle. Its pitch follows from the top plate's exit. A top plate can leave its unit only on TopMetal1, which must stay 1.64 um from the next unit's plate, so it runs out into the gap on the side that faces the nearer edge of the array. There a TopVia1 drops it onto a Metal5 island between the bottom plates, and a Metal4 stub takes it down to its net's track. A bottom plate drops straight down from its own Metal5. For 4.14 um units the pitch is 7.5 um. Nets whose spine is to the left or right run on Metal3 tracks under the rows, and the others on Metal2 tracks under the columns. Each track runs from its farthest unit to its spine only, so every role of the PPF map has the same length of track, because each role stands once in every column.
+
+The tracks are chosen to keep the map's mirror symmetry where the map allows it. Two nets that are mirror images in a row share a track if they never meet there. Otherwise they take tracks at mirrored heights, so that the row turned over maps onto itself. The rows below the middle take the tracks of the rows above turned by a half turn, and the spines follow the same turn (TOP_A and TOP_D innermost). The two branches of the I pair then couple to each other exactly as those of the Q pair do. Among the orders left, the one is taken whose couplings, counted as overlap per distance, are least and change least under the map's mirrors. The bottom plates of A and C have spines of their own (`tied`), the mirror images of those of B and D, and these join the ring at its corners.
+
+The extracted wiring capacitance (`signoff extract signoff/phase_shifter.toml mim_array`, capacitance only) is given below in fF. It adds to the 105 fF of each capacitor at the typical corner (26 fF a unit), so the load on each top net is about 17 % of its capacitor. The I pair and the Q pair are loaded alike. TOP_A and TOP_D carry 18.41 fF, TOP_B and TOP_C 17.37 fF, and the two branches of each pair couple by 2.83 fF. About 4 fF of each top net's load comes from the plates themselves at this pitch, and 2.4 fF of that is coupling between neighbouring top plates, which the interleaved map cannot avoid.
+
+| net | TOP_A | TOP_B | TOP_C | TOP_D | BOT_B | BOT_D | VSS | total |
+|---|---|---|---|---|---|---|---|---|
+| TOP_A | | 1.89 | 2.83 | 1.21 | 0.52 | 0.43 | 11.54 | 18.41 |
+| TOP_B | 1.89 | | 1.21 | 2.83 | 2.59 | 0.82 | 8.03 | 17.37 |
+| TOP_C | 2.83 | 1.21 | | 1.89 | 0.40 | 0.58 | 10.46 | 17.37 |
+| TOP_D | 1.21 | 2.83 | 1.89 | | 0.76 | 2.52 | 9.21 | 18.41 |
+| BOT_B | 0.52 | 2.59 | 0.40 | 0.76 | | 2.26 | 14.40 | 20.93 |
+| BOT_D | 0.43 | 0.82 | 0.58 | 2.52 | 2.26 | | 13.75 | 20.36 |
 
 ### vga_unit
 
@@ -242,6 +269,7 @@ cell.write(gds)
 | `kinvec/primitives/guard_ring.py` | closed ptap or ntap ring around a device group |
 | `kinvec/primitives/diffpair.py` | common-centroid pair with end dummies inside a ring |
 | `kinvec/primitives/unit_array.py` | copies of a unit cell on a grid from a common-centroid map, in a ring of dummy units, with Metal5 buses and Metal4 spines |
+| `kinvec/primitives/mim_array.py` | cmim units on a grid from a common-centroid map, in a ring of dummy units tied to a ptap ring, with Metal3 row tracks, Metal2 column tracks and Metal4 spines |
 | `kinvec/checks/structure.py` | tap ring and dummy check from geometry |
 | `kinvec/checks/multiplicity.py` | refuses m= on instances of the project's own subcircuits, in schematics and decks |
 | `kinvec/analysis/ppf.py` | image rejection, PPF centre search, I/Q ratio and the calibration choices |
