@@ -7,30 +7,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from kinvec import spice  # noqa: E402
+from kinvec.analysis.spice_data import net_capacitance  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["vga", "summing_load"]
 TIME = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
-SCALE = {"": 1e15, "f": 1.0, "p": 1e3, "n": 1e6, "a": 1e-3}
-VALUE = re.compile(r"^([0-9.eE+-]+?)([fpna]?)$")
-
-
-def wiring(text, nets):
-    """Extracted capacitance on each of NETS in fF, all pieces of a net together, from C lines."""
-    found = dict.fromkeys(nets, 0.0)
-    for line in text.splitlines():
-        fields = line.split()
-        if not line.startswith("C") or len(fields) < 4:
-            continue
-        match = VALUE.match(fields[3])
-        if not match:
-            raise SystemExit(f"vga_cost: cannot read the capacitor line {line!r}")
-        value = float(match.group(1)) * SCALE[match.group(2)]
-        for node in fields[1:3]:
-            net = node.split("__")[0]
-            if net in found:
-                found[net] += value
-    return found
 
 
 def main():
@@ -47,10 +28,10 @@ def main():
     text = netlist.read_text()
     bare = folder / "bare.spice"
     bare.write_text("\n".join(line for line in text.splitlines() if not line.startswith("C")))
-    for net, value in wiring(parts[0].read_text(), ["OUT_P", "OUT_N", "vp", "vn"]).items():
+    for net, value in net_capacitance(parts[0].read_text(), ["OUT_P", "OUT_N", "vp", "vn"]).items():
         print(f"vga_cost: vga wiring on {net}: {value:.1f} fF", flush=True)
     unit = (ROOT / "build" / "extracted" / "vga_unit.spice").read_text()
-    for net, value in wiring(unit, ["OUT_P", "OUT_N", "IN_P", "IN_N"]).items():
+    for net, value in net_capacitance(unit, ["OUT_P", "OUT_N", "IN_P", "IN_N"]).items():
         print(f"vga_cost: vga_unit wiring on {net}: {value:.2f} fF", flush=True)
 
     # run the deck with the default solver and with the vga bench's options, then without wiring

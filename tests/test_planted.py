@@ -17,7 +17,7 @@ def build_vga_unit(folder, patch):
 
 
 def test_clean_cells_pass(clean_build):
-    for name in ("guard_ring", "diffpair", "vga_unit", "unit_array"):
+    for name in ("guard_ring", "diffpair", "vga_unit", "unit_array", "resistor_quad", "ppf"):
         print(f"checking the clean {name}")
         assert check(clean_build / f"{name}.gds") == []
 
@@ -59,4 +59,16 @@ def test_array_faults(tmp_path, patch, text):
     for miss in misses:
         print(f"  {miss}")
     assert misses and all(miss.kind == "array" for miss in misses)
+    assert any(text in miss.text for miss in misses)
+
+
+@pytest.mark.parametrize("patch, text", [
+    ("quad_dummy_removed.patch", "no dummy at its left end"),
+    ("quad_dummy_floating.patch", "floats at its"),
+])
+def test_resistor_quad_faults(tmp_path, patch, text):
+    misses = check(build_cell(tmp_path, patch, "resistor_quad"))
+    for miss in misses:
+        print(f"  {miss}")
+    assert misses and all(miss.kind == "resistor" for miss in misses)
     assert any(text in miss.text for miss in misses)

@@ -7,6 +7,7 @@ E {}
 T {Constant-phase connection. IN_P and IN_N drive the I resistors and the Q capacitors, and the other input of each pair is VSS, so Q = j w R C I at every code.} -400 -560 0 0 0.3 0.3 {}
 T {Each R1 is four rppd legs of about 1.8 kohm. A tuning leg is an rppd in series with an NMOS switch, weighted 1, 2 and 4 by m.} -400 -530 0 0 0.3 0.3 {}
 T {While a leg is off, MH grounds its middle node, so that the off switch couples no signal across R1 and the I/Q phase stays at 90 degrees over the codes.} -400 -500 0 0 0.3 0.3 {}
+T {Each capacitor is four 4.14 um cap_cmim units, which the layout shares out over one 4 x 4 common-centroid array.} -400 -470 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=IN_P}
 C {ipin.sym} -400 -370 0 0 {name=p2 lab=IN_N}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=PPF0}
@@ -162,16 +163,16 @@ C {lab_pin.sym} 3720 200 0 1 {name=l_M42_3 lab=VSS}
 C {sg13g2_pr/rhigh.sym} 3700 400 0 0 {name=RG42 w=0.5u l=10u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3700 370 0 0 {name=l_RG42_0 lab=PPF2}
 C {lab_pin.sym} 3700 430 0 0 {name=l_RG42_1 lab=G42}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C1 model=cap_cmim w=8.28u l=8.28u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C1 model=cap_cmim w=4.14u l=4.14u m=4 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l_C1_0 lab=I_P}
 C {lab_pin.sym} 0 630 0 0 {name=l_C1_1 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1000 600 0 0 {name=C2 model=cap_cmim w=8.28u l=8.28u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 600 0 0 {name=C2 model=cap_cmim w=4.14u l=4.14u m=4 spiceprefix=X}
 C {lab_pin.sym} 1000 570 0 0 {name=l_C2_0 lab=Q_P}
 C {lab_pin.sym} 1000 630 0 0 {name=l_C2_1 lab=IN_P}
-C {sg13g2_pr/cap_cmim.sym} 2000 600 0 0 {name=C3 model=cap_cmim w=8.28u l=8.28u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 600 0 0 {name=C3 model=cap_cmim w=4.14u l=4.14u m=4 spiceprefix=X}
 C {lab_pin.sym} 2000 570 0 0 {name=l_C3_0 lab=I_N}
 C {lab_pin.sym} 2000 630 0 0 {name=l_C3_1 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 3000 600 0 0 {name=C4 model=cap_cmim w=8.28u l=8.28u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 600 0 0 {name=C4 model=cap_cmim w=4.14u l=4.14u m=4 spiceprefix=X}
 C {lab_pin.sym} 3000 570 0 0 {name=l_C4_0 lab=Q_N}
 C {lab_pin.sym} 3000 630 0 0 {name=l_C4_1 lab=IN_N}
 C {sg13g2_pr/rhigh.sym} 0 800 0 0 {name=RB1 w=0.5u l=10u model=rhigh body=VSS spiceprefix=X b=0 m=1}

@@ -1,0 +1,394 @@
+# Polyphase filter
+import klayout.db as db
+
+from kinvec import Cell, route
+from kinvec.primitives import guard_ring, mos_row
+from kinvec.primitives.guard_ring import tie
+from kinvec.primitives.mim_array import mim_array
+from kinvec.primitives.resistor_quad import leg_of, resistor_quad, resistor_rows
+from kinvec.sizes import from_netlist
+from kinvec.tech import um
+
+BITS = range(3)
+
+# Binary-weighted legs in one symmetric row: bit 2 on alternate places, bit 1 between, bit 0 in the middle
+LEGS = "2120212"
+
+GROUP_GAP = um(1.0)
+WELL_GAP = um(2.5)
+STRIP_GAP = um(6.0)
+MIDDLE_GAP = um(4.0)
+STRAP_INSET = um(0.3)
+BUS_GAP = um(2.0)
+BUS_PITCH = um(1.2)
+BIAS_GAP = um(3.0)
+INVERTER_PITCH = um(1.6)
+STRAP_REACH = um(1.0)
+
+# Branch k's input and output nets, for A and O
+BRANCHES = {1: ("IN_P", "I_P"), 2: ("VSS_A", "Q_P"), 3: ("IN_N", "I_N"), 4: ("VSS_C", "Q_N")}
+
+# Capacitor units, top row first: C1 (A), C2 (B), C3 (C) and C4 (D), four units each. Every
+# capacitor's centroid is the array's centre, and the map is its own mirror image about both axes
+# with A and B, and A and C, exchanged, as the branches are
+CAPACITORS = ["BDCA", "ACDB", "CABD", "DBAC"]
+CAPACITOR_NETS = {"A": ("I_P", "VSS_A"), "B": ("Q_P", "IN_P"), "C": ("I_N", "VSS_C"), "D": ("Q_N", "IN_N")}
+CAPACITOR_SIDES = {"I_P": "left", "I_N": "left", "Q_P": "right", "Q_N": "right",
+                   "VSS_A": "top", "IN_P": "top", "VSS_C": "bottom", "IN_N": "bottom"}
+CHANNEL_GAP = um(1.2)
+COLUMN_PITCH = um(0.8)
+
+# Nets that a branch joins among its own rows, and the columns it brings out on each side
+INNER = ["X0", "X1", "X2", "G0", "G1", "G2", "A", "O"]
+OUTER = ["VSS", "PPF0", "PPF1", "PPF2", "PPF0_N", "PPF1_N", "PPF2_N"]
+
+
+def equal_sizes(sizes, names):
+    """The one size that every instance in NAMES has; the four branches must be drawn alike."""
+    found = {str(sizes[name]) for name in names}
+    if len(found) != 1:
+        raise ValueError(f"{', '.join(names)} differ in size, so the branches cannot share one layout: {sorted(found)}")
+    return sizes[names[0]]
+
+
+def unit_of(size):
+    """One of the four parallel units of a capacitor given with m=4."""
+    if size.m != 4:
+        raise ValueError(f"a filter capacitor must be four units (m=4), not m={size.m}")
+    return type(size)(size.model, size.w, size.l)
+
+
+def binary_units(size, count):
+    """The unit of one leg of a device given with m=COUNT."""
+    if size.m != count:
+        raise ValueError(f"a bit-{count.bit_length() - 1} device must have m={count}, not m={size.m}")
+    return size.split(count)
+
+
+class Block:
+    """Placed groups of a cell with their Metal3 tracks by net, in the cell's coordinates."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.groups = []
+        self.tracks = {}
+        self.top = None
+
+    def stack(self, name, draw):
+        """Draw a group in its own subcell with DRAW and place it above the last one."""
+        part = self.cell.subcell(f"{self.cell.name}_{name}")
+        group, tracks = draw(part)
+        dx = -group.bbox.left
+        dy = -group.bbox.bottom if self.top is None else self.top + GROUP_GAP - group.bbox.bottom
+        self.cell.place(part, dx, dy)
+        moved = group.moved(dx, dy)
+        self.groups.append(moved)
+        for net, boxes in tracks.items():
+            self.tracks.setdefault(net, []).extend(box.moved(dx, dy) for box in boxes)
+        self.top = moved.bbox.top
+        return moved
+
+    @property
+    def bbox(self):
+        box = db.Box()
+        for group in self.groups:
+            box += group.bbox
+        return box
+
+
+def mos_group(part, units, nets, tap, supply=None):
+    row = mos_row(part, units, nets)
+    ring = guard_ring(part, row.inside, tap)
+    if supply is not None:
+        tie(part, ring, row.pins[supply])
+    pins = dict(row.pins)
+    pins.update(ring.pins)
+    group = type(ring)(ring.bbox, pins)
+    return group, {net: [box] for net, (_, box) in row.pins.items()}
+
+
+def resistor_group(part, size, rows, nets, quad=False):
+    if quad:
+        group = resistor_quad(part, size, nets)
+    else:
+        group = resistor_rows(part, size, rows, nets)
+    return group, {net: [box for _, box in wires] for net, wires in group.tracks.items()}
+
+
+def branch(cell, sizes):
+    """One filter branch: R1's quad, the tuning legs and switches, the shunt switches and the gate resistors.
+
+    Nets are named for the branch: A is the input end of R1, O the output end, Xj the middle of
+    tuning leg j and Gj its switch gate. Returns the columns that bring the nets out, by net.
+    """
+    branches = range(1, 5)
+    r1 = equal_sizes(sizes, [f"XR{k}" for k in branches])
+    legs = [equal_sizes(sizes, [f"XRL{k}{bit}" for k in branches]) for bit in BITS]
+    switches = [equal_sizes(sizes, [f"XM{k}{bit}" for k in branches]) for bit in BITS]
+    gates = [equal_sizes(sizes, [f"XRG{k}{bit}" for k in branches]) for bit in BITS]
+    shunts = [equal_sizes(sizes, [f"XMH{k}{bit}" for k in branches]) for bit in BITS]
+    if len({str(leg_of(leg)) for leg in legs}) != 1 or len({str(gate) for gate in gates}) != 1:
+        raise ValueError("the tuning legs, and the gate resistors, must each be of one size")
+
+    block = Block(cell)
+
+    # Gate resistors, PPFj below and Gj above
+    block.stack("gates", lambda part: resistor_group(
+        part, gates[0], ["012"], {str(bit): (f"PPF{bit}", f"G{bit}") for bit in BITS}))
+
+    # Tuning switches from Xj to O
+    def switch_row(part):
+        units = [binary_units(switches[int(bit)], 2 ** int(bit)) for bit in LEGS]
+        row = [(units[0], None)] + [(unit, bit) for unit, bit in zip(units, LEGS)] + [(units[0], None)]
+        nets = {str(bit): {"gate": f"G{bit}", "drain": f"X{bit}", "source": "O"} for bit in BITS}
+        return mos_group(part, row, nets, "p")
+    block.stack("switches", switch_row)
+
+    # Shunt switches from Xj to VSS
+    def shunt_row(part):
+        units = [binary_units(shunts[int(bit)], 2 ** int(bit)) for bit in LEGS]
+        row = [(units[0], None)] + [(unit, bit) for unit, bit in zip(units, LEGS)] + [(units[0], None)]
+        nets = {str(bit): {"gate": f"PPF{bit}_N", "drain": f"X{bit}", "source": "VSS"} for bit in BITS}
+        return mos_group(part, row, nets, "p", supply="VSS")
+    block.stack("shunts", shunt_row)
+
+    # Tuning legs from A to Xj
+    block.stack("legs", lambda part: resistor_group(
+        part, legs[0], [LEGS], {str(bit): ("A", f"X{bit}") for bit in BITS}))
+
+    # R1, A on the outer tracks and O between the rows
+    block.stack("r1", lambda part: resistor_group(part, r1, None, {"A": ("A", "O")}, quad=True))
+
+    return join_columns(cell, block)
+
+
+def join_columns(cell, block):
+    """Run each INNER net's tracks right to a Metal4 column beside the rows, each OUTER net's left.
+
+    Every ring is joined to the VSS column on Metal3 at its lower left corner.
+    """
+    box = block.bbox
+    where = {net: box.right + CHANNEL_GAP + k * COLUMN_PITCH for k, net in enumerate(INNER)}
+    where.update({net: box.left - CHANNEL_GAP - k * COLUMN_PITCH for k, net in enumerate(OUTER)})
+
+    ends = {}
+    for net, tracks in block.tracks.items():
+        if net not in where:
+            raise ValueError(f"net {net} has no column")
+        x = where[net]
+        for track in tracks:
+            y = track.center().y
+            edge = track.right if x > track.right else track.left
+            route.hwire(cell, "Metal3", edge, x, y)
+            route.via(cell, x, y, "Metal3", "Metal4")
+            ends.setdefault(net, []).append(y)
+
+    # Tie every ring to the VSS column
+    for group in block.groups:
+        side = group.pin("tap_left")[1]
+        y = group.pin("tap_bottom")[1].center().y
+        route.via(cell, side.center().x, y, "Metal1", "Metal3")
+        route.hwire(cell, "Metal3", where["VSS"], side.center().x, y)
+        route.via(cell, where["VSS"], y, "Metal3", "Metal4")
+        ends["VSS"].append(y)
+
+    columns = {}
+    for net, ys in ends.items():
+        columns[net] = route.vwire(cell, "Metal4", where[net], min(ys) - STRAP_INSET, max(ys) + STRAP_INSET)
+    return columns
+
+
+def inverters(cell, sizes):
+    """The three bit inverters: an NMOS row in a p-tap ring under a PMOS row in an n-tap ring."""
+    block = Block(cell)
+    for name, device, supply, tap in (("n", "XMI{}N", "VSS", "p"), ("p", "XMI{}P", "VDD", "n")):
+        units = [(sizes[device.format(0)], None)] + [(sizes[device.format(bit)], str(bit)) for bit in BITS]
+        units += [(sizes[device.format(0)], None)]
+        nets = {str(bit): {"gate": f"PPF{bit}", "drain": f"PPF{bit}_N", "source": supply} for bit in BITS}
+        block.stack(name, lambda part: mos_group(part, units, nets, tap, supply=supply))
+        block.top += WELL_GAP - GROUP_GAP
+    return block
+
+
+def place(cell, part, trans):
+    cell.cell.insert(db.CellInstArray(part.cell.cell_index(), trans))
+
+
+def moved(pin, trans):
+    layer, box = pin
+    return layer, box.transformed(trans)
+
+
+def reach(cell, pin, y, upper="Metal3"):
+    """Stretch a Metal4 vertical to height Y and put a via to UPPER (or from Metal3) there."""
+    box = pin[1]
+    x = box.center().x
+    if not box.bottom <= y <= box.top:
+        route.vwire(cell, "Metal4", x, min(y, box.bottom), max(y, box.top), box.width())
+    if upper == "Metal3":
+        route.via(cell, x, y, "Metal3", "Metal4")
+    else:
+        route.via(cell, x, y, "Metal4", upper)
+
+
+def strap(cell, column, spine, y):
+    """Join two Metal4 verticals with a Metal3 strap at height Y, stretching the second to reach it."""
+    x1, x2 = column[1].center().x, spine[1].center().x
+    box = spine[1]
+    if not box.bottom <= y <= box.top:
+        route.vwire(cell, "Metal4", x2, min(y, box.bottom), max(y, box.top))
+    for x in (x1, x2):
+        route.via(cell, x, y, "Metal3", "Metal4")
+    return route.hwire(cell, "Metal3", x1, x2, y)
+
+
+def draw(cell, sizes):
+    """Four branches mirrored about the capacitor array, the inverters above and a bias resistor on each side."""
+    part = cell.subcell("ppf_branch")
+    columns = branch(part, sizes)
+    outline = part.cell.bbox()
+
+    # Capacitor array, centred on the origin
+    capacitors = cell.subcell("ppf_capacitors")
+    unit = equal_sizes(sizes, [f"XC{k}" for k in range(1, 5)])
+    array = mim_array(capacitors, unit_of(unit), CAPACITORS, CAPACITOR_NETS, CAPACITOR_SIDES, tied=("VSS_A", "VSS_C"))
+    centre = array.bbox.center()
+    place(cell, capacitors, db.Trans(-centre.x, -centre.y))
+    array = array.moved(-centre.x, -centre.y)
+
+    # Branches at the four corners, each a mirror image of its neighbours
+    dx = array.bbox.left - STRIP_GAP - outline.right
+    dy = MIDDLE_GAP // 2 - outline.bottom
+    trans = {1: db.Trans(0, False, dx, dy), 2: db.Trans(2, True, -dx, dy),
+             3: db.Trans(0, True, dx, -dy), 4: db.Trans(2, False, -dx, -dy)}
+    for k in BRANCHES:
+        place(cell, part, trans[k])
+    pins = {k: {net: moved(pin, trans[k]) for net, pin in columns.items()} for k in BRANCHES}
+
+    # Outputs and inputs to the array, each strap at the column's end nearest the middle
+    ports = {}
+    for k, (a_net, o_net) in BRANCHES.items():
+        for net, end in (("O", o_net), ("A", a_net)):
+            column = pins[k][net][1]
+            y = column.bottom + STRAP_INSET if column.center().y > 0 else column.top - STRAP_INSET
+            ports.setdefault(end, join(cell, pins[k][net], array.pin(end), y, array.bbox))
+
+    # Join the outer columns of the upper and lower branches
+    for net in OUTER:
+        for upper, lower in ((1, 3), (2, 4)):
+            high, low = pins[upper][net][1], pins[lower][net][1]
+            route.vwire(cell, "Metal4", high.center().x, low.top, high.bottom)
+
+    # Control and VSS buses above and a VSS bus below the branches, joining the left and right columns
+    ceiling = outline.transformed(trans[1]).top
+    floor = outline.transformed(trans[3]).bottom - BUS_GAP
+    buses = {}
+    for k, net in enumerate(OUTER):
+        y = ceiling + BUS_GAP + k * BUS_PITCH
+        buses[net] = bus(cell, pins[1][net], pins[2][net], y)
+    ground = bus(cell, pins[3]["VSS"], pins[4]["VSS"], floor)
+
+    # Inverters above the buses, their gates and outputs dropped to the buses
+    logic = cell.subcell("ppf_inverters")
+    block = inverters(logic, sizes)
+    bus_top = max(box.top for _, box in buses.values())
+    shift = db.Trans(-block.bbox.center().x, bus_top + BUS_GAP - block.bbox.bottom)
+    place(cell, logic, shift)
+    for k, net in enumerate([f"PPF{bit}" for bit in BITS] + [f"PPF{bit}_N" for bit in BITS]):
+        x = shift.disp.x + block.bbox.center().x + round((k - 2.5) * INVERTER_PITCH)
+        ys = [box.transformed(shift).center().y for box in block.tracks[net]]
+        for y in ys:
+            route.via(cell, x, y, "Metal3", "Metal4")
+        bus_y = buses[net][1].center().y
+        route.via(cell, x, bus_y, "Metal4", "Metal5")
+        ports.setdefault(net, route.vwire(cell, "Metal4", x, bus_y, max(ys)))
+
+    # Tie the inverter rings to VDD and VSS
+    vss_ring, vdd_ring = [group.moved(shift.disp.x, shift.disp.y) for group in block.groups]
+    drop(cell, vss_ring.pin("tap_left")[1], "center", buses["VSS"][1].center().y)
+    ports["VDD"] = vdd_ring.pin("tap_left")
+    ports["VSS"] = buses["VSS"]
+
+    # A bias resistor above the array for IN_P and one below it for IN_N, each input track facing the array
+    rb = equal_sizes(sizes, ["XRB1", "XRB2"])
+    for net, spine, above in (("IN_P", array.pin("IN_P"), True), ("IN_N", array.pin("IN_N"), False)):
+        bias = cell.subcell(f"ppf_bias_{net.lower()}")
+        ends = (net, "VSS") if above else ("VSS", net)
+        group, tracks = resistor_group(bias, rb, ["R"], {"R": ends})
+        tie(bias, group, group.pins["VSS"])
+        if above:
+            y = array.bbox.top + BIAS_GAP - group.bbox.bottom
+        else:
+            y = array.bbox.bottom - BIAS_GAP - group.bbox.top
+        shift = db.Trans(-group.bbox.center().x, y)
+        place(cell, bias, shift)
+        resistor = group.moved(shift.disp.x, shift.disp.y)
+        track = tracks[net][0].transformed(shift)
+        rise(cell, track, spine[1])
+
+        # Join the ring to the array ring, and to the VSS bus on its far side
+        near, far = ("tap_bottom", "tap_top") if above else ("tap_top", "tap_bottom")
+        outer, inner = array.pin(far if above else far)[1], resistor.pin(near)[1]
+        band = array.pin("tap_top" if above else "tap_bottom")[1]
+        low, high = sorted((band.center().y, inner.center().y))
+        cell.box("Metal1", db.Box(-um(1), low, um(1), high))
+        target = buses["VSS"][1] if above else ground[1]
+        drop(cell, resistor.pin(far)[1], "left", target.center().y)
+
+    # Label the ports
+    for net in ("IN_P", "IN_N", "I_P", "I_N", "Q_P", "Q_N", "PPF0", "PPF1", "PPF2", "VDD", "VSS"):
+        cell.port(net, ports[net])
+
+
+def bus(cell, left, right, y):
+    """A Metal5 bus at height Y between two Metal4 columns, each stretched to it."""
+    for column in (left, right):
+        reach(cell, column, y, "Metal5")
+    return route.hwire(cell, "Metal5", left[1].center().x, right[1].center().x, y)
+
+
+def drop(cell, band, where, y):
+    """Take a Metal1 ring side down or up on Metal4 to a Metal5 bus at height Y."""
+    x = band.center().x if where == "center" else band.left + um(1)
+    start = band.center().y
+    route.via(cell, x, start, "Metal1", "Metal4")
+    route.vwire(cell, "Metal4", x, min(start, y), max(start, y))
+    route.via(cell, x, y, "Metal4", "Metal5")
+
+
+def rise(cell, track, spine):
+    """Join a horizontal Metal3 track to a horizontal Metal4 spine with a Metal4 riser where both lie."""
+    x = min(max(track.center().x, spine.left + STRAP_INSET), spine.right - STRAP_INSET)
+    if not track.left <= x <= track.right:
+        route.hwire(cell, "Metal3", x, track.center().x, track.center().y)
+    route.via(cell, x, track.center().y, "Metal3", "Metal4")
+    route.vwire(cell, "Metal4", x, min(track.center().y, spine.center().y), max(track.center().y, spine.center().y))
+
+
+def join(cell, column, spine, y, outside):
+    """Join a branch column to an array spine: a vertical spine at height Y, a horizontal one at its own height.
+
+    A horizontal spine is stretched on Metal4 past the box OUTSIDE, so that the via to the strap
+    sits clear of the array's own vias.
+    """
+    box = spine[1]
+    if box.height() >= box.width():
+        return strap(cell, column, spine, y)
+    y = box.center().y
+    x = column[1].center().x
+    if x < box.center().x:
+        end = outside.left - STRAP_REACH
+        route.hwire(cell, "Metal4", end - route.PAD, box.left + box.height(), y, box.height())
+    else:
+        end = outside.right + STRAP_REACH
+        route.hwire(cell, "Metal4", box.right - box.height(), end + route.PAD, y, box.height())
+    reach(cell, column, y)
+    route.via(cell, end, y, "Metal3", "Metal4")
+    return route.hwire(cell, "Metal3", x, end, y)
+
+
+if __name__ == "__main__":
+    sizes = from_netlist(netlist)  # noqa: F821 (set by klayout -rd)
+    cell = Cell("ppf")
+    draw(cell, sizes)
+    cell.write(gds)  # noqa: F821

@@ -1,0 +1,24 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -50 60 -50 {}
+L 4 -60 30 60 30 {}
+L 4 -60 -50 -60 30 {}
+L 4 60 -50 60 30 {}
+L 4 -80 -30 -60 -30 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=A dir=inout}
+T {A} -55 -36 0 0 0.2 0.2 {}
+L 4 80 -30 60 -30 {}
+B 5 77.5 -32.5 82.5 -27.5 {name=B dir=inout}
+T {B} 55 -36 0 1 0.2 0.2 {}
+L 4 80 10 60 10 {}
+B 5 77.5 7.5 82.5 12.5 {name=VSS dir=inout}
+T {VSS} 55 4 0 1 0.2 0.2 {}
+T {@symname} -40 35 0 0 0.2 0.2 {}
+T {@name} -40 -70 0 0 0.2 0.2 {}

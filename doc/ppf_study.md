@@ -1,6 +1,6 @@
 # PPF study
 
-The polyphase filter (PPF) is a single RC stage. Each of its four resistors R1 is four rppd legs of about 1.8 kohm in parallel (448 ohm), and each capacitor is an 8.28 um cap_cmim of about 100 fF. Three tuning legs sit in parallel with every R1, each an rppd in series with an sg13_lv_nmos switch, weighted 1, 2 and 4 by `m`. The unit leg is 0.5 um by 5.7 um of rppd (about 3.1 kohm) and a 4 um switch, so the leg resistor sets the step and the code spacing follows the resistor corner (design review R12). The filter sits at 0 V common mode, held there by rhigh resistors on IN_P and IN_N, so a switch sees the full supply as gate drive. Its outputs are AC-coupled to the DAMPs.
+The polyphase filter (PPF) is a single RC stage. Each of its four resistors R1 is four rppd legs of about 1.8 kohm in parallel (448 ohm), and each capacitor is four 4.14 um cap_cmim units in parallel, about 100 fF in all, which the layout places in one common-centroid array. Three tuning legs sit in parallel with every R1, each an rppd in series with an sg13_lv_nmos switch, weighted 1, 2 and 4 by `m`. The unit leg is 0.5 um by 5.7 um of rppd (about 3.1 kohm) and a 4 um switch, so the leg resistor sets the step and the code spacing follows the resistor corner (design review R12). The filter sits at 0 V common mode, held there by rhigh resistors on IN_P and IN_N, so a switch sees the full supply as gate drive. Its outputs are AC-coupled to the DAMPs.
 
 The study compares the two ways of driving the filter, at the three corners of the specification and at -40, 25 and 125 C each:
 
