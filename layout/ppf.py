@@ -5,6 +5,7 @@ from kinvec import Cell, route
 from kinvec.primitives import guard_ring, mos_row
 from kinvec.primitives.guard_ring import tie
 from kinvec.primitives.mim_array import mim_array
+from kinvec.primitives.row import TRACK_PITCH
 from kinvec.primitives.resistor_quad import leg_of, resistor_quad, resistor_rows
 from kinvec.sizes import from_netlist
 from kinvec.tech import um
@@ -20,10 +21,12 @@ STRIP_GAP = um(6.0)
 MIDDLE_GAP = um(4.0)
 STRAP_INSET = um(0.3)
 BUS_GAP = um(2.0)
-BUS_PITCH = um(1.2)
+BUS_SPACE = um(0.9)
+GROUND_WIRE = um(2.0)
 BIAS_GAP = um(3.0)
 INVERTER_PITCH = um(1.6)
 STRAP_REACH = um(1.0)
+STRAP_CLEAR = um(1.8)
 
 # Branch k's input and output nets, for A and O
 BRANCHES = {1: ("IN_P", "I_P"), 2: ("VSS_A", "Q_P"), 3: ("IN_N", "I_N"), 4: ("VSS_C", "Q_N")}
@@ -36,7 +39,17 @@ CAPACITOR_NETS = {"A": ("I_P", "VSS_A"), "B": ("Q_P", "IN_P"), "C": ("I_N", "VSS
 CAPACITOR_SIDES = {"I_P": "left", "I_N": "left", "Q_P": "right", "Q_N": "right",
                    "VSS_A": "top", "IN_P": "top", "VSS_C": "bottom", "IN_N": "bottom"}
 CHANNEL_GAP = um(1.2)
-COLUMN_PITCH = um(0.8)
+COLUMN_SPACE = um(0.5)
+VIA_REACH = um(0.4)
+
+# Nets in the filter's RC path, whose wiring resistance adds to R1 or turns the I/Q phase
+MAIN = ("A", "O")
+MAIN_WIRE = um(1.4)
+MAIN_COLUMN = um(1.4)
+
+# The middle node of a tuning leg sits behind 3.1 kohm, so its tracks are kept apart
+LEG_PITCH = um(2.0)
+LEG_SPACE = um(1.7)
 
 # Nets that a branch joins among its own rows, and the columns it brings out on each side
 INNER = ["X0", "X1", "X2", "G0", "G1", "G2", "A", "O"]
@@ -96,8 +109,8 @@ class Block:
         return box
 
 
-def mos_group(part, units, nets, tap, supply=None):
-    row = mos_row(part, units, nets)
+def mos_group(part, units, nets, tap, supply=None, drain_pitch=TRACK_PITCH):
+    row = mos_row(part, units, nets, drain_pitch=drain_pitch)
     ring = guard_ring(part, row.inside, tap)
     if supply is not None:
         tie(part, ring, row.pins[supply])
@@ -107,11 +120,11 @@ def mos_group(part, units, nets, tap, supply=None):
     return group, {net: [box] for net, (_, box) in row.pins.items()}
 
 
-def resistor_group(part, size, rows, nets, quad=False):
+def resistor_group(part, size, rows, nets, quad=False, pitch=TRACK_PITCH, widths=None):
     if quad:
-        group = resistor_quad(part, size, nets)
+        group = resistor_quad(part, size, nets, widths={net: MAIN_WIRE for net in MAIN})
     else:
-        group = resistor_rows(part, size, rows, nets)
+        group = resistor_rows(part, size, rows, nets, pitch=pitch, widths=widths)
     return group, {net: [box for _, box in wires] for net, wires in group.tracks.items()}
 
 
@@ -132,32 +145,33 @@ def branch(cell, sizes):
 
     block = Block(cell)
 
-    # Gate resistors, PPFj below and Gj above
-    block.stack("gates", lambda part: resistor_group(
-        part, gates[0], ["012"], {str(bit): (f"PPF{bit}", f"G{bit}") for bit in BITS}))
+    # R1 next to the array, A on the outer tracks and O between the rows, both wide
+    block.stack("r1", lambda part: resistor_group(part, r1, None, {"A": ("A", "O")}, quad=True))
 
-    # Tuning switches from Xj to O
-    def switch_row(part):
-        units = [binary_units(switches[int(bit)], 2 ** int(bit)) for bit in LEGS]
-        row = [(units[0], None)] + [(unit, bit) for unit, bit in zip(units, LEGS)] + [(units[0], None)]
-        nets = {str(bit): {"gate": f"G{bit}", "drain": f"X{bit}", "source": "O"} for bit in BITS}
-        return mos_group(part, row, nets, "p")
-    block.stack("switches", switch_row)
+    # Tuning legs from A to Xj
+    block.stack("legs", lambda part: resistor_group(
+        part, legs[0], [LEGS], {str(bit): ("A", f"X{bit}") for bit in BITS}, pitch=LEG_PITCH,
+        widths={"A": MAIN_WIRE}))
 
     # Shunt switches from Xj to VSS
     def shunt_row(part):
         units = [binary_units(shunts[int(bit)], 2 ** int(bit)) for bit in LEGS]
         row = [(units[0], None)] + [(unit, bit) for unit, bit in zip(units, LEGS)] + [(units[0], None)]
         nets = {str(bit): {"gate": f"PPF{bit}_N", "drain": f"X{bit}", "source": "VSS"} for bit in BITS}
-        return mos_group(part, row, nets, "p", supply="VSS")
+        return mos_group(part, row, nets, "p", supply="VSS", drain_pitch=LEG_PITCH)
     block.stack("shunts", shunt_row)
 
-    # Tuning legs from A to Xj
-    block.stack("legs", lambda part: resistor_group(
-        part, legs[0], [LEGS], {str(bit): ("A", f"X{bit}") for bit in BITS}))
+    # Tuning switches from Xj to O
+    def switch_row(part):
+        units = [binary_units(switches[int(bit)], 2 ** int(bit)) for bit in LEGS]
+        row = [(units[0], None)] + [(unit, bit) for unit, bit in zip(units, LEGS)] + [(units[0], None)]
+        nets = {str(bit): {"gate": f"G{bit}", "drain": f"X{bit}", "source": "O"} for bit in BITS}
+        return mos_group(part, row, nets, "p", drain_pitch=LEG_PITCH)
+    block.stack("switches", switch_row)
 
-    # R1, A on the outer tracks and O between the rows
-    block.stack("r1", lambda part: resistor_group(part, r1, None, {"A": ("A", "O")}, quad=True))
+    # Gate resistors, PPFj below and Gj above
+    block.stack("gates", lambda part: resistor_group(
+        part, gates[0], ["012"], {str(bit): (f"PPF{bit}", f"G{bit}") for bit in BITS}))
 
     return join_columns(cell, block)
 
@@ -165,11 +179,16 @@ def branch(cell, sizes):
 def join_columns(cell, block):
     """Run each INNER net's tracks right to a Metal4 column beside the rows, each OUTER net's left.
 
-    Every ring is joined to the VSS column on Metal3 at its lower left corner.
+    The nets of the RC path get wide columns and via arrays. Every ring is joined to the VSS
+    column on Metal3 at its lower left corner.
     """
     box = block.bbox
-    where = {net: box.right + CHANNEL_GAP + k * COLUMN_PITCH for k, net in enumerate(INNER)}
-    where.update({net: box.left - CHANNEL_GAP - k * COLUMN_PITCH for k, net in enumerate(OUTER)})
+    where = {}
+    for names, edge, sign in ((INNER, box.right + CHANNEL_GAP, 1), (OUTER, box.left - CHANNEL_GAP, -1)):
+        for net in names:
+            width = column_width(net)
+            where[net] = edge + sign * width // 2
+            edge += sign * (width + column_space(net))
 
     ends = {}
     for net, tracks in block.tracks.items():
@@ -179,8 +198,8 @@ def join_columns(cell, block):
         for track in tracks:
             y = track.center().y
             edge = track.right if x > track.right else track.left
-            route.hwire(cell, "Metal3", edge, x, y)
-            route.via(cell, x, y, "Metal3", "Metal4")
+            route.hwire(cell, "Metal3", edge, x, y, track.height())
+            route.via(cell, x, y, "Metal3", "Metal4", *cuts(net))
             ends.setdefault(net, []).append(y)
 
     # Tie every ring to the VSS column
@@ -194,8 +213,22 @@ def join_columns(cell, block):
 
     columns = {}
     for net, ys in ends.items():
-        columns[net] = route.vwire(cell, "Metal4", where[net], min(ys) - STRAP_INSET, max(ys) + STRAP_INSET)
+        columns[net] = route.vwire(cell, "Metal4", where[net], min(ys) - STRAP_INSET, max(ys) + STRAP_INSET,
+                                   column_width(net))
     return columns
+
+
+def column_space(net):
+    return LEG_SPACE if net.startswith("X") else COLUMN_SPACE
+
+
+def column_width(net):
+    return MAIN_COLUMN if net in MAIN else route.WIRE["Metal4"]
+
+
+def cuts(net):
+    """Via columns and rows for a net: 3 x 3 on the RC path, one cut elsewhere."""
+    return (3, 3) if net in MAIN else (1, 1)
 
 
 def inverters(cell, sizes):
@@ -219,27 +252,16 @@ def moved(pin, trans):
     return layer, box.transformed(trans)
 
 
-def reach(cell, pin, y, upper="Metal3"):
+def reach(cell, pin, y, upper="Metal3", grid=(1, 1)):
     """Stretch a Metal4 vertical to height Y and put a via to UPPER (or from Metal3) there."""
     box = pin[1]
     x = box.center().x
     if not box.bottom <= y <= box.top:
         route.vwire(cell, "Metal4", x, min(y, box.bottom), max(y, box.top), box.width())
     if upper == "Metal3":
-        route.via(cell, x, y, "Metal3", "Metal4")
+        route.via(cell, x, y, "Metal3", "Metal4", *grid)
     else:
-        route.via(cell, x, y, "Metal4", upper)
-
-
-def strap(cell, column, spine, y):
-    """Join two Metal4 verticals with a Metal3 strap at height Y, stretching the second to reach it."""
-    x1, x2 = column[1].center().x, spine[1].center().x
-    box = spine[1]
-    if not box.bottom <= y <= box.top:
-        route.vwire(cell, "Metal4", x2, min(y, box.bottom), max(y, box.top))
-    for x in (x1, x2):
-        route.via(cell, x, y, "Metal3", "Metal4")
-    return route.hwire(cell, "Metal3", x1, x2, y)
+        route.via(cell, x, y, "Metal4", upper, *grid)
 
 
 def draw(cell, sizes):
@@ -283,10 +305,19 @@ def draw(cell, sizes):
     ceiling = outline.transformed(trans[1]).top
     floor = outline.transformed(trans[3]).bottom - BUS_GAP
     buses = {}
-    for k, net in enumerate(OUTER):
-        y = ceiling + BUS_GAP + k * BUS_PITCH
-        buses[net] = bus(cell, pins[1][net], pins[2][net], y)
-    ground = bus(cell, pins[3]["VSS"], pins[4]["VSS"], floor)
+    y = ceiling + BUS_GAP
+    for net in OUTER:
+        width = GROUND_WIRE if net == "VSS" else route.WIRE["Metal5"]
+        y += width // 2
+        buses[net] = bus(cell, pins[1][net], pins[2][net], y, width)
+        y += width - width // 2 + BUS_SPACE
+    ground = bus(cell, pins[3]["VSS"], pins[4]["VSS"], floor - GROUND_WIRE // 2, GROUND_WIRE)
+
+    # Return the Q branches' R1 and legs to the ground buses on their own wide columns
+    for k, rail in ((2, buses["VSS"]), (4, ground)):
+        reach(cell, pins[k]["A"], rail[1].center().y, "Metal5", grid=(3, 3))
+    upper, lower = pins[2]["A"][1], pins[4]["A"][1]
+    spine = route.vwire(cell, "Metal4", upper.center().x, lower.top, upper.bottom, MAIN_COLUMN)
 
     # Inverters above the buses, their gates and outputs dropped to the buses
     logic = cell.subcell("ppf_inverters")
@@ -307,7 +338,7 @@ def draw(cell, sizes):
     vss_ring, vdd_ring = [group.moved(shift.disp.x, shift.disp.y) for group in block.groups]
     drop(cell, vss_ring.pin("tap_left")[1], "center", buses["VSS"][1].center().y)
     ports["VDD"] = vdd_ring.pin("tap_left")
-    ports["VSS"] = buses["VSS"]
+    ports["VSS"] = spine
 
     # A bias resistor above the array for IN_P and one below it for IN_N, each input track facing the array
     rb = equal_sizes(sizes, ["XRB1", "XRB2"])
@@ -340,11 +371,12 @@ def draw(cell, sizes):
         cell.port(net, ports[net])
 
 
-def bus(cell, left, right, y):
-    """A Metal5 bus at height Y between two Metal4 columns, each stretched to it."""
+def bus(cell, left, right, y, width):
+    """A Metal5 bus of WIDTH at height Y between two Metal4 columns, each stretched to it."""
+    grid = (1, 3) if width > route.WIRE["Metal5"] else (1, 1)
     for column in (left, right):
-        reach(cell, column, y, "Metal5")
-    return route.hwire(cell, "Metal5", left[1].center().x, right[1].center().x, y)
+        reach(cell, column, y, "Metal5", grid=grid)
+    return route.hwire(cell, "Metal5", left[1].center().x, right[1].center().x, y, width)
 
 
 def drop(cell, band, where, y):
@@ -366,25 +398,36 @@ def rise(cell, track, spine):
 
 
 def join(cell, column, spine, y, outside):
-    """Join a branch column to an array spine: a vertical spine at height Y, a horizontal one at its own height.
+    """Join a branch column to an array spine on the RC path with a wide Metal3 strap.
 
-    A horizontal spine is stretched on Metal4 past the box OUTSIDE, so that the via to the strap
-    sits clear of the array's own vias.
+    The strap lands beyond the spine's end, outside the box OUTSIDE for a horizontal spine, so
+    that its vias sit clear of the array's own. A vertical spine is met at the height of its nearer
+    end, a horizontal one with a Metal4 riser from the strap at height Y, the column's nearest end.
     """
     box = spine[1]
-    if box.height() >= box.width():
-        return strap(cell, column, spine, y)
-    y = box.center().y
     x = column[1].center().x
+    if box.height() >= box.width():
+        # Meet the column at its own track where that lies past the spine's end, else well clear of it
+        sign = 1 if y > box.center().y else -1
+        end = box.top if sign > 0 else box.bottom
+        level = y if sign * (y - end) >= STRAP_REACH else end + sign * STRAP_REACH
+        if 0 < abs(level - y) < STRAP_CLEAR:
+            level = y + sign * STRAP_CLEAR
+        reach(cell, spine, level, grid=(3, 3))
+        reach(cell, column, level, grid=(3, 3))
+        return route.hwire(cell, "Metal3", x, box.center().x, level, MAIN_WIRE)
+
+    level = box.center().y
     if x < box.center().x:
-        end = outside.left - STRAP_REACH
-        route.hwire(cell, "Metal4", end - route.PAD, box.left + box.height(), y, box.height())
+        end = outside.left - STRAP_REACH - MAIN_COLUMN // 2
+        route.hwire(cell, "Metal4", end - VIA_REACH, box.left + box.height(), level, box.height())
     else:
-        end = outside.right + STRAP_REACH
-        route.hwire(cell, "Metal4", box.right - box.height(), end + route.PAD, y, box.height())
-    reach(cell, column, y)
-    route.via(cell, end, y, "Metal3", "Metal4")
-    return route.hwire(cell, "Metal3", x, end, y)
+        end = outside.right + STRAP_REACH + MAIN_COLUMN // 2
+        route.hwire(cell, "Metal4", box.right - box.height(), end + VIA_REACH, level, box.height())
+    route.vwire(cell, "Metal4", end, min(y, level) - VIA_REACH, max(y, level) + VIA_REACH, MAIN_COLUMN)
+    route.via(cell, end, y, "Metal3", "Metal4", 3, 3)
+    reach(cell, column, y, grid=(3, 3))
+    return route.hwire(cell, "Metal3", x, end, y, MAIN_WIRE)
 
 
 if __name__ == "__main__":

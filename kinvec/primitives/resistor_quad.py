@@ -12,6 +12,9 @@ TRACK_CLEAR = tech.um(0.8)
 MARGIN = tech.um(0.8)
 OVERHANG = tech.um(0.4)
 DUMMY = "."
+VIA_SPACE = tech.um(0.23)
+STRONG_WIRE = tech.um(0.6)
+PAD_GROWTH = tech.um(0.45)
 
 
 def leg_of(size):
@@ -35,7 +38,7 @@ def centroid_offset(rows):
     return worst
 
 
-def resistor_rows(cell, size, rows, nets, dummies=1, tap="p", joins=None):
+def resistor_rows(cell, size, rows, nets, dummies=1, tap="p", joins=None, widths=None, pitch=TRACK_PITCH):
     """Legs of SIZE in ROWS of role letters (bottom row first), DUMMIES tied legs at each row end, in a tap ring.
 
     NETS maps each role to its (lower end, upper end) nets. A row given as (letters, True) is
@@ -43,8 +46,11 @@ def resistor_rows(cell, size, rows, nets, dummies=1, tap="p", joins=None):
     Metal3 tracks below it and its upper-end nets on tracks above it, and two rows share the
     tracks between them by net name. A net with tracks in more than one place is joined by Metal4
     at both ends of its tracks. JOINS gives the x offsets of those Metal4 joins from the middle of
-    the row, which must be clear of any Metal4 the caller adds.
+    the row, which must be clear of any Metal4 the caller adds. WIDTHS gives wider tracks for
+    nets whose wiring resistance counts; a leg end reaches such a track through via arrays.
+    PITCH spaces the tracks, wider for nets whose coupling counts.
     """
+    widths = widths or {}
     if dummies < 1:
         raise ValueError("a matched row needs a dummy leg at each end")
     leg = leg_of(size)
@@ -73,21 +79,21 @@ def resistor_rows(cell, size, rows, nets, dummies=1, tap="p", joins=None):
     placed = []
     track_y = []
     y = 0
-    pitch = None
+    leg_pitch = None
     for number, (line, flipped) in enumerate(parsed):
         x = 0
         row = []
         for role in [None] * dummies + list(line) + [None] * dummies:
             part = devices.resistor(cell, leg, x, y)
-            if pitch is None:
-                pitch = part.bbox.width() + LEG_GAP
+            if leg_pitch is None:
+                leg_pitch = part.bbox.width() + LEG_GAP
             row.append((part, role, flipped))
-            x += pitch
+            x += leg_pitch
         low_pad = row[0][0].terminals[0][1].center().y
         high_pad = row[0][0].terminals[1][1].center().y
         if number == 0:
-            track_y.append([low_pad - TRACK_CLEAR - k * TRACK_PITCH for k in range(len(levels[0]))])
-        ys = [high_pad + TRACK_CLEAR + k * TRACK_PITCH for k in range(len(levels[number + 1]))]
+            track_y.append([low_pad - TRACK_CLEAR - k * pitch for k in range(len(levels[0]))])
+        ys = [high_pad + TRACK_CLEAR + k * pitch for k in range(len(levels[number + 1]))]
         track_y.append(ys)
         placed.append(row)
         if ys:
@@ -107,7 +113,7 @@ def resistor_rows(cell, size, rows, nets, dummies=1, tap="p", joins=None):
     tracks = {}
     for level, ys in zip(levels, track_y):
         for net, track in zip(level, ys):
-            tracks.setdefault(net, []).append(route.hwire(cell, "Metal3", left, right, track))
+            tracks.setdefault(net, []).append(route.hwire(cell, "Metal3", left, right, track, widths.get(net)))
 
     # Join the legs to their tracks, and tie the dummies to the nearest ring side
     middle = (first.left + last.right) // 2
@@ -123,8 +129,8 @@ def resistor_rows(cell, size, rows, nets, dummies=1, tap="p", joins=None):
                 continue
             lower_net, upper_net = nets[role][::-1] if flipped else nets[role]
             x = lower.center().x
-            _drop(cell, x, lower.center().y, below[lower_net])
-            _drop(cell, x, upper.center().y, above[upper_net])
+            for pad, net, level in ((lower, lower_net, below), (upper, upper_net, above)):
+                _drop(cell, x, pad, level[net], net in widths)
 
     # Join the tracks of a net that runs in more than one place
     joins = joins or [-(right - left) // 2 + tech.um(0.3), (right - left) // 2 - tech.um(0.3)]
@@ -146,14 +152,30 @@ def resistor_rows(cell, size, rows, nets, dummies=1, tap="p", joins=None):
     return group
 
 
-def _drop(cell, x, y, track):
-    """Take a Metal1 leg end at (x, y) up to Metal2 and along it to the Metal3 track at height TRACK."""
-    route.via(cell, x, y, "Metal1", "Metal2")
-    route.vwire(cell, "Metal2", x, y, track)
-    route.via(cell, x, track, "Metal2", "Metal3")
+def _drop(cell, x, pad, track, strong=False):
+    """Take a Metal1 leg end up to Metal2 and along it to the Metal3 track at height TRACK.
+
+    A STRONG drop lengthens the leg end's Metal1 towards the track to hold two rows of Via1
+    cuts, as many across as the end holds, and meets the track through a 2 x 2 Via2 array on a
+    wider Metal2 wire, to keep its resistance low.
+    """
+    y = pad.center().y
+    if not strong:
+        route.via(cell, x, y, "Metal1", "Metal2")
+        route.vwire(cell, "Metal2", x, y, track)
+        route.via(cell, x, track, "Metal2", "Metal3")
+        return
+    sign = 1 if track > y else -1
+    edge = pad.top if sign > 0 else pad.bottom
+    cell.box("Metal1", db.Box(pad.left, min(edge, edge + sign * PAD_GROWTH), pad.right, max(edge, edge + sign * PAD_GROWTH)))
+    y += sign * PAD_GROWTH // 2
+    cuts = max(1, (pad.width() - 2 * route.PAD + VIA_SPACE) // (route.VIA + VIA_SPACE))
+    route.via(cell, x, y, "Metal1", "Metal2", columns=cuts, rows=2)
+    route.vwire(cell, "Metal2", x, y, track, STRONG_WIRE)
+    route.via(cell, x, track, "Metal2", "Metal3", columns=2, rows=2)
 
 
-def resistor_quad(cell, size, nets, pattern=("AA", "AA"), dummies=1, tap="p"):
+def resistor_quad(cell, size, nets, pattern=("AA", "AA"), dummies=1, tap="p", widths=None):
     """Two rows of legs, the upper row turned over, so that the legs lie symmetric about the quad's centre.
 
     PATTERN gives the roles of the legs, bottom row first; the default is the four legs of one
@@ -165,4 +187,4 @@ def resistor_quad(cell, size, nets, pattern=("AA", "AA"), dummies=1, tap="p"):
     offset = centroid_offset(pattern)
     if offset > 1e-9:
         raise ValueError(f"pattern {list(pattern)} is not common-centroid (a role lies {offset:.3f} pitches off)")
-    return resistor_rows(cell, size, [(pattern[0], False), (pattern[1], True)], nets, dummies, tap)
+    return resistor_rows(cell, size, [(pattern[0], False), (pattern[1], True)], nets, dummies, tap, widths=widths)
