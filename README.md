@@ -325,3 +325,17 @@ The configuration adds the project's own rows for the extracted VGA on its summi
 | vga_gain_step_max | vga.gain_step_max | at most 1.5 |
 
 A step at or below zero would break the gain's monotonic rise, and the least step must stay at or above 0.5. The fault dummy_drive_high (`tests/faults/dummy_drive_high.patch`) ties the dummy-tree switch gates of units x1 to x15 to VDD in the schematic and in the layout generator, and two entries of it must fail the block's zout_change row on the schematic and the VGA's vga_zout_change row on the extraction. In `signoff run` the first reads 38.4 to 49.3 % under the fault at the nine points, against at most 2.6 % clean, and the second 1.87 to 6.23 %, against at most 0.88 % clean, so it is caught at fast, 125 C alone (`doc/misses.md`).
+
+Three more rows judge the PPF alone on its extraction, through the `ppf_cell` bench, at every corner and at -40, 25 and 125 C:
+
+| row | figure | limit |
+|---|---|---|
+| ppf_cell_centre_low | ppf_cell.centre_low_ghz | at most 4.5 GHz |
+| ppf_cell_centre_high | ppf_cell.centre_high_ghz | at least 5.5 GHz |
+| ppf_cell_step_ratio | ppf_cell.centre_step_ratio | at most 1.15 (design review R12) |
+
+The DAMP inputs load I_P and Q_P alike, so they leave V_Q / V_I = j w R C and the centres do not move with them. The Q DAMP's half-step leg makes the two loads differ a little, and the centres with the DAMP inputs lie within 0.23 % of those without them at the nine points. `tests/test_ppf_cell.py` compares the code 0 centre at typical, 25 C with 1 / (2 pi R1 C1), where R1 and C1 come from the ppf netlist and the kit's rppd and cap_cmim models, with and without the DAMP inputs. The test reads the schematic netlist until the configuration gives the ppf a layout, and the output of `signoff extract` from then on.
+
+Until the PPF is laid out, the rows are checked with `signoff sim signoff/phase_shifter.toml ppf_cell --schematic`. The highest centre at slow, 125 C is 5.447 GHz there, below 5.5 GHz. The block's `ppf` row reads 5.637 GHz at the same point, because it looks at the block output, where the Q DAMP's half-step offset lifts the centres by about 3 % (`doc/ppf_study.md`).
+
+The fault r1_half (`tests/faults/r1_half.patch`) draws R1 to R4 2 um wide in place of 1 um, which halves their resistance. One entry must fail the block's ppf_centre_low row on the schematic and the other the PPF's own ppf_cell_centre_low row on the extraction. Until the PPF is laid out, signoff judges the second on the schematic item ppf_cell_centre_low/schematic. Under the fault the first reads 5.73 to 8.67 GHz at the nine points and the second 5.54 to 8.38 GHz, against at most 4.36 and 4.21 GHz clean (`signoff run signoff/phase_shifter.toml --only faults`).
