@@ -20,7 +20,7 @@ DRAWINGS := $(wildcard xschem/*.sch xschem/*.sym)
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 export KLAYOUT_PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlist layout check check-schematics test pytest signoff ppf-study characterise constellation vga-cost clean
+.PHONY: all netlist layout check check-schematics test pytest signoff ppf-study ppf-caps characterise constellation vga-cost clean
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -72,6 +72,10 @@ characterise: $(BUILD)/netlist/phase_shifter.spice
 # Every state at every corner, with the plot and the impedance of every VGA code
 constellation: $(BUILD)/netlist/phase_shifter.spice $(BUILD)/netlist/vga_unit.spice
 	$(PYTHON) benches/constellation_full.py
+
+# Extracted capacitance of every PPF branch node
+ppf-caps: all
+	$(PYTHON) benches/ppf_caps.py
 
 # Time of one op and one AC point on the extracted VGA, with each solver
 vga-cost: all

@@ -17,6 +17,9 @@ EXTRACTED = ROOT / "build" / "extracted" / "ppf.spice"
 LOAD_SWITCH = ".param damp_load=1"
 TOLERANCE = 0.05
 
+# The extractor writes 1e15 ohm for the open ends of a mesh
+OPEN = 1e12
+
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f)?$")
 
@@ -109,14 +112,35 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
 
 
-def devices(path, model):
-    """Nets and parameters of every MODEL instance in the ppf subcircuit of PATH."""
+def subcircuit_lines(path):
     lines = []
     for line in path.read_text().splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+    return lines
+
+
+def wiring(path):
+    """The wiring resistors (R lines) of the ppf subcircuit of an rc extraction, as (a, b, ohm)."""
+    found, inside = [], False
+    for line in subcircuit_lines(path):
+        words = line.split()
+        if words[:2] == [".subckt", "ppf"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0][0] in "rR":
+            if len(words) < 4:
+                raise AssertionError(f"cannot read the resistor {line!r}")
+            found.append((words[1], words[2], spice_number(words[3])))
+    return found
+
+
+def devices(path, model):
+    """Nets and parameters of every MODEL instance in the ppf subcircuit of PATH."""
+    lines = subcircuit_lines(path)
 
     found, inside = [], False
     for line in lines:
@@ -146,9 +170,14 @@ def rppd_ohm(params, kit):
 
 
 def resistance(path, first, second):
-    """Resistance of the rppd network between nets FIRST and SECOND, with every MOS open."""
+    """Resistance of the rppd network between nets FIRST and SECOND, with every MOS open.
+
+    In an rc extraction the wiring resistors join the pieces of each net, and FIRST and SECOND
+    are the pieces that carry the port names, so the wiring counts in the result.
+    """
     kit = rppd_model()
     branches = [(nets[0], nets[1], rppd_ohm(params, kit)) for _, nets, params in devices(path, "rppd")]
+    branches += [(a, b, ohm) for a, b, ohm in wiring(path) if ohm < OPEN]
     nets = sorted({net for branch in branches for net in branch[:2]})
     assert first in nets and second in nets, f"no rppd reaches {first} and {second}"
 
@@ -176,7 +205,7 @@ def capacitance(path, first, second):
     kit = cmim_model()
     total = 0.0
     for _, nets, params in devices(path, "cap_cmim"):
-        if set(nets[:2]) == {first, second}:
+        if {net.split("__")[0] for net in nets[:2]} == {first, second}:
             width, length = params["w"] * 1e6, params["l"] * 1e6
             total += params.get("m", 1) * (kit["area"] * width * length + kit["edge"] * 2 * (width + length))
     assert total > 0, f"no cap_cmim between {first} and {second}"

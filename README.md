@@ -34,7 +34,7 @@ make test PYTHON=.venv/bin/python     # schematic and structure checks, pytest, 
 
 ## Cells
 
-The example cells `guard_ring`, `diffpair`, `unit_array` and `mim_array`, and the cells `vga_unit`, `vga` and `summing_load`, are laid out, and each passes the kit's DRC, LVS against its schematic and extraction in `signoff run signoff/phase_shifter.toml`. The figures are in the run's `build/signoff/phase_shifter/report.json`. The other cells of the signal path exist as schematics only, and the block's benches run on their netlist.
+The example cells `guard_ring`, `diffpair`, `unit_array`, `resistor_quad` and `mim_array`, and the cells `vga_unit`, `vga`, `summing_load` and `ppf`, are laid out, and each passes the kit's DRC, LVS against its schematic and extraction in `signoff run signoff/phase_shifter.toml`. The figures are in the run's `build/signoff/phase_shifter/report.json`. The other cells of the signal path exist as schematics only, and the block's benches run on their netlist.
 
 ### guard_ring
 
@@ -70,6 +70,18 @@ The example cell of the unit array primitive. Four `diffpair` units stand in a 2
 | VSS | supply | rings of all units, and every port of a dummy unit |
 
 A generator gives `unit_array` a `Unit`: the unit's cell and box, each port's track, the ring side that a dummy ties each port to, how far neighbours overlap, and the x of each port's stub, clear of the unit's own Metal4. `route_buses` takes each bus's height in the unit, or only their order, and each spine's side.
+
+### resistor_quad
+
+The example cell of the resistor quad primitive, and the quad that every R1 of the PPF uses. R1 (rppd, 1 um by 6.7 um, m=4) is drawn as two rows of two legs inside one ptap ring, with a dummy leg at each end of each row, so eight legs stand in a 4 by 2 block. The upper row is turned over, so A runs on the outer tracks above and below the block and B on the track between the rows, and the legs lie symmetric about the quad's centre. A dummy leg has both ends on the ring, and it is not in the schematic, because LVS drops a resistor with both ends on one net.
+
+| pin | direction | function |
+|---|---|---|
+| A | inout | outer ends of the four legs, on two Metal3 tracks joined by Metal4 at both ends |
+| B | inout | inner ends of the four legs, on the Metal3 track between the rows |
+| VSS | supply | ptap ring and dummy legs |
+
+`resistor_quad` takes the resistor's size as the schematic gives it, each role's pair of nets and a map of two rows, and refuses a map whose roles do not share one centroid (two resistors go in as AB over BA). `resistor_rows` draws any number of rows of one leg size, each with its dummies, and the PPF uses it for its tuning legs, gate resistors and bias resistors. A leg end reaches its Metal3 track on Metal2. Tracks named in `widths` are drawn wider, and their leg ends take two rows of Via1 cuts on a lengthened Metal1 end and a 2 x 2 Via2 array, because on the PPF's RC path every ohm counts (see `ppf`).
 
 ### mim_array
 
@@ -269,6 +281,7 @@ cell.write(gds)
 | `kinvec/primitives/guard_ring.py` | closed ptap or ntap ring around a device group |
 | `kinvec/primitives/diffpair.py` | common-centroid pair with end dummies inside a ring |
 | `kinvec/primitives/unit_array.py` | copies of a unit cell on a grid from a common-centroid map, in a ring of dummy units, with Metal5 buses and Metal4 spines |
+| `kinvec/primitives/resistor_quad.py` | rows of rppd or rhigh legs with tied dummy legs at both ends in a ptap ring, and the symmetric quad of two rows |
 | `kinvec/primitives/mim_array.py` | cmim units on a grid from a common-centroid map, in a ring of dummy units tied to a ptap ring, with Metal3 row tracks, Metal2 column tracks and Metal4 spines |
 | `kinvec/checks/structure.py` | tap ring and dummy check from geometry |
 | `kinvec/checks/multiplicity.py` | refuses m= on instances of the project's own subcircuits, in schematics and decks |
