@@ -67,6 +67,17 @@ def test_garbled_map_refused(pattern):
         build(pattern)
 
 
+# Top plates reach their spines on row tracks and bottom plates on column tracks
+@pytest.mark.parametrize("net, side, message", [("BOT_A", "left", "BOT_A needs a top or bottom spine"),
+                                                ("TOP_A", "top", "TOP_A needs a left or right spine")])
+def test_spine_on_the_wrong_side_refused(net, side, message):
+    nets = {role: (f"TOP_{role}", f"BOT_{role}") for role in "ABCD"}
+    sides = {name: "left" if name.startswith("TOP") else "top" for pair in nets.values() for name in pair}
+    sides[net] = side
+    with pytest.raises(ValueError, match=message):
+        mim_array(Cell("probe"), Size("cap_cmim", 4.14, 4.14), FILTER, nets, sides)
+
+
 def plate_areas(path):
     """MIM area in um2 by the (top plate, bottom plate) nets that the port labels name."""
     layout = db.Layout()

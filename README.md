@@ -83,20 +83,33 @@ The example cell of the MIM array primitive, and the capacitor array that the PP
 | BOT_D | inout | bottom plate of C4 (IN_N), on a spine below the ring |
 | VSS | supply | ring, dummies, and the bottom plates of C1 and C3 |
 
-You give `mim_array` one unit's size, the map, each role's top and bottom plate nets and each net's spine side. It places one cmim PCell instance per unit, all of one variant on one grid, and refuses a map in which any role's centroid lies off the middle. Its pitch follows from the top plate's exit. A top plate can leave its unit only on TopMetal1, which must stay 1.64 um from the next unit's plate, so it runs out into the gap on the side that faces the nearer edge of the array. There a TopVia1 drops it onto a Metal5 island between the bottom plates, and a Metal4 stub takes it down to its net's track. A bottom plate drops straight down from its own Metal5. For 4.14 um units the pitch is 7.5 um. Nets whose spine is to the left or right run on Metal3 tracks under the rows, and the others on Metal2 tracks under the columns. Each track runs from its farthest unit to its spine only, so every role of the PPF map has the same length of track, because each role stands once in every column.
+You give `mim_array` one unit's size, the map, each role's top and bottom plate nets and each net's spine side. A top plate net takes a spine to the left or right and a bottom plate net one above or below, and any other side is refused. It places one cmim PCell instance per unit, all of one variant on one grid, and refuses a map in which any role's centroid lies off the middle. Its pitch follows from the top plate's exit. A top plate can leave its unit only on TopMetal1, which must stay 1.64 um from the next unit's plate, so it runs out into the gap on the side that faces the nearer edge of the array. The exit is as tall as the next unit's exit allows and holds a column of six TopVia1 cuts over a Metal5 island between the bottom plates. A Via4 array takes the island down to Metal4, which runs along the gap to the net's track and widens there to the whole gap for a Via3 array. A bottom plate drops through a Via4 array under its whole height onto its net's track. For 4.14 um units the pitch is 7.5 um.
 
-The tracks are chosen to keep the map's mirror symmetry where the map allows it. Two nets that are mirror images in a row share a track if they never meet there. Otherwise they take tracks at mirrored heights, so that the row turned over maps onto itself. The rows below the middle take the tracks of the rows above turned by a half turn, and the spines follow the same turn (TOP_A and TOP_D innermost). The two branches of the I pair then couple to each other exactly as those of the Q pair do. Among the orders left, the one is taken whose couplings, counted as overlap per distance, are least and change least under the map's mirrors. The bottom plates of A and C have spines of their own (`tied`), the mirror images of those of B and D, and these join the ring at its corners.
+Top plates run on Metal3 tracks under the rows and bottom plates on Metal4 tracks under the columns. The tracks of a row or column share its width between them, 0.5 um apart in a row and 0.3 um in a column, so a row of two tracks gives each 3.24 um and a row of four 1.36 um. Beyond the last row a column track takes Metal3 under its Metal4, and where it must pass a spine of another net before its own, it goes on in Metal3 alone. Every track runs from its farthest unit to its spine only and ends in a via array under it. A spine is 3 um of Metal4, Metal5 and TopMetal1, stitched together along its whole length, and its Metal4 is the pin. The dummies are strapped to each other on TopMetal1 and Metal5, and the four corner dummies to the ring.
 
-The extracted wiring capacitance (`signoff extract signoff/phase_shifter.toml mim_array`, capacitance only) is given below in fF. It adds to the 105 fF of each capacitor at the typical corner (26 fF a unit), so the load on each top net is about 17 % of its capacitor. The I pair and the Q pair are loaded alike. TOP_A and TOP_D carry 18.41 fF, TOP_B and TOP_C 17.37 fF, and the two branches of each pair couple by 2.83 fF. About 4 fF of each top net's load comes from the plates themselves at this pitch, and 2.4 fF of that is coupling between neighbouring top plates, which the interleaved map cannot avoid.
+The tracks are chosen to keep the map's mirror symmetry where the map allows it. Two nets that are mirror images in a row share a track if they never meet there. Otherwise they take tracks at mirrored heights, so that the row turned over maps onto itself. The rows below the middle take the tracks of the rows above turned by a half turn, and the spines follow the same turn (TOP_A and TOP_D innermost). The two branches of the I pair then couple to each other exactly as those of the Q pair do. Among the orders left, the one is taken whose couplings, counted as overlap per distance, are least and change least under the map's mirrors. The bottom plates of A and C have spines of their own (`tied`), the mirror images of those of B and D. These join the ring near its corners and through Metal2 and Metal3 risers in the gaps between the columns.
+
+A resistance in series with a filter capacitor turns the I/Q phase by atan(2 pi f R C), 0.19 degrees per ohm at 5 GHz and 105 fF. The table gives the wiring resistance from each port label to the units of its capacitor in the rc extraction (`signoff extract signoff/phase_shifter.toml mim_array`, then `python -m kinvec.analysis.wiring build/extracted/mim_array.spice NET`). The worst unit of each net stands far from its spine in a row or column of four tracks. The equal-share figure is the resistance in series with the capacitor, since its four units take equal currents, and the figure with the units joined is a lower bound that a shorted network would give. The bottom plates of C1 and C3 are on VSS, whose label is on the lower side of the ring. The half turn that maps BOT_A onto BOT_D and BOT_C onto BOT_B maps their tracks and spines too, so from their own spines they reach their units as BOT_D and BOT_B do, and the ring adds the rest.
+
+| net | worst unit (ohm) | units joined (ohm) | equal shares (ohm) |
+|---|---|---|---|
+| TOP_A, TOP_D | 4.75 | 0.63 | 0.81 |
+| TOP_B, TOP_C | 5.08 | 0.68 | 0.87 |
+| BOT_B | 4.45 | 0.54 | 0.71 |
+| BOT_D | 3.09 | 0.35 | 0.49 |
+| VSS, bottom plates of C1 | 4.26 | 1.46 | 1.62 |
+| VSS, bottom plates of C3 | 5.24 | 1.31 | 1.50 |
+
+The extracted wiring capacitance is given below in fF, from the same extraction. It adds to the 105 fF of each capacitor at the typical corner (26 fF a unit), so the load on each top net is about 55 % of its capacitor. The I pair and the Q pair are loaded alike. TOP_A and TOP_D carry 58.4 fF, TOP_B and TOP_C 55.9 fF, and the two branches of each pair couple by 13.7 fF. Most of this comes with the wide tracks. The same array on single 0.3 um tracks and single cuts carried 17 to 18 fF on each top net, at 33 to 43 ohm to each unit. Between 7.8 and 8.3 fF of each top net's wiring faces its own bottom plate, so it adds to its own capacitor, and for TOP_A and TOP_C that part is counted under VSS.
 
 | net | TOP_A | TOP_B | TOP_C | TOP_D | BOT_B | BOT_D | VSS | total |
 |---|---|---|---|---|---|---|---|---|
-| TOP_A | | 1.89 | 2.83 | 1.21 | 0.52 | 0.43 | 11.54 | 18.41 |
-| TOP_B | 1.89 | | 1.21 | 2.83 | 2.59 | 0.82 | 8.03 | 17.37 |
-| TOP_C | 2.83 | 1.21 | | 1.89 | 0.40 | 0.58 | 10.46 | 17.37 |
-| TOP_D | 1.21 | 2.83 | 1.89 | | 0.76 | 2.52 | 9.21 | 18.41 |
-| BOT_B | 0.52 | 2.59 | 0.40 | 0.76 | | 2.26 | 14.40 | 20.93 |
-| BOT_D | 0.43 | 0.82 | 0.58 | 2.52 | 2.26 | | 13.75 | 20.36 |
+| TOP_A | | 5.69 | 13.70 | 4.78 | 2.46 | 2.84 | 28.91 | 58.37 |
+| TOP_B | 5.69 | | 4.86 | 13.70 | 7.82 | 5.30 | 18.56 | 55.92 |
+| TOP_C | 13.70 | 4.86 | | 5.69 | 1.13 | 2.47 | 28.07 | 55.92 |
+| TOP_D | 4.78 | 13.70 | 5.69 | | 4.97 | 8.35 | 20.89 | 58.37 |
+| BOT_B | 2.46 | 7.82 | 1.13 | 4.97 | | 7.16 | 51.83 | 75.38 |
+| BOT_D | 2.84 | 5.30 | 2.47 | 8.35 | 7.16 | | 50.21 | 76.32 |
 
 ### vga_unit
 
@@ -269,11 +282,12 @@ cell.write(gds)
 | `kinvec/primitives/guard_ring.py` | closed ptap or ntap ring around a device group |
 | `kinvec/primitives/diffpair.py` | common-centroid pair with end dummies inside a ring |
 | `kinvec/primitives/unit_array.py` | copies of a unit cell on a grid from a common-centroid map, in a ring of dummy units, with Metal5 buses and Metal4 spines |
-| `kinvec/primitives/mim_array.py` | cmim units on a grid from a common-centroid map, in a ring of dummy units tied to a ptap ring, with Metal3 row tracks, Metal2 column tracks and Metal4 spines |
+| `kinvec/primitives/mim_array.py` | cmim units on a grid from a common-centroid map, in a ring of dummy units tied to a ptap ring, with Metal3 row tracks, Metal4 column tracks, via arrays and spines of Metal4, Metal5 and TopMetal1 |
 | `kinvec/checks/structure.py` | tap ring and dummy check from geometry |
 | `kinvec/checks/multiplicity.py` | refuses m= on instances of the project's own subcircuits, in schematics and decks |
 | `kinvec/analysis/ppf.py` | image rejection, PPF centre search, I/Q ratio and the calibration choices |
 | `kinvec/analysis/spice_data.py` | reader for ngspice `wrdata` output |
+| `kinvec/analysis/wiring.py` | wiring resistance from a net's port label to the device terminals on it, in an rc extraction |
 | `kinvec/spice.py` | ngspice runs at the kit's corners for studies outside signoff |
 
 Routing follows one plan in every row. Gate fingers are joined by a poly strap under the active area, sources and drains go up to Metal2 from their own stripes, drain nets get Metal3 tracks above the row and gate and source nets tracks below it. Nets between rows run on Metal4. A finger must be at least 0.3 um wide for the stripe vias to fit, and the unit count of a pattern must divide the device's fingers.
