@@ -288,12 +288,17 @@ def draw(cell, sizes):
     pins = {k: {net: moved(pin, trans[k]) for net, pin in columns.items()} for k in BRANCHES}
 
     # Outputs and inputs to the array, each strap at the column's end nearest the middle
+    clear = db.Box()
+    for net in CAPACITOR_SIDES:
+        box = array.pin(net)[1]
+        if box.height() >= box.width():
+            clear += box
     ports = {}
     for k, (a_net, o_net) in BRANCHES.items():
         for net, end in (("O", o_net), ("A", a_net)):
             column = pins[k][net][1]
             y = column.bottom + STRAP_INSET if column.center().y > 0 else column.top - STRAP_INSET
-            ports.setdefault(end, join(cell, pins[k][net], array.pin(end), y, array.bbox))
+            ports.setdefault(end, join(cell, pins[k][net], array.pin(end), y, array.bbox, clear))
 
     # Join the outer columns of the upper and lower branches
     for net in OUTER:
@@ -397,7 +402,7 @@ def rise(cell, track, spine):
     route.vwire(cell, "Metal4", x, min(track.center().y, spine.center().y), max(track.center().y, spine.center().y))
 
 
-def join(cell, column, spine, y, outside):
+def join(cell, column, spine, y, outside, clear):
     """Join a branch column to an array spine on the RC path with a wide Metal3 strap.
 
     The strap lands beyond the spine's end, outside the box OUTSIDE for a horizontal spine, so
@@ -407,9 +412,9 @@ def join(cell, column, spine, y, outside):
     box = spine[1]
     x = column[1].center().x
     if box.height() >= box.width():
-        # Meet the column at its own track where that lies past the spine's end, else well clear of it
+        # Meet the column at its own track where that lies past every spine's end, else well clear of them
         sign = 1 if y > box.center().y else -1
-        end = box.top if sign > 0 else box.bottom
+        end = clear.top if sign > 0 else clear.bottom
         level = y if sign * (y - end) >= STRAP_REACH else end + sign * STRAP_REACH
         if 0 < abs(level - y) < STRAP_CLEAR:
             level = y + sign * STRAP_CLEAR
