@@ -29,7 +29,7 @@ First round
      - With Q leading I, abs(V_I + j V_Q) is zero at quadrature, so the old figure peaked at the sweep ends, centre_low passed for any filter and r1_half went uncaught.
      - high
      - Image rejection is abs(V_I - j V_Q) / abs(V_I + j V_Q).
-     - ``tests/test_ppf_analysis.py``: V_Q = +j V_I gives a ratio above 1e3 and V_Q = -j V_I one below 1e-3, V_Q = j (f/fc) V_I returns fc within 0.5 %, and an ideal R and C in the constant-phase connection, run in ngspice, return 1/(2 pi R C) within 1 %. ``tests/test_benches.py`` runs the ``ppf`` post-processing on eight known centres. The ``ppf`` bench in every ``signoff run``.
+     - ``tests/test_ppf_analysis.py``: V_Q = +j V_I gives a ratio above 1e3 and V_Q = -j V_I one below 1e-3, V_Q = j (f/fc) V_I returns fc within 0.5 %, and an ideal R and C in the constant-phase connection, run in ngspice, return 1/(2 pi R C) within 1 %. ``tests/test_benches.py`` runs the ``ppf`` post-processing on eight known centres. The ``ppf`` and ``ppf_cell`` benches in every ``signoff run``, and the r1_half fault, which both benches catch (see R8).
    * - R2
      - Calibration chose the PPF code by phase
      - In the constant-phase connection the phase is 90 degrees at every code while the magnitude ratio moves by 6.4 dB, so choosing by phase left up to 5.7 dB for a 1 dB trim and 4.6 degrees RMS phase error.
@@ -71,7 +71,7 @@ First round
      - Faults on rows judged on the extracted block could exist only once the block was laid out, and a fault entry with no build kept the unpatched build on the planted copy.
      - medium
      - Until the block is laid out whole, each fault targets the schematic item of its row, and every [[fault]] has a ``build`` that remakes the touched cells.
-     - Partly. dummy_drive_high is a [[fault]] in two named entries with the same patch, ``tests/faults/dummy_drive_high.patch``, and ``build = "make netlist layout CELLS='vga phase_shifter'"``, which remakes only the VGA's layout and the two netlists that hold it. One entry fails ``spec:zout_change/schematic`` and the other the VGA's own extracted row ``spec:vga_zout_change``. Both are caught in every ``signoff run``, the second at one of its nine points only, which ``doc/misses.md`` lists; the figures are in the README's sign-off section. The fault stays pending as ``unbuilt:fault:dummy_drive_high`` until the block is laid out. r1_half widens R1 to R4 from 1 um to 2 um (``tests/faults/r1_half.patch``) in two entries with ``build = "make netlist layout CELLS='ppf phase_shifter'"``. One fails ``spec:ppf_centre_low/schematic`` and the other the PPF's own extracted row ``spec:ppf_cell_centre_low``, which signoff judges on its schematic item until the PPF is laid out. Both are caught at all nine points. quadrant_gates_swapped comes in step 5.
+     - Partly. dummy_drive_high is a [[fault]] in two named entries with the same patch, ``tests/faults/dummy_drive_high.patch``, and ``build = "make netlist layout CELLS='vga phase_shifter'"``, which remakes only the VGA's layout and the two netlists that hold it. One entry fails ``spec:zout_change/schematic`` and the other the VGA's own extracted row ``spec:vga_zout_change``. Both are caught in every ``signoff run``, the second at one of its nine points only, which ``doc/misses.md`` lists; the figures are in the README's sign-off section. The fault stays pending as ``unbuilt:fault:dummy_drive_high`` until the block is laid out. r1_half widens R1 to R4 from 1 um to 2 um (``tests/faults/r1_half.patch``) in two entries with ``build = "make netlist layout CELLS='ppf phase_shifter'"``. One fails ``spec:ppf_centre_low/schematic`` and the other the PPF's own row ``spec:ppf_cell_centre_low`` on the extracted PPF, which the build lays out again with the halved R1. Both are caught at all nine points (``signoff run`` on commit 514f311: 5.66 to 8.55 GHz and 5.17 to 7.69 GHz under the fault). quadrant_gates_swapped comes in step 5.
    * - R9
      - Wildcard pending rows hide a schematic regression
      - ``phase_shifter:spec:ROW*`` covers ROW/schematic, so after the schematic met a row a later schematic regression left CI at SIGNOFF OPEN.
@@ -109,7 +109,7 @@ Second round
      - A DC-coupled driver at 0.6 V turns the tuning devices on the driven PPF inputs nearly off at the slow corner while the undriven side stays on, so I and Q sit about 17 degrees from quadrature, which no trim corrects.
      - high
      - IN_P and IN_N are AC-coupled outside the block through at least 8 pF per side. The benches include those capacitors, and the block's description states the rule.
-     - The ``ppf``, ``constellation`` and ``impedance`` benches and the PPF study drive IN_P and IN_N from a 100 ohm differential source through 8 pF per side. ``unbuilt:cell:ppf`` carries the case until the PPF is laid out.
+     - The ``ppf``, ``ppf_cell``, ``constellation`` and ``impedance`` benches and the PPF study drive IN_P and IN_N from a 100 ohm differential source through 8 pF per side. The ``ppf_cell`` bench runs the extracted PPF so at every corner and temperature in every ``signoff run``; the PPF's layout holds IN_P and IN_N at 0 V through its rhigh resistors.
    * - S3
      - Mismatch bench blind to errors between VGA bits
      - Bit 8 12 % low and the other units 13.7 % high keep full scale at 15, so both imbalance figures read zero, yet state (8, 7) lands at 48.5 instead of 41.2 degrees.
@@ -127,7 +127,7 @@ Second round
      - Bare binary triode devices are 1.5 to 3 times stronger at fast, so with the fast all-off centre at 4.5 GHz code 1 lands at 5.8 to 7.2 GHz and leaves 0.9 to 2.2 dB for the trims.
      - high
      - Series rppd leg resistors: each tuning leg is a 3.1 kohm rppd unit and a 4 um switch, weighted by ``m``, so that the code spacing follows the resistor corner. Adjacent centres at most 15 % apart at every corner and temperature.
-     - The ``ppf`` bench prints centre_step_ratio in every ``signoff run`` (at most 1.141 on the schematic), and ``doc/ppf_study.md`` gives it at every point. The ``ppf_cell`` bench measures the PPF alone under both DAMP input networks, and the own row ppf_cell_step_ratio holds it to 1.15 on the extracted cell once the PPF is laid out. On the schematic it is at most 1.140 (``signoff sim signoff/phase_shifter.toml ppf_cell --schematic``).
+     - The ``ppf`` bench prints centre_step_ratio in every ``signoff run`` (at most 1.141 on the schematic), and ``doc/ppf_study.md`` gives it at every point. The ``ppf_cell`` bench measures the PPF alone under both DAMP input networks, and the own row ppf_cell_step_ratio holds it to 1.15 on the extracted cell: at most 1.137 (typical, -40 C) in ``signoff run`` on commit 514f311, against 1.140 on the schematic (``signoff sim signoff/phase_shifter.toml ppf_cell --schematic``).
    * - R13
      - Trims too coarse, ties undefined
      - Equal 0.43 dB steps move the I/Q difference only in 0.43 dB multiples and leave 0.21 dB, and eight pairs (k, k) tie at zero and let the common DAMP gain wander by 3 dB.

@@ -17,7 +17,7 @@ def build_vga_unit(folder, patch):
 
 
 def test_clean_cells_pass(clean_build):
-    for name in ("guard_ring", "diffpair", "vga_unit", "unit_array", "resistor_quad", "ppf"):
+    for name in ("guard_ring", "diffpair", "vga_unit", "unit_array", "resistor_quad", "mim_array", "ppf"):
         print(f"checking the clean {name}")
         assert check(clean_build / f"{name}.gds") == []
 
@@ -72,3 +72,11 @@ def test_resistor_quad_faults(tmp_path, patch, text):
         print(f"  {miss}")
     assert misses and all(miss.kind == "resistor" for miss in misses)
     assert any(text in miss.text for miss in misses)
+
+
+def test_mim_ring_unit_removed(tmp_path):
+    misses = check(build_cell(tmp_path, "mim_ring_unit_removed.patch", "mim_array"))
+    for miss in misses:
+        print(f"  {miss}")
+    assert misses and all(miss.kind == "array" for miss in misses)
+    assert any("has no neighbour unit on its bottom side" in miss.text for miss in misses)

@@ -1,10 +1,11 @@
 # The VGA bench's solver on the extracted VGA
-import importlib.util
 import subprocess
 
 import pytest
 
 from kinvec import spice
+from kinvec.analysis import AnalysisError
+from kinvec.analysis.spice_data import net_capacitance
 from tests.conftest import CASES, ROOT
 
 CELLS = ["vga", "summing_load"]
@@ -42,14 +43,7 @@ def test_bench_options_agree_with_the_default_solver(extracted, tmp_path):
     assert abs(bench - default) <= 1e-4 * abs(default)
 
 
-# wiring capacitance as make vga-cost sums it
-
-def load_cost():
-    spec = importlib.util.spec_from_file_location("vga_cost", ROOT / "benches" / "vga_cost.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
+# wiring capacitance as make vga-cost sums it, with kinvec.analysis.spice_data
 
 def test_wiring_sums_every_piece_of_a_net():
     text = "\n".join([
@@ -59,12 +53,12 @@ def test_wiring_sums_every_piece_of_a_net():
         "Cw2 OUT_N VSS 0.5f",
         "X0 OUT_P VSS VSS VSS sg13_lv_nmos w=1u l=0.13u",
     ])
-    found = load_cost().wiring(text, ["OUT_P", "OUT_N"])
+    found = net_capacitance(text, ["OUT_P", "OUT_N"])
     print(found)
     assert found["OUT_P"] == pytest.approx(3.5)
     assert found["OUT_N"] == pytest.approx(2.0)
 
 
 def test_wiring_refuses_a_garbled_value():
-    with pytest.raises(SystemExit, match="cannot read"):
-        load_cost().wiring("Cw0 OUT_P VSS 2x-15", ["OUT_P"])
+    with pytest.raises(AnalysisError, match="cannot read"):
+        net_capacitance("Cw0 OUT_P VSS 2x-15", ["OUT_P"])

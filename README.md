@@ -149,6 +149,30 @@ The polyphase filter in the constant-phase connection. IN_P and IN_N drive the I
 | I_P, I_N, Q_P, Q_N | output | I and Q outputs, Q leading |
 | VDD, VSS | supply | VDD only for the three bit inverters |
 
+The layout (`layout/ppf.py`) draws one branch as the cell `ppf_branch` and places it four times around the capacitor array, so the four branches are one drawing. The I_P branch sits at the upper left as drawn, the Q_P branch at the upper right is its mirror image about the vertical axis, the I_N branch at the lower left its mirror image about the horizontal axis, and the Q_N branch is turned by a half turn. The capacitor map is its own mirror image about both axes with the capacitors exchanged as the branches are (see `mim_array`), so each branch meets its capacitor at the mirrored place. In each branch, from the array outwards, R1 is a resistor quad, then come the row of seven tuning legs (2120212, each leg 0.5 um by 5.7 um), the shunt switches and the tuning switches (each a row of seven units in the same pattern with a dummy at each end, in a ptap ring) and the three gate resistors with their dummies. The nets of a branch leave its rows on Metal3 tracks and meet on Metal4 columns beside them, the RC path (R1's two ends) towards the array and the control bits away from it. The bit inverters sit above the upper branches, the control bits run to all four branches on Metal5 above them, and each bias resistor (rhigh) has a row of its own, IN_P's above the array and IN_N's below it.
+
+Every ohm on the RC path moves the filter. Resistance in series with R1 or a tuning leg lowers its centres, resistance in series with a capacitor turns the I/Q phase (0.19 degrees per ohm at 5 GHz), and a single Via1 to Via4 cut is 9 to 20 ohm in this kit's extraction. R1's ends therefore run on 1.4 um tracks and columns with 3 x 3 via arrays, each leg end takes two rows of Via1 cuts, and the Q branches, whose R1 ends on VSS, return to ground on a 1.4 um column of their own that joins both ground buses and carries the VSS port. The middle node of a tuning leg sits behind 3.1 kohm, so its tracks are 2 um apart, which keeps its capacitance low.
+
+The extracted figures below are from `make ppf-caps` and `python -m kinvec.analysis.wiring build/extracted/ppf.spice NET` (shared resistance, the series resistance that the terminals see with equal currents) on commit 514f311. The four branches carry equal capacitance on the leg middle nodes and on G0 and G1 to 0.06 %. The gate nodes G12 and G32 read 20.8 fF and G22 and G42 22.7 fF, because the ground column of the Q branches passes beside their gate tracks, and the outputs differ by up to 8.8 %, Q_N being the highest, because the capacitor array's tracks are balanced between the I and the Q pair but not within each pair.
+
+| node | I_P branch | Q_P branch | I_N branch | Q_N branch |
+|---|---|---|---|---|
+| output (O) | 86.2 fF | 84.7 fF | 84.2 fF | 91.8 fF |
+| leg middle X0, X1, X2 | 11.3, 13.4, 15.2 fF | 11.3, 13.4, 15.2 fF | 11.3, 13.4, 15.2 fF | 11.3, 13.4, 15.2 fF |
+| switch gate G0, G1, G2 | 20.1, 26.4, 20.8 fF | 20.1, 26.4, 22.7 fF | 20.1, 26.4, 20.8 fF | 20.1, 26.4, 22.7 fF |
+| input (A) | IN_P 97.8 fF | VSS | IN_N 100.1 fF | VSS |
+
+| path | resistance |
+|---|---|
+| IN_P port to R1 (four legs) | 4.4 ohm |
+| R1 to the I_P port | 8.0 ohm |
+| IN_P port to C2's bottom plates | 4.4 ohm |
+| C1's top plates to the I_P port | 2.4 ohm |
+| tuning switches to the I_P port | 13.1 ohm |
+| IN_P port to the eleven leg ends on it (R1 and the tuning legs) | 4.5 ohm |
+
+The cell is 182.6 um by 208.5 um.
+
 ### damp
 
 The differential amplifier of one branch. The inputs are AC-coupled through 18 um cap_cmim and biased from VBG through rhigh. The pair (6 x 4 um) sits on a 1.5 mA tail mirrored from IBIAS, and its load is an rppd pair of about 470 ohm that carries all of the DC current. Three binary-weighted trim legs and a half-weight leg (HALF) each add a PMOS switch and an rppd in parallel with the load, returning to VDD through a 30 um cap_cmim, so a trim never moves the output common mode. A higher trim code lowers the gain. The Q amplifier has HALF tied high, which puts TRIM_Q half a step from TRIM_I.
@@ -328,7 +352,7 @@ The check also reads every unit array, that is instances of one cell in one pare
 - a dummy unit is not tied off;
 - units of one cell fill three columns and three rows but stand off one grid.
 
-The planted cases in `tests/cases/array_*.patch` remove an edge dummy and a corner dummy from the `unit_array` cell and leave one dummy floating, and each must fail.
+The planted cases in `tests/cases/array_*.patch` remove an edge dummy and a corner dummy from the `unit_array` cell and leave one dummy floating, `quad_dummy_removed.patch` and `quad_dummy_floating.patch` leave out one dummy leg of the `resistor_quad` cell and leave another untied, and `mim_ring_unit_removed.patch` takes one ring unit out of the `mim_array` cell. Each must fail (`tests/test_planted.py`).
 
 Nets run from diffusion and poly through every metal up to TopMetal1. The resistor body is cut out of the poly, so the two ends of a leg stay two nets. A TopVia1 or Vmim over the MIM joins TopMetal1 to the top plate only, and a TopVia1 away from the MIM joins Metal5 to TopMetal1, as in the kit's LVS. Port labels are read from the top cell on Metal1 to Metal5 and TopMetal1. A passing layout prints its counts of fingers, rings, resistor legs, MIM units and unit arrays.
 
@@ -353,13 +377,14 @@ The benches that `signoff run` runs are ngspice decks in `benches/`. Each of the
 | `vga` | the extracted VGA on its extracted summing load, driven from 100 ohm at 0.9 V: the gain and the differential output impedance of each of the 16 codes at 5 GHz, with KLU; VBV comes from the bench's own copy of the bias cell's VGA branch, because the bias cell has no layout yet; `benches/vga_post.py` with `kinvec/analysis/vga.py` | gain_step_min and gain_step_max (each step in ideal steps, the ideal step being (\|G(15)\| - \|G(0)\|) / 15), zout_change_pct and each code's gain in dB |
 | `ppf_cell` | the PPF alone, driven as in the block and loaded by both DAMP input networks with their bias, drawn in the deck device for device because damp and bias have no layout yet (trim legs at code 4, the Q DAMP's half-step leg on, 150 fF per DAMP output for the next stage); I and Q differential outputs of every PPF code from 1.5 to 20 GHz (405 log points); `benches/ppf_cell_post.py` | centre_low_ghz, centre_high_ghz, centre_step_ratio, centre_ratio (code 7 over code 0) and each code's centre |
 
-Four make targets run studies outside CI with the runner `kinvec/spice.py`. The first three use the schematic netlist and write reports that say they are generated, and `make vga-cost` prints its figures:
+Five make targets run studies outside CI. The first three use the schematic netlist and the runner `kinvec/spice.py` and write reports that say they are generated, and `make ppf-caps` and `make vga-cost` print their figures:
 
 | target | runs | report |
 |---|---|---|
 | `make ppf-study` | the PPF outputs in both connections and the DAMP trims at the nine corner and temperature points | `doc/ppf_study_tables.md` |
 | `make characterise` | the `ppf`, `supply` and unit-current benches at the MOS corners sf and fs | `doc/characterise.md` |
 | `make constellation` | all 1024 states, the impedance of all 256 VGA codes and the VGA unit's output admittance (`benches/unit_admittance.sp`) at the nine corner and temperature points | `doc/constellation_tables.md`, `doc/constellation.png` |
+| `make ppf-caps` | `signoff extract` of the PPF, then the extracted capacitance of every branch node (`benches/ppf_caps.py`) | printed: each node in the four branches and their spread |
 | `make vga-cost` | `signoff extract` of the VGA, its load and the unit, then one `op` and one `ac` point at full scale with each solver, and once without the wiring capacitors (`benches/vga_cost.py`, typical, 25 C) | printed: the times, the gains and the wiring capacitance of the VGA's outputs and inputs |
 
 ## Documents
@@ -399,6 +424,6 @@ Three more rows judge the PPF alone on its extraction, through the `ppf_cell` be
 
 The DAMP inputs load I_P and Q_P alike, so they leave V_Q / V_I = j w R C and the centres do not move with them. The Q DAMP's half-step leg makes the two loads differ a little, and the centres with the DAMP inputs lie within 0.23 % of those without them at the nine points. `tests/test_ppf_cell.py` compares the code 0 centre at typical, 25 C with 1 / (2 pi R1 C1), where R1 and C1 come from the ppf netlist and the kit's rppd and cap_cmim models, with and without the DAMP inputs. The test reads the schematic netlist until the configuration gives the ppf a layout, and the output of `signoff extract` from then on.
 
-Until the PPF is laid out, the rows are checked with `signoff sim signoff/phase_shifter.toml ppf_cell --schematic`. The highest centre at slow, 125 C is 5.447 GHz there, below 5.5 GHz. The block's `ppf` row reads 5.637 GHz at the same point, because it looks at the block output, where the Q DAMP's half-step offset lifts the centres by about 3 % (`doc/ppf_study.md`).
+On the extracted PPF (`signoff run` on commit 514f311) ppf_cell_centre_low reads at most 3.946 GHz (fast, -40 C) and ppf_cell_step_ratio at most 1.137 (typical, -40 C), and both are met at the nine points. ppf_cell_centre_high reads 5.038 GHz at slow, 125 C and misses at the three slow points (5.038 to 5.189 GHz). It carries `out_of_reach` with the records of three layouts in `doc/ppf_attempts/`, the best of which read 5.059 GHz. The PPF alone reads 5.447 GHz there even on the schematic, because the block's `ppf` row, which reads 5.637 GHz, looks at the block output, where the Q DAMP's half-step offset lifts the centres by about 3 % (`doc/ppf_study.md`). The third record gives the reasons why neither a smaller capacitor nor stronger tuning legs can close the gap without breaking another row. At typical, 25 C the extraction lowers the eight centres by 5.6 % (code 0) to 8.4 % (code 7) against the schematic.
 
-The fault r1_half (`tests/faults/r1_half.patch`) draws R1 to R4 2 um wide in place of 1 um, which halves their resistance. One entry must fail the block's ppf_centre_low row on the schematic and the other the PPF's own ppf_cell_centre_low row on the extraction. Until the PPF is laid out, signoff judges the second on the schematic item ppf_cell_centre_low/schematic. Under the fault the first reads 5.73 to 8.67 GHz at the nine points and the second 5.54 to 8.38 GHz, against at most 4.36 and 4.21 GHz clean (`signoff run signoff/phase_shifter.toml --only faults`).
+The fault r1_half (`tests/faults/r1_half.patch`) draws R1 to R4 2 um wide in place of 1 um, which halves their resistance. One entry must fail the block's ppf_centre_low row on the schematic and the other the PPF's own ppf_cell_centre_low row on the extraction. The build lays the PPF out again with the halved R1 and signoff extracts it. Under the fault the first reads 5.66 to 8.55 GHz at the nine points and the second 5.17 to 7.69 GHz, against at most 4.36 and 3.95 GHz clean (`signoff run` on commit 514f311).

@@ -1,6 +1,6 @@
 # Phase shifter
 
-The phase shifter splits a differential RF input into I and Q with a tunable RC polyphase filter (PPF), amplifies each branch in a differential amplifier (DAMP), selects its sign in a quadrant switch, weights it with a 4-bit VGA and sums both currents into a resistive load. Ten bits (SIGN_I, SIGN_Q, GAIN_I, GAIN_Q) select one of 1024 states. PPF and TRIM bits are calibration settings. Every cell of the signal path is drawn as a schematic, and the README describes each. The VGA and the summing load are laid out and extracted. The block itself is not laid out yet, and its rows stand on the pending list.
+The phase shifter splits a differential RF input into I and Q with a tunable RC polyphase filter (PPF), amplifies each branch in a differential amplifier (DAMP), selects its sign in a quadrant switch, weights it with a 4-bit VGA and sums both currents into a resistive load. Ten bits (SIGN_I, SIGN_Q, GAIN_I, GAIN_Q) select one of 1024 states. PPF and TRIM bits are calibration settings. Every cell of the signal path is drawn as a schematic, and the README describes each. The PPF, the VGA and the summing load are laid out and extracted. The block itself is not laid out yet, and its rows stand on the pending list.
 
 ## Ports
 
