@@ -48,8 +48,8 @@ $(BUILD)/gds/%.gds: layout/%.py $(BUILD)/netlist/%.spice $(LIBRARY)
 	KINVEC_KIT=$(KINVEC_KIT) $(KLAYOUT) -zz -r $< -rd netlist=$(BUILD)/netlist/$*.spice -rd gds=$@
 	@test -s $@ || { echo "the generator wrote no layout for $*"; exit 1; }
 
-# The VGA draws its units with the unit cell's own generator
-$(BUILD)/gds/vga.gds: layout/vga_unit.py
+# The VGA draws its units and its input network with their own generators
+$(BUILD)/gds/vga.gds: layout/vga_unit.py layout/vga_input.py
 
 check: check-schematics layout
 	$(PYTHON) -m kinvec.checks.structure $(patsubst %,$(BUILD)/gds/%.gds,$(filter $(STRUCTURED),$(CELLS)))

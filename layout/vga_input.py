@@ -27,11 +27,16 @@ def draw(cell, sizes):
         raise ValueError("the input network places one capacitor and one resistor leg per side")
     part = cell.subcell(f"{cell.name}_input")
 
-    # Place the resistors in a ptap ring
+    # Place the resistors in a ptap ring, with a dummy leg at each end tied to the ring
     legs = [devices.resistor(part, size, k * RESISTOR_PITCH, 0) for k, size in enumerate(resistors)]
-    inside = (legs[0].bbox + legs[1].bbox).enlarged(MARGIN, MARGIN)
+    dummies = [devices.resistor(part, resistors[0], k * RESISTOR_PITCH, 0) for k in (-1, 2)]
+    inside = (dummies[0].bbox + dummies[1].bbox).enlarged(MARGIN, MARGIN)
     ring = guard_ring(part, inside, "p")
     middle = ring.bbox.center()
+    for dummy, side in zip(dummies, ("tap_left", "tap_right")):
+        band = ring.pin(side)[1]
+        for _, end in dummy.terminals:
+            route.hwire(part, "Metal1", end.center().x, band.center().x, end.center().y, end.height())
 
     # Place the capacitors on either side, centred on the ring
     width, length = tech.um(caps[0].w), tech.um(caps[0].l)

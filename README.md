@@ -222,7 +222,7 @@ Bit 3 takes the eight edge places, bit 2 the corners, bit 1 one diagonal of the 
 
 A single unit cannot sit on the middle of an even grid, so bit 0 is 18.38 um off it (half a pitch each way), and the off unit X the same distance on the other side.
 
-Each port of an active unit goes up a short Metal4 stub to a Metal5 bus that crosses its array row at the height of the track it serves. The static bit buses lie between VP and VN and next to the outputs, and the output tracks inside each unit are 2 um apart, because a capacitance between the two sides of a differential net loads each side twice over, and over sixteen units it would be the largest load on the outputs. The spines of VP, VN, VBV and the bit lines run on the left of the array, with B3 between VP and VN, and those of OUT_P and OUT_N on the right, 5 um apart. The bit inverters stand in the lower left in two p-tap rings (NMOS) and two n-tap rings (PMOS), each row of four ending in dummies, and the input network in the upper left. The VGA measures 35825 um2.
+Each port of an active unit goes up a short Metal4 stub to a Metal5 bus that crosses its array row at the height of the track it serves. The static bit buses lie between VP and VN and next to the outputs, and the output tracks inside each unit are 2 um apart, because a capacitance between the two sides of a differential net loads each side twice over, and over sixteen units it would be the largest load on the outputs. The spines of VP, VN, VBV and the bit lines run on the left of the array, with B3 between VP and VN, and those of OUT_P and OUT_N on the right, 5 um apart. The bit inverters stand in the lower left in two p-tap rings (NMOS) and two n-tap rings (PMOS), each row of four ending in dummies, and the input network in the upper left. The VGA measures 36626 um2.
 
 On the extracted VGA with its summing load at 5 GHz (the `vga` bench of `signoff run`, nine corner and temperature points), every gain step lies between 0.953 and 1.046 ideal steps and the output impedance changes by at most 0.88 % over the 16 codes. The extracted gain is 6.0 to 6.7 dB below the schematic's at every code from 1 to 15 (typical, 25 C, table below, the schematic from `signoff sim signoff/phase_shifter.toml vga --schematic`). Wiring capacitance takes nearly all of it. `make vga-cost` finds 135 and 131 fF of wiring on OUT_P and OUT_N, 5.7 fF of it inside each of the sixteen units, and 128 and 143 fF on VP and VN behind the 20 um coupling capacitors. With every wiring capacitor taken out of the extracted netlist the full-scale gain is 1.235 instead of 0.623 (typical, 25 C). The block's benches will see this loss once the block is extracted, and the coupling capacitors, the unit's drain wiring and the load are where it can be won back.
 
@@ -247,7 +247,7 @@ On the extracted VGA with its summing load at 5 GHz (the `vga` bench of `signoff
 
 At code 0 the extracted VGA passes -53 dB from input to output through wiring coupling, against -97 dB on the schematic.
 
-The input network is drawn by `draw(cell, sizes)` in `layout/vga_input.py`, for the VGA's generator to place. C1, R1, R2 and C2 stand side by side in that order, the C2/R2 side mirroring the C1/R1 side. Each top plate reaches its rhigh end through a TopMetal1 tab, a TopVia1 beside the plate and Metal5 over the ring, and R1 and R2 sit in a ptap ring. The returned group has its lower left corner at the origin and these pins:
+The input network is drawn by `draw(cell, sizes)` in `layout/vga_input.py`, for the VGA's generator to place. C1, R1, R2 and C2 stand side by side in that order, the C2/R2 side mirroring the C1/R1 side. Each top plate reaches its rhigh end through a TopMetal1 tab, a TopVia1 beside the plate and Metal5 over the ring, and R1 and R2 sit in a ptap ring between two dummy legs whose ends are tied to the ring. The returned group has its lower left corner at the origin and these pins:
 
 | pin | layer | place |
 |---|---|---|
@@ -418,12 +418,12 @@ Three more rows judge the PPF alone on its extraction, through the `ppf_cell` be
 
 | row | figure | limit |
 |---|---|---|
-| ppf_cell_centre_low | ppf_cell.centre_low_ghz | at most 4.5 GHz |
-| ppf_cell_centre_high | ppf_cell.centre_high_ghz | at least 5.5 GHz |
-| ppf_cell_step_ratio | ppf_cell.centre_step_ratio | at most 1.15 (design review R12) |
+| ppf_centre_low_cell | ppf_cell.centre_low_ghz | at most 4.5 GHz |
+| ppf_centre_high_cell | ppf_cell.centre_high_ghz | at least 5.5 GHz |
+| ppf_step_ratio_cell | ppf_cell.centre_step_ratio | at most 1.15 (design review R12) |
 
 The DAMP inputs load I_P and Q_P alike, so they leave V_Q / V_I = j w R C and the centres do not move with them. The Q DAMP's half-step leg makes the two loads differ a little, and the centres with the DAMP inputs lie within 0.23 % of those without them at the nine points. `tests/test_ppf_cell.py` compares the code 0 centre at typical, 25 C with 1 / (2 pi R1 C1), where R1 and C1 come from the ppf netlist and the kit's rppd and cap_cmim models, with and without the DAMP inputs. The test reads the schematic netlist until the configuration gives the ppf a layout, and the output of `signoff extract` from then on.
 
-On the extracted PPF (`signoff run` on commit 514f311) ppf_cell_centre_low reads at most 3.946 GHz (fast, -40 C) and ppf_cell_step_ratio at most 1.137 (typical, -40 C), and both are met at the nine points. ppf_cell_centre_high reads 5.038 GHz at slow, 125 C and misses at the three slow points (5.038 to 5.189 GHz). It carries `out_of_reach` with the records of three layouts in `doc/ppf_attempts/`, the best of which read 5.059 GHz. The PPF alone reads 5.447 GHz there even on the schematic, because the block's `ppf` row, which reads 5.637 GHz, looks at the block output, where the Q DAMP's half-step offset lifts the centres by about 3 % (`doc/ppf_study.md`). The third record gives the reasons why neither a smaller capacitor nor stronger tuning legs can close the gap without breaking another row. At typical, 25 C the extraction lowers the eight centres by 5.6 % (code 0) to 8.4 % (code 7) against the schematic.
+On the extracted PPF (`signoff run` on commit 514f311) ppf_centre_low_cell reads at most 3.946 GHz (fast, -40 C) and ppf_step_ratio_cell at most 1.137 (typical, -40 C), and both are met at the nine points. ppf_centre_high_cell reads 5.038 GHz at slow, 125 C and misses at the three slow points (5.038 to 5.189 GHz). It carries `out_of_reach` with the records of three layouts in `doc/ppf_attempts/`, the best of which read 5.059 GHz, and stands on the pending list as an item of the locked ppf_centre_high row. The PPF alone reads 5.447 GHz there even on the schematic, because the block's `ppf` row, which reads 5.637 GHz, looks at the block output, where the Q DAMP's half-step offset lifts the centres by about 3 % (`doc/ppf_study.md`). The third record gives the reasons why neither a smaller capacitor nor stronger tuning legs can close the gap without breaking another row. At typical, 25 C the extraction lowers the eight centres by 5.6 % (code 0) to 8.4 % (code 7) against the schematic.
 
-The fault r1_half (`tests/faults/r1_half.patch`) draws R1 to R4 2 um wide in place of 1 um, which halves their resistance. One entry must fail the block's ppf_centre_low row on the schematic and the other the PPF's own ppf_cell_centre_low row on the extraction. The build lays the PPF out again with the halved R1 and signoff extracts it. Under the fault the first reads 5.66 to 8.55 GHz at the nine points and the second 5.17 to 7.69 GHz, against at most 4.36 and 3.95 GHz clean (`signoff run` on commit 514f311).
+The fault r1_half (`tests/faults/r1_half.patch`) draws R1 to R4 2 um wide in place of 1 um, which halves their resistance. One entry must fail the block's ppf_centre_low row on the schematic and the other the PPF's own ppf_centre_low_cell row on the extraction. The build lays the PPF out again with the halved R1 and signoff extracts it. Under the fault the first reads 5.66 to 8.55 GHz at the nine points and the second 5.17 to 7.69 GHz, against at most 4.36 and 3.95 GHz clean (`signoff run` on commit 514f311).
