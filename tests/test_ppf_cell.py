@@ -283,3 +283,22 @@ def test_code_0_centre_against_r_and_c(ppf_netlist, tmp_path, damp_load):
           f"1/(2 pi R1 C1) {expected / 1e9:.4f} GHz, {100 * (found / expected - 1):+.2f} %")
     assert found == pytest.approx(expected, rel=TOLERANCE)
 
+
+
+def test_klu_gives_the_default_solver_centres(tmp_path):
+    text = DECK.read_text()
+    assert text.count("option klu\n") == 1, "the bench no longer sets option klu"
+    found = {}
+    for name, deck_text in (("klu", text), ("default", text.replace("option klu\n", ""))):
+        folder = tmp_path / name
+        folder.mkdir()
+        deck = folder / "ppf_cell.sp"
+        deck.write_text(deck_text)
+        spice.run_deck(deck, SCHEMATIC, folder / "run", "typical", 25)
+        result = run_script("ppf_cell_post.py", folder / "run")
+        assert result.returncode == 0, result.stderr
+        found[name] = printed(result.stdout)
+    for code in range(8):
+        key = f"centre_code{code}_ghz"
+        print(f"code {code}: KLU {found['klu'][key]:.4f} GHz, default {found['default'][key]:.4f} GHz")
+        assert found["klu"][key] == pytest.approx(found["default"][key], rel=1e-4)

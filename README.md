@@ -375,7 +375,7 @@ The benches that `signoff run` runs are ngspice decks in `benches/`. Each of the
 | `constellation` | a bench command, `benches/constellation.py`: 30 calibration runs and the 64 short-form states at `freq_ghz` (5 GHz unless set), in three ngspice processes; Python picks the setting with the smallest predicted I/Q error between them with `kinvec/analysis/constellation.py` | rms_phase_error_deg, rms_amplitude_error_db, amplitude_range_db, the balance code and chosen codes, the predicted and confirmed I/Q error, difference and phase, and each ring's RMS errors |
 | `impedance` | the differential output impedance at 5 GHz of 18 VGA codes with the input terminated and no next-stage load; `benches/impedance_post.py` | zout_change_pct and each code's magnitude |
 | `vga` | the extracted VGA on its extracted summing load, driven from 100 ohm at 0.9 V: the gain and the differential output impedance of each of the 16 codes at 5 GHz, with KLU; VBV comes from the bench's own copy of the bias cell's VGA branch, because the bias cell has no layout yet; `benches/vga_post.py` with `kinvec/analysis/vga.py` | gain_step_min and gain_step_max (each step in ideal steps, the ideal step being (\|G(15)\| - \|G(0)\|) / 15), zout_change_pct and each code's gain in dB |
-| `ppf_cell` | the PPF alone, driven as in the block and loaded by both DAMP input networks with their bias, drawn in the deck device for device because damp and bias have no layout yet (trim legs at code 4, the Q DAMP's half-step leg on, 150 fF per DAMP output for the next stage); I and Q differential outputs of every PPF code from 1.5 to 20 GHz (405 log points); `benches/ppf_cell_post.py` | centre_low_ghz, centre_high_ghz, centre_step_ratio, centre_ratio (code 7 over code 0) and each code's centre |
+| `ppf_cell` | the PPF alone, driven as in the block and loaded by both DAMP input networks with their bias, drawn in the deck device for device because damp and bias have no layout yet (trim legs at code 4, the Q DAMP's half-step leg on, 150 fF per DAMP output for the next stage); I and Q differential outputs of every PPF code from 1.5 to 20 GHz (405 log points), with KLU, which gives the default solver's centres to 1e-4 (`tests/test_ppf_cell.py`) and takes 12 s against 110 s per invocation on the extracted PPF; `benches/ppf_cell_post.py` | centre_low_ghz, centre_high_ghz, centre_step_ratio, centre_ratio (code 7 over code 0) and each code's centre |
 
 Five make targets run studies outside CI. The first three use the schematic netlist and the runner `kinvec/spice.py` and write reports that say they are generated, and `make ppf-caps` and `make vga-cost` print their figures:
 
