@@ -47,7 +47,7 @@ First round
      - With R1 at 350 ohm and the filter DC-coupled to an NMOS pair, a tuning device is 22 kohm or off at the slow corner and the tuning ratio falls to 1.17.
      - high
      - R1 of 448 ohm, the PPF held at 0 V common mode through rhigh and AC-coupled to the DAMP. The all-on to all-off ratio is at least 1.95 at every corner and temperature. The 2.6 at typical is not met (1.98), because with binary-weighted legs it would make the first code step 1.23, against the 15 % of R12.
-     - ``doc/ppf_study.md`` with the centre of every code at the nine corner and temperature points (``make ppf-study``). ppf_centre_low and ppf_centre_high on the schematic in every ``signoff run``. The extracted rows stay pending until the block is laid out.
+     - ``doc/ppf_study.md`` with the centre of every code at the nine corner and temperature points (``make ppf-study``). ppf_centre_low and ppf_centre_high on the schematic in every ``signoff run``. The extracted rows stay pending until the block is laid out. On the extracted PPF alone the ``ppf_cell`` bench reads an all-on to all-off ratio of 1.905 to 1.922 at the nine points (``signoff run`` on commit 514f311), and ppf_centre_high_cell misses at slow (5.038 GHz against 5.5), out of reach for the reasons in ``doc/ppf_attempts/3_low_resistance_array.md``.
    * - R5
      - Corner crossings not run
      - At 0.3 V channel and above, slow-cold is worse than slow-hot for the triode devices (680 against 442 ohm) and the PMOS quadrant switches.

@@ -36,6 +36,8 @@ The figures at the block output, which the `ppf` bench of `signoff run` measures
 | ppf_centre_high | 5.637 GHz | slow, 125 C | at least 5.5 GHz |
 | largest adjacent ratio | 1.141 | fast, -40 C | at most 1.15 (design target) |
 
+These figures are for a single 8.28 um cap_cmim per capacitor. The layout splits each capacitor into four 4.14 um units for its common-centroid array, and their edge capacitance lowers every centre by 1.3 %. With the split capacitors the block reads 4.297 GHz (fast, -40 C) and 5.573 GHz (slow, 125 C) on the schematic (`signoff sim signoff/phase_shifter.toml ppf --schematic` on commit f14c632).
+
 ## Off-leg coupling
 
 The first schematic gave 4.2 degrees of quadrature error at code 0 in the constant-phase connection, falling to 0.3 degrees at code 7. An off switch whose gate floats behind its gate resistor couples its two ends through Cgd and Cgs in series. That puts a capacitance across R1 on every off leg and turns the R1 branch admittance. Each leg now has an NMOS (MH) that grounds the node between its resistor and its switch while the leg is off, so the coupled charge goes to VSS, and the error is within 0.6 degrees at every code. The gate resistors stay, because an on switch with a floating gate follows the signal and adds no gate capacitance to the leg.
