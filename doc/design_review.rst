@@ -71,7 +71,7 @@ First round
      - Faults on rows judged on the extracted block could exist only once the block was laid out, and a fault entry with no build kept the unpatched build on the planted copy.
      - medium
      - Until the block is laid out whole, each fault targets the schematic item of its row, and every [[fault]] has a ``build`` that remakes the touched cells.
-     - Partly. dummy_drive_high is a [[fault]] in two named entries with the same patch, ``tests/faults/dummy_drive_high.patch``, and ``build = "make netlist layout CELLS='vga phase_shifter'"``, which remakes only the VGA's layout and the two netlists that hold it. One entry fails ``spec:zout_change/schematic`` and the other the VGA's own extracted row ``spec:vga_zout_change``. Both are caught in every ``signoff run``, the second at one of its nine points only, which ``doc/misses.md`` lists; the figures are in the README's sign-off section. The fault stays pending as ``unbuilt:fault:dummy_drive_high`` until the block is laid out. r1_half widens R1 to R4 from 1 um to 2 um (``tests/faults/r1_half.patch``) in two entries with ``build = "make netlist layout CELLS='ppf phase_shifter'"``. One fails ``spec:ppf_centre_low/schematic`` and the other the PPF's own row ``spec:ppf_centre_low_cell`` on the extracted PPF, which the build lays out again with the halved R1. Both are caught at all nine points (``signoff run`` on commit 514f311: 5.66 to 8.55 GHz and 5.17 to 7.69 GHz under the fault). quadrant_gates_swapped comes in step 5.
+     - Partly. dummy_drive_high is a [[fault]] in two named entries with the same patch, ``tests/faults/dummy_drive_high.patch``, and ``build = "make netlist layout CELLS='vga phase_shifter'"``, which remakes only the VGA's layout and the two netlists that hold it. One entry fails ``spec:zout_change/schematic`` and the other the VGA's own extracted row ``spec:vga_zout_change``. Both are caught in every ``signoff run``, the second at one of its nine points only, which ``doc/misses.md`` lists; the figures are in the README's sign-off section. The fault stays pending as ``unbuilt:fault:dummy_drive_high`` until the block is laid out. r1_half widens R1 to R4 from 1 um to 2 um (``tests/faults/r1_half.patch``) in two entries with ``build = "make netlist layout CELLS='ppf phase_shifter'"``. One fails ``spec:ppf_centre_low/schematic`` and the other the PPF's own row ``spec:ppf_centre_low_cell`` on the extracted PPF, which the build lays out again with the halved R1. Both are caught at all nine points (``signoff run`` in CI on commit f14c632: 5.66 to 8.55 GHz and 5.17 to 7.69 GHz under the fault). quadrant_gates_swapped comes in step 5.
    * - R9
      - Wildcard pending rows hide a schematic regression
      - ``phase_shifter:spec:ROW*`` covers ROW/schematic, so after the schematic met a row a later schematic regression left CI at SIGNOFF OPEN.
