@@ -424,6 +424,6 @@ Three more rows judge the PPF alone on its extraction, through the `ppf_cell` be
 
 The DAMP inputs load I_P and Q_P alike, so they leave V_Q / V_I = j w R C and the centres do not move with them. The Q DAMP's half-step leg makes the two loads differ a little, and the centres with the DAMP inputs lie within 0.23 % of those without them at the nine points. `tests/test_ppf_cell.py` compares the code 0 centre at typical, 25 C with 1 / (2 pi R1 C1), where R1 and C1 come from the ppf netlist and the kit's rppd and cap_cmim models, with and without the DAMP inputs. The test reads the schematic netlist until the configuration gives the ppf a layout, and the output of `signoff extract` from then on.
 
-On the extracted PPF (`signoff run` on commit 514f311) ppf_centre_low_cell reads at most 3.946 GHz (fast, -40 C) and ppf_step_ratio_cell at most 1.137 (typical, -40 C), and both are met at the nine points. ppf_centre_high_cell reads 5.038 GHz at slow, 125 C and misses at the three slow points (5.038 to 5.189 GHz). It carries `out_of_reach` with the records of three layouts in `doc/ppf_attempts/`, the best of which read 5.059 GHz, and stands on the pending list as an item of the locked ppf_centre_high row. The PPF alone reads 5.385 GHz there even on the schematic (`signoff sim signoff/phase_shifter.toml ppf_cell --schematic`), because the block's `ppf` row, which reads 5.573 GHz, looks at the block output, where the Q DAMP's half-step offset lifts the centres by about 3.5 % (`doc/ppf_study.md`). The third record gives the reasons why neither a smaller capacitor nor stronger tuning legs can close the gap without breaking another row. At typical, 25 C the extraction lowers the eight centres by 5.6 % (code 0) to 8.4 % (code 7) against the schematic.
+On the extracted PPF (`signoff run` on commit 514f311) ppf_centre_low_cell reads at most 3.946 GHz (fast, -40 C) and ppf_step_ratio_cell at most 1.137 (typical, -40 C), and both are met at the nine points. ppf_centre_high_cell reads 5.038 GHz at slow, 125 C and misses at the three slow points (5.038 to 5.189 GHz). It carries `out_of_reach` with the records of three layouts in `doc/ppf_attempts/`, the best of which read 5.059 GHz, and stands on the pending list as an item of the locked ppf_centre_high row. The PPF alone reads 5.385 GHz there even on the schematic (`signoff sim signoff/phase_shifter.toml ppf_cell --schematic`), because the block's `ppf` row, which reads 5.573 GHz, looks at the block output, where the Q DAMP's half-step offset lifts the centres by about 3.5 % (`doc/ppf_study.md`). The third record gives the reasons why neither a smaller capacitor nor stronger tuning legs can close the gap without breaking another row. At typical, 25 C the extraction lowers the eight centres by 4.4 % (code 0) to 7.2 % (code 7) against the schematic (3.364 to 6.652 GHz against 3.216 to 6.172 GHz).
 
 The fault r1_half (`tests/faults/r1_half.patch`) draws R1 to R4 2 um wide in place of 1 um, which halves their resistance. One entry must fail the block's ppf_centre_low row on the schematic and the other the PPF's own ppf_centre_low_cell row on the extraction. The build lays the PPF out again with the halved R1 and signoff extracts it. Under the fault the first reads 5.66 to 8.55 GHz at the nine points and the second 5.17 to 7.69 GHz, against at most 4.30 and 3.95 GHz clean (`signoff run` in CI on commit f14c632).

@@ -16,4 +16,4 @@ The lower resistance brings the outputs closer to quadrature, and the added capa
 
 The PPF alone reads 5.385 GHz at slow, 125 C on the schematic (`signoff sim signoff/phase_shifter.toml ppf_cell --schematic` on commit f14c632), below 5.5 GHz before any wiring. Splitting each capacitor into four 4.14 um units for the common-centroid array cost 1.3 % of that, through the units' edge capacitance. The block's `ppf` bench reads 3.5 % higher (5.573 GHz, `signoff sim signoff/phase_shifter.toml ppf --schematic`), because the Q DAMP's half-step leg lifts the centres at the block output.
 
-Two levers are left, and each meets another row first. A smaller capacitor raises every centre, but the block's ppf_centre_low on the schematic reads 4.297 GHz at fast, -40 C against 4.5 GHz, which leaves 4.7 %. Stronger tuning legs widen the range, but the first code step grows with them, and on the extraction it reads 1.137 against 1.15, which leaves 9.7 % of leg conductance. With both taken to their limits, centre_high at slow, 125 C would reach about 5.52 GHz on this extraction, 0.4 % above the limit, with ppf_centre_low on the schematic and ppf_step_ratio_cell on the extraction then at their limits too. That leaves no margin for the estimate itself, which scales the extracted centres linearly, so no such retune is made. Meeting the row needs the wiring to cost under about 5 % at code 7 (8.4 % now), or a filter with more range per step.
+Two levers are left, and each meets another row first. A smaller capacitor raises every centre, but the block's ppf_centre_low on the schematic reads 4.297 GHz at fast, -40 C against 4.5 GHz, which leaves 4.7 %. Stronger tuning legs widen the range, but the first code step grows with them, and on the extraction it reads 1.137 against 1.15, which leaves 9.7 % of leg conductance. With both taken to their limits, centre_high at slow, 125 C would reach about 5.52 GHz on this extraction, 0.4 % above the limit, with ppf_centre_low on the schematic and ppf_step_ratio_cell on the extraction then at their limits too. That leaves no margin for the estimate itself, which scales the extracted centres linearly, so no such retune is made. The wiring costs 4.4 % of the centre at code 0 and 7.2 % at code 7 (typical, 25 C, against the schematic), so meeting the row needs a retune with margin to spare after that cost, or a filter with more range per step.
