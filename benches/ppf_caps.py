@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kinvec.analysis.spice_data import net_capacitance  # noqa: E402
+from kinvec.analysis.wiring import net_capacitance  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUTS = {1: "I_P", 2: "Q_P", 3: "I_N", 4: "Q_N"}

@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from kinvec import spice  # noqa: E402
-from kinvec.analysis.spice_data import net_capacitance  # noqa: E402
+from kinvec.analysis.wiring import net_capacitance  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["vga", "summing_load"]

@@ -4,6 +4,7 @@ import klayout.db as db
 from kinvec import tech
 
 VIA = tech.um(0.19)
+VIA_SPACE = tech.um(0.23)
 # Metal pad around a via: covers the enclosure and end-of-line rules on every side
 PAD = tech.um(0.05)
 MIDDLE_PAD = tech.um(0.5)
@@ -23,7 +24,7 @@ def _span(bottom, top):
 def via(cell, x, y, bottom, top, columns=1, rows=1):
     """A via stack centred at (x, y) from metal BOTTOM to metal TOP; returns the top metal's pad."""
     metals = _span(bottom, top)
-    pitch = VIA + tech.um(0.23)
+    pitch = VIA + VIA_SPACE
     width = columns * VIA + (columns - 1) * (pitch - VIA)
     height = rows * VIA + (rows - 1) * (pitch - VIA)
     left, low = x - width // 2, y - height // 2

@@ -27,6 +27,9 @@ BIAS_GAP = um(3.0)
 INVERTER_PITCH = um(1.6)
 STRAP_REACH = um(1.0)
 STRAP_CLEAR = um(1.8)
+CHANNEL_GAP = um(1.2)
+COLUMN_SPACE = um(0.5)
+VIA_REACH = um(0.4)
 
 # Branch k's input and output nets, for A and O
 BRANCHES = {1: ("IN_P", "I_P"), 2: ("VSS_A", "Q_P"), 3: ("IN_N", "I_N"), 4: ("VSS_C", "Q_N")}
@@ -38,9 +41,6 @@ CAPACITORS = ["BDCA", "ACDB", "CABD", "DBAC"]
 CAPACITOR_NETS = {"A": ("I_P", "VSS_A"), "B": ("Q_P", "IN_P"), "C": ("I_N", "VSS_C"), "D": ("Q_N", "IN_N")}
 CAPACITOR_SIDES = {"I_P": "left", "I_N": "left", "Q_P": "right", "Q_N": "right",
                    "VSS_A": "top", "IN_P": "top", "VSS_C": "bottom", "IN_N": "bottom"}
-CHANNEL_GAP = um(1.2)
-COLUMN_SPACE = um(0.5)
-VIA_REACH = um(0.4)
 
 # Nets in the filter's RC path, whose wiring resistance adds to R1 or turns the I/Q phase
 MAIN = ("A", "O")
@@ -120,6 +120,14 @@ def mos_group(part, units, nets, tap, supply=None, drain_pitch=TRACK_PITCH):
     return group, {net: [box] for net, (_, box) in row.pins.items()}
 
 
+def switch_row(part, sizes, gate, source, tied=False):
+    """Binary-weighted switches from each Xj to SOURCE in the LEGS pattern, with a dummy at each end."""
+    units = [binary_units(sizes[int(bit)], 2 ** int(bit)) for bit in LEGS]
+    row = [(units[0], None)] + [(unit, bit) for unit, bit in zip(units, LEGS)] + [(units[0], None)]
+    nets = {str(bit): {"gate": gate.format(bit), "drain": f"X{bit}", "source": source} for bit in BITS}
+    return mos_group(part, row, nets, "p", supply=source if tied else None, drain_pitch=LEG_PITCH)
+
+
 def resistor_group(part, size, rows, nets, quad=False, pitch=TRACK_PITCH, widths=None):
     if quad:
         group = resistor_quad(part, size, nets, widths={net: MAIN_WIRE for net in MAIN})
@@ -153,21 +161,9 @@ def branch(cell, sizes):
         part, legs[0], [LEGS], {str(bit): ("A", f"X{bit}") for bit in BITS}, pitch=LEG_PITCH,
         widths={"A": MAIN_WIRE}))
 
-    # Shunt switches from Xj to VSS
-    def shunt_row(part):
-        units = [binary_units(shunts[int(bit)], 2 ** int(bit)) for bit in LEGS]
-        row = [(units[0], None)] + [(unit, bit) for unit, bit in zip(units, LEGS)] + [(units[0], None)]
-        nets = {str(bit): {"gate": f"PPF{bit}_N", "drain": f"X{bit}", "source": "VSS"} for bit in BITS}
-        return mos_group(part, row, nets, "p", supply="VSS", drain_pitch=LEG_PITCH)
-    block.stack("shunts", shunt_row)
-
-    # Tuning switches from Xj to O
-    def switch_row(part):
-        units = [binary_units(switches[int(bit)], 2 ** int(bit)) for bit in LEGS]
-        row = [(units[0], None)] + [(unit, bit) for unit, bit in zip(units, LEGS)] + [(units[0], None)]
-        nets = {str(bit): {"gate": f"G{bit}", "drain": f"X{bit}", "source": "O"} for bit in BITS}
-        return mos_group(part, row, nets, "p", drain_pitch=LEG_PITCH)
-    block.stack("switches", switch_row)
+    # Shunt switches from Xj to VSS, then the tuning switches from Xj to O
+    block.stack("shunts", lambda part: switch_row(part, shunts, "PPF{}_N", "VSS", tied=True))
+    block.stack("switches", lambda part: switch_row(part, switches, "G{}", "O"))
 
     # Gate resistors, PPFj below and Gj above
     block.stack("gates", lambda part: resistor_group(
@@ -347,7 +343,7 @@ def draw(cell, sizes):
 
     # A bias resistor above the array for IN_P and one below it for IN_N, each input track facing the array
     rb = equal_sizes(sizes, ["XRB1", "XRB2"])
-    for net, spine, above in (("IN_P", array.pin("IN_P"), True), ("IN_N", array.pin("IN_N"), False)):
+    for net, above in (("IN_P", True), ("IN_N", False)):
         bias = cell.subcell(f"ppf_bias_{net.lower()}")
         ends = (net, "VSS") if above else ("VSS", net)
         group, tracks = resistor_group(bias, rb, ["R"], {"R": ends})
@@ -360,13 +356,12 @@ def draw(cell, sizes):
         place(cell, bias, shift)
         resistor = group.moved(shift.disp.x, shift.disp.y)
         track = tracks[net][0].transformed(shift)
-        rise(cell, track, spine[1])
+        rise(cell, track, array.pin(net)[1])
 
         # Join the ring to the array ring, and to the VSS bus on its far side
         near, far = ("tap_bottom", "tap_top") if above else ("tap_top", "tap_bottom")
-        outer, inner = array.pin(far if above else far)[1], resistor.pin(near)[1]
-        band = array.pin("tap_top" if above else "tap_bottom")[1]
-        low, high = sorted((band.center().y, inner.center().y))
+        band = array.pin(far)[1]
+        low, high = sorted((band.center().y, resistor.pin(near)[1].center().y))
         cell.box("Metal1", db.Box(-um(1), low, um(1), high))
         target = buses["VSS"][1] if above else ground[1]
         drop(cell, resistor.pin(far)[1], "left", target.center().y)

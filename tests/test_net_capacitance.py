@@ -2,7 +2,7 @@
 import pytest
 
 from kinvec.analysis import AnalysisError
-from kinvec.analysis.spice_data import net_capacitance
+from kinvec.analysis.wiring import net_capacitance
 
 NETLIST = """* made-up rc extraction
 .subckt cell OUT_P OUT_N VSS

@@ -5,7 +5,7 @@ import pytest
 
 from kinvec import spice
 from kinvec.analysis import AnalysisError
-from kinvec.analysis.spice_data import net_capacitance
+from kinvec.analysis.wiring import net_capacitance
 from tests.conftest import CASES, ROOT
 
 CELLS = ["vga", "summing_load"]
@@ -43,7 +43,7 @@ def test_bench_options_agree_with_the_default_solver(extracted, tmp_path):
     assert abs(bench - default) <= 1e-4 * abs(default)
 
 
-# wiring capacitance as make vga-cost sums it, with kinvec.analysis.spice_data
+# wiring capacitance as make vga-cost sums it, with kinvec.analysis.wiring
 
 def test_wiring_sums_every_piece_of_a_net():
     text = "\n".join([

@@ -11,8 +11,9 @@ from kinvec.analysis import AnalysisError
 
 # Resistors this large stand for open meshes in Magic's reduced networks
 OPEN = 1e12
-SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-VALUE = re.compile(r"^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)(meg|[tgkmunpf])?(?:ohms?)?$")
+SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+         "a": 1e-18}
+VALUE = re.compile(r"^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)(meg|[tgkmunpfa])?(?:ohms?)?$")
 
 
 class Access(NamedTuple):
@@ -20,13 +21,13 @@ class Access(NamedTuple):
     devices: tuple
 
 
-def _value(text, number, line):
+def _value(text, number, line, what="resistor"):
     match = VALUE.match(text.lower())
     if not match:
-        raise AnalysisError(f"line {number}: cannot read the resistor {line.strip()!r}")
+        raise AnalysisError(f"line {number}: cannot read the {what} {line.strip()!r}")
     value = float(match.group(1)) * SCALE[match.group(2) or ""]
     if value <= 0:
-        raise AnalysisError(f"line {number}: resistor {line.strip()!r} is not positive")
+        raise AnalysisError(f"line {number}: {what} {line.strip()!r} is not positive")
     return value
 
 
@@ -96,6 +97,26 @@ def read_net(text, net):
     if not terminals:
         raise AnalysisError(f"net {net} reaches no device terminal")
     return port, resistors, {node: tuple(names) for node, names in terminals.items()}
+
+
+def net_capacitance(text, nets):
+    """Capacitance in fF of the C lines of an rc netlist on each of NETS, all pieces of a net together.
+
+    A piece is NET or NET__*, matched without regard to case. A capacitor between two pieces of
+    one net counts once.
+    """
+    found = {net: 0.0 for net in nets}
+    for number, line in _statements(text):
+        fields = line.split()
+        if fields[0][0].upper() != "C":
+            continue
+        if len(fields) < 4:
+            raise AnalysisError(f"line {number}: cannot read the capacitor {line.strip()!r}")
+        value = _value(fields[3], number, line, "capacitor") * 1e15
+        for net in nets:
+            if any(_on(node, net) for node in fields[1:3]):
+                found[net] += value
+    return found
 
 
 def _reduced(port, resistors, nodes):

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from kinvec import devices, tech
+from kinvec import devices, route, tech
 from kinvec.primitives.guard_ring import BAND, guard_ring
 from kinvec.primitives.unit_array import DUMMY, Array, Placed, parse_map
 
@@ -22,7 +22,7 @@ PITCH_GRID = tech.um(0.05)
 # Cuts of Via1 to Via4 and of TopVia1, the metal enclosure that every array keeps, and the space
 # between the rows or the columns of an array of more than 3 x 3 cuts (Vn.b1)
 CUT = tech.rule("V3.a")
-CUT_PITCH = CUT + tech.um(0.23)
+CUT_PITCH = CUT + route.VIA_SPACE
 CUT_MARGIN = tech.um(0.05)
 ARRAY_SPACE = {layer: tech.um(0.3) for layer in ("Via1", "Via2", "Via3", "Via4")}
 TOP_CUT = tech.rule("TV1.a")

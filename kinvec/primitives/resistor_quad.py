@@ -5,14 +5,13 @@ from kinvec import devices, route, tech
 from kinvec.cell import Group
 from kinvec.devices import Size
 from kinvec.primitives.guard_ring import guard_ring
-from kinvec.primitives.row import TRACK_PITCH
+from kinvec.primitives.row import TRACK_PITCH, drop
 
 LEG_GAP = tech.um(0.8)
 TRACK_CLEAR = tech.um(0.8)
 MARGIN = tech.um(0.8)
 OVERHANG = tech.um(0.4)
 DUMMY = "."
-VIA_SPACE = tech.um(0.23)
 STRONG_WIRE = tech.um(0.6)
 PAD_GROWTH = tech.um(0.45)
 
@@ -38,15 +37,14 @@ def centroid_offset(rows):
     return worst
 
 
-def resistor_rows(cell, size, rows, nets, dummies=1, tap="p", joins=None, widths=None, pitch=TRACK_PITCH):
+def resistor_rows(cell, size, rows, nets, dummies=1, tap="p", widths=None, pitch=TRACK_PITCH):
     """Legs of SIZE in ROWS of role letters (bottom row first), DUMMIES tied legs at each row end, in a tap ring.
 
     NETS maps each role to its (lower end, upper end) nets. A row given as (letters, True) is
     turned over: its legs take the upper net at the lower end. Each row's lower-end nets run on
     Metal3 tracks below it and its upper-end nets on tracks above it, and two rows share the
     tracks between them by net name. A net with tracks in more than one place is joined by Metal4
-    at both ends of its tracks. JOINS gives the x offsets of those Metal4 joins from the middle of
-    the row, which must be clear of any Metal4 the caller adds. WIDTHS gives wider tracks for
+    just inside both ends of its tracks, so the caller's Metal4 must keep clear of those. WIDTHS gives wider tracks for
     nets whose wiring resistance counts; a leg end reaches such a track through via arrays.
     PITCH spaces the tracks, wider for nets whose coupling counts.
     """
@@ -130,10 +128,13 @@ def resistor_rows(cell, size, rows, nets, dummies=1, tap="p", joins=None, widths
             lower_net, upper_net = nets[role][::-1] if flipped else nets[role]
             x = lower.center().x
             for pad, net, level in ((lower, lower_net, below), (upper, upper_net, above)):
-                _drop(cell, x, pad, level[net], net in widths)
+                if net in widths:
+                    _strong_drop(cell, x, pad, level[net])
+                else:
+                    drop(cell, x, pad.center().y, level[net])
 
     # Join the tracks of a net that runs in more than one place
-    joins = joins or [-(right - left) // 2 + tech.um(0.3), (right - left) // 2 - tech.um(0.3)]
+    joins = [-(right - left) // 2 + tech.um(0.3), (right - left) // 2 - tech.um(0.3)]
     for net, wires in tracks.items():
         if len(wires) < 2:
             continue
@@ -148,28 +149,21 @@ def resistor_rows(cell, size, rows, nets, dummies=1, tap="p", joins=None, widths
     pins.update(ring.pins)
     group = Group(ring.bbox, pins)
     group.tracks = tracks
-    group.legs = placed
     return group
 
 
-def _drop(cell, x, pad, track, strong=False):
-    """Take a Metal1 leg end up to Metal2 and along it to the Metal3 track at height TRACK.
+def _strong_drop(cell, x, pad, track):
+    """Take a Metal1 leg end to the Metal3 track at height TRACK with little resistance.
 
-    A STRONG drop lengthens the leg end's Metal1 towards the track to hold two rows of Via1
-    cuts, as many across as the end holds, and meets the track through a 2 x 2 Via2 array on a
-    wider Metal2 wire, to keep its resistance low.
+    The leg end's Metal1 is lengthened towards the track to hold two rows of Via1 cuts, as many
+    across as the end holds, and it meets the track through a 2 x 2 Via2 array on a wider Metal2 wire.
     """
     y = pad.center().y
-    if not strong:
-        route.via(cell, x, y, "Metal1", "Metal2")
-        route.vwire(cell, "Metal2", x, y, track)
-        route.via(cell, x, track, "Metal2", "Metal3")
-        return
     sign = 1 if track > y else -1
     edge = pad.top if sign > 0 else pad.bottom
     cell.box("Metal1", db.Box(pad.left, min(edge, edge + sign * PAD_GROWTH), pad.right, max(edge, edge + sign * PAD_GROWTH)))
     y += sign * PAD_GROWTH // 2
-    cuts = max(1, (pad.width() - 2 * route.PAD + VIA_SPACE) // (route.VIA + VIA_SPACE))
+    cuts = max(1, (pad.width() - 2 * route.PAD + route.VIA_SPACE) // (route.VIA + route.VIA_SPACE))
     route.via(cell, x, y, "Metal1", "Metal2", columns=cuts, rows=2)
     route.vwire(cell, "Metal2", x, y, track, STRONG_WIRE)
     route.via(cell, x, track, "Metal2", "Metal3", columns=2, rows=2)

@@ -115,16 +115,16 @@ def mos_row(cell, units, nets, mirror=False, drain_pitch=TRACK_PITCH):
             strap = _gate_strap(cell, device, gate_x + route.PAD + route.VIA // 2)
         if gate_vias.setdefault(gate_x, net["gate"]) != net["gate"]:
             raise ValueError(f"two gate nets meet in one gap at x {gate_x} dbu; mirror needs a symmetric pattern")
-        _drop(cell, gate_x, strap[1].center().y, track_y[net["gate"]])
+        drop(cell, gate_x, strap[1].center().y, track_y[net["gate"]])
         for stripe in device.sources:
-            _drop(cell, stripe.center().x, stripe.bottom + tech.um(0.145), track_y[net["source"]])
+            drop(cell, stripe.center().x, stripe.bottom + tech.um(0.145), track_y[net["source"]])
         for stripe in device.drains:
-            _drop(cell, stripe.center().x, stripe.top - tech.um(0.145), track_y[net["drain"]])
+            drop(cell, stripe.center().x, stripe.top - tech.um(0.145), track_y[net["drain"]])
 
     return Row(inside.dup(), pins, inside)
 
 
-def _drop(cell, x, y, track):
+def drop(cell, x, y, track):
     """Take a Metal1 terminal at (x, y) up to Metal2 and along it to the Metal3 track at height TRACK."""
     route.via(cell, x, y, "Metal1", "Metal2")
     route.vwire(cell, "Metal2", x, y, track)

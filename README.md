@@ -324,7 +324,7 @@ cell.write(gds)
 | `kinvec/checks/multiplicity.py` | refuses m= on instances of the project's own subcircuits, in schematics and decks |
 | `kinvec/analysis/ppf.py` | image rejection, PPF centre search, I/Q ratio and the calibration choices |
 | `kinvec/analysis/spice_data.py` | reader for ngspice `wrdata` output |
-| `kinvec/analysis/wiring.py` | wiring resistance from a net's port label to the device terminals on it, in an rc extraction |
+| `kinvec/analysis/wiring.py` | wiring resistance from a net's port label to the device terminals on it, and the wiring capacitance of a net, in an rc extraction |
 | `kinvec/spice.py` | ngspice runs at the kit's corners for studies outside signoff |
 
 Routing follows one plan in every row. Gate fingers are joined by a poly strap under the active area, sources and drains go up to Metal2 from their own stripes, drain nets get Metal3 tracks above the row and gate and source nets tracks below it. Nets between rows run on Metal4. A finger must be at least 0.3 um wide for the stripe vias to fit, and the unit count of a pattern must divide the device's fingers.
