@@ -42,10 +42,13 @@ $(BUILD)/netlist/%.spice: xschem/%.sch $(DRAWINGS)
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 	@! grep -i "is missing" $@ || { echo "xschem found no symbol for the lines above in $*"; rm -f $@; exit 1; }
 
-# Draw each layout from its generator, with sizes read from the netlist
+# Draw each layout from its generator, with sizes read from the netlist. The kit's PCell
+# library writes preprocessed modules under fixed names in the temporary folder and deletes
+# them after use, so two generators running at once (parallel fault builds) can lose each
+# other's files; each run gets a temporary folder of its own.
 $(BUILD)/gds/%.gds: layout/%.py $(BUILD)/netlist/%.spice $(LIBRARY)
-	@mkdir -p $(@D)
-	KINVEC_KIT=$(KINVEC_KIT) $(KLAYOUT) -zz -r $< -rd netlist=$(BUILD)/netlist/$*.spice -rd gds=$@
+	@mkdir -p $(@D) $(BUILD)/tmp/$*
+	TMPDIR=$(CURDIR)/$(BUILD)/tmp/$* KINVEC_KIT=$(KINVEC_KIT) $(KLAYOUT) -zz -r $< -rd netlist=$(BUILD)/netlist/$*.spice -rd gds=$@
 	@test -s $@ || { echo "the generator wrote no layout for $*"; exit 1; }
 
 # The VGA draws its units and its input network with their own generators
