@@ -20,7 +20,7 @@ DRAWINGS := $(wildcard xschem/*.sch xschem/*.sym)
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 export KLAYOUT_PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlist layout check check-schematics test pytest signoff ppf-study ppf-caps characterise constellation vga-cost clean
+.PHONY: all netlist layout check check-schematics test pytest signoff ppf-study ppf-caps characterise constellation vga-cost standin clean
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -83,6 +83,12 @@ ppf-caps: all
 # Time of one op and one AC point on the extracted VGA, with each solver
 vga-cost: all
 	$(PYTHON) benches/vga_cost.py
+
+# The block with laid-out cells replaced by their extractions from the last signoff run;
+# CELLS names them, and without it every laid-out cell of the signal path stands in
+STANDIN := ppf vga summing_load
+standin: $(BUILD)/netlist/phase_shifter.spice
+	$(PYTHON) benches/standin.py $(if $(filter command line,$(origin CELLS)),$(CELLS),$(STANDIN))
 
 signoff: all
 	$(SIGNOFF) run signoff/phase_shifter.toml

@@ -48,12 +48,14 @@ def frequency(environment=os.environ):
     return value * 1e9
 
 
-def deck_text(runs, freq_hz, header, netlist):
+def deck_text(runs, freq_hz, header, netlist, options=()):
+    """The deck for RUNS; OPTIONS are control lines, such as 'option klu', put ahead of the run table."""
     title, _, body = DECK.read_text().partition("\n")
     if body.count(MARKER) != 1:
         raise AnalysisError(f"{DECK} must hold the line {MARKER.strip()!r} once")
-    table = [f"compose {column} values " + " ".join(str(run[index]) for run in runs)
-             for index, column in enumerate(COLUMNS)]
+    table = list(options)
+    table += [f"compose {column} values " + " ".join(str(run[index]) for run in runs)
+              for index, column in enumerate(COLUMNS)]
     table.append(f"set freq = {freq_hz:.9g}")
     body = body.replace(MARKER, "\n".join(table) + "\n")
     return "\n".join([title, f".include {header}", f".include {netlist}", body])
@@ -86,8 +88,9 @@ def points(log, count):
 
 
 class Bench:
-    def __init__(self, folder, header, netlist, freq_hz):
+    def __init__(self, folder, header, netlist, freq_hz, options=()):
         self.folder, self.header, self.netlist, self.freq_hz = Path(folder), header, netlist, freq_hz
+        self.options = tuple(options)
 
     def simulate(self, stage, runs):
         print(f"running {len(runs)} {stage} runs at {self.freq_hz / 1e9:g} GHz in {self.folder}", file=sys.stderr)
@@ -95,7 +98,7 @@ class Bench:
         for start in range(0, len(runs), CHUNK):
             chunk = runs[start:start + CHUNK]
             name = stage if len(runs) <= CHUNK else f"{stage}{start // CHUNK}"
-            log = run_text(deck_text(chunk, self.freq_hz, self.header, self.netlist), self.folder, name)
+            log = run_text(deck_text(chunk, self.freq_hz, self.header, self.netlist, self.options), self.folder, name)
             values += points(log, len(chunk))
         return values
 

@@ -269,3 +269,73 @@ def test_pick_of_nan_fails():
         ppf.pick_by_magnitude([0.5, float("nan"), -0.5])
     with pytest.raises(AnalysisError):
         ppf.pick_by_phase([])
+
+
+# I/Q phase error at the centre
+
+def test_phase_error_interpolates_in_log_frequency():
+    print("a phase error of 0.2 deg per e-fold of frequency read between sweep points")
+    freqs = log_sweep(1.5e9, 20e9, 405)
+    v_i = [1 + 0j] * len(freqs)
+    v_q = [1j * cmath.exp(1j * math.radians(0.2 * math.log(f / 5e9))) for f in freqs]
+    for freq in (5e9, 5.0123e9, 7.77e9):
+        assert ppf.phase_error_at(freqs, v_i, v_q, freq) == pytest.approx(0.2 * math.log(freq / 5e9), abs=1e-9)
+
+
+def test_phase_error_across_the_wrap():
+    print("points at +179.9 and -179.9 deg interpolate through 180, not through 0")
+    freqs = [1e9, 2e9]
+    v_q = [1j * cmath.exp(1j * math.radians(179.9)), 1j * cmath.exp(1j * math.radians(-179.9))]
+    found = ppf.phase_error_at(freqs, [1, 1], v_q, math.sqrt(2) * 1e9)
+    assert abs(found) == pytest.approx(180.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("freq", [1.4e9, 20.1e9, math.nan])
+def test_phase_error_outside_the_sweep_fails(freq):
+    freqs = log_sweep(1.5e9, 20e9, 405)
+    with pytest.raises(AnalysisError, match="outside the sweep"):
+        ppf.phase_error_at(freqs, [1] * 405, [1j] * 405, freq)
+
+
+def test_phase_error_of_zero_vector_fails():
+    with pytest.raises(AnalysisError, match="zero"):
+        ppf.phase_error_at([1e9, 2e9], [1, 0], [1j, 1j], 1.5e9)
+
+
+def test_phase_error_needs_codes():
+    with pytest.raises(AnalysisError, match="no codes"):
+        ppf.phase_figures([])
+
+
+def coupled_rc(freq):
+    """I and Q of tests/cases/ppf_coupled_rc.sp by nodal analysis, for 0.5 V on IN_P and -0.5 V on IN_N."""
+    conductance, omega, source = 1 / R, 2 * math.pi * freq, 0.5
+    load, coupling = 20e-15, 2e-15
+    o0 = source * (conductance + 1j * omega * coupling) / (conductance + 1j * omega * (C + load + coupling))
+    o2 = -source * conductance / (conductance + 1j * omega * (C + load))
+    o1 = source * 1j * omega * C / (conductance + 1j * omega * (C + load))
+    return o0 - o2, 2 * o1
+
+
+def test_coupled_rc_phase_error_against_hand_calculation(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+
+    # run the deck in its own folder
+    shutil.copy(CASES / "ppf_coupled_rc.sp", tmp_path)
+    print(f"running ngspice -b ppf_coupled_rc.sp in {tmp_path}")
+    result = subprocess.run(["ngspice", "-b", "ppf_coupled_rc.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=300)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    freqs, v_i = read_complex(tmp_path / "ppf_i.txt")
+    _, v_q = read_complex(tmp_path / "ppf_q.txt")
+    (centre, found), = ppf.centre_phase_errors([(freqs, v_i, v_q)])
+
+    # find the peak of the nodal solution on a 0.1 MHz grid and take its phase there
+    grid = [3.3e9 + step * 1e5 for step in range(4000)]
+    peak = max(grid, key=lambda freq: image_rejection(*coupled_rc(freq)))
+    v_i_hand, v_q_hand = coupled_rc(peak)
+    expected = math.degrees(cmath.phase(v_q_hand / v_i_hand)) - 90
+    print(f"centre {centre / 1e9:.4f} GHz against {peak / 1e9:.4f}; phase error {found:.4f} against {expected:.4f} deg")
+    assert centre == pytest.approx(peak, rel=2e-3)
+    assert expected == pytest.approx(-0.336, abs=0.002)
+    assert found == pytest.approx(expected, abs=0.01)

@@ -1,4 +1,5 @@
 # PPF cell bench post-processing
+import cmath
 import math
 import shutil
 import tomllib
@@ -29,21 +30,26 @@ def write_vector(path, values, freqs):
     path.write_text("".join(f" {f:.9e}  {v.real:.9e} {v.imag:.9e} \n" for f, v in zip(freqs, values)))
 
 
-def write_codes(folder, centres=CENTRES, aligned=False):
-    """I and Q of every code with V_Q = j (f / centre) V_I, so the image rejection peaks at the centre."""
-    for code, centre in enumerate(centres):
+def write_codes(folder, centres=CENTRES, aligned=False, errors=None):
+    """I and Q of every code with V_Q = j (f / centre) V_I, so the image rejection peaks at the centre.
+
+    ERRORS, in degrees, turns each code's V_Q by that much at every frequency.
+    """
+    errors = errors or [0.0] * len(centres)
+    for code, (centre, error) in enumerate(zip(centres, errors)):
         freqs = sweep_through(centre) if aligned else FREQS
+        turn = cmath.exp(1j * math.radians(error))
         v_i = [complex(math.cos(0.3 * f / 1e9), -math.sin(0.3 * f / 1e9)) for f in freqs]
         write_vector(folder / f"ppf_cell_i{code}", v_i, freqs)
-        write_vector(folder / f"ppf_cell_q{code}", [1j * (f / centre) * v for f, v in zip(freqs, v_i)], freqs)
+        write_vector(folder / f"ppf_cell_q{code}", [1j * turn * (f / centre) * v for f, v in zip(freqs, v_i)], freqs)
 
 
 def run_post(folder):
     return run_script("ppf_cell_post.py", folder)
 
 
-def post_figures(folder, centres, aligned=False):
-    write_codes(folder, centres, aligned)
+def post_figures(folder, centres, aligned=False, errors=None):
+    write_codes(folder, centres, aligned, errors)
     result = run_post(folder)
     assert result.returncode == 0, result.stderr
     return printed(result.stdout)
@@ -60,7 +66,8 @@ def test_post_prints_every_figure(tmp_path):
     assert found["centre_high_ghz"] == pytest.approx(6.8, rel=5e-3)
     assert found["centre_step_ratio"] == pytest.approx(3.9 / 3.4, rel=5e-3)
     assert found["centre_ratio"] == pytest.approx(6.8 / 3.4, rel=5e-3)
-    assert len(found) == len(CENTRES) + 4
+    assert len(found) == 2 * len(CENTRES) + 5
+    assert found["iq_phase_error_max_deg"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_centre_on_a_sweep_point_is_exact(tmp_path):
@@ -91,6 +98,33 @@ def test_figure_against_its_row(tmp_path, figure, centres, value, past):
     assert found[figure] == pytest.approx(value, abs=2e-4)
     missed = found[figure] > limit if kind == "max" else found[figure] < limit
     assert missed == past
+
+
+# I/Q phase error at each centre
+
+@pytest.mark.parametrize("error, past", [(0.501, True), (0.499, False), (-0.501, True), (-0.499, False)])
+def test_phase_error_against_its_row(tmp_path, error, past):
+    errors = [0.1, -0.2, 0.0, error, 0.3, 0.2, -0.1, 0.0]
+    found = post_figures(tmp_path, CENTRES, errors=errors)
+    kind, limit = own_limit("iq_phase_error_max_deg")
+    print(f"code 3 turned {error} deg: largest {found['iq_phase_error_max_deg']}, {kind} {limit}")
+    assert found["iq_phase_error_code3_deg"] == pytest.approx(error, abs=1e-4)
+    assert found["iq_phase_error_max_deg"] == pytest.approx(abs(error), abs=1e-4)
+    assert (found["iq_phase_error_max_deg"] > limit) == past
+
+
+@pytest.mark.parametrize("errors", [[0.2, -0.45, 0, 0, 0, 0, 0, 0.4], [0.4, 0, 0, 0, 0, 0, -0.45, 0.2]],
+                         ids=["negative first", "negative last"])
+def test_largest_phase_error_in_either_order(tmp_path, errors):
+    found = post_figures(tmp_path, CENTRES, errors=errors)
+    print(f"largest phase error {found['iq_phase_error_max_deg']}")
+    assert found["iq_phase_error_max_deg"] == pytest.approx(0.45, abs=1e-4)
+
+
+def test_phase_error_sense(tmp_path):
+    print("V_Q leading by 91 degrees reads +1")
+    found = post_figures(tmp_path, CENTRES, errors=[1.0] * 8)
+    assert all(found[f"iq_phase_error_code{code}_deg"] == pytest.approx(1.0, abs=1e-4) for code in range(8))
 
 
 # least, greatest and largest step in either order

@@ -103,15 +103,61 @@ def summarise(centres):
             "on_off_ratio": centres[-1] / centres[0]}
 
 
-def read_centres(folder, prefix):
-    """Centre of every code from the I and Q sweeps that a bench wrote as PREFIXi0, PREFIXq0 and so on."""
+def read_sweeps(folder, prefix):
+    """(freqs, V_I, V_Q) of every code from the sweeps that a bench wrote as PREFIXi0, PREFIXq0 and so on."""
     found = []
     for code in CODES:
         freqs, v_i = read_complex(folder / f"{prefix}i{code}")
         freqs_q, v_q = read_complex(folder / f"{prefix}q{code}")
         if freqs != freqs_q:
             raise AnalysisError(f"code {code}: the I and Q sweeps have different frequencies")
-        found.append(find_centre(freqs, v_i, v_q))
+        found.append((freqs, v_i, v_q))
+    return found
+
+
+def read_centres(folder, prefix):
+    """Centre of every code from the I and Q sweeps that a bench wrote as PREFIXi0, PREFIXq0 and so on."""
+    return [find_centre(*sweep) for sweep in read_sweeps(folder, prefix)]
+
+
+def phase_error(v_i, v_q):
+    """Phase by which V_Q leads V_I, less 90 degrees, wrapped to [-180, 180)."""
+    return (iq_ratio(v_i, v_q)[1] - 90 + 180) % 360 - 180
+
+
+def phase_error_at(freqs, v_i, v_q, freq):
+    """I/Q phase error at FREQ, interpolated linearly in log frequency between the sweep points around it."""
+    if not len(freqs) == len(v_i) == len(v_q):
+        raise AnalysisError(f"lengths differ: {len(freqs)} frequencies, {len(v_i)} I values, {len(v_q)} Q values")
+    if not (math.isfinite(freq) and freqs[0] <= freq <= freqs[-1]):
+        raise AnalysisError(f"{freq:g} Hz lies outside the sweep from {freqs[0]:g} to {freqs[-1]:g} Hz")
+    above = next(index for index, point in enumerate(freqs) if point >= freq)
+    if freqs[above] == freq:
+        return phase_error(v_i[above], v_q[above])
+
+    # unwrap the upper point against the lower one before interpolating
+    low = phase_error(v_i[above - 1], v_q[above - 1])
+    high = phase_error(v_i[above], v_q[above])
+    high -= 360 * round((high - low) / 360)
+    weight = math.log(freq / freqs[above - 1]) / math.log(freqs[above] / freqs[above - 1])
+    return low + weight * (high - low)
+
+
+def centre_phase_errors(sweeps):
+    """Centre of every code and the I/Q phase error there, from read_sweeps."""
+    found = []
+    for freqs, v_i, v_q in sweeps:
+        centre = find_centre(freqs, v_i, v_q)
+        found.append((centre, phase_error_at(freqs, v_i, v_q, centre)))
+    return found
+
+
+def phase_figures(errors):
+    """Every code's I/Q phase error at its centre, and the largest in magnitude."""
+    if not errors:
+        raise AnalysisError("no codes to take a phase error from")
+    found = {f"iq_phase_error_code{code}_deg": error for code, error in enumerate(errors)}
+    found["iq_phase_error_max_deg"] = max(abs(error) for error in errors)
     return found
 
 

@@ -14,6 +14,7 @@ OPEN = 1e12
 SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
          "a": 1e-18}
 VALUE = re.compile(r"^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)(meg|[tgkmunpfa])?(?:ohms?)?$")
+SUPPLIES = ("VDD", "VSS", "0")
 
 
 class Access(NamedTuple):
@@ -117,6 +118,82 @@ def net_capacitance(text, nets):
             if any(_on(node, net) for node in fields[1:3]):
                 found[net] += value
     return found
+
+
+class Split(NamedTuple):
+    total: float
+    supply: float
+    coupling: dict
+    other: float
+
+
+def subcircuit(text, cell):
+    """The text of subcircuit CELL in a netlist, from its .subckt line to its first .ends line.
+
+    The name is matched without regard to case. The lines above the subcircuit are kept as blank
+    lines, so that line numbers in messages are the file's own. A cell that is absent, given twice
+    or not closed fails.
+    """
+    lines = text.splitlines()
+    starts = [number for number, line in enumerate(lines)
+              if [field.lower() for field in line.split()[:2]] == [".subckt", cell.lower()]]
+    if not starts:
+        raise AnalysisError(f"no subcircuit {cell} in the netlist")
+    if len(starts) > 1:
+        raise AnalysisError(f"subcircuit {cell} is given {len(starts)} times, on lines "
+                            + ", ".join(str(number + 1) for number in starts))
+
+    # take everything up to the first .ends
+    first = starts[0]
+    for last in range(first + 1, len(lines)):
+        if lines[last].lower().split()[:1] == [".ends"]:
+            return "\n" * first + "\n".join(lines[first:last + 1]) + "\n"
+    raise AnalysisError(f"subcircuit {cell} on line {first + 1} has no .ends")
+
+
+def capacitance_split(text, nets, supplies=SUPPLIES):
+    """Wiring capacitance in fF of each of NETS, split by the net at the far end of each capacitor.
+
+    Returns {net: Split(total, supply, coupling, other)}: supply sums the capacitors to SUPPLIES,
+    coupling is {other net of NETS: fF}, and other holds the rest, including capacitors between
+    two pieces of the net itself. The total is net_capacitance's figure, and the parts add up to it
+    within rounding. A net with no capacitor fails.
+    """
+    totals = {net: 0.0 for net in nets}
+    supply = {net: 0.0 for net in nets}
+    coupling = {net: {other: 0.0 for other in nets if other != net} for net in nets}
+    other = {net: 0.0 for net in nets}
+    counts = {net: 0 for net in nets}
+    for number, line in _statements(text):
+        fields = line.split()
+        if fields[0][0].upper() != "C":
+            continue
+        if len(fields) < 4:
+            raise AnalysisError(f"line {number}: cannot read the capacitor {line.strip()!r}")
+        value = _value(fields[3], number, line, "capacitor") * 1e15
+        ends = fields[1:3]
+        for net in nets:
+            if not any(_on(node, net) for node in ends):
+                continue
+            totals[net] += value
+            counts[net] += 1
+
+            # sort by the far end, which is the second node when both lie on the net
+            far = ends[1] if _on(ends[0], net) else ends[0]
+            named = [name for name in coupling[net] if _on(far, name)]
+            if _on(far, net):
+                other[net] += value
+            elif any(_on(far, name) for name in supplies):
+                supply[net] += value
+            elif named:
+                coupling[net][named[0]] += value
+            else:
+                other[net] += value
+
+    empty = [net for net in nets if not counts[net]]
+    if empty:
+        raise AnalysisError(f"no capacitor on net {', '.join(empty)}")
+    return {net: Split(totals[net], supply[net], coupling[net], other[net]) for net in nets}
 
 
 def _reduced(port, resistors, nodes):
