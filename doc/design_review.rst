@@ -9,7 +9,7 @@ Severity is graded by what the finding does to the block:
 - **medium**: a check, fault or CI run fails or cannot run, so nothing wrong is signed off, but sign-off is blocked;
 - **low**: cost or bookkeeping only.
 
-The build steps are those of the architecture's build order: step 2 is the schematic of the whole signal path with its benches, step 3 the VGA layout, step 4 the PPF layout, step 5 the block laid out whole.
+The build steps are those of the architecture's build order: step 2 is the schematic of the whole signal path with its benches, step 3 the VGA layout, step 4 the PPF layout, step 5 the block stand-in study and the VGA and PPF laid out again within the RF layout budgets, step 6 the quadrant switch, the bias cell and the DAMP, step 7 the block laid out whole, step 8 the stretch benches and step 9 the views.
 
 First round
 -----------
@@ -71,7 +71,7 @@ First round
      - Faults on rows judged on the extracted block could exist only once the block was laid out, and a fault entry with no build kept the unpatched build on the planted copy.
      - medium
      - Until the block is laid out whole, each fault targets the schematic item of its row, and every [[fault]] has a ``build`` that remakes the touched cells.
-     - Partly. dummy_drive_high is a [[fault]] in two named entries with the same patch, ``tests/faults/dummy_drive_high.patch``, and ``build = "make netlist layout CELLS='vga phase_shifter'"``, which remakes only the VGA's layout and the two netlists that hold it. One entry fails ``spec:zout_change/schematic`` and the other the VGA's own extracted row ``spec:vga_zout_change``. Both are caught in every ``signoff run``, the second at one of its nine points only, which ``doc/misses.md`` lists; the figures are in the README's sign-off section. The fault stays pending as ``unbuilt:fault:dummy_drive_high`` until the block is laid out. r1_half widens R1 to R4 from 1 um to 2 um (``tests/faults/r1_half.patch``) in two entries with ``build = "make netlist layout CELLS='ppf phase_shifter'"``. One fails ``spec:ppf_centre_low/schematic`` and the other the PPF's own row ``spec:ppf_centre_low_cell`` on the extracted PPF, which the build lays out again with the halved R1. Both are caught at all nine points (``signoff run`` in CI on commit f14c632: 5.66 to 8.55 GHz and 5.17 to 7.69 GHz under the fault). quadrant_gates_swapped comes in step 5.
+     - Partly. dummy_drive_high is a [[fault]] in two named entries with the same patch, ``tests/faults/dummy_drive_high.patch``, and ``build = "make netlist layout CELLS='vga phase_shifter'"``, which remakes only the VGA's layout and the two netlists that hold it. One entry fails ``spec:zout_change/schematic`` and the other the VGA's own extracted row ``spec:vga_zout_change``. Both are caught in every ``signoff run``, the second at one of its nine points only, which ``doc/misses.md`` lists; the figures are in the README's sign-off section. The fault stays pending as ``unbuilt:fault:dummy_drive_high`` until the block is laid out. r1_half widens R1 to R4 from 1 um to 2 um (``tests/faults/r1_half.patch``) in two entries with ``build = "make netlist layout CELLS='ppf phase_shifter'"``. One fails ``spec:ppf_centre_low/schematic`` and the other the PPF's own row ``spec:ppf_centre_low_cell`` on the extracted PPF, which the build lays out again with the halved R1. Both are caught at all nine points (``signoff run`` in CI on commit f14c632: 5.66 to 8.55 GHz and 5.17 to 7.69 GHz under the fault). quadrant_gates_swapped comes in step 6.
    * - R9
      - Wildcard pending rows hide a schematic regression
      - ``phase_shifter:spec:ROW*`` covers ROW/schematic, so after the schematic met a row a later schematic regression left CI at SIGNOFF OPEN.
@@ -83,7 +83,7 @@ First round
      - Counted at 0.5 s per op plus AC point, the plan's benches came to 156 CPU-minutes, about 93 minutes of sign-off on 2 cores.
      - medium
      - Calibration in 30 runs (R18), compression as one stepped transient per corner, two-tone at two powers, and a budget of 60 minutes on 2 cores and 20 on 8.
-     - CI wall time in every closing note. The ``ppf``, ``supply``, ``constellation`` and ``impedance`` benches run on the schematic, the constellation bench with 30 calibration runs and 64 states per invocation (19.4 s on one core at typical, 25 C, 5 GHz). The ``vga`` bench runs on the extracted VGA, 32 ``ac`` points per invocation at nine points, and its fault entry runs it again on a second extraction. CI on two cores is timed once the block is extracted in step 5.
+     - CI wall time in every closing note. The ``ppf``, ``supply``, ``constellation`` and ``impedance`` benches run on the schematic, the constellation bench with 30 calibration runs and 64 states per invocation (19.4 s on one core at typical, 25 C, 5 GHz). The ``vga`` bench runs on the extracted VGA, 32 ``ac`` points per invocation at nine points, and its fault entry runs it again on a second extraction. CI on two cores is timed once the block is extracted in step 7.
 
 Second round
 ------------
@@ -115,7 +115,7 @@ Second round
      - Bit 8 12 % low and the other units 13.7 % high keep full scale at 15, so both imbalance figures read zero, yet state (8, 7) lands at 48.5 instead of 41.2 degrees.
      - medium
      - ``make characterise`` runs the 64 states on each of the 30 calibrated samples and lists every RMS miss.
-     - None yet. The characterisation report comes with the mismatch bench in build step 6. ``unbuilt:stretch:iq_imbalance`` carries the case.
+     - None yet. The characterisation report comes with the mismatch bench in build step 8. ``unbuilt:stretch:iq_imbalance`` carries the case.
    * - R11
      - DAMP trims rotate the I/Q phase
      - 15 VGA gates load each DAMP output with about 150 fF, so p = wC/G is about 1.2 and a trim turns the branch phase by about 7.6 degrees per dB. At fast, 1 dB of trim gives 7.9 degrees of quadrature error, 2.75 degrees RMS, which magnitude-only calibration cannot see.
@@ -139,7 +139,7 @@ Second round
      - Each ``at`` combination is its own invocation, so 2592 constellation runs, 960 mismatch, 1056 resolution and 1026 fault re-runs come to about 78 CPU-minutes at 10 ms per solve, 39 minutes on 2 cores before DRC, LVS and extraction.
      - medium
      - One ngspice process per invocation stepping its codes with alter, ``ac`` alone (KLU where it agrees with the default solver), a coarse PPF sweep with bounded refinement, and two tones at 4.9 and 5.1 GHz.
-     - Partly. The ``constellation``, ``impedance`` and ``vga`` benches step their codes with ``alter`` and run ``ac`` alone. The constellation bench needs three ngspice processes per invocation, because Python chooses the PPF code and then the trims between them, which on the extracted block adds about 8 s to each of its 27 invocations. On the extracted VGA with its summing load (``make vga-cost``, typical, 25 C, one thread, four runs, each on its own extraction of one layout) one ``op`` takes 11 to 23 s and one ``ac`` point, which solves its own operating point, 12 to 22 s with the default solver, and with KLU 0.8 to 5.0 s and 1.5 to 7.1 s. The spread between extractions is as large as that between runs, so each figure is a range. The ``vga`` bench therefore runs with KLU. Under the dummy_drive_high fault at -40 C, KLU's gmin stepping ran past signoff's 30 minutes for one invocation, so the bench also goes from Newton straight to source stepping and puts 1 Tohm from every node to ground, after which that invocation took about 2 minutes. ``tests/test_vga_extracted.py`` holds the full-scale gain with the bench's options within 1e-4 of the default solver's on the extracted VGA. The project does not set KLU for the other benches yet. CI is timed on two cores once the block is extracted in step 5.
+     - Partly. The ``constellation``, ``impedance`` and ``vga`` benches step their codes with ``alter`` and run ``ac`` alone. The constellation bench needs three ngspice processes per invocation, because Python chooses the PPF code and then the trims between them, which on the extracted block adds about 8 s to each of its 27 invocations. On the extracted VGA with its summing load (``make vga-cost``, typical, 25 C, one thread, four runs, each on its own extraction of one layout) one ``op`` takes 11 to 23 s and one ``ac`` point, which solves its own operating point, 12 to 22 s with the default solver, and with KLU 0.8 to 5.0 s and 1.5 to 7.1 s. The spread between extractions is as large as that between runs, so each figure is a range. The ``vga`` bench therefore runs with KLU. Under the dummy_drive_high fault at -40 C, KLU's gmin stepping ran past signoff's 30 minutes for one invocation, so the bench also goes from Newton straight to source stepping and puts 1 Tohm from every node to ground, after which that invocation took about 2 minutes. ``tests/test_vga_extracted.py`` holds the full-scale gain with the bench's options within 1e-4 of the default solver's on the extracted VGA. The project does not set KLU for the other benches yet. CI is timed on two cores once the block is extracted in step 7.
 
 Third round
 -----------
@@ -181,10 +181,10 @@ The calibration was run with two choice rules on the block's schematic, and the 
      - 30 calibration runs and 64 states, 94 in all, with the PPF run standing in for trim code 4 and the axis states confirming the choice. The bench still uses three ngspice processes. On the schematic a process takes about 1.7 s to start (typical, 25 C, one core, a 2-run and a 12-run table timed against each other), so the two extra starts cost about 3.3 s of an invocation. Keeping one process open through libngspice is left to the block layout, where each start costs about 4 s.
      - ``tests/test_constellation.py``: a model block sees 16, 14 and 64 runs, and a state list without an axis state fails. One invocation takes 19.4 s on one core (typical, 25 C, 5 GHz).
    * - R19
-     - Build step 6 could not close
-     - The two model rows are binding and need the Verilog-A model of step 8.
+     - Build step 7 could not close
+     - The two model rows are binding and need the Verilog-A model of step 9.
      - low
-     - Step 6 covers every binding row but the model rows.
+     - Step 7 covers every binding row but the model rows.
      - The pending list at the block layout's review.
    * - R20
      - A non-finite vector picks an arbitrary setting
@@ -192,3 +192,31 @@ The calibration was run with two choice rules on the block's schematic, and the 
      - low
      - The former calibration already refused such vectors. The new one checks every calibration vector, and a zero or non-finite one is an error that names its run.
      - ``tests/test_constellation.py``: a zero and a non-finite vector in the PPF runs, in the trim runs and at trim code 4 of the choice, a missing trim run, and a NaN from a model block in each stage of the bench, each failing with the run's name.
+
+Fourth round
+------------
+
+The first layouts of the VGA and the PPF were put into the block's schematic netlist in place of their schematics, and the plan's run-cost and layout budgets were read against the result. This round's findings R22 to R24 belong to the quadrant switch, the PPF and the DAMP, and come into this table with their parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 7 25 20
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - R21
+     - The benches did not fit CI at 1 s a run
+     - The point runs of every bench come to 5,708, which at 1 s each is 95 CPU-minutes against 120 on two cores, before the PPF sweeps, the transients, the cells' own rows and the extractions. With the first VGA and PPF layouts extracted, one ``ac`` run of the block takes 4.6 to 6 s, so the benches would need about 6 CPU-hours.
+     - medium
+     - Partly. The benches keep to one ngspice process per invocation where they can, the PPF sweep is bounded, and the architecture's bench table totals 90 CPU-minutes at 0.5 s a run. ``make standin`` times one run of the block with any set of laid-out cells extracted, so each layout issue reports it. The 0.5 s is not met yet and stays open until the cells are laid out again within the RF layout budgets (build steps 5 and 6). CI is timed on two cores at the block layout (build step 7).
+     - ``make standin`` (``doc/standin.md``): one ``ac`` run on one core with KLU, the least of three, took 0.143 to 0.157 s on the schematic, 0.320 s with the PPF extracted and 5.39 s with the VGA extracted, on commit 50ae1e4 from the extractions of the ``signoff run`` of 22:42 UTC on b45b7dd, while other runs shared the machine. ``tests/test_standin.py`` reads the time marks.
+   * - R25
+     - The size budgets did not reach the stand-in's target, and the stand-in left cells out
+     - 400 fingers and 4,000 wiring resistors per VGA is 4.4 times below the first layout, which scales the 4.6 to 6 s to about 1.1 to 1.4 s, not 0.5 s. The PPF, the DAMP, the quadrant switch, the bias cell and the block routes had no size budget.
+     - low
+     - Partly. The architecture gives every cell a finger budget (section "Layout for RF"). ``make standin`` replaces any list of laid-out cells, every laid-out cell of the signal path (``ppf vga summing_load``) when no list is given, checks each extraction's port order against the schematic and refuses a layout changed since its sign-off run. The DAMP, the quadrant switch and the bias cell join the list when they are laid out (build step 6). The one-run target of 0.5 s for the whole block is open.
+     - ``tests/test_standin.py``: a missing extraction, ports in another order, fewer or more ports, a layout changed since the run, a substitution written out in full, and the PPF output against a second simulation of the PPF alone within 1 %. The ``make standin`` tables in ``doc/standin.md`` and in every layout issue's closing note.

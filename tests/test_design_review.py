@@ -8,7 +8,7 @@ from tests.conftest import ROOT
 
 TABLE = ROOT / "doc" / "design_review.rst"
 COLUMNS = ["id", "finding", "failing case", "severity", "fix, or the reason for none", "test or run that covers it"]
-FINDINGS = [f"R{number}" for number in range(1, 21)] + ["S1", "S2", "S3"]
+FINDINGS = [f"R{number}" for number in range(1, 22)] + ["R25", "S1", "S2", "S3"]
 SEVERITIES = {"high", "medium", "low"}
 
 
@@ -29,7 +29,7 @@ def table():
 
 def test_every_table_has_the_columns(table):
     headers = [row for row in table if row and row[0] == "id"]
-    assert len(headers) == 3
+    assert len(headers) == 4
     assert all(header == COLUMNS for header in headers)
 
 

@@ -100,6 +100,17 @@ def read_net(text, net):
     return port, resistors, {node: tuple(names) for node, names in terminals.items()}
 
 
+def _capacitors(text):
+    """(ends, fF) of every C line of a netlist; a line that cannot be read fails."""
+    for number, line in _statements(text):
+        fields = line.split()
+        if fields[0][0].upper() != "C":
+            continue
+        if len(fields) < 4:
+            raise AnalysisError(f"line {number}: cannot read the capacitor {line.strip()!r}")
+        yield fields[1:3], _value(fields[3], number, line, "capacitor") * 1e15
+
+
 def net_capacitance(text, nets):
     """Capacitance in fF of the C lines of an rc netlist on each of NETS, all pieces of a net together.
 
@@ -107,15 +118,9 @@ def net_capacitance(text, nets):
     one net counts once.
     """
     found = {net: 0.0 for net in nets}
-    for number, line in _statements(text):
-        fields = line.split()
-        if fields[0][0].upper() != "C":
-            continue
-        if len(fields) < 4:
-            raise AnalysisError(f"line {number}: cannot read the capacitor {line.strip()!r}")
-        value = _value(fields[3], number, line, "capacitor") * 1e15
+    for ends, value in _capacitors(text):
         for net in nets:
-            if any(_on(node, net) for node in fields[1:3]):
+            if any(_on(node, net) for node in ends):
                 found[net] += value
     return found
 
@@ -164,14 +169,7 @@ def capacitance_split(text, nets, supplies=SUPPLIES):
     coupling = {net: {other: 0.0 for other in nets if other != net} for net in nets}
     other = {net: 0.0 for net in nets}
     counts = {net: 0 for net in nets}
-    for number, line in _statements(text):
-        fields = line.split()
-        if fields[0][0].upper() != "C":
-            continue
-        if len(fields) < 4:
-            raise AnalysisError(f"line {number}: cannot read the capacitor {line.strip()!r}")
-        value = _value(fields[3], number, line, "capacitor") * 1e15
-        ends = fields[1:3]
+    for ends, value in _capacitors(text):
         for net in nets:
             if not any(_on(node, net) for node in ends):
                 continue

@@ -375,9 +375,21 @@ The benches that `signoff run` runs are ngspice decks in `benches/`. Each of the
 | `constellation` | a bench command, `benches/constellation.py`: 30 calibration runs and the 64 short-form states at `freq_ghz` (5 GHz unless set), in three ngspice processes; Python picks the setting with the smallest predicted I/Q error between them with `kinvec/analysis/constellation.py` | rms_phase_error_deg, rms_amplitude_error_db, amplitude_range_db, the balance code and chosen codes, the predicted and confirmed I/Q error, difference and phase, and each ring's RMS errors |
 | `impedance` | the differential output impedance at 5 GHz of 18 VGA codes with the input terminated and no next-stage load; `benches/impedance_post.py` | zout_change_pct and each code's magnitude |
 | `vga` | the extracted VGA on its extracted summing load, driven from 100 ohm at 0.9 V: the gain and the differential output impedance of each of the 16 codes at 5 GHz, with KLU; VBV comes from the bench's own copy of the bias cell's VGA branch, because the bias cell has no layout yet; `benches/vga_post.py` with `kinvec/analysis/vga.py` | gain_step_min and gain_step_max (each step in ideal steps, the ideal step being (\|G(15)\| - \|G(0)\|) / 15), zout_change_pct and each code's gain in dB |
-| `ppf_cell` | the PPF alone, driven as in the block and loaded by both DAMP input networks with their bias, drawn in the deck device for device because damp and bias have no layout yet (trim legs at code 4, the Q DAMP's half-step leg on, 150 fF per DAMP output for the next stage); I and Q differential outputs of every PPF code from 1.5 to 20 GHz (405 log points), with KLU, which gives the default solver's centres to 1e-4 (`tests/test_ppf_cell.py`) and takes 12 s against 110 s per invocation on the extracted PPF; `benches/ppf_cell_post.py` | centre_low_ghz, centre_high_ghz, centre_step_ratio, centre_ratio (code 7 over code 0) and each code's centre |
+| `ppf_cell` | the PPF alone, driven as in the block and loaded by both DAMP input networks with their bias, drawn in the deck device for device because damp and bias have no layout yet (trim legs at code 4, the Q DAMP's half-step leg on, 150 fF per DAMP output for the next stage); I and Q differential outputs of every PPF code from 1.5 to 20 GHz (405 log points), with KLU, which gives the default solver's centres to 1e-4 (`tests/test_ppf_cell.py`) and takes 12 s against 110 s per invocation on the extracted PPF; `benches/ppf_cell_post.py` | centre_low_ghz, centre_high_ghz, centre_step_ratio, centre_ratio (code 7 over code 0), each code's centre, the I/Q phase error at each code's centre and iq_phase_error_max_deg, the largest in magnitude |
+| `wiring_vga`, `wiring_ppf`, `wiring_vga_unit`, `wiring_summing_load` | a bench command, `benches/wiring.py CELL`, once for each laid-out signal cell: it reads the capacitors of the cell's extraction (`$SIGNOFF_NETLIST`) with `capacitance_split` in `kinvec/analysis/wiring.py` and simulates nothing | for each signal net its wiring capacitance (`NET_ff`), its capacitance to VDD and VSS (`NET_supply_ff`), its coupling to each other signal net (`NET_to_OTHER_ff`) and the rest (`NET_other_ff`); each P/N pair's difference over their mean (`P_N_balance_pct`) and the largest (`balance_pct`); the largest net of each group (`out_ff`, `in_ff`, `gate_ff`, `outputs_ff`); for the PPF the largest difference among the four outputs in capacitance to the supplies (`supply_spread_ff`) and in coupling to IN_P and to IN_N (`coupling_in_p_spread_ff`, `coupling_in_n_spread_ff`), and the largest of these (`balance_ff`) |
 
-Five make targets run studies outside CI. The first three use the schematic netlist and the runner `kinvec/spice.py` and write reports that say they are generated, and `make ppf-caps` and `make vga-cost` print their figures:
+The wiring bench knows each cell's signal nets and P/N pairs. Everything else, the control bits, bias nets and unnamed inner nets, is counted under the rest, and so is a capacitor between two pieces of one net. A net's total is the sum of every capacitor with a terminal on a piece of it (NET or NET__*), as `net_capacitance` reads it.
+
+| cell | signal nets | groups |
+|---|---|---|
+| `vga` | IN_P, IN_N, VP, VN, OUT_P, OUT_N | in, gate, out |
+| `ppf` | IN_P, IN_N, I_P, I_N, Q_P, Q_N | inputs, outputs |
+| `vga_unit` | IN_P, IN_N, OUT_P, OUT_N | in, out |
+| `summing_load` | OUT_P, OUT_N | out |
+
+You can run it by hand on any extraction: `python3 benches/wiring.py vga build/signoff/phase_shifter/netlists/vga.spice`. signoff runs a bench only for the rows that read it, so `signoff run` skips `wiring_vga_unit` and `wiring_summing_load`, which have no row yet. `signoff sim signoff/phase_shifter.toml wiring_summing_load` runs one of them on its extraction.
+
+Six make targets run studies outside CI. The first three use the schematic netlist and the runner `kinvec/spice.py` and write reports that say they are generated, `make ppf-caps` and `make vga-cost` print their figures, and `make standin` does both:
 
 | target | runs | report |
 |---|---|---|
@@ -386,6 +398,9 @@ Five make targets run studies outside CI. The first three use the schematic netl
 | `make constellation` | all 1024 states, the impedance of all 256 VGA codes and the VGA unit's output admittance (`benches/unit_admittance.sp`) at the nine corner and temperature points | `doc/constellation_tables.md`, `doc/constellation.png` |
 | `make ppf-caps` | `signoff extract` of the PPF, then the extracted capacitance of every branch node (`benches/ppf_caps.py`) | printed: each node in the four branches and their spread |
 | `make vga-cost` | `signoff extract` of the VGA, its load and the unit, then one `op` and one `ac` point at full scale with each solver, and once without the wiring capacitors (`benches/vga_cost.py`, typical, 25 C) | printed: the times, the gains and the wiring capacitance of the VGA's outputs and inputs |
+| `make standin CELLS="vga ppf"` | the block's schematic netlist with each named cell replaced by its extraction from the last `signoff run` (every laid-out cell of the signal path, `ppf vga summing_load`, without CELLS), beside the schematic, at typical, 25 C and 5 GHz with KLU and one thread (`benches/standin.py`, `benches/standin.sp`) | printed and put into `doc/standin.md`, one section for each cell list: the amplitude at each stage for I only, Q only and both, one calibrated constellation point and the time of one `ac` run |
+
+The stand-in takes each extraction from `build/signoff/phase_shifter/netlists`, checks that its ports stand in the order of the schematic's subcircuit, and refuses a cell whose layout has changed since that sign-off run (the run's `report.json` holds a hash of every layout it read). The amplitudes are differential at 5 GHz for a 1 V open-circuit source of 100 ohm behind 8 pF per side, at PPF code 4, both trims at code 4, both signs positive and each branch that is on at gain 15. The nodes are the block input, the PPF outputs (I_P, I_N and Q_P, Q_N), the DAMP gates (GP, GN in each DAMP), the DAMP outputs, the quadrant switch outputs and the block output. The constellation point runs the constellation bench's own calibration and short form. The time of one `ac` run, which solves its own operating point, is the least of three runs of the same state in one process. The architecture's target for the block with every laid-out cell extracted is 0.5 s. `tests/test_standin.py` holds the PPF output of the block on its schematic within 1 % of a second simulation of the PPF alone on both DAMPs, with 150 fF on each DAMP output in place of the quadrant switch and the VGA (`tests/cases/standin_ppf_alone.sp`, 0.5 % apart at typical, 25 C).
 
 ## Documents
 
@@ -398,6 +413,7 @@ Five make targets run studies outside CI. The first three use the schematic netl
 | `doc/characterise.md` | generated by `make characterise` |
 | `doc/constellation.md` | the constellation and output impedance benches, their figures and the commands that made them |
 | `doc/constellation_tables.md`, `doc/constellation.png` | generated by `make constellation` |
+| `doc/standin.md` | generated by `make standin` |
 | `doc/misses.md` | known weaknesses of the project's own checks |
 
 ## Sign-off status
@@ -427,3 +443,20 @@ The DAMP inputs load I_P and Q_P alike, so they leave V_Q / V_I = j w R C and th
 On the extracted PPF (`signoff run` on commit 514f311) ppf_centre_low_cell reads at most 3.946 GHz (fast, -40 C) and ppf_step_ratio_cell at most 1.137 (typical, -40 C), and both are met at the nine points. ppf_centre_high_cell reads 5.038 GHz at slow, 125 C and misses at the three slow points (5.038 to 5.189 GHz). It carries `out_of_reach` with the records of three layouts in `doc/ppf_attempts/`, the best of which read 5.059 GHz, and stands on the pending list as an item of the locked ppf_centre_high row. The PPF alone reads 5.385 GHz there even on the schematic (`signoff sim signoff/phase_shifter.toml ppf_cell --schematic`), because the block's `ppf` row, which reads 5.573 GHz, looks at the block output, where the Q DAMP's half-step offset lifts the centres by about 3.5 % (`doc/ppf_study.md`). The third record gives the reasons why neither a smaller capacitor nor stronger tuning legs can close the gap without breaking another row. At typical, 25 C the extraction lowers the eight centres by 4.4 % (code 0) to 7.2 % (code 7) against the schematic (3.364 to 6.652 GHz against 3.216 to 6.172 GHz).
 
 The fault r1_half (`tests/faults/r1_half.patch`) draws R1 to R4 2 um wide in place of 1 um, which halves their resistance. One entry must fail the block's ppf_centre_low row on the schematic and the other the PPF's own ppf_centre_low_cell row on the extraction. The build lays the PPF out again with the halved R1 and signoff extracts it. Under the fault the first reads 5.66 to 8.55 GHz at the nine points and the second 5.17 to 7.69 GHz, against at most 4.30 and 3.95 GHz clean (`signoff run` in CI on commit f14c632).
+
+The RF layout budgets of the architecture (section "Layout for RF") stand as own rows on the extracted VGA and PPF. The wiring rows read the `wiring_vga` and `wiring_ppf` benches. These say `no_corners`, because an extraction is the same at every corner, so signoff judges their rows once. The gain and quadrature rows run at every corner and at -40, 25 and 125 C.
+
+| row | figure | limit |
+|---|---|---|
+| vga_area | vga.area_um2 | at most 8,000 um2 |
+| vga_gain_full_scale | vga.gain_code15_db | at least 0.0902 dB, the lowest schematic figure over the nine points (1.5902 dB at typical, 125 C) less 1.5 dB |
+| vga_wiring_out | wiring_vga.out_ff, the larger of OUT_P and OUT_N | at most 40 fF |
+| vga_wiring_in | wiring_vga.in_ff, the larger of IN_P and IN_N | at most 15 fF |
+| vga_wiring_gate | wiring_vga.gate_ff, the larger of VP and VN | at most 25 fF |
+| vga_wiring_balance | wiring_vga.balance_pct, the largest P/N difference over the pair's mean | at most 3 % |
+| ppf_area | ppf.area_um2 | at most 12,000 um2 |
+| ppf_wiring | wiring_ppf.outputs_ff, the largest of I_P, I_N, Q_P and Q_N | at most 25 fF |
+| ppf_wiring_balance | wiring_ppf.balance_ff, the largest difference among the four outputs in capacitance to the supplies and in coupling to IN_P and to IN_N | at most 0.5 fF |
+| ppf_quadrature_cell | ppf_cell.iq_phase_error_max_deg, the largest I/Q phase error in magnitude at any code's centre | at most 0.5 degrees |
+
+The first layouts predate these budgets, and every row but vga_wiring_in misses. Each miss stands on the pending list under its own name with its worst figure and run. Read at the same commit, the VGA carries 134.6 fF on OUT_P, 131.3 on OUT_N, 128.7 on VP and 142.8 on VN, against 6.9 and 7.4 fF on IN_P and IN_N. The PPF's outputs carry 84.2 to 91.8 fF, and their capacitance to the supplies spreads over 7.04 fF. The I/Q phase error at the code centres of the extracted PPF is -3.2 to -4.7 degrees at typical, 25 C. Note that the schematic PPF alone reads -0.31 degrees at code 0 and 0.63 degrees at code 7 there, and 0.588 to 0.802 degrees over the nine points (`signoff sim signoff/phase_shifter.toml ppf_cell --schematic`), so the quadrature budget is missed before any wiring is added.
