@@ -202,8 +202,8 @@ def test_subcircuit_faults():
         capacitance_split(subcircuit(text.replace("C1 OUT_P VSS 2f", "C1 OUT_P VSS 2x"), "cell"), ["OUT_P"])
 
 
-def test_real_summing_load_by_hand(tmp_path):
-    print(f"adding up the capacitors on OUT_P of {REAL} by hand")
+def test_real_summing_load_against_its_listed_capacitors(tmp_path):
+    print(f"adding up the capacitors on OUT_P of {REAL} as listed in this test")
     found = figures("summing_load", REAL.read_text(), tmp_path)
     assert found["out_p_ff"] == pytest.approx(sum(sum(values) for values in REAL_OUT_P.values()), rel=1e-6)
     assert found["out_p_supply_ff"] == pytest.approx(sum(REAL_OUT_P["supply"]), rel=1e-6)

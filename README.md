@@ -387,7 +387,7 @@ The wiring bench knows each cell's signal nets and P/N pairs. Everything else, t
 | `vga_unit` | IN_P, IN_N, OUT_P, OUT_N | in, out |
 | `summing_load` | OUT_P, OUT_N | out |
 
-You can run it by hand on any extraction: `python3 benches/wiring.py vga build/signoff/phase_shifter/netlists/vga.spice`. signoff runs a bench only for the rows that read it, so `signoff run` skips `wiring_vga_unit` and `wiring_summing_load`, which have no row yet. `signoff sim signoff/phase_shifter.toml wiring_summing_load` runs one of them on its extraction.
+You can also run it on any extraction: `python3 benches/wiring.py vga build/signoff/phase_shifter/netlists/vga.spice`. signoff runs a bench only for the rows that read it, so `signoff run` skips `wiring_vga_unit` and `wiring_summing_load`, which have no row yet. `signoff sim signoff/phase_shifter.toml wiring_summing_load` runs one of them on its extraction.
 
 Six make targets run studies outside CI. The first three use the schematic netlist and the runner `kinvec/spice.py` and write reports that say they are generated, `make ppf-caps` and `make vga-cost` print their figures, and `make standin` does both:
 
