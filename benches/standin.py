@@ -243,11 +243,14 @@ def source_run(cells, folder=SIGNOFF_RUN):
     return f"`signoff run` whose report was written at {written:%Y-%m-%d %H:%M} UTC (verdict {verdict})"
 
 
-def commit():
-    result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise StandinError(f"git describe failed: {result.stderr.strip()}")
-    return result.stdout.strip()
+def commit(root=ROOT):
+    """The commit of the sources, marked dirty when a tracked file other than this study's report differs."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                              f":(exclude){DOC.relative_to(ROOT)}"], cwd=root, capture_output=True, text=True)
+    if head.returncode != 0 or changed.returncode != 0:
+        raise StandinError(f"git cannot name the commit: {(head.stderr + changed.stderr).strip()}")
+    return head.stdout.strip() + ("-dirty" if changed.stdout.strip() else "")
 
 
 def section(cells, text, made):

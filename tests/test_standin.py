@@ -2,6 +2,7 @@
 import hashlib
 import json
 import shutil
+import subprocess
 import sys
 
 import pytest
@@ -143,6 +144,32 @@ def test_layout_changed_since_the_run_fails(tmp_path):
         standin.source_run(["summing_load"], tmp_path)
     with pytest.raises(standin.StandinError, match="the sign-off run read no build/gds/vga.gds"):
         standin.source_run(["vga"], tmp_path)
+
+
+def test_commit_ignores_its_own_report(tmp_path):
+    def git(*words):
+        subprocess.run(["git", "-c", "user.name=kinvec", "-c", "user.email=kinvec@localhost", *words],
+                       cwd=tmp_path, check=True, capture_output=True)
+
+    # a repository with a source and the report
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc" / "standin.md").write_text("old\n")
+    (tmp_path / "source.py").write_text("one\n")
+    git("init", "-q")
+    git("add", ".")
+    git("commit", "-qm", "first")
+    clean = standin.commit(tmp_path)
+
+    print("a changed report leaves the commit clean, a changed source does not")
+    (tmp_path / "doc" / "standin.md").write_text("new\n")
+    assert standin.commit(tmp_path) == clean and not clean.endswith("-dirty")
+    (tmp_path / "source.py").write_text("two\n")
+    assert standin.commit(tmp_path) == clean + "-dirty"
+
+
+def test_commit_outside_a_repository_fails(tmp_path):
+    with pytest.raises(standin.StandinError, match="git cannot name the commit"):
+        standin.commit(tmp_path)
 
 
 # log reading

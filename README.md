@@ -459,4 +459,4 @@ The RF layout budgets of the architecture (section "Layout for RF") stand as own
 | ppf_wiring_balance | wiring_ppf.balance_ff, the largest difference among the four outputs in capacitance to the supplies and in coupling to IN_P and to IN_N | at most 0.5 fF |
 | ppf_quadrature_cell | ppf_cell.iq_phase_error_max_deg, the largest I/Q phase error in magnitude at any code's centre | at most 0.5 degrees |
 
-The first layouts predate these budgets, and every row but vga_wiring_in misses. Each miss stands on the pending list under its own name with its worst figure and run. Read at the same commit, the VGA carries 134.6 fF on OUT_P, 131.3 on OUT_N, 128.7 on VP and 142.8 on VN, against 6.9 and 7.4 fF on IN_P and IN_N. The PPF's outputs carry 84.2 to 91.8 fF, and their capacitance to the supplies spreads over 7.04 fF. The I/Q phase error at the code centres of the extracted PPF is -3.2 to -4.7 degrees at typical, 25 C. Note that the schematic PPF alone reads -0.31 degrees at code 0 and 0.63 degrees at code 7 there, and 0.588 to 0.802 degrees over the nine points (`signoff sim signoff/phase_shifter.toml ppf_cell --schematic`), so the quadrature budget is missed before any wiring is added.
+The first layouts predate these budgets, and every row but vga_wiring_in misses (`signoff run` on b191ba2). Each miss stands on the pending list under its own name with its worst figure and run. In that run the VGA's full-scale gain reads -5.41 to -3.35 dB at the nine points, and the VGA carries 134.6 fF on OUT_P, 131.3 on OUT_N, 128.7 on VP and 142.8 on VN, against 6.9 and 7.4 fF on IN_P and IN_N. The PPF's outputs carry 84.2 to 91.8 fF, and their capacitance to the supplies spreads over 7.04 fF. The I/Q phase error at the code centres of the extracted PPF is -3.2 to -4.7 degrees at typical, 25 C. Note that the schematic PPF alone reads -0.31 degrees at code 0 and 0.63 degrees at code 7 there, and 0.588 to 0.802 degrees over the nine points (`signoff sim signoff/phase_shifter.toml ppf_cell --schematic`), so the quadrature budget is missed before any wiring is added.
