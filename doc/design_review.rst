@@ -213,7 +213,7 @@ The first layouts of the VGA and the PPF were put into the block's schematic net
      - The point runs of every bench come to 5,708, which at 1 s each is 95 CPU-minutes against 120 on two cores, before the PPF sweeps, the transients, the cells' own rows and the extractions. With the first VGA and PPF layouts extracted, one ``ac`` run of the block takes 4.6 to 6 s, so the benches would need about 6 CPU-hours.
      - medium
      - Partly. The benches keep to one ngspice process per invocation where they can, the PPF sweep is bounded, and the architecture's bench table totals 90 CPU-minutes at 0.5 s a run. ``make standin`` times one run of the block with any set of laid-out cells extracted, so each layout issue reports it. The 0.5 s is not met yet and stays open until the cells are laid out again within the RF layout budgets (build steps 5 and 6). CI is timed on two cores at the block layout (build step 7).
-     - ``make standin`` (``doc/standin.md``): one ``ac`` run on one core with KLU, the least of three, took 0.143 to 0.157 s on the schematic, 0.320 s with the PPF extracted and 5.39 s with the VGA extracted, on commit 50ae1e4 from the extractions of the ``signoff run`` of 22:42 UTC on b45b7dd, while other runs shared the machine. ``tests/test_standin.py`` reads the time marks.
+     - ``make standin`` (``doc/standin.md``, on commit 11c0293 from the extractions of the ``signoff run`` on b191ba2): one ``ac`` run on one core with KLU, the least of three, takes 0.14 to 0.18 s on the schematic, 0.31 s with the PPF extracted, 4.20 s with the VGA extracted and 4.57 s with the PPF, the VGA and the summing load extracted. Repeated invocations of the same study scatter by about 15 %. ``tests/test_standin.py`` reads the time marks.
    * - R25
      - The size budgets did not reach the stand-in's target, and the stand-in left cells out
      - 400 fingers and 4,000 wiring resistors per VGA is 4.4 times below the first layout, which scales the 4.6 to 6 s to about 1.1 to 1.4 s, not 0.5 s. The PPF, the DAMP, the quadrant switch, the bias cell and the block routes had no size budget.
