@@ -79,8 +79,8 @@ def run_signoff(cell, netlist, folder):
                    "SIGNOFF_HEADER": str(folder / "header.spice")}
     if netlist is not None:
         environment["SIGNOFF_NETLIST"] = str(netlist)
-    print(f"running python3 benches/wiring.py {cell} with SIGNOFF_NETLIST={netlist}")
-    return subprocess.run(["python3", "benches/wiring.py", cell], cwd=ROOT, env=environment,
+    print(f"running {sys.executable} benches/wiring.py {cell} with SIGNOFF_NETLIST={netlist}")
+    return subprocess.run([sys.executable, "benches/wiring.py", cell], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
 
 

@@ -3,7 +3,7 @@ import cmath
 import math
 
 from kinvec.analysis import AnalysisError
-from kinvec.analysis.ppf import nearest
+from kinvec.analysis.ppf import iq_phase_error, nearest, wrap_deg
 
 FULL_SCALE = 15
 CODES = range(16)
@@ -58,10 +58,6 @@ def ring(state):
 
 def in_window(state):
     return ring(state) is not None and ring(state) < WINDOW_DB // RING_DB
-
-
-def wrap_deg(angle):
-    return (angle + 180) % 360 - 180
 
 
 def check_measured(measured):
@@ -252,10 +248,3 @@ def choose(i_vectors, q_vectors, trims_i, trims_q, balance):
         abs(c[2] - TRIM_MIDDLE) + abs(c[3] - TRIM_MIDDLE), c[1] != balance, c[2], c[1], c[3]))
     return {"ppf": code, "trim_i": trim_i, "trim_q": trim_q, "predicted_error": error,
             "predicted_db": difference_db(v_i, v_q), "predicted_phase_deg": iq_phase_error(v_i, v_q)}
-
-
-def iq_phase_error(v_i, v_q):
-    """Phase by which Q-only leads I-only, less 90 degrees."""
-    if v_i == 0 or v_q == 0:
-        raise AnalysisError("an I or Q vector of zero has no phase")
-    return wrap_deg(math.degrees(cmath.phase(v_q / v_i)) - 90)

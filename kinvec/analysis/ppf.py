@@ -1,4 +1,5 @@
 # Polyphase filter centre and code spacing
+import cmath
 import math
 
 from kinvec.analysis import AnalysisError
@@ -120,11 +121,6 @@ def read_centres(folder, prefix):
     return [find_centre(*sweep) for sweep in read_sweeps(folder, prefix)]
 
 
-def phase_error(v_i, v_q):
-    """Phase by which V_Q leads V_I, less 90 degrees, wrapped to [-180, 180)."""
-    return (iq_ratio(v_i, v_q)[1] - 90 + 180) % 360 - 180
-
-
 def phase_error_at(freqs, v_i, v_q, freq):
     """I/Q phase error at FREQ, interpolated linearly in log frequency between the sweep points around it."""
     if not len(freqs) == len(v_i) == len(v_q):
@@ -133,11 +129,11 @@ def phase_error_at(freqs, v_i, v_q, freq):
         raise AnalysisError(f"{freq:g} Hz lies outside the sweep from {freqs[0]:g} to {freqs[-1]:g} Hz")
     above = next(index for index, point in enumerate(freqs) if point >= freq)
     if freqs[above] == freq:
-        return phase_error(v_i[above], v_q[above])
+        return iq_phase_error(v_i[above], v_q[above])
 
     # unwrap the upper point against the lower one before interpolating
-    low = phase_error(v_i[above - 1], v_q[above - 1])
-    high = phase_error(v_i[above], v_q[above])
+    low = iq_phase_error(v_i[above - 1], v_q[above - 1])
+    high = iq_phase_error(v_i[above], v_q[above])
     high -= 360 * round((high - low) / 360)
     weight = math.log(freq / freqs[above - 1]) / math.log(freqs[above] / freqs[above - 1])
     return low + weight * (high - low)
@@ -177,6 +173,17 @@ def iq_ratio(v_i, v_q):
         raise AnalysisError("an I or Q vector of zero has no ratio")
     ratio = v_q / v_i
     return 20 * math.log10(abs(ratio)), math.degrees(math.atan2(ratio.imag, ratio.real))
+
+
+def wrap_deg(angle):
+    return (angle + 180) % 360 - 180
+
+
+def iq_phase_error(v_i, v_q):
+    """Phase by which Q-only leads I-only, less 90 degrees."""
+    if v_i == 0 or v_q == 0:
+        raise AnalysisError("an I or Q vector of zero has no phase")
+    return wrap_deg(math.degrees(cmath.phase(v_q / v_i)) - 90)
 
 
 def nearest(values, target):
