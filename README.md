@@ -30,6 +30,8 @@ make                                  # every netlist (build/netlist) and layout
 make test PYTHON=.venv/bin/python     # schematic and structure checks, pytest, then signoff run
 ```
 
+signoff runs the benches and their scripts as `python3` from PATH, and the wiring bench needs numpy, so put the environment first (`. .venv/bin/activate`) before `make test` or `signoff run`. CI does the same.
+
 `make CELLS="vga_unit"` remakes only the named cells. `make check` runs the multiplicity check on every schematic and the structure check on every built layout that holds MOS devices (`STRUCTURED` in the Makefile), which leaves out the summing load. Note that xschem needs a `.xschem` folder in your home folder, which the Makefile creates. The Makefile also sets `PDK` to the kit for xschem, because the kit's xschemrc reads it, and puts `xschem/` on xschem's library path so that a schematic finds the project's own symbols. A netlist in which xschem reports a missing symbol is an error. CI runs `.ci/run`, which installs what it uses, calls `make test` and prints the pending list.
 
 ## Cells
