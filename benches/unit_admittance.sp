@@ -5,8 +5,8 @@ VGA unit output admittance study
 * across the 149 ohm summing load, so the admittance read is the unit's own.
 VDD vdd 0 {vdd}
 IREF vdd vb 75u
-XMC vb vdd nv 0 sg13_lv_nmos w=4u l=0.13u ng=4 m=1
-XMR nv vb 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 m=1
+XMC vb vdd nv 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMR nv vb 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 
 * unit with its switch inputs, set in the control section
 VB b 0 0

@@ -11,8 +11,8 @@ XMB1 ibias ibias 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=2
 XMB2 pb ibias 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=2
 XMB3 pb pb vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m=2
 XMB4 vbv pb vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m=3
-XMB9 vbv vdd nv 0 sg13_lv_nmos w=4u l=0.13u ng=4 m=1
-XMB5 nv vbv 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 m=1
+XMB9 vbv vdd nv 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMB5 nv vbv 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 VCM cm 0 0.9
 VDP sp cm dc 0 ac 0.5
 VDN cm sn dc 0 ac 0.5

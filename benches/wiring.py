@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from kinvec.analysis import AnalysisError  # noqa: E402
-from kinvec.analysis.wiring import capacitance_split, subcircuit  # noqa: E402
+from kinvec.analysis.wiring import capacitance_split, size, subcircuit  # noqa: E402
 
 USAGE = "usage: python3 benches/wiring.py CELL [NETLIST]"
 
@@ -110,10 +110,11 @@ def main(argv=None):
     try:
         text = subcircuit(path.read_text(errors="replace"), name)
         found = figures(cell, capacitance_split(text, cell.nets))
+        found.update(size(text)._asdict())
     except (AnalysisError, OSError) as error:
         print(f"wiring: {path}: {error}", file=sys.stderr)
         return 1
-    lines = [f"{figure} = {value:.6f}" for figure, value in found.items()]
+    lines = [f"{figure} = {value}" if isinstance(value, int) else f"{figure} = {value:.6f}" for figure, value in found.items()]
 
     # keep a copy in the run folder
     folder = os.environ.get("SIGNOFF_DIR")

@@ -196,7 +196,7 @@ The calibration was run with two choice rules on the block's schematic, and the 
 Fourth round
 ------------
 
-The first layouts of the VGA and the PPF were put into the block's schematic netlist in place of their schematics, and the plan's run-cost and layout budgets were read against the result. This round's findings R22 to R24 belong to the quadrant switch, the PPF and the DAMP, and come into this table with their parts.
+The first layouts of the VGA and the PPF were put into the block's schematic netlist in place of their schematics, and the plan's run-cost and layout budgets were read against the result. This round's findings R22 and R23 belong to the quadrant switch and the PPF, and come into this table with their parts. R24 came in with the second VGA layout, which holds the VGA's share of the DAMP output path.
 
 .. list-table::
    :header-rows: 1
@@ -220,3 +220,9 @@ The first layouts of the VGA and the PPF were put into the block's schematic net
      - low
      - Partly. The architecture gives every cell a finger budget (section "Layout for RF"). ``make standin`` replaces any list of laid-out cells, every laid-out cell of the signal path (``ppf vga summing_load``) when no list is given, checks each extraction's port order against the schematic and refuses a layout changed since its sign-off run. The DAMP, the quadrant switch and the bias cell join the list when they are laid out (build step 6). The one-run target of 0.5 s for the whole block is open.
      - ``tests/test_standin.py``: a missing extraction, ports in another order, fewer or more ports, a layout changed since the run, a substitution written out in full, and the PPF output against a second simulation of the PPF alone within 1 %. The ``make standin`` tables in ``doc/standin.md`` and in every layout issue's closing note.
+   * - R24
+     - Per-cell wiring budgets added up to double the DAMP load
+     - The DAMP output, quadrant switch and VGA budgets allowed 140 fF of wiring per side against about 150 fF of VGA gates, which puts p at 2.3 at 5 GHz, so trims made phase-neutral on the schematic turn the branch about 2 degrees per dB; at 4 GHz 1 dB of trim leaves an I/Q error of 0.037 against the 0.0175 target. The first VGA layout carried 128.7 and 142.8 fF on VP and VN behind its coupling capacitors.
+     - medium
+     - Partly. The architecture gives the DAMP output path one budget of 100 fF per side, of which the VGA's input and gate net take 15 and 25 fF. The second VGA layout takes 7.02 fF on IN_P and IN_N and 23.39 and 23.24 fF on VP and VN, 30.4 fF per side against its 40. The DAMP output, the quadrant switch and the block routes come with their layouts (build step 6), and the trims are sized against the extracted total then; that part is open.
+     - Rows vga_wiring_in and vga_wiring_gate on the extracted VGA (``signoff run`` on LAYOUT_COMMIT). ``make standin CELLS="vga"`` on LAYOUT_COMMIT: the quadrant switch output with the VGA extracted lies STANDIN_QSW dB from the schematic's.

@@ -58,8 +58,10 @@ class Cell:
     def subcell(self, name):
         return Cell(name, layout=self.layout)
 
-    def place(self, child, dx=0, dy=0):
-        self.cell.insert(db.CellInstArray(child.cell.cell_index(), db.Trans(dx, dy)))
+    def place(self, child, dx=0, dy=0, trans=None):
+        """Place CHILD shifted by (DX, DY), or by TRANS, which may also mirror or rotate it."""
+        trans = trans if trans is not None else db.Trans(dx, dy)
+        self.cell.insert(db.CellInstArray(child.cell.cell_index(), trans))
 
     # Ports
     def port(self, name, pin):

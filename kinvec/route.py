@@ -21,8 +21,12 @@ def _span(bottom, top):
     return order[low:high + 1]
 
 
-def via(cell, x, y, bottom, top, columns=1, rows=1):
-    """A via stack centred at (x, y) from metal BOTTOM to metal TOP; returns the top metal's pad."""
+def via(cell, x, y, bottom, top, columns=1, rows=1, upright=False):
+    """A via stack centred at (x, y) from metal BOTTOM to metal TOP; returns the top metal's pad.
+
+    The pads of the metals between are stretched to the minimum area across, or with UPRIGHT
+    along y, where neighbours stand close on either side.
+    """
     metals = _span(bottom, top)
     pitch = VIA + VIA_SPACE
     width = columns * VIA + (columns - 1) * (pitch - VIA)
@@ -33,7 +37,10 @@ def via(cell, x, y, bottom, top, columns=1, rows=1):
         cell.box(metal, pad)
     # Stretch pads that no wire joins to the minimum metal area (M2.d)
     for metal in metals[1:-1]:
-        cell.box(metal, pad.enlarged(max(0, (MIDDLE_PAD - pad.width()) // 2), 0))
+        if upright:
+            cell.box(metal, pad.enlarged(0, max(0, (MIDDLE_PAD - pad.height()) // 2)))
+        else:
+            cell.box(metal, pad.enlarged(max(0, (MIDDLE_PAD - pad.width()) // 2), 0))
     for lower, upper in zip(metals, metals[1:]):
         cut = tech.VIAS[(lower, upper)]
         for column in range(columns):

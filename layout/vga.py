@@ -4,29 +4,59 @@ import klayout.db as db
 from kinvec import Cell, route
 from kinvec.primitives import guard_ring, mos_row
 from kinvec.primitives.guard_ring import tie
-from kinvec.primitives.unit_array import route_buses, tie_off, unit_array
+from kinvec.primitives.unit_array import unit_array
 from kinvec.sizes import from_netlist
 from kinvec.tech import um
 from layout import vga_input, vga_unit
+from layout.vga_unit import GATES, STRIPES, check_stubs, drain_stub, gate_stub, gate_via, unit_nets
 
 BITS = range(4)
 
-# Common-centroid map, top row first: bit 3 on the edges, bit 2 in the corners, bit 1 and the
-# pair of bit 0 and the off unit X on the two diagonals of the middle
-MAP = ["2332", "3103", "3X13", "2332"]
+# Common-centroid map, top row first, in two rows of eight: bit 3 at both ends, bit 2 inside it, and
+# in the middle bit 1 on one diagonal and bit 0 and the off unit X on the other. The two rows face
+# each other across their gate buses, and in each column the lower row's bit bus lies nearer to it
+# than the upper row's, so that the gate stubs of the two rows never meet on different nets.
+MAP = ["33201233", "3321X233"]
 
+# Array rows from the bottom, with the dummy rows: rows 1 and 3 are mirrored, so that the active
+# rows 1 and 2 turn their gates to each other and their outputs away, each to the dummy row beyond.
+FLIPS = (1, 3)
+LOWER, UPPER = 1, 2
+
+# The upper row's units take VN on IN_P and give OUT_N on OUT_P, which is the same circuit, so
+# that VP and VN, and OUT_P and OUT_N, each reach one row near the strip and the other far from it.
+SWAPPED = {UPPER}
+
+# Gate region between the active rows, from the lower row's gate contacts up (um): the lower row's
+# input bus runs through its gate contacts and its other input bus 1.4 beyond, then the static buses
+# 0.6 apart from 2.6 on, then the upper row's two input buses in mirror. The input buses stand
+# 1.1 um clear of each other and 0.9 um clear of the static buses, because the coupling of VP to
+# VN and to the static buses is most of their wiring. Static buses from the lower row up.
+INPUT_STEP = 2.4
+STATIC_START = 3.6
+STATIC_PITCH = 0.6
+STATIC = ["VSS", "B1", "B1_N", "B2", "B2_N", "VBV", "B3", "B3_N", "B0", "B0_N"]
+GATE_REGION = 2 * STATIC_START + (len(STATIC) - 1) * STATIC_PITCH
+
+# Output buses beyond each active row's rail (um): the near one 1.0 past the rail, the far one 3.3,
+# so that the two sides of the output lie 2.3 um apart.
+OUT_NEAR = 1.0
+OUT_FAR = 3.3
+OUT_WIDTH = um(0.5)
+INPUT_WIDTH = um(0.2)
+# The input buses run on Metal5, clear of the Metal2 stubs that cross under them; the static and
+# output buses on Metal3, the spines and joins on Metal4, and the bit lines to the inverters on Metal5
+INPUT_METAL = "Metal5"
+
+RING_MARGIN = um(0.6)
 ROW_GAP = um(2.5)
 VERTICAL_PITCH = um(0.8)
 JOIN_PITCH = um(1.0)
-
-
-def unit_nets(role):
-    nets = {"IN_P": "VP", "IN_N": "VN", "VB": "VBV", "OUT_P": "OUT_P", "OUT_N": "OUT_N"}
-    if role == "X":
-        nets.update(B=None, B_N=None)
-    else:
-        nets.update(B=f"B{role}", B_N=f"B{role}_N")
-    return nets
+# Metal4 runs down the array only on the lines between units, where no unit has Metal4 of its own:
+# VBV on the middle line, the output spines one unit out and the VP and VN joins two units out
+OUT_SPINE_UNITS = 1
+INPUT_JOIN_UNITS = 2
+SPINE_WIDTH = um(0.5)
 
 
 def inverters(cell, sizes):
@@ -82,91 +112,168 @@ def inverters(cell, sizes):
 sizes = from_netlist(netlist)  # noqa: F821 (set by klayout -rd)
 cell = Cell("vga")
 
-# Unit array
+# Unit array: the rows stand apart by the gate region less the reach of the two rows' gate pads
 part = cell.subcell("vga_unit")
 unit = vga_unit.draw(part, sizes)
-array = unit_array(cell, unit, MAP)
+reach = vga_unit.PAD_Y - unit.bbox.bottom
+unit.overlap_y = 2 * reach - um(GATE_REGION)
+array = unit_array(cell, unit, MAP, flips=FLIPS)
+rows = {}
 for each in array.units:
-    if each.role == "X":
-        tie_off(cell, unit, each.shift, ports=("B", "B_N"))
+    rows.setdefault(each.row, []).append(each)
+for row in rows.values():
+    row.sort(key=lambda each: each.column)
 for role, error in array.centroid_errors().items():
     print(f"vga: the centroid of units {role} lies {error:.2f} um from the middle of the array")
-roles = {role: unit_nets(role) for role in "0123X"}
-# Spines outwards from the array, and each bus at a height in the unit near the track it serves.
-# Static bit lines sit between VP and VN and beside the outputs, and stubs are kept short,
-# because the two sides of a differential net side by side over the whole array couple into
-# each other as a capacitance that the 149 ohm load sees twice.
-sides = {"VP": "left", "B3": "left", "VN": "left", "VBV": "left"}
-sides.update({f"B{bit}": "left" for bit in (0, 1, 2)})
-sides.update({f"B{bit}_N": "left" for bit in BITS})
-sides.update({"OUT_P": "right", "OUT_N": "right"})
-buses = {"B3": -3.0, "VN": -1.3, "B2": 0.4, "VP": 2.1, "B1": 3.8, "B0": 5.5, "B0_N": 7.6, "B1_N": 9.5,
-         "VBV": 15.2, "B2_N": 17.6, "B3_N": 20.0, "OUT_N": 24.6, "OUT_P": 27.8}
-buses = {net: um(y) for net, y in buses.items()}
-widths = {"OUT_P": um(0.6), "OUT_N": um(0.6)}
-spine_widths = {"OUT_P": um(2.0), "OUT_N": um(2.0), "VP": um(0.6), "VN": um(0.6), "VBV": um(0.6)}
-spines = route_buses(cell, array, unit, roles, sides, buses, widths, spine_widths, {"OUT_N": um(5.0)})
 
-# Bit inverters, left of the spines and level with the bottom dummy row
+
+def pad_y(row):
+    return rows[row][0].shift.trans(db.Point(0, vga_unit.PAD_Y)).y
+
+
+def rail_edge(row):
+    return rows[row][0].shift.trans(db.Point(0, vga_unit.RAIL[1])).y
+
+
+def outwards(row):
+    """+1 where the row's rail side faces up, -1 where it faces down."""
+    return 1 if rail_edge(row) > pad_y(row) else -1
+
+
+low_pad, high_pad = pad_y(LOWER), pad_y(UPPER)
+if high_pad - low_pad != um(GATE_REGION):
+    raise ValueError(f"the active rows' gate pads lie {high_pad - low_pad} dbu apart, not {um(GATE_REGION)}")
+static_y = {net: low_pad + um(STATIC_START + k * STATIC_PITCH) for k, net in enumerate(STATIC)}
+
+# The bus at each active row's gate pads, the one a step beyond, and its two output buses
+input_y, out_y = {}, {}
+for row in (LOWER, UPPER):
+    gates, stripes = unit_nets("3", row in SWAPPED)
+    step = um(INPUT_STEP) if row == LOWER else -um(INPUT_STEP)
+    input_y[(row, gates[GATES.index("IN_P")])] = pad_y(row)
+    input_y[(row, gates[GATES.index("IN_N")])] = pad_y(row) + step
+    edge, sense = rail_edge(row), outwards(row)
+    out_y[(row, stripes[STRIPES.index("OUT_N")])] = edge + sense * um(OUT_NEAR)
+    out_y[(row, stripes[STRIPES.index("OUT_P")])] = edge + sense * um(OUT_FAR)
+
+# Each active unit's gates and output stripes to their buses
+stubs = []
+for each in array.units:
+    if each.dummy:
+        continue
+    unit.fill(cell, each.shift)
+    gates, stripes = unit_nets(each.role, each.row in SWAPPED)
+    for gate, net in enumerate(gates):
+        bus = input_y.get((each.row, net), static_y.get(net))
+        top = INPUT_METAL if net in ("VP", "VN") else "Metal3"
+        if bus == pad_y(each.row):
+            gate_via(cell, unit, each.shift, gate, top)
+        else:
+            stubs.append((*gate_stub(cell, unit, each.shift, gate, abs(bus - pad_y(each.row)), top), net))
+    for stripe, net in stripes.items():
+        stubs.append((*drain_stub(cell, unit, each.shift, stripe, abs(out_y[(each.row, net)] - rail_edge(each.row))), net))
+check_stubs(stubs, um(0.5))
+
+# One p-tap ring around the array, which every rail reaches; each row ends in a dummy unit's edge finger
+ring = guard_ring(cell, array.bbox.enlarged(RING_MARGIN, RING_MARGIN), "p")
+ring_left, ring_right = ring.pin("tap_left")[1], ring.pin("tap_right")[1]
+for row in rows.values():
+    rail = unit.rail.transformed(row[0].shift)
+    cell.box("Metal1", db.Box(ring_left.left, rail.bottom, ring_right.right, rail.top))
+
+# The buses over the active columns
+active = [each for each in array.units if not each.dummy]
+first = min(each.column for each in active)
+last = max(each.column for each in active)
+columns = {each.column: each for each in rows[LOWER]}
+x_low = columns[first].shift.trans(db.Point(unit.gate_x[0], 0)).x - um(0.3)
+x_high = columns[last].shift.trans(db.Point(unit.gate_x[-1], 0)).x + um(0.3)
+middle = (x_low + x_high) // 2
+
+# Input network above the array, centred on it; VP and VN come straight down from it and join their two buses
+network_cell = cell.subcell("vga_input")
+network = vga_input.draw(network_cell, sizes)
+nx = middle - network.bbox.width() // 2
+ny = ring.bbox.top + um(3.0)
+cell.place(network_cell, nx, ny)
+network = network.moved(nx, ny)
+pitch_x = array.pitch[0]
+jog = (network.bbox.bottom + ring.bbox.top) // 2
+spans = {}
+for sign, net in ((-1, "VP"), (1, "VN")):
+    pin = network.pin(net)[1]
+    x = middle + sign * INPUT_JOIN_UNITS * pitch_x
+    ys = sorted(y for (row, name), y in input_y.items() if name == net)
+    for y in ys:
+        route.via(cell, x, y, "Metal4", INPUT_METAL)
+    route.vwire(cell, "Metal4", x, ys[0], jog, pin.width())
+    route.via(cell, x, jog, "Metal4", "Metal5")
+    route.hwire(cell, "Metal5", x, pin.center().x, jog)
+    route.via(cell, pin.center().x, jog, "Metal4", "Metal5")
+    route.vwire(cell, "Metal4", pin.center().x, jog, pin.bottom + um(0.3), pin.width())
+    spans[net] = x
+bus_low = min(x_low, *spans.values()) - um(0.3)
+bus_high = max(x_high, *spans.values()) + um(0.3)
+for (row, net), y in input_y.items():
+    route.hwire(cell, INPUT_METAL, bus_low, bus_high, y, INPUT_WIDTH)
+
+# Output buses, joined by a spine for each side that runs down past the ring to the port
+spines = {}
+for sign, net in ((-1, "OUT_N"), (1, "OUT_P")):
+    x = middle + sign * OUT_SPINE_UNITS * pitch_x
+    ys = sorted(y for (row, name), y in out_y.items() if name == net)
+    for y in ys:
+        route.hwire(cell, "Metal3", x_low, x_high, y, OUT_WIDTH)
+        route.via(cell, x, y, "Metal3", "Metal4")
+    spines[net] = route.vwire(cell, "Metal4", x, ring.bbox.bottom - um(1.0), ys[-1] + um(0.3), SPINE_WIDTH)
+
+# Bit inverters left of the array, level with its bottom. Each bit bus turns up to Metal5 beside the
+# ring and runs over the inverters to its bit line's Metal4 vertical.
 inverter = cell.subcell("vga_inverters")
 placed, block, verticals = inverters(inverter, sizes)
-left_edge = min(box.left for _, box in spines.values())
-dx = left_edge - um(4.0) - len(BITS) * 3 * JOIN_PITCH - block.right
-dy = array.bbox.bottom + um(12.0) - block.bottom
+turn = ring.bbox.left - um(1.0)
+dx = turn - um(2.0) - block.right
+dy = ring.bbox.bottom - block.bottom
 cell.place(inverter, dx, dy)
-
-# Take each bit line down below the inverters and across to its spine on Metal5
-below = dy + block.bottom - um(1.0)
-for k, net in enumerate(f"B{bit}{suffix}" for bit in BITS for suffix in ("", "_N")):
-    x, low, high = verticals[net]
-    y = below - k * JOIN_PITCH
-    route.vwire(inverter, "Metal4", x, y - dy, high)
-    route.via(cell, x + dx, y, "Metal4", "Metal5")
-    spine = spines[net][1]
-    route.vwire(cell, "Metal4", spine.center().x, y - um(0.3), spine.bottom, spine.width())
-    route.via(cell, spine.center().x, y, "Metal4", "Metal5")
-    route.hwire(cell, "Metal5", x + dx, spine.center().x, y)
+for net, y in static_y.items():
+    if net in verticals:
+        x, low, high = verticals[net]
+        route.vwire(cell, "Metal4", x + dx, min(y, low + dy), max(y, high + dy))
+        route.via(cell, x + dx, y, "Metal4", "Metal5")
+        route.hwire(cell, "Metal5", x + dx, turn, y)
+        route.via(cell, turn, y, "Metal3", "Metal5")
+        route.hwire(cell, "Metal3", turn, x_high, y)
+    elif net == "VSS":
+        x = ring_left.center().x
+        route.via(cell, x, y, "Metal1", "Metal3")
+        route.hwire(cell, "Metal3", x, x_high, y)
+    elif net == "VBV":
+        route.hwire(cell, "Metal3", x_low, x_high, y)
 for bit in BITS:
     x, low, high = verticals[f"GAIN{bit}"]
     route.vwire(inverter, "Metal4", x, low, high)
 
-# Input network in the upper left corner, level with the top dummy row
-network_cell = cell.subcell("vga_input")
-network = vga_input.draw(network_cell, sizes)
-top_row = max(each.bbox.top for each in array.units)
-nx = left_edge - um(6.0) - network.bbox.right
-ny = top_row - um(3.0) - network.bbox.top
-cell.place(network_cell, nx, ny)
-network = network.moved(nx, ny)
-
-# Take VP and VN down below the network and VBV up above it, then across to their spines on Metal5
-joins = [("VP", network.bbox.bottom - um(2.0)), ("VN", network.bbox.bottom - um(3.5)), ("VBV", network.bbox.top + um(1.5))]
-for net, y in joins:
-    pin = network.pin(net)[1]
-    x = pin.center().x
-    route.vwire(cell, "Metal4", x, y, pin.top if y > pin.top else pin.bottom, pin.width())
-    route.via(cell, x, y, "Metal4", "Metal5")
-    spine = spines[net][1]
-    route.vwire(cell, "Metal4", spine.center().x, spine.top - spine.width(), y + um(0.3), spine.width())
-    route.via(cell, spine.center().x, y, "Metal4", "Metal5")
-    route.hwire(cell, "Metal5", x, spine.center().x, y)
+# VBV from the resistors' upper ends straight down the middle, between VP and VN, to its bus
+pin = network.pin("VBV")[1]
+route.via(cell, pin.center().x, static_y["VBV"], "Metal3", "Metal4")
+vbv = route.vwire(cell, "Metal4", pin.center().x, static_y["VBV"], pin.bottom + um(0.3), pin.width())
 
 # Join the p-tap rings of the inverters and of the input network to the array's ring on Metal1
-array_ring = unit.ties["IN_P"][1].transformed(array.units[0].shift)
 nmos_ring = placed[0][0].pin("tap_right")[1].moved(dx, dy)
-cell.box("Metal1", db.Box(nmos_ring.left, nmos_ring.bottom, array_ring.right, nmos_ring.bottom + um(2.0)))
+cell.box("Metal1", db.Box(nmos_ring.left, nmos_ring.bottom, ring_left.right, nmos_ring.bottom + um(2.0)))
+cell.box("Metal1", db.Box(ring_left.left, min(ring.bbox.top, nmos_ring.bottom) - um(2.0), ring_left.right, nmos_ring.bottom + um(2.0)))
 network_ring = network.pin("VSS")[1]
-cell.box("Metal1", db.Box(network_ring.left, network_ring.bottom, network_ring.right, network.bbox.bottom - um(5.0)))
-cell.box("Metal1", db.Box(network_ring.left, network.bbox.bottom - um(7.0), array_ring.right, network.bbox.bottom - um(5.0)))
+cell.box("Metal1", db.Box(middle - um(1.0), ring.bbox.top - um(0.3), middle + um(1.0), network_ring.top))
 
 # Label the ports
 for bit in BITS:
     x, low, high = verticals[f"GAIN{bit}"]
     cell.port(f"GAIN{bit}", ("Metal4", db.Box(x - um(0.15) + dx, low + dy, x + um(0.15) + dx, high + dy)))
-for net in ("OUT_P", "OUT_N", "VBV"):
-    cell.port(net, spines[net])
+for net, spine in spines.items():
+    cell.port(net, spine)
+cell.port("VBV", vbv)
 cell.port("IN_P", network.pin("IN_P"))
 cell.port("IN_N", network.pin("IN_N"))
-cell.port("VSS", ("Metal1", array_ring))
+cell.port("VSS", ring.pin("tap_left"))
 cell.port("VDD", ("Metal1", placed[2][0].pin("tap_left")[1].moved(dx, dy)))
 cell.write(gds)  # noqa: F821

@@ -9,6 +9,8 @@ from kinvec.primitives.unit_array import BUS_SPACE, Unit, parse_map, route_buses
 from kinvec.tech import um
 
 VGA_MAP = ["2332", "3103", "3X13", "2332"]
+# The map of the VGA as now drawn, two rows of eight
+VGA_ROWS = ["33201233", "3321X233"]
 
 
 def fake_unit(width=16.0, height=20.0, band=0.6):
@@ -59,6 +61,59 @@ def test_centroid_errors_against_the_closed_form():
     assert errors["X"] == pytest.approx(expected, abs=1e-3)
     for bit in "123":
         assert errors[bit] == pytest.approx(0, abs=1e-9)
+
+
+def test_two_row_map_centroids_against_the_closed_form():
+    top, unit = fake_unit(width=5.46, height=20.0)
+    unit.overlap, unit.overlap_y = um(0.38), -um(8.0)
+    array = unit_array(top, unit, VGA_ROWS, flips=(1, 3))
+    errors = array.centroid_errors()
+    # pitch 5.08 um by 28 um; bit 0 and X sit half a pitch off the middle each way
+    expected = math.hypot(5.08 / 2, 28.0 / 2)
+    print(f"pitch {array.pitch}, bit 0 {errors['0']:.4f} um, closed form {expected:.4f} um")
+    assert array.pitch == (um(5.08), um(28.0))
+    assert errors["0"] == pytest.approx(expected, abs=1e-3)
+    assert errors["X"] == pytest.approx(expected, abs=1e-3)
+    for bit in "123":
+        assert errors[bit] == pytest.approx(0, abs=1e-9)
+
+
+def test_flipped_rows_keep_their_places_and_mirror():
+    top, unit = fake_unit(width=16.0, height=20.0)
+    plain = unit_array(top, unit, ["AB", "BA"])
+    top2, unit2 = fake_unit(width=16.0, height=20.0)
+    flipped = unit_array(top2, unit2, ["AB", "BA"], flips=(1, 3))
+    for one, other in zip(plain.units, flipped.units):
+        assert one.bbox == other.bbox
+        assert other.shift.is_mirror() == (other.row in (1, 3))
+    # the IN track, 4 um above the bottom of the unit, lies 4 um below the top in a flipped row
+    track = unit2.ports["IN"][1]
+    row_one = next(each for each in flipped.units if each.row == 1)
+    moved = track.transformed(row_one.shift)
+    print(f"row 1 spans {row_one.bbox.bottom}..{row_one.bbox.top}, its IN track {moved.bottom}..{moved.top}")
+    assert row_one.bbox.top - moved.center().y == um(4.0)
+
+
+def test_flip_of_a_row_outside_the_array_fails():
+    top, unit = fake_unit()
+    with pytest.raises(ValueError, match="to flip"):
+        unit_array(top, unit, ["AB", "BA"], flips=(4,))
+
+
+def test_overlap_that_leaves_no_pitch_fails():
+    top, unit = fake_unit(width=16.0, height=20.0)
+    unit.overlap_y = um(20.0)
+    with pytest.raises(ValueError, match="pitch"):
+        unit_array(top, unit, ["AB", "BA"])
+
+
+def test_own_tie_draws_every_dummy_and_no_active_unit():
+    top, unit = fake_unit()
+    tied = []
+    unit.tie = lambda cell, shift, ports: tied.append((shift.disp.x, shift.disp.y, ports))
+    array = unit_array(top, unit, ["AB", "BA"])
+    dummies = [(each.shift.disp.x, each.shift.disp.y, None) for each in array.units if each.dummy]
+    assert len(dummies) == 12 and sorted(tied) == sorted(dummies)
 
 
 def test_diagonal_map_is_centred():

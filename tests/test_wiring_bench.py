@@ -8,7 +8,7 @@ from contextlib import redirect_stderr, redirect_stdout
 import pytest
 
 from kinvec.analysis import AnalysisError
-from kinvec.analysis.wiring import capacitance_split, net_capacitance, subcircuit
+from kinvec.analysis.wiring import capacitance_split, net_capacitance, size, subcircuit
 from tests.conftest import CASES, ROOT, printed
 
 sys.path.insert(0, str(ROOT / "benches"))
@@ -115,6 +115,45 @@ def test_row_limits(row, above, tmp_path):
     found = figures(cell, LIMIT_CASES[row](value), tmp_path)
     assert found[figure] == pytest.approx(value, abs=1e-5)
     assert (found[figure] > limit) == above
+
+
+def made_up_size(fingers, resistors):
+    """A made-up VGA extraction of FINGERS MOS fingers (one NMOS of ng=2 and m=3, one PMOS, the rest one-finger NMOS lines) and RESISTORS wiring resistors."""
+    lines = ["X0 OUT_P vp a VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=3"]
+    lines += [f"X{k} OUT_N vn b{k} VSS sg13_lv_nmos w=4u l=0.13u" for k in range(1, fingers - 6)]
+    lines += [f"R{k} a{k} b{k} 1.5" for k in range(resistors)]
+    lines += ["X9999 VBV vp VSS rhigh l=10u w=0.5u b=0", "X9998 VDD c VDD VDD sg13_lv_pmos w=2u l=0.13u"]
+    return made_up("vga", lines=lines)
+
+
+@pytest.mark.parametrize("above", [True, False], ids=["above", "below"])
+@pytest.mark.parametrize("row, figure", [("vga_size_fingers", "mos_fingers"), ("vga_size_resistors", "wiring_resistors")])
+def test_size_row_limits(row, figure, above, tmp_path):
+    cell, name, limit = judged(row)
+    assert name == figure
+    value = int(limit) + 1 if above else int(limit) - 1
+    counts = {"mos_fingers": 300, "wiring_resistors": 2000} | {figure: value}
+    print(f"{row}: {counts} against max {limit}")
+    found = figures(cell, made_up_size(counts["mos_fingers"], counts["wiring_resistors"]), tmp_path)
+    assert found["mos_fingers"] == counts["mos_fingers"]
+    assert found["wiring_resistors"] == counts["wiring_resistors"]
+    assert (found[figure] > limit) == above
+
+
+def test_size_of_the_real_summing_load():
+    # ten R lines and ten rppd legs, which are the kit's resistors and no MOS
+    assert size(REAL.read_text()) == (0, 10)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("X1 a b c d sg13_lv_nmos w=4u l=0.13u ng=two", "cannot read ng or m"),
+    ("X1 a b c d sg13_lv_nmos w=4u l=0.13u m=0", "cannot read ng or m"),
+    ("X1 w=4u", "cannot read the instance"),
+    ("R1 a b", "cannot read the resistor"),
+])
+def test_size_of_a_garbled_line_fails(line, message):
+    with pytest.raises(AnalysisError, match=f"line 2: {message}"):
+        size("* made up\n" + line + "\n")
 
 
 @pytest.mark.parametrize("larger", ["P", "N"])

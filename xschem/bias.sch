@@ -32,7 +32,7 @@ C {lab_pin.sym} 420 30 0 1 {name=l_M4_0 lab=VBV}
 C {lab_pin.sym} 380 0 0 0 {name=l_M4_1 lab=PB}
 C {lab_pin.sym} 420 -30 0 1 {name=l_M4_2 lab=VDD}
 C {lab_pin.sym} 420 0 0 1 {name=l_M4_3 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M5 l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 170 0 1 {name=l_M5_0 lab=NV}
 C {lab_pin.sym} 380 200 0 0 {name=l_M5_1 lab=VBV}
 C {lab_pin.sym} 420 230 0 1 {name=l_M5_2 lab=VSS}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 620 370 0 1 {name=l_M8_0 lab=NS}
 C {lab_pin.sym} 580 400 0 0 {name=l_M8_1 lab=IBIAS}
 C {lab_pin.sym} 620 430 0 1 {name=l_M8_2 lab=VSS}
 C {lab_pin.sym} 620 400 0 1 {name=l_M8_3 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=M9 l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=M9 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l_M9_0 lab=VBV}
 C {lab_pin.sym} 380 400 0 0 {name=l_M9_1 lab=VDD}
 C {lab_pin.sym} 420 430 0 1 {name=l_M9_2 lab=NV}

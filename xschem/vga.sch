@@ -253,184 +253,4 @@ C {lab_pin.sym} 2020 670 0 1 {name=l_MJ3N_0 lab=B3}
 C {lab_pin.sym} 1980 700 0 0 {name=l_MJ3N_1 lab=B3_N}
 C {lab_pin.sym} 2020 730 0 1 {name=l_MJ3N_2 lab=VSS}
 C {lab_pin.sym} 2020 700 0 1 {name=l_MJ3N_3 lab=VSS}
-T {Units xd1 to xd20 are the dummy ring around the 4 x 4 array, every pin tied to VSS. They are drawn here so that LVS finds them.} -400 1150 0 0 0.3 0.3 {}
-C {vga_unit.sym} 0 1300 0 0 {name=xd1}
-C {lab_pin.sym} -80 1260 0 0 {name=l_xd1_0 lab=VSS}
-C {lab_pin.sym} -80 1280 0 0 {name=l_xd1_1 lab=VSS}
-C {lab_pin.sym} -80 1300 0 0 {name=l_xd1_2 lab=VSS}
-C {lab_pin.sym} -80 1320 0 0 {name=l_xd1_3 lab=VSS}
-C {lab_pin.sym} -80 1340 0 0 {name=l_xd1_4 lab=VSS}
-C {lab_pin.sym} 80 1260 0 1 {name=l_xd1_5 lab=VSS}
-C {lab_pin.sym} 80 1280 0 1 {name=l_xd1_6 lab=VSS}
-C {lab_pin.sym} 80 1300 0 1 {name=l_xd1_7 lab=VSS}
-C {vga_unit.sym} 300 1300 0 0 {name=xd2}
-C {lab_pin.sym} 220 1260 0 0 {name=l_xd2_0 lab=VSS}
-C {lab_pin.sym} 220 1280 0 0 {name=l_xd2_1 lab=VSS}
-C {lab_pin.sym} 220 1300 0 0 {name=l_xd2_2 lab=VSS}
-C {lab_pin.sym} 220 1320 0 0 {name=l_xd2_3 lab=VSS}
-C {lab_pin.sym} 220 1340 0 0 {name=l_xd2_4 lab=VSS}
-C {lab_pin.sym} 380 1260 0 1 {name=l_xd2_5 lab=VSS}
-C {lab_pin.sym} 380 1280 0 1 {name=l_xd2_6 lab=VSS}
-C {lab_pin.sym} 380 1300 0 1 {name=l_xd2_7 lab=VSS}
-C {vga_unit.sym} 600 1300 0 0 {name=xd3}
-C {lab_pin.sym} 520 1260 0 0 {name=l_xd3_0 lab=VSS}
-C {lab_pin.sym} 520 1280 0 0 {name=l_xd3_1 lab=VSS}
-C {lab_pin.sym} 520 1300 0 0 {name=l_xd3_2 lab=VSS}
-C {lab_pin.sym} 520 1320 0 0 {name=l_xd3_3 lab=VSS}
-C {lab_pin.sym} 520 1340 0 0 {name=l_xd3_4 lab=VSS}
-C {lab_pin.sym} 680 1260 0 1 {name=l_xd3_5 lab=VSS}
-C {lab_pin.sym} 680 1280 0 1 {name=l_xd3_6 lab=VSS}
-C {lab_pin.sym} 680 1300 0 1 {name=l_xd3_7 lab=VSS}
-C {vga_unit.sym} 900 1300 0 0 {name=xd4}
-C {lab_pin.sym} 820 1260 0 0 {name=l_xd4_0 lab=VSS}
-C {lab_pin.sym} 820 1280 0 0 {name=l_xd4_1 lab=VSS}
-C {lab_pin.sym} 820 1300 0 0 {name=l_xd4_2 lab=VSS}
-C {lab_pin.sym} 820 1320 0 0 {name=l_xd4_3 lab=VSS}
-C {lab_pin.sym} 820 1340 0 0 {name=l_xd4_4 lab=VSS}
-C {lab_pin.sym} 980 1260 0 1 {name=l_xd4_5 lab=VSS}
-C {lab_pin.sym} 980 1280 0 1 {name=l_xd4_6 lab=VSS}
-C {lab_pin.sym} 980 1300 0 1 {name=l_xd4_7 lab=VSS}
-C {vga_unit.sym} 1200 1300 0 0 {name=xd5}
-C {lab_pin.sym} 1120 1260 0 0 {name=l_xd5_0 lab=VSS}
-C {lab_pin.sym} 1120 1280 0 0 {name=l_xd5_1 lab=VSS}
-C {lab_pin.sym} 1120 1300 0 0 {name=l_xd5_2 lab=VSS}
-C {lab_pin.sym} 1120 1320 0 0 {name=l_xd5_3 lab=VSS}
-C {lab_pin.sym} 1120 1340 0 0 {name=l_xd5_4 lab=VSS}
-C {lab_pin.sym} 1280 1260 0 1 {name=l_xd5_5 lab=VSS}
-C {lab_pin.sym} 1280 1280 0 1 {name=l_xd5_6 lab=VSS}
-C {lab_pin.sym} 1280 1300 0 1 {name=l_xd5_7 lab=VSS}
-C {vga_unit.sym} 0 1600 0 0 {name=xd6}
-C {lab_pin.sym} -80 1560 0 0 {name=l_xd6_0 lab=VSS}
-C {lab_pin.sym} -80 1580 0 0 {name=l_xd6_1 lab=VSS}
-C {lab_pin.sym} -80 1600 0 0 {name=l_xd6_2 lab=VSS}
-C {lab_pin.sym} -80 1620 0 0 {name=l_xd6_3 lab=VSS}
-C {lab_pin.sym} -80 1640 0 0 {name=l_xd6_4 lab=VSS}
-C {lab_pin.sym} 80 1560 0 1 {name=l_xd6_5 lab=VSS}
-C {lab_pin.sym} 80 1580 0 1 {name=l_xd6_6 lab=VSS}
-C {lab_pin.sym} 80 1600 0 1 {name=l_xd6_7 lab=VSS}
-C {vga_unit.sym} 300 1600 0 0 {name=xd7}
-C {lab_pin.sym} 220 1560 0 0 {name=l_xd7_0 lab=VSS}
-C {lab_pin.sym} 220 1580 0 0 {name=l_xd7_1 lab=VSS}
-C {lab_pin.sym} 220 1600 0 0 {name=l_xd7_2 lab=VSS}
-C {lab_pin.sym} 220 1620 0 0 {name=l_xd7_3 lab=VSS}
-C {lab_pin.sym} 220 1640 0 0 {name=l_xd7_4 lab=VSS}
-C {lab_pin.sym} 380 1560 0 1 {name=l_xd7_5 lab=VSS}
-C {lab_pin.sym} 380 1580 0 1 {name=l_xd7_6 lab=VSS}
-C {lab_pin.sym} 380 1600 0 1 {name=l_xd7_7 lab=VSS}
-C {vga_unit.sym} 600 1600 0 0 {name=xd8}
-C {lab_pin.sym} 520 1560 0 0 {name=l_xd8_0 lab=VSS}
-C {lab_pin.sym} 520 1580 0 0 {name=l_xd8_1 lab=VSS}
-C {lab_pin.sym} 520 1600 0 0 {name=l_xd8_2 lab=VSS}
-C {lab_pin.sym} 520 1620 0 0 {name=l_xd8_3 lab=VSS}
-C {lab_pin.sym} 520 1640 0 0 {name=l_xd8_4 lab=VSS}
-C {lab_pin.sym} 680 1560 0 1 {name=l_xd8_5 lab=VSS}
-C {lab_pin.sym} 680 1580 0 1 {name=l_xd8_6 lab=VSS}
-C {lab_pin.sym} 680 1600 0 1 {name=l_xd8_7 lab=VSS}
-C {vga_unit.sym} 900 1600 0 0 {name=xd9}
-C {lab_pin.sym} 820 1560 0 0 {name=l_xd9_0 lab=VSS}
-C {lab_pin.sym} 820 1580 0 0 {name=l_xd9_1 lab=VSS}
-C {lab_pin.sym} 820 1600 0 0 {name=l_xd9_2 lab=VSS}
-C {lab_pin.sym} 820 1620 0 0 {name=l_xd9_3 lab=VSS}
-C {lab_pin.sym} 820 1640 0 0 {name=l_xd9_4 lab=VSS}
-C {lab_pin.sym} 980 1560 0 1 {name=l_xd9_5 lab=VSS}
-C {lab_pin.sym} 980 1580 0 1 {name=l_xd9_6 lab=VSS}
-C {lab_pin.sym} 980 1600 0 1 {name=l_xd9_7 lab=VSS}
-C {vga_unit.sym} 1200 1600 0 0 {name=xd10}
-C {lab_pin.sym} 1120 1560 0 0 {name=l_xd10_0 lab=VSS}
-C {lab_pin.sym} 1120 1580 0 0 {name=l_xd10_1 lab=VSS}
-C {lab_pin.sym} 1120 1600 0 0 {name=l_xd10_2 lab=VSS}
-C {lab_pin.sym} 1120 1620 0 0 {name=l_xd10_3 lab=VSS}
-C {lab_pin.sym} 1120 1640 0 0 {name=l_xd10_4 lab=VSS}
-C {lab_pin.sym} 1280 1560 0 1 {name=l_xd10_5 lab=VSS}
-C {lab_pin.sym} 1280 1580 0 1 {name=l_xd10_6 lab=VSS}
-C {lab_pin.sym} 1280 1600 0 1 {name=l_xd10_7 lab=VSS}
-C {vga_unit.sym} 0 1900 0 0 {name=xd11}
-C {lab_pin.sym} -80 1860 0 0 {name=l_xd11_0 lab=VSS}
-C {lab_pin.sym} -80 1880 0 0 {name=l_xd11_1 lab=VSS}
-C {lab_pin.sym} -80 1900 0 0 {name=l_xd11_2 lab=VSS}
-C {lab_pin.sym} -80 1920 0 0 {name=l_xd11_3 lab=VSS}
-C {lab_pin.sym} -80 1940 0 0 {name=l_xd11_4 lab=VSS}
-C {lab_pin.sym} 80 1860 0 1 {name=l_xd11_5 lab=VSS}
-C {lab_pin.sym} 80 1880 0 1 {name=l_xd11_6 lab=VSS}
-C {lab_pin.sym} 80 1900 0 1 {name=l_xd11_7 lab=VSS}
-C {vga_unit.sym} 300 1900 0 0 {name=xd12}
-C {lab_pin.sym} 220 1860 0 0 {name=l_xd12_0 lab=VSS}
-C {lab_pin.sym} 220 1880 0 0 {name=l_xd12_1 lab=VSS}
-C {lab_pin.sym} 220 1900 0 0 {name=l_xd12_2 lab=VSS}
-C {lab_pin.sym} 220 1920 0 0 {name=l_xd12_3 lab=VSS}
-C {lab_pin.sym} 220 1940 0 0 {name=l_xd12_4 lab=VSS}
-C {lab_pin.sym} 380 1860 0 1 {name=l_xd12_5 lab=VSS}
-C {lab_pin.sym} 380 1880 0 1 {name=l_xd12_6 lab=VSS}
-C {lab_pin.sym} 380 1900 0 1 {name=l_xd12_7 lab=VSS}
-C {vga_unit.sym} 600 1900 0 0 {name=xd13}
-C {lab_pin.sym} 520 1860 0 0 {name=l_xd13_0 lab=VSS}
-C {lab_pin.sym} 520 1880 0 0 {name=l_xd13_1 lab=VSS}
-C {lab_pin.sym} 520 1900 0 0 {name=l_xd13_2 lab=VSS}
-C {lab_pin.sym} 520 1920 0 0 {name=l_xd13_3 lab=VSS}
-C {lab_pin.sym} 520 1940 0 0 {name=l_xd13_4 lab=VSS}
-C {lab_pin.sym} 680 1860 0 1 {name=l_xd13_5 lab=VSS}
-C {lab_pin.sym} 680 1880 0 1 {name=l_xd13_6 lab=VSS}
-C {lab_pin.sym} 680 1900 0 1 {name=l_xd13_7 lab=VSS}
-C {vga_unit.sym} 900 1900 0 0 {name=xd14}
-C {lab_pin.sym} 820 1860 0 0 {name=l_xd14_0 lab=VSS}
-C {lab_pin.sym} 820 1880 0 0 {name=l_xd14_1 lab=VSS}
-C {lab_pin.sym} 820 1900 0 0 {name=l_xd14_2 lab=VSS}
-C {lab_pin.sym} 820 1920 0 0 {name=l_xd14_3 lab=VSS}
-C {lab_pin.sym} 820 1940 0 0 {name=l_xd14_4 lab=VSS}
-C {lab_pin.sym} 980 1860 0 1 {name=l_xd14_5 lab=VSS}
-C {lab_pin.sym} 980 1880 0 1 {name=l_xd14_6 lab=VSS}
-C {lab_pin.sym} 980 1900 0 1 {name=l_xd14_7 lab=VSS}
-C {vga_unit.sym} 1200 1900 0 0 {name=xd15}
-C {lab_pin.sym} 1120 1860 0 0 {name=l_xd15_0 lab=VSS}
-C {lab_pin.sym} 1120 1880 0 0 {name=l_xd15_1 lab=VSS}
-C {lab_pin.sym} 1120 1900 0 0 {name=l_xd15_2 lab=VSS}
-C {lab_pin.sym} 1120 1920 0 0 {name=l_xd15_3 lab=VSS}
-C {lab_pin.sym} 1120 1940 0 0 {name=l_xd15_4 lab=VSS}
-C {lab_pin.sym} 1280 1860 0 1 {name=l_xd15_5 lab=VSS}
-C {lab_pin.sym} 1280 1880 0 1 {name=l_xd15_6 lab=VSS}
-C {lab_pin.sym} 1280 1900 0 1 {name=l_xd15_7 lab=VSS}
-C {vga_unit.sym} 0 2200 0 0 {name=xd16}
-C {lab_pin.sym} -80 2160 0 0 {name=l_xd16_0 lab=VSS}
-C {lab_pin.sym} -80 2180 0 0 {name=l_xd16_1 lab=VSS}
-C {lab_pin.sym} -80 2200 0 0 {name=l_xd16_2 lab=VSS}
-C {lab_pin.sym} -80 2220 0 0 {name=l_xd16_3 lab=VSS}
-C {lab_pin.sym} -80 2240 0 0 {name=l_xd16_4 lab=VSS}
-C {lab_pin.sym} 80 2160 0 1 {name=l_xd16_5 lab=VSS}
-C {lab_pin.sym} 80 2180 0 1 {name=l_xd16_6 lab=VSS}
-C {lab_pin.sym} 80 2200 0 1 {name=l_xd16_7 lab=VSS}
-C {vga_unit.sym} 300 2200 0 0 {name=xd17}
-C {lab_pin.sym} 220 2160 0 0 {name=l_xd17_0 lab=VSS}
-C {lab_pin.sym} 220 2180 0 0 {name=l_xd17_1 lab=VSS}
-C {lab_pin.sym} 220 2200 0 0 {name=l_xd17_2 lab=VSS}
-C {lab_pin.sym} 220 2220 0 0 {name=l_xd17_3 lab=VSS}
-C {lab_pin.sym} 220 2240 0 0 {name=l_xd17_4 lab=VSS}
-C {lab_pin.sym} 380 2160 0 1 {name=l_xd17_5 lab=VSS}
-C {lab_pin.sym} 380 2180 0 1 {name=l_xd17_6 lab=VSS}
-C {lab_pin.sym} 380 2200 0 1 {name=l_xd17_7 lab=VSS}
-C {vga_unit.sym} 600 2200 0 0 {name=xd18}
-C {lab_pin.sym} 520 2160 0 0 {name=l_xd18_0 lab=VSS}
-C {lab_pin.sym} 520 2180 0 0 {name=l_xd18_1 lab=VSS}
-C {lab_pin.sym} 520 2200 0 0 {name=l_xd18_2 lab=VSS}
-C {lab_pin.sym} 520 2220 0 0 {name=l_xd18_3 lab=VSS}
-C {lab_pin.sym} 520 2240 0 0 {name=l_xd18_4 lab=VSS}
-C {lab_pin.sym} 680 2160 0 1 {name=l_xd18_5 lab=VSS}
-C {lab_pin.sym} 680 2180 0 1 {name=l_xd18_6 lab=VSS}
-C {lab_pin.sym} 680 2200 0 1 {name=l_xd18_7 lab=VSS}
-C {vga_unit.sym} 900 2200 0 0 {name=xd19}
-C {lab_pin.sym} 820 2160 0 0 {name=l_xd19_0 lab=VSS}
-C {lab_pin.sym} 820 2180 0 0 {name=l_xd19_1 lab=VSS}
-C {lab_pin.sym} 820 2200 0 0 {name=l_xd19_2 lab=VSS}
-C {lab_pin.sym} 820 2220 0 0 {name=l_xd19_3 lab=VSS}
-C {lab_pin.sym} 820 2240 0 0 {name=l_xd19_4 lab=VSS}
-C {lab_pin.sym} 980 2160 0 1 {name=l_xd19_5 lab=VSS}
-C {lab_pin.sym} 980 2180 0 1 {name=l_xd19_6 lab=VSS}
-C {lab_pin.sym} 980 2200 0 1 {name=l_xd19_7 lab=VSS}
-C {vga_unit.sym} 1200 2200 0 0 {name=xd20}
-C {lab_pin.sym} 1120 2160 0 0 {name=l_xd20_0 lab=VSS}
-C {lab_pin.sym} 1120 2180 0 0 {name=l_xd20_1 lab=VSS}
-C {lab_pin.sym} 1120 2200 0 0 {name=l_xd20_2 lab=VSS}
-C {lab_pin.sym} 1120 2220 0 0 {name=l_xd20_3 lab=VSS}
-C {lab_pin.sym} 1120 2240 0 0 {name=l_xd20_4 lab=VSS}
-C {lab_pin.sym} 1280 2160 0 1 {name=l_xd20_5 lab=VSS}
-C {lab_pin.sym} 1280 2180 0 1 {name=l_xd20_6 lab=VSS}
-C {lab_pin.sym} 1280 2200 0 1 {name=l_xd20_7 lab=VSS}
+T {The layout's dummy units around the 2 x 8 array have every terminal on VSS, so LVS drops them and they are not drawn here.} -400 1150 0 0 0.3 0.3 {}

@@ -156,6 +156,43 @@ def subcircuit(text, cell):
     raise AnalysisError(f"subcircuit {cell} on line {first + 1} has no .ends")
 
 
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+
+class Size(NamedTuple):
+    mos_fingers: int
+    wiring_resistors: int
+
+
+def size(text):
+    """The MOS fingers and wiring resistors of an extracted netlist, as Size.
+
+    A MOS instance counts ng times m fingers (1 and 1 where not given), and every R element is a
+    wiring resistor; the kit's resistors are X instances and do not count. An instance whose
+    model or ng or m cannot be read fails.
+    """
+    fingers = resistors = 0
+    for number, line in _statements(text):
+        fields = line.split()
+        kind = fields[0][0].upper()
+        if kind == "R":
+            if len(fields) < 4:
+                raise AnalysisError(f"line {number}: cannot read the resistor {line.strip()!r}")
+            resistors += 1
+        elif kind == "X":
+            plain = [field for field in fields[1:] if "=" not in field]
+            if len(plain) < 2:
+                raise AnalysisError(f"line {number}: cannot read the instance {line.strip()!r}")
+            if plain[-1].lower() not in MOS_MODELS:
+                continue
+            params = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
+            counts = [params.get(name, "1") for name in ("ng", "m")]
+            if not all(re.fullmatch(r"[1-9][0-9]*", count) for count in counts):
+                raise AnalysisError(f"line {number}: cannot read ng or m of {line.strip()!r}")
+            fingers += int(counts[0]) * int(counts[1])
+    return Size(fingers, resistors)
+
+
 def capacitance_split(text, nets, supplies=SUPPLIES):
     """Wiring capacitance in fF of each of NETS, split by the net at the far end of each capacitor.
 

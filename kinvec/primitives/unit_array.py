@@ -20,8 +20,10 @@ class Unit:
     """A drawn unit cell: its ports as (layer, box) tracks, the tap side each port ties to, and its overlap.
 
     OVERLAP is how far neighbouring units may overlap, so that they share the ring side they have
-    in common. STUBS gives, for every port, the x (in the unit's coordinates) of the Metal4 stub
-    that takes the port up to its bus; it must be clear of the unit's own Metal4.
+    in common, and OVERLAP_Y the same between rows where it differs (below zero, rows stand apart).
+    STUBS gives, for every port, the x (in the unit's coordinates) of the Metal4 stub that takes
+    the port up to its bus; it must be clear of the unit's own Metal4. TIE, where given, draws a
+    dummy's ties in place of the port-to-tap-side wires: tie(cell, shift, ports).
     """
 
     cell: object
@@ -30,6 +32,8 @@ class Unit:
     ties: dict
     overlap: int = 0
     stubs: dict = field(default_factory=dict)
+    overlap_y: int = None
+    tie: object = None
 
 
 @dataclass
@@ -80,24 +84,33 @@ def parse_map(pattern):
     return {(len(rows) - 1 - r, c): role for r, line in enumerate(rows) for c, role in enumerate(line)}
 
 
-def unit_array(cell, unit, pattern, ring=1):
+def unit_array(cell, unit, pattern, ring=1, flips=()):
     """Place UNIT on a grid by PATTERN with RING rows of dummy units around it, each dummy tied off.
 
-    Units abut with OVERLAP so that neighbours share a ring side. Returns an Array; its units list
-    holds every placement, row and column counted from the lower left dummy.
+    Units abut with OVERLAP so that neighbours share a ring side. The rows in FLIPS (counted from
+    the bottom dummy row) are mirrored top to bottom in their places, so that two rows can face
+    each other. Returns an Array; its units list holds every placement, row and column counted
+    from the lower left dummy.
     """
     roles = parse_map(pattern)
     height = max(row for row, _ in roles) + 1
     width = max(column for _, column in roles) + 1
     pitch_x = unit.bbox.width() - unit.overlap
-    pitch_y = unit.bbox.height() - unit.overlap
+    pitch_y = unit.bbox.height() - (unit.overlap if unit.overlap_y is None else unit.overlap_y)
+    if pitch_x <= 0 or pitch_y <= 0:
+        raise ValueError(f"the unit's overlap leaves a pitch of {pitch_x} x {pitch_y} dbu")
+    unknown = set(flips) - set(range(height + 2 * ring))
+    if unknown:
+        raise ValueError(f"rows {sorted(unknown)} to flip are not in the array")
 
     placed = []
     for row in range(height + 2 * ring):
         for column in range(width + 2 * ring):
             role = roles.get((row - ring, column - ring), DUMMY)
             shift = db.Trans(column * pitch_x - unit.bbox.left, row * pitch_y - unit.bbox.bottom)
-            cell.place(unit.cell, shift.disp.x, shift.disp.y)
+            if row in flips:
+                shift = db.Trans(db.Trans.M0, column * pitch_x - unit.bbox.left, row * pitch_y + unit.bbox.top)
+            cell.place(unit.cell, trans=shift)
             placed.append(Placed(row, column, role, shift, unit.bbox.transformed(shift)))
             if role == DUMMY:
                 tie_off(cell, unit, shift)
@@ -110,6 +123,9 @@ def unit_array(cell, unit, pattern, ring=1):
 
 def tie_off(cell, unit, shift, ports=None):
     """Join every port of a dummy unit, or only PORTS, to the tap side that the unit names for it."""
+    if unit.tie is not None:
+        unit.tie(cell, shift, ports)
+        return
     for port, (layer, track) in unit.ports.items():
         if ports is not None and port not in ports:
             continue

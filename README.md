@@ -127,7 +127,9 @@ The extracted wiring capacitance is given below in fF, from the same extraction.
 
 ### vga_unit
 
-One pseudo-differential unit of the 4-bit VGA. The main tree is the RF input pair XM1 and XM2 under the switch pair XM3 and XM4. The dummy tree is the input pair XM5 and XM6, biased without RF, under the switch pair XM7 and XM8. Both trees drain into OUT_P and OUT_N, so each unit always has one switch pair on, and its own output admittance and DC current do not depend on the bit (3.34 uS and 2.72 fF differential at 5 GHz at the typical corner and 25 C in both states, `make constellation`). Each pair is a common-centroid diffpair in its own ring, and the four rings share their sides.
+One pseudo-differential unit of the 4-bit VGA. The main tree is the RF input pair XM1 and XM2 under the switch pair XM3 and XM4. The dummy tree is the input pair XM5 and XM6, biased without RF, under the switch pair XM7 and XM8. Both trees drain into OUT_P and OUT_N, so each unit always has one switch pair on, and its own output admittance and DC current do not depend on the bit (3.34 uS and 2.72 fF differential at 5 GHz at the typical corner and 25 C in both states, `make constellation`, on the earlier four-finger devices). Each device is one finger of 4 um by 0.13 um.
+
+The layout (`layout/vga_unit.py`) draws the eight fingers on one active area, drawn by the generator rather than by the kit's PCell so that only the VSS and output stripes carry contacts and Metal1. From the left the gates are VB, B_N, B, IN_P, IN_N, B, B_N, VB, over the stripes VSS, DUMMY_P, OUT_N, MAIN_P, VSS, MAIN_N, OUT_P, DUMMY_N, VSS. Each output stripe is shared by the two switches that drive it, and the switch and input of each tree share the node between them, so no stripe but VSS and the outputs is wired. The stripes beside the input fingers are 0.70 um wide against 0.38 um for a contacted stripe, because the extraction couples neighbouring fingers' poly across a stripe, and that coupling was most of an input's wiring. The gate contacts stand in one row below the strip, and a VSS rail on Metal1 runs above it, across the unit's whole width, so that neighbouring units' rails and end stripes overlap. The cell on its own adds a dummy finger at each end and one p-tap ring, with each gate net and output on a Metal3 track. The array ties a dummy unit's gates to VSS with a Metal1 bar over its gate contacts and its output stripes up to the rail, and leaves its inner nodes open, as in the schematic's dummy units.
 
 | pin | direction | function |
 |---|---|---|
@@ -204,50 +206,55 @@ Four 16 um PMOS pass devices. SIGN low turns on the straight pair, SIGN high the
 
 Sixteen `vga_unit` instances, each repeated and never given `m=`. Bit k drives 2^k units (x1, x2 and x3, x4 to x7, x8 to x15), and x16 is held off with both switch pairs low. The inputs are AC-coupled through 20 um cap_cmim and biased from VBV through rhigh. Each GAIN bit goes through two own inverters to B and B_N.
 
-The layout places the sixteen units in a 4 x 4 common-centroid map inside a ring of twenty dummy units, which the schematic holds as xd1 to xd20 with every pin on VSS. The map, top row first, with X for the off unit:
+The unit's eight devices are single fingers of 4 um by 0.13 um (`ng=1`), drawn so since the RF layout budgets; they were four fingers of 1 um before. The bias cell's replica of the unit, XM5 and XM9, changed with them, and so did the copies of that branch in the `vga` bench and in `benches/unit_admittance.sp`. With one finger the kit's model takes each device's source and drain as an unshared stripe, while the layout shares every stripe between two fingers, so the schematic now carries more junction capacitance on the outputs than the drawn VGA. On the `vga` bench the schematic's full-scale gain fell from 2.55 to 2.00 dB at typical, 25 C, and its lowest point over the nine from 1.59 dB (typical, 125 C) to 0.98 dB (slow, 125 C) (`signoff sim signoff/phase_shifter.toml vga --schematic` before and after the change). In the block, the schematic's full-scale output with both branches on fell from 0.246 to 0.194 V (`make standin`, typical, 25 C). Every row of the block's schematic still passes (`signoff run`, items `/schematic`).
+
+The layout (`layout/vga.py`) places the sixteen units in a 2 x 8 common-centroid map inside a ring of twenty-four dummy units, all of them instances of one unit cell. The map, top row first, with X for the off unit:
 
 ```
-2 3 3 2
-3 1 0 3
-3 X 1 3
-2 3 3 2
+3 3 2 0 1 2 3 3
+3 3 2 1 X 2 3 3
 ```
 
-Bit 3 takes the eight edge places, bit 2 the corners, bit 1 one diagonal of the middle and bit 0 with X the other. The unit pitch is 15.72 um across and 33.22 um up, and the generator prints each bit's centroid error:
+Bit 3 takes both ends of both rows, bit 2 the places inside them, bit 1 one diagonal of the middle and bit 0 with X the other. The unit pitch is 5.08 um across and 17.595 um up. Bits 1 to 3 are centred; a single unit cannot sit on the middle of an even grid, so bit 0 lies half a pitch off it each way, 9.16 um, and X the same distance on the other side (the generator prints each centroid error).
 
-| bit | units | centroid error |
+The two active rows face each other with their gates, and each turns its outputs to the dummy row beyond it. Between them run the gate buses: each row's input bus through its own gate contacts on Metal5 and its other input bus 2.4 um further on, then the static buses on Metal3 (VSS for X, B1, B1_N, B2, B2_N, VBV, B3, B3_N, B0, B0_N from the lower row up). Each gate reaches its bus on a Metal2 stub, and in every column the lower row's bus lies nearer to it than the upper row's, so that the two rows' stubs never meet on different nets (the generator refuses a layout where they do). The upper row's units take VN on IN_P and give OUT_N from the stripe that is OUT_P elsewhere, which is the same circuit, so VP and VN, and OUT_P and OUT_N, each have one bus at the gate contacts and one further out. The output buses run 1.0 and 3.3 um beyond each active row's rail, and the two rows' output buses meet on Metal4 spines one unit either side of the middle, which run down past the ring to the ports. VP and VN come down from the input network on Metal4 two units either side of the middle, and VBV on the middle line, on the lines between units where no unit has Metal4 of its own. The static buses turn up to Metal5 beside the ring and run over the bit inverters, which stand left of the array, to their bit lines. The dummy units carry only their two edge fingers, the array draws the six inner fingers into the active units, and a dummy's diffusion is contacted throughout and tied to VSS, so that LVS drops its fingers as shorted and the schematic holds no dummy units. One p-tap ring encloses the array. The VGA measures 72.0 um by 86.3 um, 6,213 um2.
+
+The extracted figures below are from `signoff run` on this commit; the run's `report.json` holds them.
+
+| figure | extracted | budget (section "Layout for RF") |
 |---|---|---|
-| 0 | 1 | 18.38 um |
-| 1 | 2 | 0 |
-| 2 | 4 | 0 |
-| 3 | 8 | 0 |
+| area | 6,213 um2 | 8,000 um2 |
+| MOS fingers | 200 | 400 |
+| wiring resistors | 1,528 | 4,000 |
+| wiring on OUT_P, OUT_N | 23.44, 23.56 fF | 40 fF |
+| wiring on VP, VN | 23.39, 23.24 fF | 25 fF |
+| wiring on IN_P, IN_N | 7.02, 7.02 fF | 15 fF |
+| largest P/N difference | 0.68 % (VP, VN) | 3 % |
 
-A single unit cannot sit on the middle of an even grid, so bit 0 is 18.38 um off it (half a pitch each way), and the off unit X the same distance on the other side.
+The `wiring_vga` bench splits each net by its far end. VP carries 11.30 fF to the supplies, 3.87 fF to VN, 1.43 fF to IN_P across C1's edge, 1.10 fF to the outputs and the rest to the bit lines and VBV; OUT_P carries 13.52 fF to the supplies, 4.53 fF to OUT_N and 4.34 fF to other nets. In the layout study for this change (`signoff extract` of intermediate layouts, which were not kept), widening the stripes beside the input fingers from 0.38 to 0.70 um cut VP's coupling to the bit lines from 6.0 to 3.1 fF, while a 1.2 um middle stripe changed nothing. Moving the input buses onto Metal5, 2.4 um apart in place of 1.4, and narrowing them to 0.2 um took a further 1.0 fF off VP. A sparser contact row in the array's ring (2 um) cut 90 resistors but doubled the Newton iterations of the block's operating point, and contacting a dummy's whole diffusion, in place of leaving it open between its edge fingers, brought them back from 43 to 30 a run.
 
-Each port of an active unit goes up a short Metal4 stub to a Metal5 bus that crosses its array row at the height of the track it serves. The static bit buses lie between VP and VN and next to the outputs, and the output tracks inside each unit are 2 um apart, because a capacitance between the two sides of a differential net loads each side twice over, and over sixteen units it would be the largest load on the outputs. The spines of VP, VN, VBV and the bit lines run on the left of the array, with B3 between VP and VN, and those of OUT_P and OUT_N on the right, 5 um apart. The bit inverters stand in the lower left in two p-tap rings (NMOS) and two n-tap rings (PMOS), each row of four ending in dummies, and the input network in the upper left. The VGA measures 36626 um2.
-
-On the extracted VGA with its summing load at 5 GHz (the `vga` bench of `signoff run`, nine corner and temperature points), every gain step lies between 0.953 and 1.046 ideal steps and the output impedance changes by at most 0.88 % over the 16 codes. The extracted gain is 6.0 to 6.7 dB below the schematic's at every code from 1 to 15 (typical, 25 C, table below, the schematic from `signoff sim signoff/phase_shifter.toml vga --schematic`). Wiring capacitance takes nearly all of it. `make vga-cost` finds 135 and 131 fF of wiring on OUT_P and OUT_N, 5.7 fF of it inside each of the sixteen units, and 128 and 143 fF on VP and VN behind the 20 um coupling capacitors. With every wiring capacitor taken out of the extracted netlist the full-scale gain is 1.235 instead of 0.623 (typical, 25 C). The block's benches will see this loss once the block is extracted, and the coupling capacitors, the unit's drain wiring and the load are where it can be won back.
+On the extracted VGA with its summing load at 5 GHz (the `vga` bench, nine corner and temperature points), every gain step lies between 0.958 and 1.039 ideal steps, the output impedance changes by at most 0.74 % over the 16 codes, and the full-scale gain reads 0.655 to 2.287 dB. At typical, 25 C the extracted gain lies 0.25 to 0.37 dB below the schematic's at every code from 1 to 15 (6.0 to 6.7 dB below it with the first layout):
 
 | code | schematic (dB) | extracted (dB) | difference (dB) |
 |---|---|---|---|
-| 0 | -97.20 | -53.15 | +44.06 |
-| 1 | -20.82 | -26.86 | -6.04 |
-| 2 | -14.81 | -21.07 | -6.26 |
-| 3 | -11.30 | -17.65 | -6.35 |
-| 4 | -8.81 | -15.21 | -6.41 |
-| 5 | -6.88 | -13.33 | -6.45 |
-| 6 | -5.31 | -11.78 | -6.47 |
-| 7 | -3.98 | -10.48 | -6.50 |
-| 8 | -2.83 | -9.36 | -6.53 |
-| 9 | -1.82 | -8.37 | -6.55 |
-| 10 | -0.91 | -7.48 | -6.57 |
-| 11 | -0.10 | -6.69 | -6.59 |
-| 12 | 0.65 | -5.96 | -6.61 |
-| 13 | 1.33 | -5.30 | -6.63 |
-| 14 | 1.96 | -4.68 | -6.65 |
-| 15 | 2.55 | -4.12 | -6.67 |
+| 0 | -91.70 | -57.44 | +34.26 |
+| 1 | -21.30 | -21.55 | -0.25 |
+| 2 | -15.29 | -15.59 | -0.29 |
+| 3 | -11.79 | -12.10 | -0.31 |
+| 4 | -9.30 | -9.62 | -0.31 |
+| 5 | -7.38 | -7.71 | -0.32 |
+| 6 | -5.81 | -6.14 | -0.33 |
+| 7 | -4.49 | -4.83 | -0.34 |
+| 8 | -3.35 | -3.65 | -0.31 |
+| 9 | -2.34 | -2.66 | -0.32 |
+| 10 | -1.44 | -1.77 | -0.33 |
+| 11 | -0.63 | -0.97 | -0.34 |
+| 12 | 0.11 | -0.23 | -0.34 |
+| 13 | 0.79 | 0.44 | -0.35 |
+| 14 | 1.42 | 1.06 | -0.36 |
+| 15 | 2.00 | 1.63 | -0.37 |
 
-At code 0 the extracted VGA passes -53 dB from input to output through wiring coupling, against -97 dB on the schematic.
+At code 0 the extracted VGA passes -57 dB from input to output through wiring coupling, against -92 dB on the schematic. The schematic column is `signoff sim signoff/phase_shifter.toml vga --schematic` on this commit, the extracted one the `vga` bench of its `signoff run`.
 
 The input network is drawn by `draw(cell, sizes)` in `layout/vga_input.py`, for the VGA's generator to place. C1, R1, R2 and C2 stand side by side in that order, the C2/R2 side mirroring the C1/R1 side. Each top plate reaches its rhigh end through a TopMetal1 tab, a TopVia1 beside the plate and Metal5 over the ring, and R1 and R2 sit in a ptap ring between two dummy legs whose ends are tied to the ring. The returned group has its lower left corner at the origin and these pins:
 
@@ -378,7 +385,7 @@ The benches that `signoff run` runs are ngspice decks in `benches/`. Each of the
 | `impedance` | the differential output impedance at 5 GHz of 18 VGA codes with the input terminated and no next-stage load; `benches/impedance_post.py` | zout_change_pct and each code's magnitude |
 | `vga` | the extracted VGA on its extracted summing load, driven from 100 ohm at 0.9 V: the gain and the differential output impedance of each of the 16 codes at 5 GHz, with KLU; VBV comes from the bench's own copy of the bias cell's VGA branch, because the bias cell has no layout yet; `benches/vga_post.py` with `kinvec/analysis/vga.py` | gain_step_min and gain_step_max (each step in ideal steps, the ideal step being (\|G(15)\| - \|G(0)\|) / 15), zout_change_pct and each code's gain in dB |
 | `ppf_cell` | the PPF alone, driven as in the block and loaded by both DAMP input networks with their bias, drawn in the deck device for device because damp and bias have no layout yet (trim legs at code 4, the Q DAMP's half-step leg on, 150 fF per DAMP output for the next stage); I and Q differential outputs of every PPF code from 1.5 to 20 GHz (405 log points), with KLU, which gives the default solver's centres to 1e-4 (`tests/test_ppf_cell.py`) and takes 12 s against 110 s per invocation on the extracted PPF; `benches/ppf_cell_post.py` | centre_low_ghz, centre_high_ghz, centre_step_ratio, centre_ratio (code 7 over code 0), each code's centre, the I/Q phase error at each code's centre and iq_phase_error_max_deg, the largest in magnitude |
-| `wiring_vga`, `wiring_ppf`, `wiring_vga_unit`, `wiring_summing_load` | a bench command, `benches/wiring.py CELL`, once for each laid-out signal cell: it reads the capacitors of the cell's extraction (`$SIGNOFF_NETLIST`) with `capacitance_split` in `kinvec/analysis/wiring.py` and simulates nothing | for each signal net its wiring capacitance (`NET_ff`), its capacitance to VDD and VSS (`NET_supply_ff`), its coupling to each other signal net (`NET_to_OTHER_ff`) and the rest (`NET_other_ff`); each P/N pair's difference over their mean (`P_N_balance_pct`) and the largest (`balance_pct`); the largest net of each group (`out_ff`, `in_ff`, `gate_ff`, `outputs_ff`); for the PPF the largest difference among the four outputs in capacitance to the supplies (`supply_spread_ff`) and in coupling to IN_P and to IN_N (`coupling_in_p_spread_ff`, `coupling_in_n_spread_ff`), and the largest of these (`balance_ff`) |
+| `wiring_vga`, `wiring_ppf`, `wiring_vga_unit`, `wiring_summing_load` | a bench command, `benches/wiring.py CELL`, once for each laid-out signal cell: it reads the capacitors of the cell's extraction (`$SIGNOFF_NETLIST`) with `capacitance_split` in `kinvec/analysis/wiring.py` and simulates nothing | for each signal net its wiring capacitance (`NET_ff`), its capacitance to VDD and VSS (`NET_supply_ff`), its coupling to each other signal net (`NET_to_OTHER_ff`) and the rest (`NET_other_ff`); each P/N pair's difference over their mean (`P_N_balance_pct`) and the largest (`balance_pct`); the largest net of each group (`out_ff`, `in_ff`, `gate_ff`, `outputs_ff`); for the PPF the largest difference among the four outputs in capacitance to the supplies (`supply_spread_ff`) and in coupling to IN_P and to IN_N (`coupling_in_p_spread_ff`, `coupling_in_n_spread_ff`), and the largest of these (`balance_ff`); the MOS fingers (`mos_fingers`, ng times m of each MOS instance) and the wiring resistors (`wiring_resistors`, the R elements) of the extraction |
 
 The wiring bench knows each cell's signal nets and P/N pairs. Everything else, the control bits, bias nets and unnamed inner nets, is counted under the rest, and so is a capacitor between two pieces of one net. A net's total is the sum of every capacitor with a terminal on a piece of it (NET or NET__*), as `net_capacitance` reads it.
 
@@ -451,14 +458,16 @@ The RF layout budgets of the architecture (section "Layout for RF") stand as own
 | row | figure | limit |
 |---|---|---|
 | vga_area | vga.area_um2 | at most 8,000 um2 |
-| vga_gain_full_scale | vga.gain_code15_db | at least 0.0902 dB, the lowest schematic figure over the nine points (1.5902 dB at typical, 125 C) less 1.5 dB |
+| vga_gain_full_scale | vga.gain_code15_db | at least 0.0902 dB, the lowest schematic figure over the nine points (1.5902 dB at typical, 125 C) less 1.5 dB; the schematic's lowest point is 0.9846 dB since the unit's devices became single fingers, and the floor stays |
 | vga_wiring_out | wiring_vga.out_ff, the larger of OUT_P and OUT_N | at most 40 fF |
 | vga_wiring_in | wiring_vga.in_ff, the larger of IN_P and IN_N | at most 15 fF |
 | vga_wiring_gate | wiring_vga.gate_ff, the larger of VP and VN | at most 25 fF |
 | vga_wiring_balance | wiring_vga.balance_pct, the largest P/N difference over the pair's mean | at most 3 % |
+| vga_size_fingers | wiring_vga.mos_fingers, the MOS fingers of the extraction, dummies included | at most 400 |
+| vga_size_resistors | wiring_vga.wiring_resistors, the R elements of the rc extraction | at most 4,000 |
 | ppf_area | ppf.area_um2 | at most 12,000 um2 |
 | ppf_wiring | wiring_ppf.outputs_ff, the largest of I_P, I_N, Q_P and Q_N | at most 25 fF |
 | ppf_wiring_balance | wiring_ppf.balance_ff, the largest difference among the four outputs in capacitance to the supplies and in coupling to IN_P and to IN_N | at most 0.5 fF |
 | ppf_quadrature_cell | ppf_cell.iq_phase_error_max_deg, the largest I/Q phase error in magnitude at any code's centre | at most 0.5 degrees |
 
-The first layouts predate these budgets, and every row but vga_wiring_in misses (`signoff run` on b191ba2). Each miss stands on the pending list under its own name with its worst figure and run. In that run the VGA's full-scale gain reads -5.41 to -3.35 dB at the nine points, and the VGA carries 134.6 fF on OUT_P, 131.3 on OUT_N, 128.7 on VP and 142.8 on VN, against 6.9 and 7.4 fF on IN_P and IN_N. The PPF's outputs carry 84.2 to 91.8 fF, and their capacitance to the supplies spreads over 7.04 fF. The I/Q phase error at the code centres of the extracted PPF is -3.2 to -4.7 degrees at typical, 25 C. Note that the schematic PPF alone reads -0.31 degrees at code 0 and 0.63 degrees at code 7 there, and 0.588 to 0.802 degrees over the nine points (`signoff sim signoff/phase_shifter.toml ppf_cell --schematic`), so the quadrature budget is missed before any wiring is added.
+The first layouts predated these budgets, and every row but vga_wiring_in missed (`signoff run` on b191ba2). The VGA was laid out again within its budgets (section `vga` above), and every `vga_*` row now passes at every point (`signoff run` on the commit that laid it out again). In the run on b191ba2 the first VGA's full-scale gain read -5.41 to -3.35 dB at the nine points, and it carried 134.6 fF on OUT_P, 131.3 on OUT_N, 128.7 on VP and 142.8 on VN, against 6.9 and 7.4 fF on IN_P and IN_N. The PPF rows still miss. The PPF's outputs carry 84.2 to 91.8 fF, and their capacitance to the supplies spreads over 7.04 fF. The I/Q phase error at the code centres of the extracted PPF is -3.2 to -4.7 degrees at typical, 25 C. Note that the schematic PPF alone reads -0.31 degrees at code 0 and 0.63 degrees at code 7 there, and 0.588 to 0.802 degrees over the nine points (`signoff sim signoff/phase_shifter.toml ppf_cell --schematic`), so the quadrature budget is missed before any wiring is added.
