@@ -213,16 +213,16 @@ The first layouts of the VGA and the PPF were put into the block's schematic net
      - The point runs of every bench come to 5,708, which at 1 s each is 95 CPU-minutes against 120 on two cores, before the PPF sweeps, the transients, the cells' own rows and the extractions. With the first VGA and PPF layouts extracted, one ``ac`` run of the block takes 4.6 to 6 s, so the benches would need about 6 CPU-hours.
      - medium
      - Partly. The benches keep to one ngspice process per invocation where they can, the PPF sweep is bounded, and the architecture's bench table totals 90 CPU-minutes at 0.5 s a run. ``make standin`` times one run of the block with any set of laid-out cells extracted, so each layout issue reports it. The 0.5 s is not met yet and stays open until the cells are laid out again within the RF layout budgets (build steps 5 and 6). CI is timed on two cores at the block layout (build step 7).
-     - ``make standin`` (``doc/standin.md``, on commit 11c0293 from the extractions of the ``signoff run`` on b191ba2): one ``ac`` run on one core with KLU, the least of three, takes 0.14 to 0.18 s on the schematic, 0.31 s with the PPF extracted, 4.20 s with the VGA extracted and 4.57 s with the PPF, the VGA and the summing load extracted. Repeated invocations of the same study scatter by about 15 %. ``tests/test_standin.py`` reads the time marks.
+     - ``make standin`` (``doc/standin.md``, on commit 11c0293 from the extractions of the ``signoff run`` on b191ba2): one ``ac`` run on one core with KLU, the least of three, takes 0.14 to 0.18 s on the schematic, 0.31 s with the PPF extracted, 4.20 s with the VGA extracted and 4.57 s with the PPF, the VGA and the summing load extracted. Repeated invocations of the same study scatter by about 15 %. ``tests/test_standin.py`` reads the time marks. On commit 8d57546, after the VGA was laid out again within its budgets, one run takes 0.249 s with the VGA extracted, 0.209 s with the PPF extracted and 0.450 s with all three, against 0.069 to 0.071 s on the schematic.
    * - R25
      - The size budgets did not reach the stand-in's target, and the stand-in left cells out
      - 400 fingers and 4,000 wiring resistors per VGA is 4.4 times below the first layout, which scales the 4.6 to 6 s to about 1.1 to 1.4 s, not 0.5 s. The PPF, the DAMP, the quadrant switch, the bias cell and the block routes had no size budget.
      - low
-     - Partly. The architecture gives every cell a finger budget (section "Layout for RF"). ``make standin`` replaces any list of laid-out cells, every laid-out cell of the signal path (``ppf vga summing_load``) when no list is given, checks each extraction's port order against the schematic and refuses a layout changed since its sign-off run. The DAMP, the quadrant switch and the bias cell join the list when they are laid out (build step 6). The one-run target of 0.5 s for the whole block is open.
+     - Partly. The architecture gives every cell a finger budget (section "Layout for RF"). ``make standin`` replaces any list of laid-out cells, every laid-out cell of the signal path (``ppf vga summing_load``) when no list is given, checks each extraction's port order against the schematic and refuses a layout changed since its sign-off run. The DAMP, the quadrant switch and the bias cell join the list when they are laid out (build step 6). The VGA was laid out again within its budgets and holds 200 fingers and 1,528 wiring resistors (rows vga_size_fingers and vga_size_resistors, ``signoff run`` on 8d57546); Of the fingers, 128 are the sixteen units', 48 the two edge fingers of each of the 24 dummy units and 24 the bit inverters' with their end dummies, and 1,047 of the resistors are on VSS. The one-run target of 0.5 s for the whole block is open: the PPF's extraction still adds 0.14 s, and the DAMP, the switch and the routes are not laid out.
      - ``tests/test_standin.py``: a missing extraction, ports in another order, fewer or more ports, a layout changed since the run, a substitution written out in full, and the PPF output against a second simulation of the PPF alone within 1 %. The ``make standin`` tables in ``doc/standin.md`` and in every layout issue's closing note.
    * - R24
      - Per-cell wiring budgets added up to double the DAMP load
      - The DAMP output, quadrant switch and VGA budgets allowed 140 fF of wiring per side against about 150 fF of VGA gates, which puts p at 2.3 at 5 GHz, so trims made phase-neutral on the schematic turn the branch about 2 degrees per dB; at 4 GHz 1 dB of trim leaves an I/Q error of 0.037 against the 0.0175 target. The first VGA layout carried 128.7 and 142.8 fF on VP and VN behind its coupling capacitors.
      - medium
      - Partly. The architecture gives the DAMP output path one budget of 100 fF per side, of which the VGA's input and gate net take 15 and 25 fF. The second VGA layout takes 7.02 fF on IN_P and IN_N and 23.39 and 23.24 fF on VP and VN, 30.4 fF per side against its 40. The DAMP output, the quadrant switch and the block routes come with their layouts (build step 6), and the trims are sized against the extracted total then; that part is open.
-     - Rows vga_wiring_in and vga_wiring_gate on the extracted VGA (``signoff run`` on LAYOUT_COMMIT). ``make standin CELLS="vga"`` on LAYOUT_COMMIT: the quadrant switch output with the VGA extracted lies STANDIN_QSW dB from the schematic's.
+     - Rows vga_wiring_in and vga_wiring_gate on the extracted VGA (``signoff run`` on 8d57546). ``make standin CELLS="vga"`` on 8d57546: the quadrant switch output with the VGA extracted lies 0.18 dB below the schematic's, and the block output 0.27 dB.

@@ -28,10 +28,10 @@ LOWER, UPPER = 1, 2
 SWAPPED = {UPPER}
 
 # Gate region between the active rows, from the lower row's gate contacts up (um): the lower row's
-# input bus runs through its gate contacts and its other input bus 1.4 beyond, then the static buses
-# 0.6 apart from 2.6 on, then the upper row's two input buses in mirror. The input buses stand
-# 1.1 um clear of each other and 0.9 um clear of the static buses, because the coupling of VP to
-# VN and to the static buses is most of their wiring. Static buses from the lower row up.
+# input bus runs through its gate contacts and its other input bus 2.4 beyond, then the static buses
+# 0.6 apart from 3.6 on, then the upper row's two input buses in mirror. The input buses, 0.2 um
+# wide, stand 2.2 um clear of each other and 0.95 um clear of the static buses, because the coupling
+# of VP to VN and to the static buses is much of their wiring. Static buses from the lower row up.
 INPUT_STEP = 2.4
 STATIC_START = 3.6
 STATIC_PITCH = 0.6
@@ -51,7 +51,6 @@ INPUT_METAL = "Metal5"
 RING_MARGIN = um(0.6)
 ROW_GAP = um(2.5)
 VERTICAL_PITCH = um(0.8)
-JOIN_PITCH = um(1.0)
 # Metal4 runs down the array only on the lines between units, where no unit has Metal4 of its own:
 # VBV on the middle line, the output spines one unit out and the VP and VN joins two units out
 OUT_SPINE_UNITS = 1

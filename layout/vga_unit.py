@@ -13,8 +13,9 @@ PORTS = ("IN_P", "IN_N", "VB", "B", "B_N", "OUT_P", "OUT_N")
 # Gate of each finger and net of each diffusion stripe, left to right, and the schematic's device
 # for each finger. Each half is one side of the unit: the dummy-tree input (VB) and switch (B_N),
 # the main-tree switch (B) and input (IN_P). The two switches of a side share their output stripe,
-# each input shares its source with the next unit or the other side, and the switch and input of
-# one tree share the node between them, so that no stripe but VSS and the outputs is wired.
+# the two inputs share the middle source stripe, each dummy-tree input shares its source with the
+# next unit, and the switch and input of one tree share the node between them, so that no stripe
+# but VSS and the outputs is wired.
 GATES = ("VB", "B_N", "B", "IN_P", "IN_N", "B", "B_N", "VB")
 STRIPES = ("VSS", "DUMMY_P", "OUT_N", "MAIN_P", "VSS", "MAIN_N", "OUT_P", "DUMMY_N", "VSS")
 DEVICES = ("XM5", "XM7", "XM3", "XM1", "XM2", "XM4", "XM8", "XM6")
@@ -118,10 +119,10 @@ class VgaUnit(Unit):
 
 
 def draw(cell, sizes):
-    """Draw the strip into CELL with its gate contacts and VSS rail, and return it as a VgaUnit.
+    """Draw the strip into CELL with its edge fingers and VSS rail, and return it as a VgaUnit.
 
-    Nothing but VSS is wired in the cell: the array joins each gate and output stripe to its bus,
-    and ties a dummy's gates and outputs to VSS with the unit's own tie.
+    Nothing but VSS is wired in the cell: the array draws an active unit's inner fingers (fill) and
+    joins each gate and output stripe to its bus, and ties a dummy to VSS with the unit's own tie.
     """
     strip = draw_strip(cell, strip_size(sizes))
     gate_x = [gate.center().x for gate in strip.gates]

@@ -50,16 +50,24 @@ def _statements(text):
     return found
 
 
+def _instance(number, line):
+    """The nodes, model and parameters (names in lower case) of an X line."""
+    fields = line.split()
+    plain = [field for field in fields[1:] if "=" not in field]
+    if len(plain) < 2:
+        raise AnalysisError(f"line {number}: cannot read the instance {line.strip()!r}")
+    params = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
+    return plain[:-1], plain[-1], params
+
+
 def devices(text):
     """{name: (nodes, model)} of every subcircuit instance (X line) in a netlist."""
     found = {}
     for number, line in _statements(text):
         fields = line.split()
         if fields[0][0].upper() == "X":
-            nodes = [field for field in fields[1:] if "=" not in field]
-            if len(nodes) < 2:
-                raise AnalysisError(f"line {number}: cannot read the instance {line.strip()!r}")
-            found[fields[0]] = (nodes[:-1], nodes[-1])
+            nodes, model, _ = _instance(number, line)
+            found[fields[0]] = (nodes, model)
     return found
 
 
@@ -180,12 +188,9 @@ def size(text):
                 raise AnalysisError(f"line {number}: cannot read the resistor {line.strip()!r}")
             resistors += 1
         elif kind == "X":
-            plain = [field for field in fields[1:] if "=" not in field]
-            if len(plain) < 2:
-                raise AnalysisError(f"line {number}: cannot read the instance {line.strip()!r}")
-            if plain[-1].lower() not in MOS_MODELS:
+            _, model, params = _instance(number, line)
+            if model.lower() not in MOS_MODELS:
                 continue
-            params = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
             counts = [params.get(name, "1") for name in ("ng", "m")]
             if not all(re.fullmatch(r"[1-9][0-9]*", count) for count in counts):
                 raise AnalysisError(f"line {number}: cannot read ng or m of {line.strip()!r}")

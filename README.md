@@ -129,7 +129,7 @@ The extracted wiring capacitance is given below in fF, from the same extraction.
 
 One pseudo-differential unit of the 4-bit VGA. The main tree is the RF input pair XM1 and XM2 under the switch pair XM3 and XM4. The dummy tree is the input pair XM5 and XM6, biased without RF, under the switch pair XM7 and XM8. Both trees drain into OUT_P and OUT_N, so each unit always has one switch pair on, and its own output admittance and DC current do not depend on the bit (3.34 uS and 2.72 fF differential at 5 GHz at the typical corner and 25 C in both states, `make constellation`, on the earlier four-finger devices). Each device is one finger of 4 um by 0.13 um.
 
-The layout (`layout/vga_unit.py`) draws the eight fingers on one active area, drawn by the generator rather than by the kit's PCell so that only the VSS and output stripes carry contacts and Metal1. From the left the gates are VB, B_N, B, IN_P, IN_N, B, B_N, VB, over the stripes VSS, DUMMY_P, OUT_N, MAIN_P, VSS, MAIN_N, OUT_P, DUMMY_N, VSS. Each output stripe is shared by the two switches that drive it, and the switch and input of each tree share the node between them, so no stripe but VSS and the outputs is wired. The stripes beside the input fingers are 0.70 um wide against 0.38 um for a contacted stripe, because the extraction couples neighbouring fingers' poly across a stripe, and that coupling was most of an input's wiring. The gate contacts stand in one row below the strip, and a VSS rail on Metal1 runs above it, across the unit's whole width, so that neighbouring units' rails and end stripes overlap. The cell on its own adds a dummy finger at each end and one p-tap ring, with each gate net and output on a Metal3 track. The array ties a dummy unit's gates to VSS with a Metal1 bar over its gate contacts and its output stripes up to the rail, and leaves its inner nodes open, as in the schematic's dummy units.
+The layout (`layout/vga_unit.py`) draws the eight fingers on one active area, drawn by the generator rather than by the kit's PCell so that only the VSS and output stripes carry contacts and Metal1. From the left the gates are VB, B_N, B, IN_P, IN_N, B, B_N, VB, over the stripes VSS, DUMMY_P, OUT_N, MAIN_P, VSS, MAIN_N, OUT_P, DUMMY_N, VSS. Each output stripe is shared by the two switches that drive it, and the switch and input of each tree share the node between them, so no stripe but VSS and the outputs is wired. The stripes beside the input fingers are 0.70 um wide against 0.38 um for a contacted stripe, because the extraction couples neighbouring fingers' poly across a stripe, and that coupling was most of an input's wiring. The gate contacts stand in one row below the strip, and a VSS rail on Metal1 runs above it, across the unit's whole width, so that neighbouring units' rails and end stripes overlap. The cell on its own adds a dummy finger at each end and one p-tap ring, with each gate net and output on a Metal3 track. The unit cell itself draws only the two edge fingers; the array draws the six inner fingers into each active unit, and ties a dummy unit's two fingers to VSS with a Metal1 bar over its gate contacts and its diffusion, contacted throughout, up to the rail.
 
 | pin | direction | function |
 |---|---|---|
@@ -206,7 +206,7 @@ Four 16 um PMOS pass devices. SIGN low turns on the straight pair, SIGN high the
 
 Sixteen `vga_unit` instances, each repeated and never given `m=`. Bit k drives 2^k units (x1, x2 and x3, x4 to x7, x8 to x15), and x16 is held off with both switch pairs low. The inputs are AC-coupled through 20 um cap_cmim and biased from VBV through rhigh. Each GAIN bit goes through two own inverters to B and B_N.
 
-The unit's eight devices are single fingers of 4 um by 0.13 um (`ng=1`), drawn so since the RF layout budgets; they were four fingers of 1 um before. The bias cell's replica of the unit, XM5 and XM9, changed with them, and so did the copies of that branch in the `vga` bench and in `benches/unit_admittance.sp`. With one finger the kit's model takes each device's source and drain as an unshared stripe, while the layout shares every stripe between two fingers, so the schematic now carries more junction capacitance on the outputs than the drawn VGA. On the `vga` bench the schematic's full-scale gain fell from 2.55 to 2.00 dB at typical, 25 C, and its lowest point over the nine from 1.59 dB (typical, 125 C) to 0.98 dB (slow, 125 C) (`signoff sim signoff/phase_shifter.toml vga --schematic` before and after the change). In the block, the schematic's full-scale output with both branches on fell from 0.246 to 0.194 V (`make standin`, typical, 25 C). Every row of the block's schematic still passes (`signoff run`, items `/schematic`).
+The unit's eight devices are single fingers of 4 um by 0.13 um (`ng=1`), drawn so since the RF layout budgets; they were four fingers of 1 um before. The bias cell's replica of the unit, XM5 and XM9, changed with them, and so did the copies of that branch in the `vga` bench and in `benches/unit_admittance.sp`. With one finger the kit's model takes each device's source and drain as an unshared stripe, while the layout shares every stripe between two fingers, so the schematic now carries more junction capacitance on the outputs than the drawn VGA. On the `vga` bench the schematic's full-scale gain fell from 2.55 to 2.00 dB at typical, 25 C, and its lowest point over the nine from 1.59 dB (typical, 125 C) to 0.98 dB (slow, 125 C) (`signoff sim signoff/phase_shifter.toml vga --schematic` on commits b45b7dd and 8d57546). In the block, the schematic's full-scale output with both branches on fell from 0.246 to 0.194 V (`make standin`, typical, 25 C, on commits 11c0293 and 8d57546). Every row of the block's schematic still passes (`signoff run`, items `/schematic`).
 
 The layout (`layout/vga.py`) places the sixteen units in a 2 x 8 common-centroid map inside a ring of twenty-four dummy units, all of them instances of one unit cell. The map, top row first, with X for the off unit:
 
@@ -219,7 +219,7 @@ Bit 3 takes both ends of both rows, bit 2 the places inside them, bit 1 one diag
 
 The two active rows face each other with their gates, and each turns its outputs to the dummy row beyond it. Between them run the gate buses: each row's input bus through its own gate contacts on Metal5 and its other input bus 2.4 um further on, then the static buses on Metal3 (VSS for X, B1, B1_N, B2, B2_N, VBV, B3, B3_N, B0, B0_N from the lower row up). Each gate reaches its bus on a Metal2 stub, and in every column the lower row's bus lies nearer to it than the upper row's, so that the two rows' stubs never meet on different nets (the generator refuses a layout where they do). The upper row's units take VN on IN_P and give OUT_N from the stripe that is OUT_P elsewhere, which is the same circuit, so VP and VN, and OUT_P and OUT_N, each have one bus at the gate contacts and one further out. The output buses run 1.0 and 3.3 um beyond each active row's rail, and the two rows' output buses meet on Metal4 spines one unit either side of the middle, which run down past the ring to the ports. VP and VN come down from the input network on Metal4 two units either side of the middle, and VBV on the middle line, on the lines between units where no unit has Metal4 of its own. The static buses turn up to Metal5 beside the ring and run over the bit inverters, which stand left of the array, to their bit lines. The dummy units carry only their two edge fingers, the array draws the six inner fingers into the active units, and a dummy's diffusion is contacted throughout and tied to VSS, so that LVS drops its fingers as shorted and the schematic holds no dummy units. One p-tap ring encloses the array. The VGA measures 72.0 um by 86.3 um, 6,213 um2.
 
-The extracted figures below are from `signoff run` on this commit; the run's `report.json` holds them.
+The extracted figures below are from `signoff run` on commit 8d57546; the run's `report.json` holds them.
 
 | figure | extracted | budget (section "Layout for RF") |
 |---|---|---|
@@ -254,7 +254,7 @@ On the extracted VGA with its summing load at 5 GHz (the `vga` bench, nine corne
 | 14 | 1.42 | 1.06 | -0.36 |
 | 15 | 2.00 | 1.63 | -0.37 |
 
-At code 0 the extracted VGA passes -57 dB from input to output through wiring coupling, against -92 dB on the schematic. The schematic column is `signoff sim signoff/phase_shifter.toml vga --schematic` on this commit, the extracted one the `vga` bench of its `signoff run`.
+At code 0 the extracted VGA passes -57 dB from input to output through wiring coupling, against -92 dB on the schematic. The schematic column is `signoff sim signoff/phase_shifter.toml vga --schematic` on commit 8d57546, the extracted one the `vga` bench of its `signoff run`. In the block, with the VGAs extracted and everything else on its schematic (`make standin CELLS="vga"`, `doc/standin.md`, on commit 8d57546), the full-scale output with both branches on reads 0.1876 V against 0.1935 V, 0.27 dB lower, and the quadrant switch output 0.18 dB lower, against 12 dB and 7.4 dB with the first layout. One `ac` run of that block takes 0.249 s on one core against 0.070 s on the schematic, within the VGAs' 0.3 s share of the block's 0.5 s.
 
 The input network is drawn by `draw(cell, sizes)` in `layout/vga_input.py`, for the VGA's generator to place. C1, R1, R2 and C2 stand side by side in that order, the C2/R2 side mirroring the C1/R1 side. Each top plate reaches its rhigh end through a TopMetal1 tab, a TopVia1 beside the plate and Metal5 over the ring, and R1 and R2 sit in a ptap ring between two dummy legs whose ends are tied to the ring. The returned group has its lower left corner at the origin and these pins:
 
@@ -470,4 +470,4 @@ The RF layout budgets of the architecture (section "Layout for RF") stand as own
 | ppf_wiring_balance | wiring_ppf.balance_ff, the largest difference among the four outputs in capacitance to the supplies and in coupling to IN_P and to IN_N | at most 0.5 fF |
 | ppf_quadrature_cell | ppf_cell.iq_phase_error_max_deg, the largest I/Q phase error in magnitude at any code's centre | at most 0.5 degrees |
 
-The first layouts predated these budgets, and every row but vga_wiring_in missed (`signoff run` on b191ba2). The VGA was laid out again within its budgets (section `vga` above), and every `vga_*` row now passes at every point (`signoff run` on the commit that laid it out again). In the run on b191ba2 the first VGA's full-scale gain read -5.41 to -3.35 dB at the nine points, and it carried 134.6 fF on OUT_P, 131.3 on OUT_N, 128.7 on VP and 142.8 on VN, against 6.9 and 7.4 fF on IN_P and IN_N. The PPF rows still miss. The PPF's outputs carry 84.2 to 91.8 fF, and their capacitance to the supplies spreads over 7.04 fF. The I/Q phase error at the code centres of the extracted PPF is -3.2 to -4.7 degrees at typical, 25 C. Note that the schematic PPF alone reads -0.31 degrees at code 0 and 0.63 degrees at code 7 there, and 0.588 to 0.802 degrees over the nine points (`signoff sim signoff/phase_shifter.toml ppf_cell --schematic`), so the quadrature budget is missed before any wiring is added.
+The first layouts predated these budgets, and every row but vga_wiring_in missed (`signoff run` on b191ba2). The VGA was laid out again within its budgets (section `vga` above), and every `vga_*` row now passes at every point (`signoff run` on 8d57546). In the run on b191ba2 the first VGA's full-scale gain read -5.41 to -3.35 dB at the nine points, and it carried 134.6 fF on OUT_P, 131.3 on OUT_N, 128.7 on VP and 142.8 on VN, against 6.9 and 7.4 fF on IN_P and IN_N. The PPF rows still miss. The PPF's outputs carry 84.2 to 91.8 fF, and their capacitance to the supplies spreads over 7.04 fF. The I/Q phase error at the code centres of the extracted PPF is -3.2 to -4.7 degrees at typical, 25 C. Note that the schematic PPF alone reads -0.31 degrees at code 0 and 0.63 degrees at code 7 there, and 0.588 to 0.802 degrees over the nine points (`signoff sim signoff/phase_shifter.toml ppf_cell --schematic`), so the quadrature budget is missed before any wiring is added.
