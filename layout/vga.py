@@ -189,7 +189,8 @@ x_low = columns[first].shift.trans(db.Point(unit.gate_x[0], 0)).x - um(0.3)
 x_high = columns[last].shift.trans(db.Point(unit.gate_x[-1], 0)).x + um(0.3)
 middle = (x_low + x_high) // 2
 
-# Input network above the array, centred on it; VP and VN come straight down from it and join their two buses
+# Input network above the array, centred on it; VP and VN come down from it, step sideways onto lines
+# between units, and join their two buses
 network_cell = cell.subcell("vga_input")
 network = vga_input.draw(network_cell, sizes)
 nx = middle - network.bbox.width() // 2
@@ -260,7 +261,6 @@ vbv = route.vwire(cell, "Metal4", pin.center().x, static_y["VBV"], pin.bottom + 
 # Join the p-tap rings of the inverters and of the input network to the array's ring on Metal1
 nmos_ring = placed[0][0].pin("tap_right")[1].moved(dx, dy)
 cell.box("Metal1", db.Box(nmos_ring.left, nmos_ring.bottom, ring_left.right, nmos_ring.bottom + um(2.0)))
-cell.box("Metal1", db.Box(ring_left.left, min(ring.bbox.top, nmos_ring.bottom) - um(2.0), ring_left.right, nmos_ring.bottom + um(2.0)))
 network_ring = network.pin("VSS")[1]
 cell.box("Metal1", db.Box(middle - um(1.0), ring.bbox.top - um(0.3), middle + um(1.0), network_ring.top))
 

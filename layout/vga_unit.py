@@ -114,12 +114,11 @@ def _pad(x):
     return db.Box(x - PAD_HALF, PAD_Y - PAD_HALF - PAD_REACH, x + PAD_HALF, PAD_Y + PAD_HALF)
 
 
-class VgaUnit(Unit):
-    """The drawn unit, with the places that the array's wiring reaches in the unit's coordinates."""
-
-
 def draw(cell, sizes):
-    """Draw the strip into CELL with its edge fingers and VSS rail, and return it as a VgaUnit.
+    """Draw the strip into CELL with its edge fingers and VSS rail, and return it as a Unit.
+
+    The Unit also carries the strip, the x of each finger and stripe, the gate pads and the rail in
+    the unit's coordinates, and the unit's own tie and fill.
 
     Nothing but VSS is wired in the cell: the array draws an active unit's inner fingers (fill) and
     joins each gate and output stripe to its bus, and ties a dummy to VSS with the unit's own tie.
@@ -147,7 +146,7 @@ def draw(cell, sizes):
     for net, stripe in zip(STRIPES, strip.stripes):
         if net.startswith("OUT"):
             ports[net] = ("Metal1", stripe)
-    unit = VgaUnit(cell, bbox, ports, {}, overlap=strip.active.width() - pitch)
+    unit = Unit(cell, bbox, ports, {}, overlap=strip.active.width() - pitch)
     unit.strip, unit.gate_x, unit.stripe_x, unit.pads, unit.rail = strip, gate_x, stripe_x, pads, rail
 
     def tie(target, shift, ports=None):

@@ -51,27 +51,21 @@ def test_dummy_ring_around_the_map():
     assert array.pitch == (um(15.4), um(19.4))
 
 
-def test_centroid_errors_against_the_closed_form():
-    top, unit = fake_unit(width=16.52, height=33.82)
-    errors = unit_array(top, unit, VGA_MAP).centroid_errors()
-    # bit 0 and X sit half a pitch off the middle each way
-    expected = math.hypot(15.92 / 2, 33.22 / 2)
-    print(f"bit 0 {errors['0']:.4f} um, closed form {expected:.4f} um")
-    assert errors["0"] == pytest.approx(expected, abs=1e-3)
-    assert errors["X"] == pytest.approx(expected, abs=1e-3)
-    for bit in "123":
-        assert errors[bit] == pytest.approx(0, abs=1e-9)
-
-
-def test_two_row_map_centroids_against_the_closed_form():
-    top, unit = fake_unit(width=5.46, height=20.0)
-    unit.overlap, unit.overlap_y = um(0.38), -um(8.0)
-    array = unit_array(top, unit, VGA_ROWS, flips=(1, 3))
+# The 4 x 4 map of the first VGA layout, and the two rows of eight, mirrored, of the present one
+@pytest.mark.parametrize("pattern, size, overlaps, flips, pitch", [
+    (VGA_MAP, (16.52, 33.82), (0.6, None), (), (15.92, 33.22)),
+    (VGA_ROWS, (5.46, 20.0), (0.38, -8.0), (1, 3), (5.08, 28.0)),
+], ids=["4 x 4", "2 x 8"])
+def test_centroid_errors_against_the_closed_form(pattern, size, overlaps, flips, pitch):
+    top, unit = fake_unit(width=size[0], height=size[1])
+    unit.overlap = um(overlaps[0])
+    unit.overlap_y = None if overlaps[1] is None else um(overlaps[1])
+    array = unit_array(top, unit, pattern, flips=flips)
     errors = array.centroid_errors()
-    # pitch 5.08 um by 28 um; bit 0 and X sit half a pitch off the middle each way
-    expected = math.hypot(5.08 / 2, 28.0 / 2)
+    # bit 0 and X sit half a pitch off the middle each way
+    expected = math.hypot(pitch[0] / 2, pitch[1] / 2)
     print(f"pitch {array.pitch}, bit 0 {errors['0']:.4f} um, closed form {expected:.4f} um")
-    assert array.pitch == (um(5.08), um(28.0))
+    assert array.pitch == (um(pitch[0]), um(pitch[1]))
     assert errors["0"] == pytest.approx(expected, abs=1e-3)
     assert errors["X"] == pytest.approx(expected, abs=1e-3)
     for bit in "123":

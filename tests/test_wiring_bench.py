@@ -150,6 +150,7 @@ def test_size_of_the_real_summing_load():
     ("X1 a b c d sg13_lv_nmos w=4u l=0.13u m=0", "cannot read ng or m"),
     ("X1 w=4u", "cannot read the instance"),
     ("R1 a b", "cannot read the resistor"),
+    ("R1 a b 1.5x", "cannot read the resistor"),
 ])
 def test_size_of_a_garbled_line_fails(line, message):
     with pytest.raises(AnalysisError, match=f"line 2: {message}"):

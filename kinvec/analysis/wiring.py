@@ -60,6 +60,14 @@ def _instance(number, line):
     return plain[:-1], plain[-1], params
 
 
+def _resistor(number, line):
+    """The two ends and the ohms of an R line."""
+    fields = line.split()
+    if len(fields) < 4:
+        raise AnalysisError(f"line {number}: cannot read the resistor {line.strip()!r}")
+    return fields[1:3], _value(fields[3], number, line)
+
+
 def devices(text):
     """{name: (nodes, model)} of every subcircuit instance (X line) in a netlist."""
     found = {}
@@ -82,17 +90,14 @@ def read_net(text, net):
         fields = line.split()
         kind = fields[0][0].upper()
         if kind == "R":
-            if len(fields) < 4:
-                raise AnalysisError(f"line {number}: cannot read the resistor {line.strip()!r}")
-            ends = fields[1:3]
-            value = _value(fields[3], number, line)
+            ends, value = _resistor(number, line)
             if not all(_on(node, net) for node in ends):
                 continue
             if value < OPEN and ends[0] != ends[1]:
                 resistors.append((ends[0], ends[1], value))
             nodes = ends
         elif kind == "X":
-            nodes = [field for field in fields[1:] if "=" not in field][:-1]
+            nodes, _, _ = _instance(number, line)
             for node in nodes:
                 if _on(node, net):
                     terminals.setdefault(node, []).append(fields[0])
@@ -176,16 +181,15 @@ def size(text):
     """The MOS fingers and wiring resistors of an extracted netlist, as Size.
 
     A MOS instance counts ng times m fingers (1 and 1 where not given), and every R element is a
-    wiring resistor; the kit's resistors are X instances and do not count. An instance whose
-    model or ng or m cannot be read fails.
+    wiring resistor; the kit's resistors are X instances and do not count. A resistor whose value,
+    or an instance whose model or ng or m, cannot be read fails.
     """
     fingers = resistors = 0
     for number, line in _statements(text):
         fields = line.split()
         kind = fields[0][0].upper()
         if kind == "R":
-            if len(fields) < 4:
-                raise AnalysisError(f"line {number}: cannot read the resistor {line.strip()!r}")
+            _resistor(number, line)
             resistors += 1
         elif kind == "X":
             _, model, params = _instance(number, line)
