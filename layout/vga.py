@@ -258,9 +258,13 @@ pin = network.pin("VBV")[1]
 route.via(cell, pin.center().x, static_y["VBV"], "Metal3", "Metal4")
 vbv = route.vwire(cell, "Metal4", pin.center().x, static_y["VBV"], pin.bottom + um(0.3), pin.width())
 
-# Join the p-tap rings of the inverters and of the input network to the array's ring on Metal1
+# Join the p-tap rings of the inverters and of the input network to the array's ring on Metal1. The
+# second bar, down the ring's left side and 2 um past its corner, joins nothing new, but without it
+# the extraction's VSS mesh takes the block's operating point from about 30 Newton iterations a run
+# to about 97, and one stand-in run from 0.25 s to 0.60 s (make standin CELLS="vga")
 nmos_ring = placed[0][0].pin("tap_right")[1].moved(dx, dy)
 cell.box("Metal1", db.Box(nmos_ring.left, nmos_ring.bottom, ring_left.right, nmos_ring.bottom + um(2.0)))
+cell.box("Metal1", db.Box(ring_left.left, nmos_ring.bottom - um(2.0), ring_left.right, nmos_ring.bottom + um(2.0)))
 network_ring = network.pin("VSS")[1]
 cell.box("Metal1", db.Box(middle - um(1.0), ring.bbox.top - um(0.3), middle + um(1.0), network_ring.top))
 
