@@ -54,6 +54,9 @@ $(BUILD)/gds/%.gds: layout/%.py $(BUILD)/netlist/%.spice $(LIBRARY)
 # The VGA draws its units and its input network with their own generators
 $(BUILD)/gds/vga.gds: layout/vga_unit.py layout/vga_input.py
 
+# The PPF draws its four branches with a generator of their own
+$(BUILD)/gds/ppf.gds: layout/ppf_branch.py
+
 check: check-schematics layout
 	$(PYTHON) -m kinvec.checks.structure $(patsubst %,$(BUILD)/gds/%.gds,$(filter $(STRUCTURED),$(CELLS)))
 

@@ -24,9 +24,9 @@ CODES = range(8)
 # In the constant-amplitude connection the second input of each pair is driven
 # too: the Q resistors and the I capacitors take IN_P or IN_N in place of VSS.
 CONSTANT_AMPLITUDE = {
-    "XR2": (0, "IN_P"), "XRL20": (0, "IN_P"), "XRL21": (0, "IN_P"), "XRL22": (0, "IN_P"),
-    "XR4": (0, "IN_N"), "XRL40": (0, "IN_N"), "XRL41": (0, "IN_N"), "XRL42": (0, "IN_N"),
-    "XC1": (1, "IN_N"), "XC3": (1, "IN_P"),
+    "XR2A": (0, "IN_P"), "XM20": (2, "IN_P"), "XM21": (2, "IN_P"), "XM22": (2, "IN_P"),
+    "XR4A": (0, "IN_N"), "XM40": (2, "IN_N"), "XM41": (2, "IN_N"), "XM42": (2, "IN_N"),
+    "XC1": (0, "IN_N"), "XC3": (0, "IN_P"),
 }
 
 

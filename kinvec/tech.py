@@ -39,6 +39,10 @@ LAYERS = {
     "TopMetal1.text": (126, 25),
     "PolyRes": (128, 0),
     "Vmim": (129, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+    "TopMetal2.pin": (134, 2),
+    "TopMetal2.text": (134, 25),
 }
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
@@ -82,7 +86,14 @@ RULES = {
     "TV1.d": 0.42,
     "TM1.a": 1.64,
     "TM1.b": 1.64,
+    "TV2.a": 0.90,
+    "TV2.b": 1.06,
+    "TV2.c": 0.50,
+    "TV2.d": 0.50,
+    "TM2.a": 2.00,
+    "TM2.b": 2.00,
     "MIM.c": 0.60,
+    "MIM.d": 0.36,
     "pSD.c1": 0.03,
     "NW.b1": 1.8,
 }

@@ -1,12 +1,16 @@
-# MIM array example cell
+# MIM bank example cell
 from kinvec import Cell
 from kinvec.devices import Size
-from kinvec.primitives.mim_array import mim_array
+from kinvec.primitives.mim_array import mim_bank
 from kinvec.sizes import from_netlist
 
 # The PPF's map, top row first: A to D are C1 to C4
 PATTERN = ["BDCA", "ACDB", "CABD", "DBAC"]
 CAPACITORS = {"A": "XC1", "B": "XC2", "C": "XC3", "D": "XC4"}
+
+# Outputs on the bottom plates, one at each corner of the bank
+NETS = {"A": ("VSS", "I_P"), "B": ("IN_P", "Q_P"), "C": ("VSS", "I_N"), "D": ("IN_N", "Q_N")}
+ENDS = {"I_P": "top left", "Q_P": "top right", "I_N": "bottom left", "Q_N": "bottom right"}
 
 sizes = from_netlist(netlist)  # noqa: F821 (set by klayout -rd)
 cell = Cell("mim_array")
@@ -25,21 +29,17 @@ if sizes["XCD"].m != dummies:
     raise ValueError(f"XCD has m={sizes['XCD'].m}, the dummy ring holds {dummies} units")
 unit = Size(first.model, first.w, first.l)
 
-# Place and route the array, I branch nets on the left and Q branch nets on the right.
-# The bottom plates of A and C keep spines of their own, mirror images of those of B and D,
-# and these two spines join the ring, which is VSS.
-nets = {"A": ("TOP_A", "BOT_A"), "B": ("TOP_B", "BOT_B"), "C": ("TOP_C", "BOT_C"), "D": ("TOP_D", "BOT_D")}
-sides = {"TOP_A": "left", "TOP_C": "left", "TOP_D": "right", "TOP_B": "right",
-         "BOT_A": "top", "BOT_B": "top", "BOT_D": "bottom", "BOT_C": "bottom"}
-array = mim_array(cell, unit, PATTERN, nets, sides, tied=("BOT_A", "BOT_C"))
-for role, error in array.centroid_errors().items():
-    print(f"mim_array: the centroid of {role} lies {error:.3f} um from the middle of the array")
-for kind in ("rows", "columns"):
-    for k, tracks in enumerate(array.tracks[kind]):
-        print(f"mim_array: {kind[:-1]} {k} tracks {tracks}")
+# Place and route the bank
+bank = mim_bank(cell, unit, PATTERN, NETS, ENDS)
+for role, error in bank.centroid_errors().items():
+    print(f"mim_array: the centroid of {role} lies {error:.3f} um from the middle of the bank")
+for row, tracks in enumerate(bank.tracks["rows"]):
+    print(f"mim_array: row {row} track lines from the top {tracks}")
+print(f"mim_array: gap tracks from the bottom {bank.tracks['gaps']}")
+print(f"mim_array: bank {bank.bbox.width() / 1000:.2f} x {bank.bbox.height() / 1000:.2f} um")
 
 # Label the ports
-for net in ("TOP_A", "TOP_B", "TOP_C", "TOP_D", "BOT_B", "BOT_D"):
-    cell.port(net, array.pin(net))
-cell.port("VSS", array.pin("tap_bottom"))
+for net in ("I_P", "I_N", "Q_P", "Q_N", "IN_P", "IN_N"):
+    cell.port(net, bank.pin(net))
+cell.port("VSS", bank.pin("tap_bottom"))
 cell.write(gds)  # noqa: F821

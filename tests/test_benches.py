@@ -100,25 +100,26 @@ def nodes(text, name):
 
 def test_constant_amplitude_rewires_the_second_inputs(netlist):
     text = ppf_study.constant_amplitude(netlist)
-    assert nodes(text, "XR2")[1:4] == ["IN_P", "Q_P", "VSS"]
-    assert nodes(text, "XRL42")[1:4] == ["IN_N", "X42", "VSS"]
-    assert nodes(text, "XC1")[1:3] == ["I_P", "IN_N"]
-    assert nodes(text, "XC3")[1:3] == ["I_N", "IN_P"]
+    assert nodes(text, "XR2A")[1:4] == ["IN_P", "MID2", "VSS"]
+    assert nodes(text, "XM42")[1:5] == ["X42", "G42", "IN_N", "VSS"]
+    assert nodes(text, "XC1")[1:3] == ["IN_N", "I_P"]
+    assert nodes(text, "XC3")[1:3] == ["IN_P", "I_N"]
 
-    # the I resistors, the Q capacitors and every body stay as drawn
-    assert nodes(text, "XR1")[1:4] == ["IN_P", "I_P", "VSS"]
-    assert nodes(text, "XC2")[1:3] == ["Q_P", "IN_P"]
+    # the I resistors, the Q capacitors, the shunts and every body stay as drawn
+    assert nodes(text, "XR1A")[1:4] == ["IN_P", "MID1", "VSS"]
+    assert nodes(text, "XC2")[1:3] == ["IN_P", "Q_P"]
+    assert nodes(text, "XMH42")[1:5] == ["X42", "PPF2_N", "VSS", "VSS"]
     assert nodes(text, "XRB1")[1:4] == ["IN_P", "VSS", "VSS"]
 
 
 def test_constant_amplitude_needs_every_instance(netlist):
-    with pytest.raises(AnalysisError, match="XRL41"):
-        ppf_study.constant_amplitude(netlist.replace("XRL41 ", "XRL99 "))
+    with pytest.raises(AnalysisError, match="XM41"):
+        ppf_study.constant_amplitude(netlist.replace("XM41 ", "XM99 "))
 
 
 def test_constant_amplitude_refuses_an_unexpected_net(netlist):
     with pytest.raises(AnalysisError, match="XC1"):
-        ppf_study.constant_amplitude(netlist.replace("XC1 I_P VSS", "XC1 I_P IN_N"))
+        ppf_study.constant_amplitude(netlist.replace("XC1 VSS I_P", "XC1 IN_N I_P"))
 
 
 def test_trim_run_with_missing_points_fails(tmp_path):

@@ -13,7 +13,8 @@ from tests.conftest import CASES, ROOT
 
 FILTER = ["BDCA", "ACDB", "CABD", "DBAC"]
 UNIT_AREA = 4.14 * 4.14
-STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1"]
+STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1",
+         "TopVia2", "TopMetal2"]
 
 
 def build(pattern):
@@ -93,7 +94,7 @@ def plate_areas(path):
 
     # Name nets by the port labels
     names = {}
-    for metal in ("Metal1", "Metal4"):
+    for metal in ("Metal1", "Metal4", "Metal5", "TopMetal1", "TopMetal2"):
         for shape in top.shapes(layout.layer(*tech.LAYERS[metal + ".pin"])).each(db.Shapes.STexts):
             net = netlist.probe_net(layers[metal], shape.text.trans.disp.to_p())
             names[net.cluster_id] = shape.text.string
@@ -114,7 +115,7 @@ def test_example_plates_equal_per_capacitor(clean_build):
     areas = plate_areas(clean_build / "mim_array.gds")
     for plates, area in sorted(areas.items()):
         print(f"top {plates[0]}, bottom {plates[1]}: {area:.3f} um2")
-    expected = {("TOP_A", "VSS"): 4, ("TOP_B", "BOT_B"): 4, ("TOP_C", "VSS"): 4, ("TOP_D", "BOT_D"): 4, ("VSS", "VSS"): 20}
+    expected = {("VSS", "I_P"): 4, ("IN_P", "Q_P"): 4, ("VSS", "I_N"): 4, ("IN_N", "Q_N"): 4, ("VSS", "VSS"): 20}
     assert sorted(areas) == sorted(expected)
     for plates, units in expected.items():
         assert areas[plates] == pytest.approx(units * UNIT_AREA, abs=1e-6)

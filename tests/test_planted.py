@@ -79,8 +79,10 @@ def test_resistor_quad_faults(tmp_path, patch, text):
     assert any(text in miss.text for miss in misses)
 
 
-def test_mim_ring_unit_removed(tmp_path):
-    misses = check(build_cell(tmp_path, "mim_ring_unit_removed.patch", "mim_array"))
+# The MIM bank's ring on the PPF, which places its capacitors with it, and on the example cell
+@pytest.mark.parametrize("patch, name", [("mim_bank_ring_unit_removed.patch", "ppf"), ("mim_bank_ring_unit_removed.patch", "mim_array")])
+def test_mim_ring_unit_removed(tmp_path, patch, name):
+    misses = check(build_cell(tmp_path, patch, name))
     for miss in misses:
         print(f"  {miss}")
     assert misses and all(miss.kind == "array" for miss in misses)

@@ -69,10 +69,11 @@ def test_built_quad_is_symmetric_about_its_centre(clean_build):
 
 def test_built_filter_has_its_legs_in_four_mirrored_branches(clean_build):
     boxes, bbox = legs(clean_build / "ppf.gds")
-    # per branch 4 + 4 R1 legs, 7 + 2 tuning legs and 3 + 2 gate resistors; two bias rows of 1 + 2 legs
+    # per branch two rows of 4 + 2 R1 half legs, 7 + 2 tuning legs and 3 + 2 gate resistors; two bias
+    # rows of 1 + 2 legs, left of the static columns
     print(f"{len(boxes)} resistor legs")
-    assert len(boxes) == 4 * 22 + 6
-    branch_legs = {box for box in boxes if abs(box.center().x) > 30000}
-    assert len(branch_legs) == 4 * 22
+    assert len(boxes) == 4 * 26 + 6
+    branch_legs = {box for box in boxes if box.center().x > -44000}
+    assert len(branch_legs) == 4 * 26
     assert {box.transformed(db.Trans(2, True, 0, 0)) for box in branch_legs} == branch_legs
     assert {box.transformed(db.Trans(0, True, 0, 0)) for box in branch_legs} == branch_legs

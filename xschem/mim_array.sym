@@ -12,23 +12,23 @@ L 4 -60 90 60 90 {}
 L 4 -60 -90 -60 90 {}
 L 4 60 -90 60 90 {}
 L 4 -80 -70 -60 -70 {}
-B 5 -82.5 -72.5 -77.5 -67.5 {name=TOP_A dir=inout}
-T {TOP_A} -55 -76 0 0 0.2 0.2 {}
+B 5 -82.5 -72.5 -77.5 -67.5 {name=I_P dir=inout}
+T {I_P} -55 -76 0 0 0.2 0.2 {}
 L 4 -80 -50 -60 -50 {}
-B 5 -82.5 -52.5 -77.5 -47.5 {name=TOP_B dir=inout}
-T {TOP_B} -55 -56 0 0 0.2 0.2 {}
+B 5 -82.5 -52.5 -77.5 -47.5 {name=I_N dir=inout}
+T {I_N} -55 -56 0 0 0.2 0.2 {}
 L 4 -80 -30 -60 -30 {}
-B 5 -82.5 -32.5 -77.5 -27.5 {name=TOP_C dir=inout}
-T {TOP_C} -55 -36 0 0 0.2 0.2 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=IN_P dir=inout}
+T {IN_P} -55 -36 0 0 0.2 0.2 {}
 L 4 -80 -10 -60 -10 {}
-B 5 -82.5 -12.5 -77.5 -7.5 {name=TOP_D dir=inout}
-T {TOP_D} -55 -16 0 0 0.2 0.2 {}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=IN_N dir=inout}
+T {IN_N} -55 -16 0 0 0.2 0.2 {}
 L 4 80 -70 60 -70 {}
-B 5 77.5 -72.5 82.5 -67.5 {name=BOT_B dir=inout}
-T {BOT_B} 55 -76 0 1 0.2 0.2 {}
+B 5 77.5 -72.5 82.5 -67.5 {name=Q_P dir=inout}
+T {Q_P} 55 -76 0 1 0.2 0.2 {}
 L 4 80 -50 60 -50 {}
-B 5 77.5 -52.5 82.5 -47.5 {name=BOT_D dir=inout}
-T {BOT_D} 55 -56 0 1 0.2 0.2 {}
+B 5 77.5 -52.5 82.5 -47.5 {name=Q_N dir=inout}
+T {Q_N} 55 -56 0 1 0.2 0.2 {}
 L 4 80 70 60 70 {}
 B 5 77.5 67.5 82.5 72.5 {name=VSS dir=inout}
 T {VSS} 55 64 0 1 0.2 0.2 {}

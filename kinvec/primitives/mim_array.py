@@ -715,3 +715,450 @@ def _join_ring(cell, pin, side, around, gaps=()):
         _fill(cell, "Via1", db.Box(riser.left, band[0], riser.right, band[1]).transformed(turn))
         _fill(cell, "Via2", riser.transformed(turn))
         _fill(cell, "Via3", riser.transformed(turn) & bar)
+
+
+# Bank of own-drawn units with the outputs on the bottom plates and the inputs on TopMetal2 gap tracks
+CORNERS = ("top left", "top right", "bottom left", "bottom right")
+UNIT_PAD = tech.rule("TV2.a") + 2 * tech.rule("TV2.c")
+VMIM = tech.rule("TV1.a")
+TOP_VIA2 = tech.rule("TV2.a")
+GAP_TRACK = tech.rule("TM2.a")
+STUB = tech.rule("TM2.a")
+
+# Output tracks, spines and input spines
+OUTPUT_TRACK = tech.um(0.3)
+OPEN_TRACK = tech.um(0.8)
+GAP_CLEAR = tech.um(0.3)
+OUTPUT_SPINE = tech.um(1.5)
+OUTPUT_GAP = tech.um(1.0)
+OUTPUT_END = tech.um(0.5)
+INPUT_SPINE = tech.um(2.0)
+INPUT_GAP = tech.um(1.0)
+
+# Via pads: a single Via3 or Via4 cut is 9 ohm in the kit's extraction, and every ohm in series with a filter
+# capacitor turns the I/Q phase, so each landing holds an array. A track ends in a pad inside its unit's plate
+# and in one as tall as the spine is wide under the spine. A Metal4 link joins pads inside the two plates'
+# corners through a leg in the gap between their columns.
+PAD_INSET = tech.um(0.25)
+PAD_LENGTH = tech.um(1.3)
+PAD_HEIGHT = tech.um(1.1)
+LINK_PAD = tech.um(1.0)
+LINK_PAD_LENGTH = tech.um(2.0)
+LINK_INSET = tech.um(0.2)
+LINK_WIDTH = tech.um(0.6)
+LINK_LEG = tech.um(0.6)
+PAD_SPACE = tech.um(0.3)
+
+
+def _bank_unit(cell, size):
+    """One cmim unit drawn in a cell of its own, centred on its origin: MIM, Metal5 plate, Vmim and a small TopMetal1 pad."""
+    name = f"cmim_unit_{size.w:g}x{size.l:g}".replace(".", "p")
+    unit = cell.subcell(name)
+    width, length = tech.um(size.w), tech.um(size.l)
+    left, bottom = -(width // 2 // GRID * GRID), -(length // 2 // GRID * GRID)
+    mim = db.Box(left, bottom, left + width, bottom + length)
+    plate = mim.enlarged(tech.rule("MIM.c"), tech.rule("MIM.c"))
+    via = db.Box(-VMIM // 2, -VMIM // 2, VMIM - VMIM // 2, VMIM - VMIM // 2)
+    pad = db.Box(-UNIT_PAD // 2, -UNIT_PAD // 2, UNIT_PAD - UNIT_PAD // 2, UNIT_PAD - UNIT_PAD // 2)
+    if not via.enlarged(tech.rule("MIM.d"), tech.rule("MIM.d")).inside(mim) or not pad.inside(mim):
+        raise ValueError(f"a {size.w:g} x {size.l:g} um unit is too small for its Vmim and pad")
+    for layer, box in (("MIM", mim), ("Metal5", plate), ("Vmim", via), ("TopMetal1", pad)):
+        unit.box(layer, box)
+    return unit, mim, plate, pad
+
+
+def _check_bank_nets(roles, nets, ends, ground):
+    used = set(roles.values())
+    if set(nets) != used:
+        raise ValueError(f"nets name roles {sorted(nets)}, the pattern holds {sorted(used)}")
+    outputs = {pair[1] for pair in nets.values()}
+    if set(ends) != outputs:
+        raise ValueError(f"ends name nets {sorted(ends)}, the bottom plates are {sorted(outputs)}")
+    if sorted(ends.values()) != sorted(CORNERS):
+        raise ValueError(f"the outputs need one corner each of {', '.join(CORNERS)}")
+    inputs = {pair[0] for pair in nets.values()} - {ground}
+    if len(inputs) != 2 or inputs & outputs or ground in outputs:
+        raise ValueError("top plates carry the ground or one of two inputs, which are not bottom plate nets")
+
+
+def _partitions(names):
+    """Every ordered split of NAMES into lines, each line a list of names."""
+    if not names:
+        yield []
+        return
+    first, rest = names[0], names[1:]
+    for tail in _partitions(rest):
+        for k in range(len(tail) + 1):
+            yield tail[:k] + [[first]] + tail[k:]
+        for k in range(len(tail)):
+            yield tail[:k] + [[first] + tail[k]] + tail[k + 1:]
+
+
+def _line_options(extents):
+    """Ways to lay out the tracks of one row as lines from the top, where nets on one line never overlap."""
+    for lines in _partitions(sorted(extents)):
+        if all(_overlap(extents[a], extents[b]) == 0 for line in lines for a in line for b in line if a < b):
+            yield lines
+
+
+def _line_costs(lines, extents, offsets):
+    """Overlap over distance for every net, summed over the pairs of nets on different lines."""
+    costs = dict.fromkeys(extents, 0.0)
+    for k, line in enumerate(lines):
+        for m in range(k + 1, len(lines)):
+            distance = abs(offsets[k] - offsets[m])
+            for first in line:
+                for second in lines[m]:
+                    value = _overlap(extents[first], extents[second]) / distance
+                    costs[first] += value
+                    costs[second] += value
+    return costs
+
+
+def _track_lines(extents, swap, height, offsets_of):
+    """Choose the lines of output tracks in every row, by row from the bottom, each a list of lines from the top.
+
+    The upper rows are searched together. Their lines cost the overlap over the distance of every
+    pair of nets on different lines, and BALANCE times the spread of that sum among the outputs.
+    Each lower row takes its mirror image's lines turned over, with the P and N nets exchanged.
+    """
+    upper = [row for row in range(height) if 2 * row >= height]
+    options = [list(_line_options(extents[row])) for row in upper]
+    best = None
+    for choice in itertools.product(*options):
+        totals = dict.fromkeys(swap, 0.0)
+        for row, lines in zip(upper, choice):
+            for net, value in _line_costs(lines, extents[row], offsets_of(row, len(lines))).items():
+                totals[net] += value
+                totals[swap[net]] += value
+        cost = sum(totals.values()) + BALANCE * (max(totals.values()) - min(totals.values()))
+        if best is None or cost < best[0] - 1e-9:
+            best = (cost, choice)
+    lines = dict(zip(upper, best[1]))
+    for row in upper:
+        image = height - 1 - row
+        if image != row:
+            lines[image] = [[swap[net] for net in line] for line in reversed(lines[row])]
+    return lines
+
+
+def mim_bank(cell, size, pattern, nets, ends, ground="VSS", outer=None, layer="Metal3"):
+    """Place own-drawn cmim units of SIZE by PATTERN in CELL in a ring of dummy units, with the outputs on the bottom plates.
+
+    NETS maps each role to its (top plate, bottom plate) nets. Every bottom plate net is an output,
+    and ENDS gives each its corner ('top left' ...). The outputs of the left corners leave on Metal5
+    spines left of the ring and those of the right corners on the right, one spine column a side,
+    the upper output's spine above the lower one's. Units of one output that touch at a corner are
+    linked through it on Metal5, or on Metal4 where two links cross. One unit of each linked group,
+    the one nearest the output's corner, drops through a via array to a track under its row that
+    runs to the spine. A track that passes under other outputs' plates is narrow and on LAYER
+    (Metal2 to Metal4), and any other is wider and on Metal4.
+    Top plates on GROUND are strapped on TopMetal1 to the dummies, whose plates are tied to the
+    p-tap ring. The other top plates are the two inputs: each rises through a TopVia2 to a TopMetal2
+    stub and a track in the gap above or below its row. The gaps alternate between the inputs, OUTER
+    (by default the input of the last role) taking the outermost, and the tracks end left of the
+    ring on a TopMetal1 spine for OUTER and a TopMetal2 spine beyond it for the other.
+    Returns a MimArray whose pins are the output ends and the input spines by net, and the ring
+    sides. Its tracks hold the lines of output tracks of each row and the input of each gap.
+    """
+    roles = parse_map(pattern)
+    if not roles:
+        raise ValueError("a MIM bank needs at least one unit")
+    height = max(row for row, _ in roles) + 1
+    width = max(column for _, column in roles) + 1
+    check_centroids(roles, height, width)
+    _check_bank_nets(roles, nets, ends, ground)
+    if size.kind != "cmim" or size.m != 1:
+        raise ValueError("SIZE is one cmim unit (m=1)")
+    if layer not in ("Metal2", "Metal3", "Metal4"):
+        raise ValueError(f"output tracks under other plates run on Metal2, Metal3 or Metal4, not {layer}")
+    inputs = list(dict.fromkeys(top for top, _ in nets.values() if top != ground))
+    outer = outer or inputs[-1]
+    if outer not in inputs:
+        raise ValueError(f"{outer} is not an input")
+    inner = next(net for net in inputs if net != outer)
+    ring = 1
+    rows, columns = height + 2 * ring, width + 2 * ring
+
+    # Take the pitch from the TopMetal2 stubs and gap tracks
+    unit, mim, plate, pad = _bank_unit(cell, size)
+    stub_reach = STUB // 2
+    pitch_y = max(2 * (stub_reach + tech.rule("TM2.b")) + GAP_TRACK, plate.height() + GAP_TRACK + 2 * GAP_CLEAR)
+    pitch_y = _ceil(pitch_y, PITCH_GRID)
+    pitch_x = _ceil(max(plate.width() + pitch_y - plate.height(), STUB + tech.rule("TM2.b")), PITCH_GRID)
+
+    # Place the units
+    units, plates = [], {}
+    for row in range(rows):
+        for column in range(columns):
+            shift = db.Trans(column * pitch_x, row * pitch_y)
+            cell.place(unit, trans=shift)
+            role = roles.get((row - ring, column - ring), DUMMY)
+            units.append(Placed(row, column, role, shift, mim.transformed(shift)))
+            terminals = (("TopMetal1", pad.transformed(shift)), ("Metal5", plate.transformed(shift)))
+            plates[(row, column)] = devices.Passive("cmim", size, mim.transformed(shift), plate.transformed(shift), terminals)
+    active = [each for each in units if not each.dummy]
+    middle_x = (columns - 1) * pitch_x // 2
+
+    around = db.Box()
+    for each in plates.values():
+        around += each.terminals[1][1]
+    around = around.enlarged(TIE_GAP, TIE_GAP)
+    ring_outer = around.enlarged(BAND, BAND)
+
+    # Spine column on each side
+    spine_at = {"left": ring_outer.left - OUTPUT_GAP - OUTPUT_SPINE // 2,
+                "right": ring_outer.right + OUTPUT_GAP + OUTPUT_SPINE // 2}
+
+    def side_of(net):
+        return ends[net].split()[1]
+
+    # Link the units of each output that touch at a corner, and find the unit of each linked group nearest its side
+    place_of = {(each.row - ring, each.column - ring): each for each in active}
+    links, roots = [], []
+    for net in ends:
+        found, groups = _chains({place for place, each in place_of.items() if nets[each.role][1] == net})
+        links += [(net, *link) for link in found]
+        leftwards = side_of(net) == "left"
+        upwards = ends[net].startswith("top")
+        for members in groups:
+            roots.append((net, min(members, key=lambda place: (place[1] if leftwards else -place[1],
+                                                               -place[0] if upwards else place[0]))))
+    _check_corners(links)
+
+    # Find how far each track runs along its row, from its unit to its spine
+    extents = {row: {} for row in range(height)}
+    for net, (row, column) in roots:
+        owned = plates[(row + ring, column + ring)].terminals[1][1]
+        x = spine_at[side_of(net)]
+        if side_of(net) == "left":
+            wire = Wire(net, x - OUTPUT_SPINE // 2, owned.left + PAD_INSET + PAD_LENGTH)
+        else:
+            wire = Wire(net, owned.right - PAD_INSET - PAD_LENGTH, x + OUTPUT_SPINE // 2)
+        known = extents[row].setdefault(net, wire)
+        known.low, known.high = min(known.low, wire.low), max(known.high, wire.high)
+    swap = {}
+    for side in ("left", "right"):
+        pair = [next(net for net in ends if ends[net] == f"{end} {side}") for end in ("top", "bottom")]
+        swap.update({pair[0]: pair[1], pair[1]: pair[0]})
+
+    # Spread the lines of a row as far apart as the link pads in its plates allow
+    free = plate.height() // 2 - PAD_INSET - PAD_HEIGHT // 2
+    blocked = plate.height() // 2 - LINK_INSET - LINK_PAD - PAD_SPACE - max(OUTPUT_TRACK, OPEN_TRACK) // 2
+    pads_above = {row for _, row, _, _ in links}
+    pads_below = {row + 1 for _, row, _, _ in links}
+
+    def offsets_of(row, count):
+        """Line offsets from the row's middle, from the top."""
+        if count == 1:
+            return [0]
+        high = blocked if row in pads_above else free
+        low = -(blocked if row in pads_below else free)
+        return [_snap(high + (low - high) * k / (count - 1)) for k in range(count)]
+
+    lines = _track_lines(extents, swap, height, offsets_of)
+
+    # Draw the tracks
+    passed = {row: [plates[(each.row, each.column)].terminals[1][1] for each in active if each.row - ring == row]
+              for row in range(height)}
+    own_plates = {net: [plates[(each.row, each.column)].terminals[1][1] for each in active if nets[each.role][1] == net]
+                  for net in ends}
+    landed = {net: [] for net in ends}
+    for row, found in lines.items():
+        offsets = offsets_of(row, len(found))
+        for k, line in enumerate(found):
+            y = (row + ring) * pitch_y + offsets[k]
+            for net in line:
+                wire = extents[row][net]
+                # Only a track that passes under other outputs' plates keeps to LAYER and its narrow width
+                under = any(_overlap(wire, Wire(net, box.left, box.right)) for box in passed[row] if box not in own_plates[net])
+                metal, width = (layer, OUTPUT_TRACK) if under else ("Metal4", OPEN_TRACK)
+                cell.box(metal, db.Box(wire.low, y - width // 2, wire.high, y + width // 2))
+                x = spine_at[side_of(net)]
+                landings = [db.Box(x - OUTPUT_SPINE // 2, y - OUTPUT_SPINE // 2, x + OUTPUT_SPINE // 2, y + OUTPUT_SPINE // 2)]
+                for name, (line_row, column) in roots:
+                    if name == net and line_row == row:
+                        owned = plates[(row + ring, column + ring)].terminals[1][1]
+                        start = owned.left + PAD_INSET if side_of(net) == "left" else owned.right - PAD_INSET - PAD_LENGTH
+                        landings.append(db.Box(start, y - PAD_HEIGHT // 2, start + PAD_LENGTH, y + PAD_HEIGHT // 2))
+                for landing in landings:
+                    cell.box(metal, landing)
+                    _drop(cell, landing, metal)
+                landed[net].append(landings[0])
+
+    # Draw the links, on Metal5 and on Metal4 where two cross
+    clearance = (pitch_y - plate.height()) // 2
+    for net, row, column, slope in links:
+        corner = db.Point((column + ring) * pitch_x + pitch_x // 2, (row + ring) * pitch_y + pitch_y // 2)
+        upper = (slope == "\\") == (row % 2 == 0)
+        _link(cell, corner, slope, clearance, "Metal5" if upper else "Metal4")
+
+    # Draw the spines, each from its farthest track to its end
+    pins = {}
+    top_end = max(box.top for boxes in landed.values() for box in boxes) + OUTPUT_END
+    bottom_end = min(box.bottom for boxes in landed.values() for box in boxes) - OUTPUT_END
+    for side in ("left", "right"):
+        x = spine_at[side]
+        upper = next(net for net in ends if ends[net] == "top " + side)
+        lower = next(net for net in ends if ends[net] == "bottom " + side)
+        high = db.Box(x - OUTPUT_SPINE // 2, min(box.bottom for box in landed[upper]), x + OUTPUT_SPINE // 2, top_end)
+        low = db.Box(x - OUTPUT_SPINE // 2, bottom_end, x + OUTPUT_SPINE // 2, max(box.top for box in landed[lower]))
+        if high.bottom - low.top < tech.rule("M5.b"):
+            raise ValueError(f"the spines of {upper} and {lower} overlap: their tracks share rows")
+        for net, box in ((upper, high), (lower, low)):
+            cell.box("Metal5", box)
+            end = box.top - OUTPUT_SPINE if net == upper else box.bottom
+            pins[net] = ("Metal5", db.Box(box.left, end, box.right, end + OUTPUT_SPINE))
+
+    # Strap the top plates on the ground to the dummies
+    _strap_ground(cell, units, plates, nets, ground)
+
+    # Bring the inputs up to TopMetal2 stubs and gap tracks
+    gap_nets = {gap: outer if gap % 2 == 0 else inner for gap in range(height + 1)}
+    left_edge = spine_at["left"] - OUTPUT_SPINE // 2
+    outer_x = left_edge - INPUT_GAP - INPUT_SPINE // 2
+    inner_x = outer_x - INPUT_SPINE // 2 - tech.rule("TM2.b") - INPUT_SPINE // 2
+    right_end = 2 * middle_x - left_edge + INPUT_GAP
+    gap_y = {gap: (gap + ring) * pitch_y - pitch_y // 2 for gap in gap_nets}
+    for each in active:
+        top = nets[each.role][0]
+        if top == ground:
+            continue
+        row = each.row - ring
+        gap = row if gap_nets[row] == top else row + 1
+        centre = each.bbox.center()
+        cut = db.Box(centre.x - TOP_VIA2 // 2, centre.y - TOP_VIA2 // 2, centre.x + TOP_VIA2 - TOP_VIA2 // 2,
+                     centre.y + TOP_VIA2 - TOP_VIA2 // 2)
+        cell.box("TopVia2", cut)
+        end = gap_y[gap] + (GAP_TRACK // 2 if gap > row else -GAP_TRACK // 2)
+        start = centre.y - stub_reach if gap > row else centre.y + stub_reach
+        cell.box("TopMetal2", db.Box(centre.x - STUB // 2, min(start, end), centre.x + STUB // 2, max(start, end)))
+    for gap, net in gap_nets.items():
+        start = outer_x - INPUT_SPINE // 2 if net == outer else inner_x - INPUT_SPINE // 2
+        track = cell.box("TopMetal2", db.Box(start, gap_y[gap] - GAP_TRACK // 2, right_end, gap_y[gap] + GAP_TRACK // 2))
+        if net == outer:
+            cut = db.Box(outer_x - TOP_VIA2 // 2, track.center().y - TOP_VIA2 // 2, outer_x + TOP_VIA2 - TOP_VIA2 // 2,
+                         track.center().y + TOP_VIA2 - TOP_VIA2 // 2)
+            cell.box("TopVia2", cut)
+    for net, x, metal in ((outer, outer_x, "TopMetal1"), (inner, inner_x, "TopMetal2")):
+        ys = [y for gap, y in gap_y.items() if gap_nets[gap] == net]
+        spine = cell.box(metal, db.Box(x - INPUT_SPINE // 2, min(ys) - GAP_TRACK // 2, x + INPUT_SPINE // 2,
+                                       max(ys) + GAP_TRACK // 2))
+        pins[net] = (metal, spine)
+
+    # Tie the dummies and draw the ring
+    _tie_dummies(cell, units, plates, around)
+    tap_ring = guard_ring(cell, around, "p")
+    pins.update(tap_ring.pins)
+
+    bbox = db.Box(tap_ring.bbox)
+    for _, box in pins.values():
+        bbox += box
+    bbox += db.Box(right_end, bottom_end, right_end, top_end)
+    chosen = {"rows": [lines[row] for row in range(height)], "gaps": [gap_nets[gap] for gap in range(height + 1)]}
+    return MimArray(bbox, pins, units, (pitch_x, pitch_y), chosen)
+
+
+def _drop(cell, box, layer):
+    """Join Metal5 to LAYER through via arrays filling BOX, with pads of BOX on the metals between."""
+    below = tech.METALS[tech.METALS.index(layer):]
+    for lower, upper in zip(below, below[1:]):
+        if upper != "Metal5":
+            cell.box(upper, box)
+        _fill(cell, tech.VIAS[(lower, upper)], box)
+
+
+def _chains(places):
+    """The links between PLACES that touch at a corner, and the groups of places that the links join.
+
+    A link is (row, column, slope), the corner above and right of the place (row, column) and '/' or '\\'.
+    """
+    group = {place: place for place in places}
+
+    def find(place):
+        while group[place] != place:
+            place = group[place]
+        return place
+
+    links = []
+    for row, column in sorted(places):
+        for step in (1, -1):
+            other = (row + 1, column + step)
+            if other in places:
+                links.append((row, min(column, column + step), "/" if step > 0 else "\\"))
+                group[find(other)] = find((row, column))
+    groups = {}
+    for place in places:
+        groups.setdefault(find(place), []).append(place)
+    return links, list(groups.values())
+
+
+def _check_corners(links):
+    """Refuse two links that run the same way through one corner, which would overlap."""
+    found = {}
+    for _, row, column, slope in links:
+        found.setdefault((row, column), []).append(slope)
+    for (row, column), slopes in found.items():
+        if len(slopes) != len(set(slopes)):
+            raise ValueError(f"two links run the same way through the corner above row {row}, column {column}")
+
+
+def _link(cell, corner, slope, clearance, layer):
+    """Join two plates that touch CORNER diagonally, CLEARANCE from it on either axis: a pad inside each plate along its
+    edge, a stub from each pad, and a leg down the gap between their columns.
+
+    A link rising to the right ('/') keeps its leg left of the corner and one falling ('\\') keeps it
+    right, so the two links of a corner cross once at a stub's end, on their two layers.
+    """
+    half = LINK_WIDTH // 2
+    leg = corner.x + (-LINK_LEG if slope == "/" else LINK_LEG)
+    signs = [(1, 1), (-1, -1)] if slope == "/" else [(-1, 1), (1, -1)]
+    near = clearance + LINK_INSET
+    for sx, sy in signs:
+        x1, x2 = corner.x + sx * near, corner.x + sx * (near + LINK_PAD_LENGTH)
+        y1, y2 = corner.y + sy * near, corner.y + sy * (near + LINK_PAD)
+        y = (y1 + y2) // 2
+        if layer == "Metal5":
+            # A Metal5 link is part of the plates it joins and needs no pads
+            x1 = corner.x + sx * (clearance + LINK_WIDTH)
+        else:
+            pad = cell.box(layer, db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+            _drop(cell, pad, layer)
+        cell.box(layer, db.Box(min(x1, leg) - half, y - half, max(x1, leg) + half, y + half))
+    reach = near + LINK_PAD // 2
+    cell.box(layer, db.Box(leg - half, corner.y - reach - half, leg + half, corner.y + reach + half))
+
+
+def _strap_ground(cell, units, plates, nets, ground):
+    """Join the TopMetal1 pad of every unit whose top plate is GROUND to a dummy, from unit to unit on straps.
+
+    Each unit takes the neighbour nearest the dummies, preferring one above or below it, towards the
+    nearer edge, so that the straps keep the map's mirror images.
+    """
+    roles = {(each.row, each.column): each.role for each in units}
+    rows = max(row for row, _ in roles) + 1
+    columns = max(column for _, column in roles) + 1
+    grounded = {place for place, role in roles.items() if role == DUMMY or nets[role][0] == ground}
+    reached = {place for place, role in roles.items() if role == DUMMY}
+    half = tech.rule("TM1.a") // 2
+    while True:
+        found = {}
+        for row, column in sorted(grounded - reached):
+            vertical = (1, 0) if 2 * row >= rows - 1 else (-1, 0)
+            horizontal = (0, 1) if 2 * column >= columns - 1 else (0, -1)
+            steps = [vertical, horizontal, (-vertical[0], 0), (0, -horizontal[1])]
+            for dy, dx in steps:
+                if (row + dy, column + dx) in reached:
+                    found[(row, column)] = (row + dy, column + dx)
+                    break
+        if not found:
+            break
+        for place, other in found.items():
+            here = plates[place].terminals[0][1].center()
+            there = plates[other].terminals[0][1].center()
+            box = db.Box(min(here.x, there.x) - half, min(here.y, there.y) - half, max(here.x, there.x) + half,
+                         max(here.y, there.y) + half)
+            cell.box("TopMetal1", box)
+        reached |= set(found)
+    if grounded - reached:
+        raise ValueError(f"top plates on {ground} at {sorted(grounded - reached)} have no path of ground units to a dummy")
