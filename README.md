@@ -87,43 +87,38 @@ The example cell of the resistor quad primitive, and the quad that every R1 of t
 
 ### mim_array
 
-The example cell of the MIM array primitive, and the capacitor array that the PPF will use. C1 to C4 (cap_cmim, four units of 4.14 um by 4.14 um each) stand as A to D in the PPF's 4 x 4 map, with the rows BDCA, ACDB, CABD and DBAC from the top. Every row and every column holds each capacitor once, every centroid falls on the middle, and the map turns into itself when mirrored about either axis, with A and B, or A and C, exchanged. Twenty dummy units with both plates on VSS surround the map, and a ptap ring surrounds the dummies. The dummies are in the schematic as CD (m=20, both ends on VSS).
+The example cell is a capacitor bank drawn by `mim_bank` as the PPF draws its own, with units of 4.14 um where the PPF's are 4.06 um. C1 to C4 (cap_cmim, four units of 4.14 um by 4.14 um each) stand as A to D in the PPF's 4 x 4 map, with the rows BDCA, ACDB, CABD and DBAC from the top. Every row and every column holds each capacitor once, every centroid falls on the middle, and the map turns into itself when mirrored about either axis, with A and B, or A and C, exchanged. The bank is drawn with the outputs on the bottom plates. Each capacitor's top plate (PLUS) is on VSS or an input. Twenty dummy units with both plates on VSS surround the map, and a ptap ring surrounds the dummies. The dummies are in the schematic as CD (m=20, both ends on VSS).
 
 | pin | direction | function |
 |---|---|---|
-| TOP_A, TOP_C | inout | top plates of C1 and C3 (I_P and I_N in the PPF), on Metal4 spines to the left |
-| TOP_B, TOP_D | inout | top plates of C2 and C4 (Q_P and Q_N), on spines to the right |
-| BOT_B | inout | bottom plate of C2 (IN_P), on a spine above the ring |
-| BOT_D | inout | bottom plate of C4 (IN_N), on a spine below the ring |
-| VSS | supply | ring, dummies, and the bottom plates of C1 and C3 |
+| I_P, I_N | inout | bottom plates of C1 and C3, top plates on VSS, at the ends of a Metal5 spine left of the ring (I_P at the top) |
+| Q_P, Q_N | inout | bottom plates of C2 and C4, at the ends of a Metal5 spine right of the ring (Q_P at the top) |
+| IN_P | inout | top plates of C2, on a TopMetal2 spine left of the ring |
+| IN_N | inout | top plates of C4, on a TopMetal1 spine left of the ring |
+| VSS | supply | ring, dummies, and the top plates of C1 and C3 |
+
+You give `mim_bank` one unit's size, the map, each role's top and bottom plate nets and each output's corner (`top left` and so on), and it refuses a map in which any role's centroid lies off the middle. It draws the unit itself as one cell, placed once per unit: the MIM square, the Metal5 plate 0.6 um around it, one Vmim at the centre and a 1.9 um TopMetal1 pad, which holds a TopVia2 where the top plate is an input. An input unit's TopVia2 rises to a TopMetal2 stub into the gap above or below its row, where a TopMetal2 track runs along the gap. The gaps alternate between the inputs (IN_N above and below the map and between rows 1 and 2, IN_P between rows 0 and 1 and rows 2 and 3), so every unit has one track of each input beside it. The TopMetal2 spacing sets the pitch, 8 um for 4.14 um units, and the bank is 62.7 um by 49.7 um with its spines. Top plates on VSS are strapped on TopMetal1 to the dummies.
+
+The units of one output touch each other only at corners, three of them along a diagonal. These are linked through their corners on Metal5, or on Metal4 where the links of two outputs cross, and the unit of each chain that lies nearest the output's side drops through a Via4 array to a 0.8 um Metal4 track, which runs under the dummy to the spine. The fourth unit stands alone at the far side of its row and reaches its spine on a 0.3 um Metal3 track under the three other plates. Every landing holds a via array, because a single cut is 9 ohm. The tracks of the upper outputs (I_P and Q_P) lie in the upper two rows and those of the lower outputs in the lower two, so each side needs one spine column, with the upper output's spine above the lower one's.
+
+The wiring of each output from `signoff extract signoff/phase_shifter.toml mim_array`, read by `capacitance_split`, is given below in fF. The resistance is the equal-share figure of `python -m kinvec.analysis.wiring build/extracted/mim_array.spice NET`. A resistance in series with a filter capacitor turns the I/Q phase by atan(2 pi f R C), 0.19 degrees per ohm at 5 GHz and 105 fF.
+
+| net | total | supply | I_P | I_N | Q_P | Q_N | IN_P | IN_N | series (ohm) |
+|---|---|---|---|---|---|---|---|---|---|
+| I_P | 13.99 | 9.42 | | 1.35 | 1.76 | 0.35 | 0.42 | 0.69 | 4.26 |
+| I_N | 14.06 | 9.46 | 1.35 | | 0.40 | 1.76 | 0.35 | 0.75 | 3.89 |
+| Q_P | 14.10 | 8.10 | 1.76 | 0.40 | | 1.65 | 1.76 | 0.42 | 4.01 |
+| Q_N | 14.05 | 8.11 | 0.35 | 1.76 | 1.65 | | 0.46 | 1.72 | 4.37 |
+
+The I outputs see more supply and the Q outputs more of their own input, because a unit's top plate is VSS for C1 and C3 and the input for C2 and C4. Between its plates Magic puts 0.07 fF on the bare unit and 0.34 fF with an input's TopVia2 and stub, against 0.28 fF on the kit's cmim PCell. The widths trade capacitance against series resistance. Links and Metal4 tracks of 0.3 um (`LINK_WIDTH` and `OPEN_TRACK`) and a 1 um spine give 12.9 to 13.1 fF at 6.4 to 7.0 ohm. An earlier form of this routing with single cuts and every track and link 0.3 um wide gave 11.7 to 11.9 fF at 27 to 31 ohm.
+
+The PPF places its capacitors with `mim_bank` (section `ppf`). The older primitive `mim_array`, whose top plates are the outputs, carried 56 to 58 fF of wiring on each top net of this map at under 1 ohm in series, and no cell uses it now.
 
 You give `mim_array` one unit's size, the map, each role's top and bottom plate nets and each net's spine side. A top plate net takes a spine to the left or right and a bottom plate net one above or below, and any other side is refused. It places one cmim PCell instance per unit, all of one variant on one grid, and refuses a map in which any role's centroid lies off the middle. Its pitch follows from the top plate's exit. A top plate can leave its unit only on TopMetal1, which must stay 1.64 um from the next unit's plate, so it runs out into the gap on the side that faces the nearer edge of the array. The exit is as tall as the next unit's exit allows and holds a column of six TopVia1 cuts over a Metal5 island between the bottom plates. A Via4 array takes the island down to Metal4, which runs along the gap to the net's track and widens there to the whole gap for a Via3 array. A bottom plate drops through a Via4 array under its whole height onto its net's track. For 4.14 um units the pitch is 7.5 um.
 
 Top plates run on Metal3 tracks under the rows and bottom plates on Metal4 tracks under the columns. The tracks of a row or column share its width between them, 0.5 um apart in a row and 0.3 um in a column, so a row of two tracks gives each 3.24 um and a row of four 1.36 um. Beyond the last row a column track takes Metal3 under its Metal4, and where it must pass a spine of another net before its own, it goes on in Metal3 alone. Every track runs from its farthest unit to its spine only and ends in a via array under it. A spine is 3 um of Metal4, Metal5 and TopMetal1, stitched together along its whole length, and its Metal4 is the pin. The dummies are strapped to each other on TopMetal1 and Metal5, and the four corner dummies to the ring.
 
-The tracks are chosen to keep the map's mirror symmetry where the map allows it. Two nets that are mirror images in a row share a track if they never meet there. Otherwise they take tracks at mirrored heights, so that the row turned over maps onto itself. The rows below the middle take the tracks of the rows above turned by a half turn, and the spines follow the same turn (TOP_A and TOP_D innermost). The two branches of the I pair then couple to each other exactly as those of the Q pair do. Among the orders left, the one is taken whose couplings, counted as overlap per distance, are least and change least under the map's mirrors. The bottom plates of A and C have spines of their own (`tied`), the mirror images of those of B and D. These join the ring near its corners and through Metal2 and Metal3 risers in the gaps between the columns.
-
-A resistance in series with a filter capacitor turns the I/Q phase by atan(2 pi f R C), 0.19 degrees per ohm at 5 GHz and 105 fF. The table gives the wiring resistance from each port label to the units of its capacitor in the rc extraction (`signoff extract signoff/phase_shifter.toml mim_array`, then `python -m kinvec.analysis.wiring build/extracted/mim_array.spice NET`). The worst unit of each net stands far from its spine in a row or column of four tracks. The equal-share figure is the resistance in series with the capacitor, since its four units take equal currents, and the figure with the units joined is a lower bound that a shorted network would give. The bottom plates of C1 and C3 are on VSS, whose label is on the lower side of the ring. The half turn that maps BOT_A onto BOT_D and BOT_C onto BOT_B maps their tracks and spines too, so from their own spines they reach their units as BOT_D and BOT_B do, and the ring adds the rest.
-
-| net | worst unit (ohm) | units joined (ohm) | equal shares (ohm) |
-|---|---|---|---|
-| TOP_A, TOP_D | 4.75 | 0.63 | 0.81 |
-| TOP_B, TOP_C | 5.08 | 0.68 | 0.87 |
-| BOT_B | 4.45 | 0.54 | 0.71 |
-| BOT_D | 3.09 | 0.35 | 0.49 |
-| VSS, bottom plates of C1 | 4.26 | 1.46 | 1.62 |
-| VSS, bottom plates of C3 | 5.24 | 1.31 | 1.50 |
-
-The extracted wiring capacitance is given below in fF, from the same extraction. It adds to the 105 fF of each capacitor at the typical corner (26 fF a unit), so the load on each top net is about 55 % of its capacitor. The I pair and the Q pair are loaded alike. TOP_A and TOP_D carry 58.4 fF, TOP_B and TOP_C 55.9 fF, and the two branches of each pair couple by 13.7 fF. Most of this comes with the wide tracks. The same array on single 0.3 um tracks and single cuts carried 17 to 18 fF on each top net, at 33 to 43 ohm to each unit. Between 7.8 and 8.3 fF of each top net's wiring faces its own bottom plate, so it adds to its own capacitor, and for TOP_A and TOP_C that part is counted under VSS.
-
-| net | TOP_A | TOP_B | TOP_C | TOP_D | BOT_B | BOT_D | VSS | total |
-|---|---|---|---|---|---|---|---|---|
-| TOP_A | | 5.69 | 13.70 | 4.78 | 2.46 | 2.84 | 28.91 | 58.37 |
-| TOP_B | 5.69 | | 4.86 | 13.70 | 7.82 | 5.30 | 18.56 | 55.92 |
-| TOP_C | 13.70 | 4.86 | | 5.69 | 1.13 | 2.47 | 28.07 | 55.92 |
-| TOP_D | 4.78 | 13.70 | 5.69 | | 4.97 | 8.35 | 20.89 | 58.37 |
-| BOT_B | 2.46 | 7.82 | 1.13 | 4.97 | | 7.16 | 51.83 | 75.38 |
-| BOT_D | 2.84 | 5.30 | 2.47 | 8.35 | 7.16 | | 50.21 | 76.32 |
+The tracks are chosen to keep the map's mirror symmetry where the map allows it. Two nets that are mirror images in a row share a track if they never meet there. Otherwise they take tracks at mirrored heights, so that the row turned over maps onto itself. The rows below the middle take the tracks of the rows above turned by a half turn, and the spines follow the same turn (the top plates of A and D innermost). The two branches of the I pair then couple to each other exactly as those of the Q pair do. Among the orders left, the one is taken whose couplings, counted as overlap per distance, are least and change least under the map's mirrors. The bottom plates of A and C have spines of their own (`tied`), the mirror images of those of B and D. These join the ring near its corners and through Metal2 and Metal3 risers in the gaps between the columns.
 
 ### vga_unit
 
@@ -144,7 +139,9 @@ An input on IN_P pulls current from OUT_N, so the unit inverts. The unit current
 
 ### ppf
 
-The polyphase filter in the constant-phase connection. IN_P and IN_N drive the I resistors and the Q capacitors, and the second input of each pair is VSS, so Q leads I by 90 degrees at every frequency and the tuning code moves only the I/Q magnitude ratio. Each R1 is four rppd legs in parallel (448 ohm), each capacitor a cap_cmim of about 100 fF. Three tuning legs per R1, each an rppd in series with an NMOS switch behind a gate resistor, are weighted 1, 2 and 4. While a leg is off, MH grounds its middle node. rhigh resistors hold IN_P and IN_N at 0 V. The study behind these choices is `doc/ppf_study.md`.
+The polyphase filter in the constant-phase connection. IN_P and IN_N drive the I resistors and the Q capacitors, and the second input of each pair is VSS, so Q leads I by 90 degrees at every frequency and the tuning code moves only the I/Q magnitude ratio. Each R1 is four pairs of rppd half legs in parallel (about 450 ohm) and each capacitor four cap_cmim units of 4.06 um (about 100 fF). Three tuning legs per R1 are weighted 1, 2 and 4. A leg is an NMOS switch (6 um, one finger) from the input end to the leg's middle node X and an rppd leg (0.5 um by 5.4 um) from X to the output. While a leg is off, MH grounds X and MG grounds the switch's gate, which otherwise floats behind its rhigh gate resistor. rhigh resistors hold IN_P and IN_N at 0 V. The study behind these choices is `doc/ppf_study.md`.
+
+Two parts of the filter are there for its layout. MC, a small NMOS from each bit's X to the output, cancels the lag that the capacitance at X gives an on leg. CM, a 3 um cap_cmim at the middle of each R1, lags R1 by the same angle at every code and cancels the lead that the extracted filter's coupling leaves. Both are sized on the extraction, so the schematic filter alone reads +2.25 to +2.51 degrees of I/Q phase error at the code centres and the extracted one -0.45 to +0.43 degrees (`signoff sim ... ppf_cell --schematic` and `signoff run` on 1455c43).
 
 | pin | direction | function |
 |---|---|---|
@@ -153,29 +150,26 @@ The polyphase filter in the constant-phase connection. IN_P and IN_N drive the I
 | I_P, I_N, Q_P, Q_N | output | I and Q outputs, Q leading |
 | VDD, VSS | supply | VDD only for the three bit inverters |
 
-The layout (`layout/ppf.py`) draws one branch as the cell `ppf_branch` and places it four times around the capacitor array, so the four branches are one drawing. The I_P branch sits at the upper left as drawn, the Q_P branch at the upper right is its mirror image about the vertical axis, the I_N branch at the lower left its mirror image about the horizontal axis, and the Q_N branch is turned by a half turn. The capacitor map is its own mirror image about both axes with the capacitors exchanged as the branches are (see `mim_array`), so each branch meets its capacitor at the mirrored place. In each branch, from the array outwards, R1 is a resistor quad, then come the row of seven tuning legs (2120212, each leg 0.5 um by 5.7 um), the shunt switches and the tuning switches (each a row of seven units in the same pattern with a dummy at each end, in a ptap ring) and the three gate resistors with their dummies. The nets of a branch leave its rows on Metal3 tracks and meet on Metal4 columns beside them, the RC path (R1's two ends) towards the array and the control bits away from it. The bit inverters sit above the upper branches, the control bits run to all four branches on Metal5 above them, and each bias resistor (rhigh) has a row of its own, IN_P's above the array and IN_N's below it.
+The layout (`layout/ppf.py`) places the capacitors in the middle as a MIM bank (see `mim_array`), with the outputs on the bottom plates, the I outputs leaving on the left and the Q outputs on the right. One branch is drawn as the cell `ppf_branch` (`layout/ppf_branch.py`) and placed at the four corners. The I_P branch sits at the upper left, the Q_P branch is its mirror image about the vertical axis, the I_N branch its mirror image about the horizontal axis and the Q_N branch is turned by a half turn, each with its output bus facing the bank. In a branch, R1's two rows of half legs stand on the outer side with CM over their middle node and the gate resistors above them. Inside of them the switch strip stands over the seven leg resistors (2222110), the shunt strip over the three MC fingers and the clamp strip beside, each a strip of single fingers with a dummy at each end. The A bus and the three X buses run between the strips and the legs, and the gate and bit tracks above the strips leave on the outer side. One ptap ring holds the branch.
 
-Every ohm on the RC path moves the filter. Resistance in series with R1 or a tuning leg lowers its centres, resistance in series with a capacitor turns the I/Q phase (0.19 degrees per ohm at 5 GHz), and a single Via1 to Via4 cut is 9 to 20 ohm in this kit's extraction. R1's ends therefore run on 1.4 um tracks and columns with 3 x 3 via arrays, each leg end takes two rows of Via1 cuts, and the Q branches, whose R1 ends on VSS, return to ground on a 1.4 um column of their own that joins both ground buses and carries the VSS port. The middle node of a tuning leg sits behind 3.1 kohm, so its tracks are 2 um apart, which keeps its capacitance low.
+The bank's input spines carry the IN_P and IN_N ports. Each runs along the gap between the bank and its I branch and down or up outside the branch to the branch's A bus, so that the wiring between a port and its Q capacitor is the bank's own. Two VSS spines right of the bank are the mirror images of the input spines and feed the Q branches' A buses the same way, so R2 returns to VSS as R1 comes from its input. The VSS port stands on the TopMetal1 one, to which the bank's ground is strapped at its two right corners. Each output leaves its Metal5 spine straight for its branch's output bus and meets it through a 2 um via array. The bit inverters sit above the upper branches, the bits and their inverses run round the outside on Metal4 and Metal5, and each bias resistor stands left of the static columns on its I branch's A bus.
 
-The extracted figures below are from `make ppf-caps` and `python -m kinvec.analysis.wiring build/extracted/ppf.spice NET` (shared resistance, the series resistance that the terminals see with equal currents) on commit 514f311. The four branches carry equal capacitance on the leg middle nodes and on G0 and G1 to 0.06 %. The gate nodes G12 and G32 read 20.8 fF and G22 and G42 22.7 fF, because the ground column of the Q branches passes beside their gate tracks, and the outputs differ by up to 8.8 %, Q_N being the highest, because the capacitor array's tracks are balanced between the I and the Q pair but not within each pair.
+The extracted figures below are from `signoff run` on commit 1455c43 (rows ppf_*, benches `wiring_ppf` and `ppf_cell`).
 
-| node | I_P branch | Q_P branch | I_N branch | Q_N branch |
+| figure | I_P | I_N | Q_P | Q_N |
 |---|---|---|---|---|
-| output (O) | 86.2 fF | 84.7 fF | 84.2 fF | 91.8 fF |
-| leg middle X0, X1, X2 | 11.3, 13.4, 15.2 fF | 11.3, 13.4, 15.2 fF | 11.3, 13.4, 15.2 fF | 11.3, 13.4, 15.2 fF |
-| switch gate G0, G1, G2 | 20.1, 26.4, 20.8 fF | 20.1, 26.4, 22.7 fF | 20.1, 26.4, 20.8 fF | 20.1, 26.4, 22.7 fF |
-| input (A) | IN_P 97.8 fF | VSS | IN_N 100.1 fF | VSS |
+| wiring, fF | 21.53 | 21.90 | 22.25 | 22.45 |
+| to the supplies, fF | 15.79 | 15.83 | 15.28 | 15.53 |
+| coupling to IN_P, fF | 0.51 | 0.35 | 1.75 | 0.46 |
+| coupling to IN_N, fF | 0.79 | 1.24 | 0.47 | 1.75 |
 
-| path | resistance |
+| figure | value |
 |---|---|
-| IN_P port to R1 (four legs) | 4.4 ohm |
-| R1 to the I_P port | 8.0 ohm |
-| IN_P port to C2's bottom plates | 4.4 ohm |
-| C1's top plates to the I_P port | 2.4 ohm |
-| tuning switches to the I_P port | 13.1 ohm |
-| IN_P port to the eleven leg ends on it (R1 and the tuning legs) | 4.5 ohm |
-
-The cell is 182.6 um by 208.5 um.
+| area | 14,828 um2 (100.95 um by 146.9 um) |
+| MOS fingers, dummies included | 126 |
+| wiring resistors | 2,674 |
+| all-on to all-off centre ratio, nine points | 2.004 to 2.030 |
+| centre shift from the schematic, typical, 25 C | -2.6 % (code 0) to -3.9 % (code 7) |
 
 ### damp
 
@@ -328,7 +322,7 @@ cell.write(gds)
 | `kinvec/primitives/diffpair.py` | common-centroid pair with end dummies inside a ring |
 | `kinvec/primitives/unit_array.py` | copies of a unit cell on a grid from a common-centroid map, in a ring of dummy units, with Metal5 buses and Metal4 spines |
 | `kinvec/primitives/resistor_quad.py` | rows of rppd or rhigh legs with tied dummy legs at both ends in a ptap ring, and the symmetric quad of two rows |
-| `kinvec/primitives/mim_array.py` | cmim units on a grid from a common-centroid map, in a ring of dummy units tied to a ptap ring, with Metal3 row tracks, Metal4 column tracks, via arrays and spines of Metal4, Metal5 and TopMetal1 |
+| `kinvec/primitives/mim_array.py` | cmim units on a grid from a common-centroid map, in a ring of dummy units tied to a ptap ring: `mim_array` with Metal3 row tracks, Metal4 column tracks and spines of Metal4, Metal5 and TopMetal1, and `mim_bank` with the outputs on the bottom plates and the inputs on TopMetal2 |
 | `kinvec/checks/structure.py` | tap ring and dummy check from geometry |
 | `kinvec/checks/multiplicity.py` | refuses m= on instances of the project's own subcircuits, in schematics and decks |
 | `kinvec/analysis/ppf.py` | image rejection, PPF centre search, I/Q ratio and the calibration choices |
@@ -355,13 +349,13 @@ Resistor legs (rppd and rhigh) are read from the PolyRes body together with the 
 - an end of any leg reaches no tap, port label or other device (the leg floats);
 - a PolyRes body has poly at one end only, or at more than two places.
 
-The check also reads every unit array, that is instances of one cell in one parent cell whose centres fill at least three columns and three rows of one grid. Units may hold MOS fingers, resistor legs or MIM capacitors (cmim placed directly as the unit). A unit is active when a gate, a leg end or a MIM plate inside it lies on a net that leaves the unit (to another unit, another device or a port label) and is not a tap. Any other unit is a dummy. A dummy is tied off when every gate inside it lies on a tap of its own type and no diffusion reaches a net outside the unit other than a tap, and when both ends of each leg and both plates of each MIM lie on tap nets. The check fails when:
+The check also reads every unit array, that is instances of one cell in one parent cell whose centres fill at least three columns and three rows of one grid. Units may hold MOS fingers, resistor legs or MIM capacitors (cmim placed directly as the unit, or a drawn unit cell). A unit is active when a gate, a leg end or a MIM plate inside it lies on a net that leaves the unit (to another unit, another device or a port label) and is not a tap. Any other unit is a dummy. A dummy is tied off when every gate inside it lies on a tap of its own type and no diffusion reaches a net outside the unit other than a tap, and when both ends of each leg and both plates of each MIM lie on tap nets. The check fails when:
 
 - an active unit has no unit at one of the eight places around it (four sides and four corners);
 - a dummy unit is not tied off;
 - units of one cell fill three columns and three rows but stand off one grid.
 
-The planted cases in `tests/cases/array_*.patch` remove an edge dummy and a corner dummy from the `unit_array` cell and leave one dummy floating, `quad_dummy_removed.patch` and `quad_dummy_floating.patch` leave out one dummy leg of the `resistor_quad` cell and leave another untied, and `mim_ring_unit_removed.patch` takes one ring unit out of the `mim_array` cell. Each must fail (`tests/test_planted.py`).
+The planted cases in `tests/cases/array_*.patch` remove an edge dummy and a corner dummy from the `unit_array` cell and leave one dummy floating, `quad_dummy_removed.patch` and `quad_dummy_floating.patch` leave out one dummy leg of the `resistor_quad` cell and leave another untied, and `mim_bank_ring_unit_removed.patch` takes one ring unit out of the capacitor bank of the `ppf` cell and of the `mim_array` cell. Each must fail (`tests/test_planted.py`).
 
 Nets run from diffusion and poly through every metal up to TopMetal1. The resistor body is cut out of the poly, so the two ends of a leg stay two nets. A TopVia1 or Vmim over the MIM joins TopMetal1 to the top plate only, and a TopVia1 away from the MIM joins Metal5 to TopMetal1, as in the kit's LVS. Port labels are read from the top cell on Metal1 to Metal5 and TopMetal1. A passing layout prints its counts of fingers, rings, resistor legs, MIM units and unit arrays.
 
@@ -449,9 +443,9 @@ Three more rows judge the PPF alone on its extraction, through the `ppf_cell` be
 
 The DAMP inputs load I_P and Q_P alike, so they leave V_Q / V_I = j w R C and the centres do not move with them. The Q DAMP's half-step leg makes the two loads differ a little, and the centres with the DAMP inputs lie within 0.23 % of those without them at the nine points. `tests/test_ppf_cell.py` compares the code 0 centre at typical, 25 C with 1 / (2 pi R1 C1), where R1 and C1 come from the ppf netlist and the kit's rppd and cap_cmim models, with and without the DAMP inputs. The test reads the schematic netlist until the configuration gives the ppf a layout, and the output of `signoff extract` from then on.
 
-On the extracted PPF (`signoff run` on commit 514f311) ppf_centre_low_cell reads at most 3.946 GHz (fast, -40 C) and ppf_step_ratio_cell at most 1.137 (typical, -40 C), and both are met at the nine points. ppf_centre_high_cell reads 5.038 GHz at slow, 125 C and misses at the three slow points (5.038 to 5.189 GHz). It carries `out_of_reach` with the records of three layouts in `doc/ppf_attempts/`, the best of which read 5.059 GHz, and stands on the pending list as an item of the locked ppf_centre_high row. The PPF alone reads 5.385 GHz there even on the schematic (`signoff sim signoff/phase_shifter.toml ppf_cell --schematic`), because the block's `ppf` row, which reads 5.573 GHz, looks at the block output, where the Q DAMP's half-step offset lifts the centres by about 3.5 % (`doc/ppf_study.md`). The third record gives the reasons why neither a smaller capacitor nor stronger tuning legs can close the gap without breaking another row. At typical, 25 C the extraction lowers the eight centres by 4.4 % (code 0) to 7.2 % (code 7) against the schematic (3.364 to 6.652 GHz against 3.216 to 6.172 GHz).
+On the extracted PPF (`signoff run` on commit 1455c43) ppf_centre_low_cell reads at most 4.156 GHz (fast, -40 C), ppf_centre_high_cell at least 5.630 GHz (slow, 125 C) and ppf_step_ratio_cell at most 1.149 (typical, -40 C), and all three are met at the nine points. The all-on to all-off ratio is 2.004 to 2.030 there, as design review R23 asks. The PPF alone lies about 3.5 % below the block output, where the Q DAMP's half-step offset lifts the centres, and the block's rows read 4.429 and 6.045 GHz on the schematic (`doc/ppf_study.md`). At typical, 25 C the extraction lowers the eight centres by 2.6 % (code 0) to 3.9 % (code 7) against the schematic (3.497 to 7.161 GHz against 3.405 to 6.879 GHz).
 
-The fault r1_half (`tests/faults/r1_half.patch`) draws R1 to R4 2 um wide in place of 1 um, which halves their resistance. One entry must fail the block's ppf_centre_low row on the schematic and the other the PPF's own ppf_centre_low_cell row on the extraction. The build lays the PPF out again with the halved R1 and signoff extracts it. Under the fault the first reads 5.66 to 8.55 GHz at the nine points and the second 5.17 to 7.69 GHz, against at most 4.30 and 3.95 GHz clean (`signoff run` in CI on commit f14c632).
+The fault r1_half (`tests/faults/r1_half.patch`) draws both halves of R1 to R4 2 um wide in place of 1 um, which halves their resistance. One entry must fail the block's ppf_centre_low row on the schematic and the other the PPF's own ppf_centre_low_cell row on the extraction. The build lays the PPF out again with the halved R1 and signoff extracts it. Both entries are caught in `signoff run` on commit 1455c43.
 
 The RF layout budgets of the architecture (section "Layout for RF") stand as own rows on the extracted VGA and PPF. The wiring rows read the `wiring_vga` and `wiring_ppf` benches. These say `no_corners`, because an extraction is the same at every corner, so signoff judges their rows once. The gain and quadrature rows run at every corner and at -40, 25 and 125 C.
 
@@ -468,6 +462,7 @@ The RF layout budgets of the architecture (section "Layout for RF") stand as own
 | ppf_area | ppf.area_um2 | at most 12,000 um2 |
 | ppf_wiring | wiring_ppf.outputs_ff, the largest of I_P, I_N, Q_P and Q_N | at most 25 fF |
 | ppf_wiring_balance | wiring_ppf.balance_ff, the largest difference among the four outputs in capacitance to the supplies and in coupling to IN_P and to IN_N | at most 0.5 fF |
+| ppf_size_fingers | wiring_ppf.mos_fingers, the MOS fingers of the extraction, dummies included | at most 150 |
 | ppf_quadrature_cell | ppf_cell.iq_phase_error_max_deg, the largest I/Q phase error in magnitude at any code's centre | at most 0.5 degrees |
 
-The first layouts predated these budgets, and every row but vga_wiring_in missed (`signoff run` on b191ba2). The VGA was laid out again within its budgets (section `vga` above), and every `vga_*` row now passes at every point (`signoff run` on 8d57546). In the run on b191ba2 the first VGA's full-scale gain read -5.41 to -3.35 dB at the nine points, and it carried 134.6 fF on OUT_P, 131.3 on OUT_N, 128.7 on VP and 142.8 on VN, against 6.9 and 7.4 fF on IN_P and IN_N. The PPF rows still miss. The PPF's outputs carry 84.2 to 91.8 fF, and their capacitance to the supplies spreads over 7.04 fF. The I/Q phase error at the code centres of the extracted PPF is -3.2 to -4.7 degrees at typical, 25 C. Note that the schematic PPF alone reads -0.31 degrees at code 0 and 0.63 degrees at code 7 there, and 0.588 to 0.802 degrees over the nine points (`signoff sim signoff/phase_shifter.toml ppf_cell --schematic`), so the quadrature budget is missed before any wiring is added.
+The first layouts predated these budgets, and every row but vga_wiring_in missed (`signoff run` on b191ba2). The VGA was laid out again within its budgets (section `vga` above), and every `vga_*` row passes at every point (`signoff run` on 8d57546). The PPF was laid out again too (section `ppf` above). ppf_wiring (22.45 fF at most), ppf_size_fingers (126), and ppf_quadrature_cell (0.447 degrees at fast, 125 C) pass at every point (`signoff run` on 1455c43). ppf_area (14,828 um2) and ppf_wiring_balance (1.41 fF, the Q outputs' coupling to their own input) miss and stand on the pending list with their reasons, which `doc/ppf_study.md` gives in full. The first layout carried 84.2 to 91.8 fF on its outputs and left -3.2 to -4.7 degrees of I/Q phase error at typical, 25 C.

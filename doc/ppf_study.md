@@ -2,6 +2,8 @@
 
 The polyphase filter (PPF) is a single RC stage. Each of its four resistors R1 is four rppd legs of about 1.8 kohm in parallel (448 ohm), and each capacitor is four 4.14 um cap_cmim units in parallel, about 100 fF in all, which the layout places in one common-centroid array. Three tuning legs sit in parallel with every R1, each an rppd in series with an sg13_lv_nmos switch, weighted 1, 2 and 4 by `m`. The unit leg is 0.5 um by 5.7 um of rppd (about 3.1 kohm) and a 4 um switch, so the leg resistor sets the step and the code spacing follows the resistor corner (design review R12). The filter sits at 0 V common mode, held there by rhigh resistors on IN_P and IN_N, so a switch sees the full supply as gate drive. Its outputs are AC-coupled to the DAMPs.
 
+The sections up to "Cross corners" were run on the first schematic, whose sizes the paragraph above gives. The filter as it is laid out now, with a split R1, the switches at the legs' input ends and the parts added for the layout, is in the section "Second layout".
+
 The study compares the two ways of driving the filter, at the three corners of the specification and at -40, 25 and 125 C each:
 
 - **constant phase**: IN_P and IN_N drive the I resistors and the Q capacitors, and the other input of each pair is VSS. Then V_Q = j w C / Y_R V_I, so the outputs stay in quadrature at every frequency and the tuning code moves only their magnitude ratio.
@@ -60,6 +62,67 @@ The trim range is therefore at least +-1.5 dB at every point, and a difference o
 ## Cross corners
 
 `make characterise` runs the `ppf`, `supply` and unit-current benches at the MOS corners sf and fs, with typical resistors and capacitors at 1.2 V and at -40, 25 and 125 C. Its report, `doc/characterise.md`, lists no miss. The closest figures are a lowest centre of 3.553 GHz against 4.5 and a highest of 6.816 GHz against 5.5, both with plenty of room, and a supply current of 8.40 mA (fs, 125 C) against 10. The other crossings of the architecture (ss at -40 C, ff at 1.08 V and 125 C, and the MOS corners against the opposite passive corners) are not run yet, and `unbuilt:study:crossings` stays pending.
+
+## Second layout
+
+The first layout carried 84 to 92 fF of wiring on each output and left -3.2 to -4.7 degrees of I/Q phase error at the code centres. The second layout (`layout/ppf.py`, `layout/ppf_branch.py`) keeps each output's wiring at 21.5 to 22.4 fF, and the filter around it was changed so that what wiring is left costs no quadrature. Every figure in this section is from `signoff run` on commit 1455c43, the schematic ones from `signoff sim signoff/phase_shifter.toml ppf_cell --schematic` on the same commit.
+
+### Where the quadrature error comes from
+
+At each code's centre the I/Q phase error is the phase of Y_C / Y_R less 90 degrees, where Y_C is the Q capacitor's admittance from IN_P to Q_P and Y_R the transfer admittance of the I resistor network from IN_P to I_P. The loads of I_P and Q_P cancel when they are equal. Four mechanisms set the error:
+
+| mechanism | error at the centres | remedy |
+|---|---|---|
+| an off leg couples its input through the switch's floating gate | a lead that falls with the code | MG grounds the gate of every off switch |
+| the middle node X of an on leg carries capacitance between the switch's resistance and the leg resistor | a lag of about w C_X R_switch per on leg, so rising with the code | MC, an NMOS from X to the output, puts C_X R_switch / R_leg across the leg resistor |
+| resistance in series with a capacitor | a lag of G R_s, rising with the code (0.19 degrees per ohm at 5 GHz) | outputs on Metal5 spines and a large via array into the output bus, input ports at the capacitor bank |
+| coupling between outputs of the same polarity and between the inputs and the leg middle nodes | a lead of nearly the same size at every code | CM at R1's middle node |
+
+A capacitance C_M at the middle of R1 lags R1's transfer admittance by w C_M R1 / 4. R1 carries 1 / (R1 G) of the filter's conductance G, and the centre lies at w = G / C, so the lag at every centre is C_M / (4 C), the same at every code. A constant lead can therefore be cancelled by one capacitor. The legs' lag grows with the number of legs on, so the MC fingers set the slope over the codes and CM the offset. Both were sized on the extraction, so the schematic alone is off by the amount that the layout takes back:
+
+| figure | schematic | extraction |
+|---|---|---|
+| I/Q phase error at the code centres, nine points | +2.25 to +2.51 degrees | -0.45 to +0.43 degrees |
+| worst point | 2.51 degrees (slow, 125 C) | 0.447 degrees (fast, 125 C) |
+
+The parts were split on copies of an earlier extraction of this layout, before CM was added, at typical, 25 C, with the named parts removed from the netlist; that study is not committed. The extracted filter then read about -2 degrees at every code. Without the coupling capacitors it read -0.5 degrees, and without the wiring resistors -1.5 degrees. Of the couplings, those among the outputs (I_P to Q_P 1.73 fF against I_P to Q_N 0.34 fF, inside the bank) gave +0.6 to +1.0 degrees, those from the inputs to the leg middle nodes +0.5 degrees at code 0, falling to nothing at code 7, and those from the inputs to the outputs +0.3 degrees.
+
+The schematic block carries the schematic filter's offset. Its RMS phase error is 1.06 degrees and 1.12 degrees at the band edges against 2.5 (`signoff run` on 1455c43), met at every point.
+
+### Centring (design review R23)
+
+The all-on to all-off ratio is 2.004 to 2.030 on the extraction at the nine points and 2.030 to 2.058 on the schematic. The leg resistors are 5.4 um long for it. The largest step between adjacent codes is 1.149 on the extraction (typical, -40 C) and 1.150 on the schematic (fast, -40 C), which is the limit of 1 + (r - 1) / 7 for binary legs. The cell's rows on the extraction:
+
+| row | worst figure | where | limit | margin |
+|---|---|---|---|---|
+| ppf_centre_low_cell | 4.156 GHz | fast, -40 C | at most 4.5 GHz | 7.6 % |
+| ppf_centre_high_cell | 5.630 GHz | slow, 125 C | at least 5.5 GHz | 2.4 % |
+| ppf_step_ratio_cell | 1.149 | typical, -40 C | at most 1.15 | 0.1 % |
+
+The block's rows look at the block output, about 3.5 % above the PPF outputs, and read 4.429 GHz (fast, -40 C) and 6.045 GHz (slow, 125 C) on the schematic. If the extraction lowers the block's centres as it lowers the PPF outputs', both block rows keep about 4 % of margin. ppf_centre_high_cell now passes, so the three records of the first layout's attempts were removed with its `out_of_reach`.
+
+The budget of the section "Layout for RF" allows the extraction to shift each centre by at most 3 %. At typical, 25 C it shifts them by -2.6 to -3.9 %, and codes 2 to 7 miss:
+
+| code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| schematic, GHz | 3.497 | 4.018 | 4.541 | 5.062 | 5.590 | 6.113 | 6.638 | 7.161 |
+| extraction, GHz | 3.405 | 3.899 | 4.400 | 4.885 | 5.400 | 5.885 | 6.388 | 6.879 |
+| shift | -2.6 % | -3.0 % | -3.1 % | -3.5 % | -3.4 % | -3.7 % | -3.8 % | -3.9 % |
+
+In the same split study, the wiring resistance of the resistor paths gave about 2.3 % of it at code 0 and 3.5 % at code 7, and the outputs' coupling the rest. The shift is not a row, because a bench on the extraction cannot read the schematic's centres. The centring above includes it.
+
+### Layout budgets
+
+| budget | figure | limit |
+|---|---|---|
+| area | 14,828 um2 (100.95 by 146.9 um) | at most 12,000 um2, missed |
+| wiring on I_P, I_N, Q_P, Q_N | 21.53, 21.90, 22.25, 22.45 fF | at most 25 fF |
+| capacitance to the supplies | 15.79, 15.83, 15.28, 15.53 fF, spread 0.55 fF | within 0.5 fF, missed |
+| coupling to IN_P | 0.51, 0.35, 1.75, 0.46 fF, spread 1.41 fF | within 0.5 fF, missed |
+| coupling to IN_N | 0.79, 1.24, 0.47, 1.75 fF, spread 1.29 fF | within 0.5 fF, missed |
+| MOS fingers | 126 | at most 150 |
+
+A Q output couples to its own input more than an I output does because the Q capacitor's top plate is the input. Each unit's TopVia2 pad and TopMetal2 stub stand over its own Metal5 plate, about 0.33 fF a unit, where an I unit's top plate is on VSS and the same capacitance counts as supply. That is about 1.3 fF of the 1.41 fF, a floor of this bank's structure, and it stands in parallel with the capacitor it belongs to, so it moves the Q centre a little and does not turn the I/Q phase. Each I output also couples to the other input more than to its own (I_P: 0.79 fF to IN_N against 0.51 fF to IN_P), which the bank's gap tracks give. The area misses by 24 %: the two branches side by side are 73 um wide against the bank's 63 um, the static nets run round the outside on 14 columns, and the inverters sit on top.
 
 ## Commands
 

@@ -43,42 +43,42 @@ Made on commit 8d57546 from the extractions of the `signoff run` whose report wa
 
 ## ppf, summing_load, vga extracted
 
-Made on commit 8d57546 from the extractions of the `signoff run` whose report was written at 2026-12-23 02:19 UTC (verdict OPEN).
+Made on commit 1455c43-dirty from the extractions of the `signoff run` whose report was written at 2026-12-23 05:13 UTC (verdict OPEN).
 
 | state | node | schematic (V) | stand-in (V) | change (dB) |
 |---|---|---|---|---|
-| I only | block input | 0.8058 | 0.7831 | -0.25 |
-| I only | PPF output, I | 0.4364 | 0.2824 | -3.78 |
-| I only | DAMP gates, I | 0.4048 | 0.2619 | -3.78 |
-| I only | DAMP output, I | 0.2737 | 0.1785 | -3.71 |
-| I only | quadrant switch output, I | 0.1903 | 0.1206 | -3.96 |
-| I only | block output | 0.1431 | 0.0891 | -4.12 |
-| Q only | block input | 0.8059 | 0.7831 | -0.25 |
-| Q only | PPF output, Q | 0.4162 | 0.2862 | -3.25 |
-| Q only | DAMP gates, Q | 0.3862 | 0.2655 | -3.25 |
-| Q only | DAMP output, Q | 0.2524 | 0.1750 | -3.18 |
-| Q only | quadrant switch output, Q | 0.1755 | 0.1182 | -3.43 |
-| Q only | block output | 0.1320 | 0.0872 | -3.61 |
-| both | block input | 0.8059 | 0.7831 | -0.25 |
-| both | PPF output, I | 0.4365 | 0.2824 | -3.78 |
-| both | PPF output, Q | 0.4162 | 0.2862 | -3.25 |
-| both | DAMP gates, I | 0.4049 | 0.2619 | -3.78 |
-| both | DAMP gates, Q | 0.3862 | 0.2655 | -3.25 |
-| both | DAMP output, I | 0.2732 | 0.1783 | -3.71 |
-| both | DAMP output, Q | 0.2529 | 0.1752 | -3.19 |
-| both | quadrant switch output, I | 0.1890 | 0.1198 | -3.96 |
-| both | quadrant switch output, Q | 0.1770 | 0.1190 | -3.44 |
-| both | block output | 0.1935 | 0.1282 | -3.58 |
+| I only | block input | 0.8181 | 0.8042 | -0.15 |
+| I only | PPF output, I | 0.4442 | 0.3983 | -0.95 |
+| I only | DAMP gates, I | 0.4121 | 0.3694 | -0.95 |
+| I only | DAMP output, I | 0.2786 | 0.2518 | -0.88 |
+| I only | quadrant switch output, I | 0.1937 | 0.1702 | -1.13 |
+| I only | block output | 0.1457 | 0.1257 | -1.28 |
+| Q only | block input | 0.8181 | 0.8043 | -0.15 |
+| Q only | PPF output, Q | 0.3967 | 0.3691 | -0.62 |
+| Q only | DAMP gates, Q | 0.3681 | 0.3425 | -0.63 |
+| Q only | DAMP output, Q | 0.2405 | 0.2256 | -0.56 |
+| Q only | quadrant switch output, Q | 0.1673 | 0.1525 | -0.80 |
+| Q only | block output | 0.1258 | 0.1124 | -0.98 |
+| both | block input | 0.8181 | 0.8042 | -0.15 |
+| both | PPF output, I | 0.4443 | 0.3983 | -0.95 |
+| both | PPF output, Q | 0.3966 | 0.3691 | -0.62 |
+| both | DAMP gates, I | 0.4121 | 0.3694 | -0.95 |
+| both | DAMP gates, Q | 0.3680 | 0.3424 | -0.63 |
+| both | DAMP output, I | 0.2781 | 0.2515 | -0.87 |
+| both | DAMP output, Q | 0.2410 | 0.2260 | -0.56 |
+| both | quadrant switch output, I | 0.1925 | 0.1691 | -1.12 |
+| both | quadrant switch output, Q | 0.1688 | 0.1536 | -0.81 |
+| both | block output | 0.1883 | 0.1676 | -1.01 |
 
 | figure | schematic | stand-in |
 |---|---|---|
-| RMS phase error (deg) | 0.5326 | 0.8954 |
-| RMS amplitude error (dB) | 0.1306 | 0.1756 |
-| confirmed I/Q error | 0.00811 | 0.03855 |
-| confirmed I/Q phase error (deg) | -0.380 | -2.174 |
-| confirmed I/Q difference (dB) | 0.041 | -0.054 |
-| PPF code, TRIM_I, TRIM_Q | 2, 4, 6 | 7, 7, 3 |
-| one `ac` run, least of three (s) | 0.069 | 0.450 |
+| RMS phase error (deg) | 0.9358 | 0.4924 |
+| RMS amplitude error (dB) | 0.1769 | 0.1281 |
+| confirmed I/Q error | 0.03973 | 0.00404 |
+| confirmed I/Q phase error (deg) | 2.200 | 0.175 |
+| confirmed I/Q difference (dB) | 0.096 | -0.023 |
+| PPF code, TRIM_I, TRIM_Q | 4, 4, 2 | 5, 5, 2 |
+| one `ac` run, least of three (s) | 0.071 | 0.427 |
 
 ## vga extracted
 
