@@ -30,7 +30,6 @@ COLUMN_GAP = um(1.5)
 COLUMN_PITCH = um(0.8)
 BUS_GAP = um(1.5)
 GROUND_WIRE = um(1.0)
-INVERTER_PITCH = um(1.6)
 WELL_GAP = um(2.5)
 BIAS_GAP = um(2.0)
 RING_TIE = um(1.0)
@@ -281,53 +280,67 @@ def draw(cell, sizes):
         x, ys = columns[(side, "VSS")]
         route.vwire(cell, "Metal4", x, min(ys), max(ys))
 
-    # Inverters above the buses, each gate and output dropped to its bus
+    # Left of the columns, beside the bank: IN_P's bias resistor, the bit inverters and IN_N's bias resistor
+    left = min(x for (side, _), (x, _) in columns.items() if side == "left") - COLUMN_PITCH
+    vss_x, vss_ys = columns[("left", "VSS")]
     logic = cell.subcell("ppf_inverters")
     rings, tracks = inverters(logic, sizes)
     box = rings[0].bbox + rings[1].bbox
-    bus_top = max(pin[1].top for pin in buses.values())
-    shift = db.Trans(-box.center().x, bus_top + BUS_GAP - box.bottom)
+    shift = db.Trans(left - BIAS_GAP - box.right, -box.center().y)
     cell.place(logic, trans=shift)
-    for k, net in enumerate([f"PPF{bit}" for bit in BITS] + [f"PPF{bit}_N" for bit in BITS]):
-        x = round((k - 2.5) * INVERTER_PITCH)
-        ys = [track.transformed(shift).center().y for track in tracks[net]]
-        for y in ys:
-            route.via(cell, x, y, "Metal3", "Metal4")
-        bus = buses[net if net.startswith("PPF") and not net.endswith("_N") else "N" + net[3]]
-        route.via(cell, x, bus[1].center().y, "Metal4", "Metal5")
-        column = route.vwire(cell, "Metal4", x, bus[1].center().y, max(ys))
-        if not net.endswith("_N"):
-            ports[net] = column
     vss_ring, vdd_ring = [ring.moved(shift.disp.x, shift.disp.y) for ring in rings]
-    band = vss_ring.pin("tap_bottom")[1]
-    x = band.left + um(1.0)
-    route.via(cell, x, band.center().y, "Metal1", "Metal4")
-    route.vwire(cell, "Metal4", x, buses["VSS"][1].center().y, band.center().y)
-    route.via(cell, x, buses["VSS"][1].center().y, "Metal4", "Metal5")
+
+    # each inverter track runs right to its column
+    for net, boxes in tracks.items():
+        if net not in [f"PPF{bit}" for bit in BITS] + [f"PPF{bit}_N" for bit in BITS]:
+            continue
+        column = "N" + net[3] if net.endswith("_N") else net
+        x, ys = columns[("left", column)]
+        for track in boxes:
+            track = track.transformed(shift)
+            route.hwire(cell, "Metal3", track.right, x, track.center().y)
+            route.via(cell, x, track.center().y, "Metal3", "Metal4")
+            ys.append(track.center().y)
+        route.vwire(cell, "Metal4", x, min(ys), max(ys))
+        if not net.endswith("_N"):
+            ports.setdefault(net, ("Metal3", boxes[0].transformed(shift)))
+
+    # the inverters' ptap ring to the VSS column
+    band = vss_ring.pin("tap_right")[1]
+    y = band.center().y
+    route.via(cell, band.center().x, y, "Metal1", "Metal3")
+    route.hwire(cell, "Metal3", band.center().x, vss_x, y)
+    route.via(cell, vss_x, y, "Metal3", "Metal4")
+    vss_ys.append(y)
     ports["VDD"] = vdd_ring.pin("tap_top")
     ports["VSS"] = returns["IN_N"]
 
-    # A bias resistor for each input, left of the columns, on the I branch's A bus
+    # A bias resistor for each input above and below the inverters, joined to its bank spine
     rb = equal_sizes(sizes, ["XRB1", "XRB2"])
-    left = min(x for (side, _), (x, _) in columns.items() if side == "left")
-    for k, net in ((1, "IN_P"), (3, "IN_N")):
+    logic_box = box.transformed(shift)
+    for net, above in (("IN_P", True), ("IN_N", False)):
         bias = cell.subcell(f"ppf_bias_{net.lower()}")
-        group = resistor_rows(bias, rb, ["R"], {"R": (net, "VSS")})
+        # the input's end faces the inverters, away from the gap where the spine turns
+        group = resistor_rows(bias, rb, ["R"], {"R": (net, "VSS") if above else ("VSS", net)})
         tie(bias, group, group.pins["VSS"])
         track = group.pins[net][1]
-        bus = branch[k]["A"][1]
-        shift = db.Trans(left - BIAS_GAP - group.bbox.right, bus.center().y - track.center().y)
+        y = logic_box.top + WELL_GAP - group.bbox.bottom if above else logic_box.bottom - WELL_GAP - group.bbox.top
+        shift = db.Trans(logic_box.right - group.bbox.right, y)
         cell.place(bias, trans=shift)
         moved_track = track.transformed(shift)
-        route.hwire(cell, "Metal3", moved_track.right, bus.left, bus.center().y, bus.height())
+        layer, spine = bank.pin(net)
+        x = spine.center().x
+        route.hwire(cell, "Metal3", moved_track.right, x, moved_track.center().y, moved_track.height())
+        reach(cell, (layer, spine), moved_track.center().y)
+        descend(cell, x, moved_track.center().y, layer)
         ring = group.moved(shift.disp.x, shift.disp.y)
         band = ring.pin("tap_right")[1]
-        x, ys = columns[("left", "VSS")]
         y = band.center().y
         route.via(cell, band.center().x, y, "Metal1", "Metal3")
-        route.hwire(cell, "Metal3", band.center().x, x, y)
-        route.via(cell, x, y, "Metal3", "Metal4")
-        route.vwire(cell, "Metal4", x, min(ys + [y]), max(ys + [y]))
+        route.hwire(cell, "Metal3", band.center().x, vss_x, y)
+        route.via(cell, vss_x, y, "Metal3", "Metal4")
+        vss_ys.append(y)
+    route.vwire(cell, "Metal4", vss_x, min(vss_ys), max(vss_ys))
 
     # Label the ports
     for net in ("IN_P", "IN_N", "I_P", "I_N", "Q_P", "Q_N", "PPF0", "PPF1", "PPF2", "VDD", "VSS"):

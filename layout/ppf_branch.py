@@ -63,7 +63,8 @@ MID_WIRE = um(0.4)
 MIM_ENCLOSURE = um(0.6)
 MIM_SPACE = um(0.6)
 ISLAND = um(0.62)
-GATE_PITCH = um(1.2)
+GATE_PITCH = um(1.0)
+CLAMP_GAP = um(0.6)
 CAP_GAP = um(0.8)
 CAP_PITCH = um(1.6)
 CAP_JOIN = um(0.3)
@@ -325,10 +326,15 @@ def draw(cell, sizes):
     r1_low, _, r1_box = offsets(r1)
     r1_pitch = um(r1.w) + R1_SPACE
     r1_left = -r1_box.left
-    start = r1_left + 5 * r1_pitch + r1_box.right + R1_GAP + STRIPE_OFFSET
+    # The gate resistors and the clamp strip stand above R1, the clamps right of the resistors
+    gate = found["gate"]
+    gate_low, _, gate_box = offsets(gate)
+    gate_left = r1_left - gate_box.left + r1_box.left
+    clamp = draw_strip(cell, found["clamp"], *CLAMPS, gate_left + 4 * GATE_PITCH + gate_box.right + CLAMP_GAP,
+                       wide={"G0", "G1", "G2"})
+    start = max(r1_left + 5 * r1_pitch + r1_box.right + R1_GAP + STRIPE_OFFSET, clamp.right + STRIP_GAP)
     switch = draw_strip(cell, found["switch"], *SWITCHES, start)
     shunt = draw_strip(cell, found["shunt"], *SHUNTS, switch.right + STRIP_GAP)
-    clamp = draw_strip(cell, found["clamp"], *CLAMPS, shunt.right + STRIP_GAP, wide={"G0", "G1", "G2"})
     strips = (switch, shunt, clamp)
 
     # Rail, A bus and X buses below the strips
@@ -372,11 +378,8 @@ def draw(cell, sizes):
     tracks = [f"G{bit}" for bit in BITS] + [f"N{bit}" for bit in BITS]
     top = max(strip.pad_y for strip in strips) + PAD_HALF + PAD_REACH
     track_y = {net: top + TRACK_GAP + k * TRACK_PITCH for k, net in enumerate(tracks)}
-    gate = found["gate"]
-    gate_low, _, _ = offsets(gate)
     # Gate resistors above R1's rows, beside the strips, their lower ends clear of the A bus
     gate_bottom = max(upper_row[0][0].body.top + BLOCK_CLEAR, rail_y + RAIL // 2 + GATE_GAP - gate_low.bottom)
-    gate_left = r1_left + (5 * r1_pitch + um(r1.w) - 4 * GATE_PITCH - um(gate.w)) // 2
     rows = [(devices.resistor(cell, gate, gate_left + k * GATE_PITCH, gate_bottom), "dummy" if k in (0, 4) else str(k - 1))
             for k in range(5)]
     fill_row(cell, [part for part, _ in rows])
@@ -402,7 +405,7 @@ def draw(cell, sizes):
         members.append(caps[int(net[1])][1].center().x)
         route.hwire(cell, "Metal3", min(members) - PAD_HALF, max(members) + PAD_HALF, y)
     for net, y in track_y.items():
-        pins[net] = route.hwire(cell, "Metal3", exit_x, clamp.right, y)
+        pins[net] = route.hwire(cell, "Metal3", exit_x, max(strip.right for strip in strips), y)
     for net, y in bit_y.items():
         pins[net] = route.hwire(cell, "Metal3", exit_x, rows[-1][0].bbox.right, y)
     taps = [part.body for part, net in legs + quad if net != "dummy"] + [pad for _, _, pad in caps]

@@ -24,7 +24,7 @@ C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1A w=1u l=3.2u model=rppd body=VSS spicepr
 C {sg13g2_pr/rppd.sym} 100 0 0 0 {name=R1B w=1u l=3.2u model=rppd body=VSS spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 100 -30 0 0 {name=l_R1B_0 lab=MID1}
 C {lab_pin.sym} 100 30 0 0 {name=l_R1B_1 lab=I_P}
-C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=CM1 model=cap_cmim w=3.0u l=3.0u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=CM1 model=cap_cmim w=3.15u l=3.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 570 0 0 {name=l_CM1_0 lab=VSS}
 C {lab_pin.sym} 100 630 0 0 {name=l_CM1_1 lab=MID1}
 C {lab_pin.sym} 0 -30 0 0 {name=l_R1A_0 lab=IN_P}
@@ -66,7 +66,7 @@ C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=R2A w=1u l=3.2u model=rppd body=VSS spic
 C {sg13g2_pr/rppd.sym} 1100 0 0 0 {name=R2B w=1u l=3.2u model=rppd body=VSS spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 1100 -30 0 0 {name=l_R2B_0 lab=MID2}
 C {lab_pin.sym} 1100 30 0 0 {name=l_R2B_1 lab=Q_P}
-C {sg13g2_pr/cap_cmim.sym} 1100 600 0 0 {name=CM2 model=cap_cmim w=3.0u l=3.0u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 600 0 0 {name=CM2 model=cap_cmim w=3.15u l=3.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 570 0 0 {name=l_CM2_0 lab=VSS}
 C {lab_pin.sym} 1100 630 0 0 {name=l_CM2_1 lab=MID2}
 C {lab_pin.sym} 1000 -30 0 0 {name=l_R2A_0 lab=VSS}
@@ -108,7 +108,7 @@ C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=R3A w=1u l=3.2u model=rppd body=VSS spic
 C {sg13g2_pr/rppd.sym} 2100 0 0 0 {name=R3B w=1u l=3.2u model=rppd body=VSS spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 2100 -30 0 0 {name=l_R3B_0 lab=MID3}
 C {lab_pin.sym} 2100 30 0 0 {name=l_R3B_1 lab=I_N}
-C {sg13g2_pr/cap_cmim.sym} 2100 600 0 0 {name=CM3 model=cap_cmim w=3.0u l=3.0u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 600 0 0 {name=CM3 model=cap_cmim w=3.15u l=3.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 570 0 0 {name=l_CM3_0 lab=VSS}
 C {lab_pin.sym} 2100 630 0 0 {name=l_CM3_1 lab=MID3}
 C {lab_pin.sym} 2000 -30 0 0 {name=l_R3A_0 lab=IN_N}
@@ -150,7 +150,7 @@ C {sg13g2_pr/rppd.sym} 3000 0 0 0 {name=R4A w=1u l=3.2u model=rppd body=VSS spic
 C {sg13g2_pr/rppd.sym} 3100 0 0 0 {name=R4B w=1u l=3.2u model=rppd body=VSS spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 3100 -30 0 0 {name=l_R4B_0 lab=MID4}
 C {lab_pin.sym} 3100 30 0 0 {name=l_R4B_1 lab=Q_N}
-C {sg13g2_pr/cap_cmim.sym} 3100 600 0 0 {name=CM4 model=cap_cmim w=3.0u l=3.0u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3100 600 0 0 {name=CM4 model=cap_cmim w=3.15u l=3.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 3100 570 0 0 {name=l_CM4_0 lab=VSS}
 C {lab_pin.sym} 3100 630 0 0 {name=l_CM4_1 lab=MID4}
 C {lab_pin.sym} 3000 -30 0 0 {name=l_R4A_0 lab=VSS}
@@ -301,7 +301,7 @@ C {lab_pin.sym} 220 1270 0 1 {name=l_MG10_0 lab=G10}
 C {lab_pin.sym} 180 1300 0 0 {name=l_MG10_1 lab=PPF0_N}
 C {lab_pin.sym} 220 1330 0 1 {name=l_MG10_2 lab=VSS}
 C {lab_pin.sym} 220 1300 0 1 {name=l_MG10_3 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1500 0 0 {name=MC10 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1500 0 0 {name=MC10 l=0.13u w=0.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1470 0 1 {name=l_MC10_0 lab=X10}
 C {lab_pin.sym} 180 1500 0 0 {name=l_MC10_1 lab=I_P}
 C {lab_pin.sym} 220 1530 0 1 {name=l_MC10_2 lab=X10}
@@ -311,7 +311,7 @@ C {lab_pin.sym} 470 1270 0 1 {name=l_MG11_0 lab=G11}
 C {lab_pin.sym} 430 1300 0 0 {name=l_MG11_1 lab=PPF1_N}
 C {lab_pin.sym} 470 1330 0 1 {name=l_MG11_2 lab=VSS}
 C {lab_pin.sym} 470 1300 0 1 {name=l_MG11_3 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 1500 0 0 {name=MC11 l=0.13u w=0.37u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 1500 0 0 {name=MC11 l=0.13u w=0.31u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 1470 0 1 {name=l_MC11_0 lab=X11}
 C {lab_pin.sym} 430 1500 0 0 {name=l_MC11_1 lab=I_P}
 C {lab_pin.sym} 470 1530 0 1 {name=l_MC11_2 lab=X11}
@@ -321,7 +321,7 @@ C {lab_pin.sym} 720 1270 0 1 {name=l_MG12_0 lab=G12}
 C {lab_pin.sym} 680 1300 0 0 {name=l_MG12_1 lab=PPF2_N}
 C {lab_pin.sym} 720 1330 0 1 {name=l_MG12_2 lab=VSS}
 C {lab_pin.sym} 720 1300 0 1 {name=l_MG12_3 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1500 0 0 {name=MC12 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1500 0 0 {name=MC12 l=0.13u w=0.63u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1470 0 1 {name=l_MC12_0 lab=X12}
 C {lab_pin.sym} 680 1500 0 0 {name=l_MC12_1 lab=I_P}
 C {lab_pin.sym} 720 1530 0 1 {name=l_MC12_2 lab=X12}
@@ -331,7 +331,7 @@ C {lab_pin.sym} 1220 1270 0 1 {name=l_MG20_0 lab=G20}
 C {lab_pin.sym} 1180 1300 0 0 {name=l_MG20_1 lab=PPF0_N}
 C {lab_pin.sym} 1220 1330 0 1 {name=l_MG20_2 lab=VSS}
 C {lab_pin.sym} 1220 1300 0 1 {name=l_MG20_3 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=MC20 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=MC20 l=0.13u w=0.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1470 0 1 {name=l_MC20_0 lab=X20}
 C {lab_pin.sym} 1180 1500 0 0 {name=l_MC20_1 lab=Q_P}
 C {lab_pin.sym} 1220 1530 0 1 {name=l_MC20_2 lab=X20}
@@ -341,7 +341,7 @@ C {lab_pin.sym} 1470 1270 0 1 {name=l_MG21_0 lab=G21}
 C {lab_pin.sym} 1430 1300 0 0 {name=l_MG21_1 lab=PPF1_N}
 C {lab_pin.sym} 1470 1330 0 1 {name=l_MG21_2 lab=VSS}
 C {lab_pin.sym} 1470 1300 0 1 {name=l_MG21_3 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1450 1500 0 0 {name=MC21 l=0.13u w=0.37u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1450 1500 0 0 {name=MC21 l=0.13u w=0.31u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1470 1470 0 1 {name=l_MC21_0 lab=X21}
 C {lab_pin.sym} 1430 1500 0 0 {name=l_MC21_1 lab=Q_P}
 C {lab_pin.sym} 1470 1530 0 1 {name=l_MC21_2 lab=X21}
@@ -351,7 +351,7 @@ C {lab_pin.sym} 1720 1270 0 1 {name=l_MG22_0 lab=G22}
 C {lab_pin.sym} 1680 1300 0 0 {name=l_MG22_1 lab=PPF2_N}
 C {lab_pin.sym} 1720 1330 0 1 {name=l_MG22_2 lab=VSS}
 C {lab_pin.sym} 1720 1300 0 1 {name=l_MG22_3 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1500 0 0 {name=MC22 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1500 0 0 {name=MC22 l=0.13u w=0.63u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 1470 0 1 {name=l_MC22_0 lab=X22}
 C {lab_pin.sym} 1680 1500 0 0 {name=l_MC22_1 lab=Q_P}
 C {lab_pin.sym} 1720 1530 0 1 {name=l_MC22_2 lab=X22}
@@ -361,7 +361,7 @@ C {lab_pin.sym} 2220 1270 0 1 {name=l_MG30_0 lab=G30}
 C {lab_pin.sym} 2180 1300 0 0 {name=l_MG30_1 lab=PPF0_N}
 C {lab_pin.sym} 2220 1330 0 1 {name=l_MG30_2 lab=VSS}
 C {lab_pin.sym} 2220 1300 0 1 {name=l_MG30_3 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1500 0 0 {name=MC30 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1500 0 0 {name=MC30 l=0.13u w=0.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 1470 0 1 {name=l_MC30_0 lab=X30}
 C {lab_pin.sym} 2180 1500 0 0 {name=l_MC30_1 lab=I_N}
 C {lab_pin.sym} 2220 1530 0 1 {name=l_MC30_2 lab=X30}
@@ -371,7 +371,7 @@ C {lab_pin.sym} 2470 1270 0 1 {name=l_MG31_0 lab=G31}
 C {lab_pin.sym} 2430 1300 0 0 {name=l_MG31_1 lab=PPF1_N}
 C {lab_pin.sym} 2470 1330 0 1 {name=l_MG31_2 lab=VSS}
 C {lab_pin.sym} 2470 1300 0 1 {name=l_MG31_3 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2450 1500 0 0 {name=MC31 l=0.13u w=0.37u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2450 1500 0 0 {name=MC31 l=0.13u w=0.31u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2470 1470 0 1 {name=l_MC31_0 lab=X31}
 C {lab_pin.sym} 2430 1500 0 0 {name=l_MC31_1 lab=I_N}
 C {lab_pin.sym} 2470 1530 0 1 {name=l_MC31_2 lab=X31}
@@ -381,7 +381,7 @@ C {lab_pin.sym} 2720 1270 0 1 {name=l_MG32_0 lab=G32}
 C {lab_pin.sym} 2680 1300 0 0 {name=l_MG32_1 lab=PPF2_N}
 C {lab_pin.sym} 2720 1330 0 1 {name=l_MG32_2 lab=VSS}
 C {lab_pin.sym} 2720 1300 0 1 {name=l_MG32_3 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1500 0 0 {name=MC32 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1500 0 0 {name=MC32 l=0.13u w=0.63u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 1470 0 1 {name=l_MC32_0 lab=X32}
 C {lab_pin.sym} 2680 1500 0 0 {name=l_MC32_1 lab=I_N}
 C {lab_pin.sym} 2720 1530 0 1 {name=l_MC32_2 lab=X32}
@@ -391,7 +391,7 @@ C {lab_pin.sym} 3220 1270 0 1 {name=l_MG40_0 lab=G40}
 C {lab_pin.sym} 3180 1300 0 0 {name=l_MG40_1 lab=PPF0_N}
 C {lab_pin.sym} 3220 1330 0 1 {name=l_MG40_2 lab=VSS}
 C {lab_pin.sym} 3220 1300 0 1 {name=l_MG40_3 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1500 0 0 {name=MC40 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1500 0 0 {name=MC40 l=0.13u w=0.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 1470 0 1 {name=l_MC40_0 lab=X40}
 C {lab_pin.sym} 3180 1500 0 0 {name=l_MC40_1 lab=Q_N}
 C {lab_pin.sym} 3220 1530 0 1 {name=l_MC40_2 lab=X40}
@@ -401,7 +401,7 @@ C {lab_pin.sym} 3470 1270 0 1 {name=l_MG41_0 lab=G41}
 C {lab_pin.sym} 3430 1300 0 0 {name=l_MG41_1 lab=PPF1_N}
 C {lab_pin.sym} 3470 1330 0 1 {name=l_MG41_2 lab=VSS}
 C {lab_pin.sym} 3470 1300 0 1 {name=l_MG41_3 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3450 1500 0 0 {name=MC41 l=0.13u w=0.37u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3450 1500 0 0 {name=MC41 l=0.13u w=0.31u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3470 1470 0 1 {name=l_MC41_0 lab=X41}
 C {lab_pin.sym} 3430 1500 0 0 {name=l_MC41_1 lab=Q_N}
 C {lab_pin.sym} 3470 1530 0 1 {name=l_MC41_2 lab=X41}
@@ -411,7 +411,7 @@ C {lab_pin.sym} 3720 1270 0 1 {name=l_MG42_0 lab=G42}
 C {lab_pin.sym} 3680 1300 0 0 {name=l_MG42_1 lab=PPF2_N}
 C {lab_pin.sym} 3720 1330 0 1 {name=l_MG42_2 lab=VSS}
 C {lab_pin.sym} 3720 1300 0 1 {name=l_MG42_3 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 1500 0 0 {name=MC42 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 1500 0 0 {name=MC42 l=0.13u w=0.63u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3720 1470 0 1 {name=l_MC42_0 lab=X42}
 C {lab_pin.sym} 3680 1500 0 0 {name=l_MC42_1 lab=Q_N}
 C {lab_pin.sym} 3720 1530 0 1 {name=l_MC42_2 lab=X42}
