@@ -47,7 +47,7 @@ First round
      - With R1 at 350 ohm and the filter DC-coupled to an NMOS pair, a tuning device is 22 kohm or off at the slow corner and the tuning ratio falls to 1.17.
      - high
      - R1 of 448 ohm, the PPF held at 0 V common mode through rhigh and AC-coupled to the DAMP. The all-on to all-off ratio is at least 1.95 at every corner and temperature. The 2.6 at typical is not met (1.98), because with binary-weighted legs it would make the first code step 1.23, against the 15 % of R12.
-     - ``doc/ppf_study.md`` with the centre of every code at the nine corner and temperature points (``make ppf-study``). ppf_centre_low and ppf_centre_high on the schematic in every ``signoff run``. The extracted rows stay pending until the block is laid out. On the extracted PPF alone the ``ppf_cell`` bench reads an all-on to all-off ratio of 2.004 to 2.030 at the nine points, and ppf_centre_low_cell and ppf_centre_high_cell are met at 4.156 and 5.630 GHz (``signoff run`` on commit 1455c43, see R23).
+     - ``doc/ppf_study.md`` with the centre of every code at the nine corner and temperature points (``make ppf-study``). ppf_centre_low and ppf_centre_high on the schematic in every ``signoff run``. The extracted rows stay pending until the block is laid out. On the extracted PPF alone the ``ppf_cell`` bench reads an all-on to all-off ratio of 2.003 to 2.026 at the nine points, and ppf_centre_low_cell and ppf_centre_high_cell are met at 4.156 and 5.624 GHz (``signoff run`` on commit ea79201, see R23).
    * - R5
      - Corner crossings not run
      - At 0.3 V channel and above, slow-cold is worse than slow-hot for the triode devices (680 against 442 ohm) and the PMOS quadrant switches.
@@ -127,7 +127,7 @@ Second round
      - Bare binary triode devices are 1.5 to 3 times stronger at fast, so with the fast all-off centre at 4.5 GHz code 1 lands at 5.8 to 7.2 GHz and leaves 0.9 to 2.2 dB for the trims.
      - high
      - Series rppd leg resistors: each tuning leg is a 3.1 kohm rppd unit and a 4 um switch, weighted by ``m``, so that the code spacing follows the resistor corner. Adjacent centres at most 15 % apart at every corner and temperature.
-     - The ``ppf`` bench prints centre_step_ratio in every ``signoff run`` (at most 1.141 on the schematic), and ``doc/ppf_study.md`` gives it at every point. The ``ppf_cell`` bench measures the PPF alone under both DAMP input networks, and the own row ppf_step_ratio_cell holds it to 1.15 on the extracted cell: at most 1.149 (typical, -40 C) in ``signoff run`` on commit 1455c43, against 1.150 on the schematic (fast, -40 C, ``signoff sim signoff/phase_shifter.toml ppf_cell --schematic`` on the same commit), where the schematic is not judged.
+     - The ``ppf`` bench prints centre_step_ratio in every ``signoff run`` (at most 1.141 on the schematic), and ``doc/ppf_study.md`` gives it at every point. The ``ppf_cell`` bench measures the PPF alone under both DAMP input networks, and the own row ppf_step_ratio_cell holds it to 1.15 on the extracted cell: at most 1.149 (typical, -40 C) in ``signoff run`` on commit ea79201, against 1.150 on the schematic (fast, -40 C, ``signoff sim signoff/phase_shifter.toml ppf_cell --schematic`` on the same commit), where the schematic is not judged.
    * - R13
      - Trims too coarse, ties undefined
      - Equal 0.43 dB steps move the I/Q difference only in 0.43 dB multiples and leave 0.21 dB, and eight pairs (k, k) tie at zero and let the common DAMP gain wander by 3 dB.
@@ -213,19 +213,19 @@ The first layouts of the VGA and the PPF were put into the block's schematic net
      - The point runs of every bench come to 5,708, which at 1 s each is 95 CPU-minutes against 120 on two cores, before the PPF sweeps, the transients, the cells' own rows and the extractions. With the first VGA and PPF layouts extracted, one ``ac`` run of the block takes 4.6 to 6 s, so the benches would need about 6 CPU-hours.
      - medium
      - Partly. The benches keep to one ngspice process per invocation where they can, the PPF sweep is bounded, and the architecture's bench table totals 90 CPU-minutes at 0.5 s a run. ``make standin`` times one run of the block with any set of laid-out cells extracted, so each layout issue reports it. The 0.5 s is not met yet and stays open until the cells are laid out again within the RF layout budgets (build steps 5 and 6). CI is timed on two cores at the block layout (build step 7).
-     - ``make standin`` (``doc/standin.md``, on commit 11c0293 from the extractions of the ``signoff run`` on b191ba2): one ``ac`` run on one core with KLU, the least of three, takes 0.14 to 0.18 s on the schematic, 0.31 s with the PPF extracted, 4.20 s with the VGA extracted and 4.57 s with the PPF, the VGA and the summing load extracted. Repeated invocations of the same study scatter by about 15 %. ``tests/test_standin.py`` reads the time marks. On commit 8d57546, after the VGA was laid out again within its budgets, one run takes 0.249 s with the VGA extracted, 0.209 s with the PPF extracted and 0.450 s with all three, against 0.069 to 0.071 s on the schematic.
+     - ``make standin`` (``doc/standin.md``, on commit 11c0293 from the extractions of the ``signoff run`` on b191ba2): one ``ac`` run on one core with KLU, the least of three, takes 0.14 to 0.18 s on the schematic, 0.31 s with the PPF extracted, 4.20 s with the VGA extracted and 4.57 s with the PPF, the VGA and the summing load extracted. Repeated invocations of the same study scatter by about 15 %. ``tests/test_standin.py`` reads the time marks. On commit 8d57546, after the VGA was laid out again within its budgets, one run takes 0.249 s with the VGA extracted, 0.209 s with the PPF extracted and 0.450 s with all three, against 0.069 to 0.071 s on the schematic. On commit ea79201, after the PPF was laid out again too, one run takes 0.403 s with the VGA, the PPF and the summing load extracted, against 0.072 s on the schematic.
    * - R25
      - The size budgets did not reach the stand-in's target, and the stand-in left cells out
      - 400 fingers and 4,000 wiring resistors per VGA is 4.4 times below the first layout, which scales the 4.6 to 6 s to about 1.1 to 1.4 s, not 0.5 s. The PPF, the DAMP, the quadrant switch, the bias cell and the block routes had no size budget.
      - low
-     - Partly. The architecture gives every cell a finger budget (section "Layout for RF"). ``make standin`` replaces any list of laid-out cells, every laid-out cell of the signal path (``ppf vga summing_load``) when no list is given, checks each extraction's port order against the schematic and refuses a layout changed since its sign-off run. The DAMP, the quadrant switch and the bias cell join the list when they are laid out (build step 6). The VGA was laid out again within its budgets and holds 200 fingers and 1,528 wiring resistors (rows vga_size_fingers and vga_size_resistors, ``signoff run`` on 8d57546); Of the fingers, 128 are the sixteen units', 48 the two edge fingers of each of the 24 dummy units and 24 the bit inverters' with their end dummies, and 1,047 of the resistors are on VSS. The one-run target of 0.5 s for the whole block is open: the PPF's extraction still adds 0.14 s, and the DAMP, the switch and the routes are not laid out.
+     - Partly. The architecture gives every cell a finger budget (section "Layout for RF"). ``make standin`` replaces any list of laid-out cells, every laid-out cell of the signal path (``ppf vga summing_load``) when no list is given, checks each extraction's port order against the schematic and refuses a layout changed since its sign-off run. The DAMP, the quadrant switch and the bias cell join the list when they are laid out (build step 6). The VGA was laid out again within its budgets and holds 200 fingers and 1,528 wiring resistors (rows vga_size_fingers and vga_size_resistors, ``signoff run`` on 8d57546); Of the fingers, 128 are the sixteen units', 48 the two edge fingers of each of the 24 dummy units and 24 the bit inverters' with their end dummies, and 1,047 of the resistors are on VSS. The PPF was laid out again within its own budget of 150 fingers and holds 126 fingers and 2,500 wiring resistors (row ppf_size_fingers, ``signoff run`` on ea79201). The one-run target of 0.5 s for the whole block is open: the DAMP, the switch and the routes are not laid out.
      - ``tests/test_standin.py``: a missing extraction, ports in another order, fewer or more ports, a layout changed since the run, a substitution written out in full, and the PPF output against a second simulation of the PPF alone within 1 %. The ``make standin`` tables in ``doc/standin.md`` and in every layout issue's closing note.
    * - R23
      - The PPF extraction shift used up the tuning margin
      - With an all-on to all-off ratio of 1.9 and the 0.81 to 1.22 RC spread, the span is 1.2615 against the 1.2222 that the two rows need. A shift growing with the code, which the first layout showed at -4.4 to -7.2 %, leaves 0.12 %. The first layout's extraction read 1.905 to 1.922 and ppf_centre_high_cell missed at 5.038 GHz.
      - medium
-     - The second PPF layout holds a ratio of 2.004 to 2.030 at the nine points on its extraction, with the leg resistors at 5.4 um. Adjacent steps stay within 1.15 (1.149 at most). The extraction lowers the centres by 2.6 to 3.9 % at typical, 25 C, so the 3 % budget is missed from code 2 on; the centring includes that shift.
-     - Rows ppf_centre_low_cell (4.156 GHz at most, fast, -40 C), ppf_centre_high_cell (5.630 GHz at least, slow, 125 C) and ppf_step_ratio_cell (1.149) on the extracted PPF, ``signoff run`` on 1455c43. The centres of every code beside the schematic's are in ``doc/ppf_study.md``, section "Second layout".
+     - The second PPF layout holds a ratio of 2.003 to 2.026 at the nine points on its extraction, with the leg resistors at 5.4 um. Adjacent steps stay within 1.15 (1.149 at most). The extraction lowers the centres by 2.6 to 4.1 % at typical, 25 C, so the 3 % budget is missed from code 2 on; the centring includes that shift.
+     - Rows ppf_centre_low_cell (4.156 GHz at most, fast, -40 C), ppf_centre_high_cell (5.624 GHz at least, slow, 125 C) and ppf_step_ratio_cell (1.149) on the extracted PPF, ``signoff run`` on ea79201. The centres of every code beside the schematic's are in ``doc/ppf_study.md``, section "Second layout".
    * - R24
      - Per-cell wiring budgets added up to double the DAMP load
      - The DAMP output, quadrant switch and VGA budgets allowed 140 fF of wiring per side against about 150 fF of VGA gates, which puts p at 2.3 at 5 GHz, so trims made phase-neutral on the schematic turn the branch about 2 degrees per dB; at 4 GHz 1 dB of trim leaves an I/Q error of 0.037 against the 0.0175 target. The first VGA layout carried 128.7 and 142.8 fF on VP and VN behind its coupling capacitors.

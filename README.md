@@ -141,7 +141,7 @@ An input on IN_P pulls current from OUT_N, so the unit inverts. The unit current
 
 The polyphase filter in the constant-phase connection. IN_P and IN_N drive the I resistors and the Q capacitors, and the second input of each pair is VSS, so Q leads I by 90 degrees at every frequency and the tuning code moves only the I/Q magnitude ratio. Each R1 is four pairs of rppd half legs in parallel (about 450 ohm) and each capacitor four cap_cmim units of 4.06 um (about 100 fF). Three tuning legs per R1 are weighted 1, 2 and 4. A leg is an NMOS switch (6 um, one finger) from the input end to the leg's middle node X and an rppd leg (0.5 um by 5.4 um) from X to the output. While a leg is off, MH grounds X and MG grounds the switch's gate, which otherwise floats behind its rhigh gate resistor. rhigh resistors hold IN_P and IN_N at 0 V. The study behind these choices is `doc/ppf_study.md`.
 
-Two parts of the filter are there for its layout. MC, a small NMOS from each bit's X to the output, cancels the lag that the capacitance at X gives an on leg. CM, a 3 um cap_cmim at the middle of each R1, lags R1 by the same angle at every code and cancels the lead that the extracted filter's coupling leaves. Both are sized on the extraction, so the schematic filter alone reads +2.25 to +2.51 degrees of I/Q phase error at the code centres and the extracted one -0.45 to +0.43 degrees (`signoff sim ... ppf_cell --schematic` and `signoff run` on 1455c43).
+Two parts of the filter are there for its layout. MC, a small NMOS from each bit's X to the output, cancels the lag that the capacitance at X gives an on leg. CM, a 3.15 um cap_cmim at the middle of each R1, lags R1 by the same angle at every code and cancels the lead that the extracted filter's coupling leaves. Both are sized on the extraction, so the schematic filter alone reads +2.43 to +2.80 degrees of I/Q phase error at the code centres and the extracted one -0.46 to +0.38 degrees (`signoff sim ... ppf_cell --schematic` and `signoff run` on ea79201).
 
 | pin | direction | function |
 |---|---|---|
@@ -150,26 +150,28 @@ Two parts of the filter are there for its layout. MC, a small NMOS from each bit
 | I_P, I_N, Q_P, Q_N | output | I and Q outputs, Q leading |
 | VDD, VSS | supply | VDD only for the three bit inverters |
 
-The layout (`layout/ppf.py`) places the capacitors in the middle as a MIM bank (see `mim_array`), with the outputs on the bottom plates, the I outputs leaving on the left and the Q outputs on the right. One branch is drawn as the cell `ppf_branch` (`layout/ppf_branch.py`) and placed at the four corners. The I_P branch sits at the upper left, the Q_P branch is its mirror image about the vertical axis, the I_N branch its mirror image about the horizontal axis and the Q_N branch is turned by a half turn, each with its output bus facing the bank. In a branch, R1's two rows of half legs stand on the outer side with CM over their middle node and the gate resistors above them. Inside of them the switch strip stands over the seven leg resistors (2222110), the shunt strip over the three MC fingers and the clamp strip beside, each a strip of single fingers with a dummy at each end. The A bus and the three X buses run between the strips and the legs, and the gate and bit tracks above the strips leave on the outer side. One ptap ring holds the branch.
+The layout (`layout/ppf.py`) places the capacitors in the middle as a MIM bank (see `mim_array`), with the outputs on the bottom plates, the I outputs leaving on the left and the Q outputs on the right. One branch is drawn as the cell `ppf_branch` (`layout/ppf_branch.py`) and placed at the four corners. The I_P branch sits at the upper left, the Q_P branch is its mirror image about the vertical axis, the I_N branch its mirror image about the horizontal axis and the Q_N branch is turned by a half turn, each with its output bus facing the bank. In a branch, R1's two rows of half legs stand on the outer side with CM over their middle node, and the gate resistors and the clamp strip above them. Inside of them the switch strip stands over the seven leg resistors (2222110) and the shunt strip over the three MC fingers, each strip of single fingers with a dummy at each end. The A bus and the three X buses run between the strips and the legs, and the gate and bit tracks above the strips leave on the outer side. One ptap ring holds the branch.
 
-The bank's input spines carry the IN_P and IN_N ports. Each runs along the gap between the bank and its I branch and down or up outside the branch to the branch's A bus, so that the wiring between a port and its Q capacitor is the bank's own. Two VSS spines right of the bank are the mirror images of the input spines and feed the Q branches' A buses the same way, so R2 returns to VSS as R1 comes from its input. The VSS port stands on the TopMetal1 one, to which the bank's ground is strapped at its two right corners. Each output leaves its Metal5 spine straight for its branch's output bus and meets it through a 2 um via array. The bit inverters sit above the upper branches, the bits and their inverses run round the outside on Metal4 and Metal5, and each bias resistor stands left of the static columns on its I branch's A bus.
+The bank's input spines carry the IN_P and IN_N ports. Each runs along the gap between the bank and its I branch and down or up outside the branch to the branch's A bus, so that the wiring between a port and its Q capacitor is the bank's own. Two VSS spines right of the bank are the mirror images of the input spines and feed the Q branches' A buses the same way, so R2 returns to VSS as R1 comes from its input. The VSS port stands on the TopMetal1 one, to which the bank's ground is strapped at its two right corners. Each output leaves its Metal5 spine straight for its branch's output bus and meets it through a 2 um via array. The bits and their inverses run round the outside on Metal4 columns and join across the top on Metal5. The bit inverters stand left of the columns beside the bank, between the two bias resistors, each of which joins its input's spine.
 
-The extracted figures below are from `signoff run` on commit 1455c43 (rows ppf_*, benches `wiring_ppf` and `ppf_cell`).
+The extracted figures below are from `signoff run` on commit ea79201 (rows ppf_*, benches `wiring_ppf` and `ppf_cell`).
 
 | figure | I_P | I_N | Q_P | Q_N |
 |---|---|---|---|---|
-| wiring, fF | 21.53 | 21.90 | 22.25 | 22.45 |
-| to the supplies, fF | 15.79 | 15.83 | 15.28 | 15.53 |
-| coupling to IN_P, fF | 0.51 | 0.35 | 1.75 | 0.46 |
-| coupling to IN_N, fF | 0.79 | 1.24 | 0.47 | 1.75 |
+| wiring, fF | 21.75 | 22.27 | 22.50 | 22.64 |
+| to the supplies, fF | 15.90 | 15.89 | 15.47 | 15.67 |
+| coupling to IN_P, fF | 0.57 | 0.35 | 1.75 | 0.46 |
+| coupling to IN_N, fF | 0.79 | 1.50 | 0.47 | 1.75 |
 
 | figure | value |
 |---|---|
-| area | 14,828 um2 (100.95 um by 146.9 um) |
+| area | 11,827 um2 (96.06 um by 123.12 um) |
 | MOS fingers, dummies included | 126 |
-| wiring resistors | 2,674 |
-| all-on to all-off centre ratio, nine points | 2.004 to 2.030 |
-| centre shift from the schematic, typical, 25 C | -2.6 % (code 0) to -3.9 % (code 7) |
+| wiring resistors | 2,500 |
+| all-on to all-off centre ratio, nine points | 2.003 to 2.026 |
+| centre shift from the schematic, typical, 25 C | -2.6 % (code 0) to -4.1 % (code 7) |
+
+In the block with the VGAs, the PPF and the summing load extracted (`make standin`, `doc/standin.md`, on commit ea79201), the calibrated I/Q error that the short form confirms is 0.0047 (0.185 degrees and -0.03 dB) against 0.0437 (2.44 degrees) on the schematic, whose filter carries the compensation's offset alone. The PPF outputs lie 0.97 dB (I) and 0.64 dB (Q) below the schematic's, and one `ac` run takes 0.403 s on one core against 0.072 s.
 
 ### damp
 
@@ -443,9 +445,9 @@ Three more rows judge the PPF alone on its extraction, through the `ppf_cell` be
 
 The DAMP inputs load I_P and Q_P alike, so they leave V_Q / V_I = j w R C and the centres do not move with them. The Q DAMP's half-step leg makes the two loads differ a little, and the centres with the DAMP inputs lie within 0.23 % of those without them at the nine points. `tests/test_ppf_cell.py` compares the code 0 centre at typical, 25 C with 1 / (2 pi R1 C1), where R1 and C1 come from the ppf netlist and the kit's rppd and cap_cmim models, with and without the DAMP inputs. The test reads the schematic netlist until the configuration gives the ppf a layout, and the output of `signoff extract` from then on.
 
-On the extracted PPF (`signoff run` on commit 1455c43) ppf_centre_low_cell reads at most 4.156 GHz (fast, -40 C), ppf_centre_high_cell at least 5.630 GHz (slow, 125 C) and ppf_step_ratio_cell at most 1.149 (typical, -40 C), and all three are met at the nine points. The all-on to all-off ratio is 2.004 to 2.030 there, as design review R23 asks. The PPF alone lies about 3.5 % below the block output, where the Q DAMP's half-step offset lifts the centres, and the block's rows read 4.429 and 6.045 GHz on the schematic (`doc/ppf_study.md`). At typical, 25 C the extraction lowers the eight centres by 2.6 % (code 0) to 3.9 % (code 7) against the schematic (3.497 to 7.161 GHz against 3.405 to 6.879 GHz).
+On the extracted PPF (`signoff run` on commit ea79201) ppf_centre_low_cell reads at most 4.156 GHz (fast, -40 C), ppf_centre_high_cell at least 5.624 GHz (slow, 125 C) and ppf_step_ratio_cell at most 1.149 (typical, -40 C), and all three are met at the nine points. The all-on to all-off ratio is 2.003 to 2.026 there, as design review R23 asks. The PPF alone lies about 3.5 % below the block output, where the Q DAMP's half-step offset lifts the centres, and the block's rows read 4.427 and 6.040 GHz on the schematic (`doc/ppf_study.md`). At typical, 25 C the extraction lowers the eight centres by 2.6 % (code 0) to 4.1 % (code 7) against the schematic (3.495 to 7.154 GHz against 3.403 to 6.864 GHz).
 
-The fault r1_half (`tests/faults/r1_half.patch`) draws both halves of R1 to R4 2 um wide in place of 1 um, which halves their resistance. One entry must fail the block's ppf_centre_low row on the schematic and the other the PPF's own ppf_centre_low_cell row on the extraction. The build lays the PPF out again with the halved R1 and signoff extracts it. Both entries are caught in `signoff run` on commit 1455c43.
+The fault r1_half (`tests/faults/r1_half.patch`) draws both halves of R1 to R4 2 um wide in place of 1 um, which halves their resistance. One entry must fail the block's ppf_centre_low row on the schematic and the other the PPF's own ppf_centre_low_cell row on the extraction. The build lays the PPF out again with the halved R1 and signoff extracts it. Under the fault the first reads 5.91 to 8.79 GHz at the nine points and the second 5.53 to 8.17 GHz, against at most 4.43 and 4.16 GHz clean (`signoff run` on commit ea79201).
 
 The RF layout budgets of the architecture (section "Layout for RF") stand as own rows on the extracted VGA and PPF. The wiring rows read the `wiring_vga` and `wiring_ppf` benches. These say `no_corners`, because an extraction is the same at every corner, so signoff judges their rows once. The gain and quadrature rows run at every corner and at -40, 25 and 125 C.
 
@@ -465,4 +467,4 @@ The RF layout budgets of the architecture (section "Layout for RF") stand as own
 | ppf_size_fingers | wiring_ppf.mos_fingers, the MOS fingers of the extraction, dummies included | at most 150 |
 | ppf_quadrature_cell | ppf_cell.iq_phase_error_max_deg, the largest I/Q phase error in magnitude at any code's centre | at most 0.5 degrees |
 
-The first layouts predated these budgets, and every row but vga_wiring_in missed (`signoff run` on b191ba2). The VGA was laid out again within its budgets (section `vga` above), and every `vga_*` row passes at every point (`signoff run` on 8d57546). The PPF was laid out again too (section `ppf` above). ppf_wiring (22.45 fF at most), ppf_size_fingers (126), and ppf_quadrature_cell (0.447 degrees at fast, 125 C) pass at every point (`signoff run` on 1455c43). ppf_area (14,828 um2) and ppf_wiring_balance (1.41 fF, the Q outputs' coupling to their own input) miss and stand on the pending list with their reasons, which `doc/ppf_study.md` gives in full. The first layout carried 84.2 to 91.8 fF on its outputs and left -3.2 to -4.7 degrees of I/Q phase error at typical, 25 C.
+The first layouts predated these budgets, and every row but vga_wiring_in missed (`signoff run` on b191ba2). The VGA was laid out again within its budgets (section `vga` above), and every `vga_*` row passes at every point (`signoff run` on 8d57546). The PPF was laid out again too (section `ppf` above). ppf_area (11,827 um2), ppf_wiring (22.64 fF at most), ppf_size_fingers (126) and ppf_quadrature_cell (0.456 degrees at fast, -40 C) pass at every point (`signoff run` on ea79201). ppf_wiring_balance (1.41 fF, the Q outputs' coupling to their own input) misses and stands on the pending list with its reason, which `doc/ppf_study.md` gives in full. The first layout carried 84.2 to 91.8 fF on its outputs and left -3.2 to -4.7 degrees of I/Q phase error at typical, 25 C.

@@ -65,7 +65,7 @@ The trim range is therefore at least +-1.5 dB at every point, and a difference o
 
 ## Second layout
 
-The first layout carried 84 to 92 fF of wiring on each output and left -3.2 to -4.7 degrees of I/Q phase error at the code centres. The second layout (`layout/ppf.py`, `layout/ppf_branch.py`) keeps each output's wiring at 21.5 to 22.4 fF, and the filter around it was changed so that what wiring is left costs no quadrature. Every figure in this section is from `signoff run` on commit 1455c43, the schematic ones from `signoff sim signoff/phase_shifter.toml ppf_cell --schematic` on the same commit.
+The first layout carried 84 to 92 fF of wiring on each output and left -3.2 to -4.7 degrees of I/Q phase error at the code centres. The second layout (`layout/ppf.py`, `layout/ppf_branch.py`) keeps each output's wiring at 21.8 to 22.6 fF, and the filter around it was changed so that what wiring is left costs no quadrature. Every figure in this section is from `signoff run` on commit ea79201, the schematic ones from `signoff sim signoff/phase_shifter.toml ppf_cell --schematic` on the same commit.
 
 ### Where the quadrature error comes from
 
@@ -78,51 +78,51 @@ At each code's centre the I/Q phase error is the phase of Y_C / Y_R less 90 degr
 | resistance in series with a capacitor | a lag of G R_s, rising with the code (0.19 degrees per ohm at 5 GHz) | outputs on Metal5 spines and a large via array into the output bus, input ports at the capacitor bank |
 | coupling between outputs of the same polarity and between the inputs and the leg middle nodes | a lead of nearly the same size at every code | CM at R1's middle node |
 
-A capacitance C_M at the middle of R1 lags R1's transfer admittance by w C_M R1 / 4. R1 carries 1 / (R1 G) of the filter's conductance G, and the centre lies at w = G / C, so the lag at every centre is C_M / (4 C), the same at every code. A constant lead can therefore be cancelled by one capacitor. The legs' lag grows with the number of legs on, so the MC fingers set the slope over the codes and CM the offset. Both were sized on the extraction, so the schematic alone is off by the amount that the layout takes back:
+A capacitance C_M at the middle of R1 lags R1's transfer admittance by w C_M R1 / 4. R1 carries 1 / (R1 G) of the filter's conductance G, and the centre lies at w = G / C, so the lag at every centre is C_M / (4 C), the same at every code. A constant lead can therefore be cancelled by one capacitor. The legs' lag grows with the number of legs on, so the MC fingers set the slope over the codes and CM the offset. Both were sized on the extraction (CM 3.15 um, MC 0.17, 0.31 and 0.63 um for bits 0 to 2), so the schematic alone is off by the amount that the layout takes back:
 
 | figure | schematic | extraction |
 |---|---|---|
-| I/Q phase error at the code centres, nine points | +2.25 to +2.51 degrees | -0.45 to +0.43 degrees |
-| worst point | 2.51 degrees (slow, 125 C) | 0.447 degrees (fast, 125 C) |
+| I/Q phase error at the code centres, nine points | +2.43 to +2.80 degrees | -0.46 to +0.38 degrees |
+| worst point | 2.80 degrees (slow, 125 C) | 0.456 degrees (fast, -40 C) |
 
 The parts were split on copies of an earlier extraction of this layout, before CM was added, at typical, 25 C, with the named parts removed from the netlist; that study is not committed. The extracted filter then read about -2 degrees at every code. Without the coupling capacitors it read -0.5 degrees, and without the wiring resistors -1.5 degrees. Of the couplings, those among the outputs (I_P to Q_P 1.73 fF against I_P to Q_N 0.34 fF, inside the bank) gave +0.6 to +1.0 degrees, those from the inputs to the leg middle nodes +0.5 degrees at code 0, falling to nothing at code 7, and those from the inputs to the outputs +0.3 degrees.
 
-The schematic block carries the schematic filter's offset. Its RMS phase error is 1.06 degrees and 1.12 degrees at the band edges against 2.5 (`signoff run` on 1455c43), met at every point.
+The schematic block carries the schematic filter's offset. Its RMS phase error is 1.16 degrees and 1.20 degrees at the band edges against 2.5, and its RMS amplitude error 0.22 dB against 0.4 (`signoff run` on ea79201), met at every point.
 
 ### Centring (design review R23)
 
-The all-on to all-off ratio is 2.004 to 2.030 on the extraction at the nine points and 2.030 to 2.058 on the schematic. The leg resistors are 5.4 um long for it. The largest step between adjacent codes is 1.149 on the extraction (typical, -40 C) and 1.150 on the schematic (fast, -40 C), which is the limit of 1 + (r - 1) / 7 for binary legs. The cell's rows on the extraction:
+The all-on to all-off ratio is 2.003 to 2.026 on the extraction at the nine points and 2.029 to 2.057 on the schematic. The leg resistors are 5.4 um long for it. The largest step between adjacent codes is 1.149 on the extraction (typical, -40 C) and 1.150 on the schematic (fast, -40 C), which is the limit of 1 + (r - 1) / 7 for binary legs. The cell's rows on the extraction:
 
 | row | worst figure | where | limit | margin |
 |---|---|---|---|---|
 | ppf_centre_low_cell | 4.156 GHz | fast, -40 C | at most 4.5 GHz | 7.6 % |
-| ppf_centre_high_cell | 5.630 GHz | slow, 125 C | at least 5.5 GHz | 2.4 % |
+| ppf_centre_high_cell | 5.624 GHz | slow, 125 C | at least 5.5 GHz | 2.3 % |
 | ppf_step_ratio_cell | 1.149 | typical, -40 C | at most 1.15 | 0.1 % |
 
-The block's rows look at the block output, about 3.5 % above the PPF outputs, and read 4.429 GHz (fast, -40 C) and 6.045 GHz (slow, 125 C) on the schematic. If the extraction lowers the block's centres as it lowers the PPF outputs', both block rows keep about 4 % of margin. ppf_centre_high_cell now passes, so the three records of the first layout's attempts were removed with its `out_of_reach`.
+The block's rows look at the block output, about 3.5 % above the PPF outputs, and read 4.427 GHz (fast, -40 C) and 6.040 GHz (slow, 125 C) on the schematic. If the extraction lowers the block's centres as it lowers the PPF outputs', both block rows keep about 4 % of margin. ppf_centre_high_cell now passes, so the three records of the first layout's attempts were removed with its `out_of_reach`.
 
-The budget of the section "Layout for RF" allows the extraction to shift each centre by at most 3 %. At typical, 25 C it shifts them by -2.6 to -3.9 %, and codes 2 to 7 miss:
+The budget of the section "Layout for RF" allows the extraction to shift each centre by at most 3 %. At typical, 25 C it shifts them by -2.6 to -4.1 %, and codes 2 to 7 miss:
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| schematic, GHz | 3.497 | 4.018 | 4.541 | 5.062 | 5.590 | 6.113 | 6.638 | 7.161 |
-| extraction, GHz | 3.405 | 3.899 | 4.400 | 4.885 | 5.400 | 5.885 | 6.388 | 6.879 |
-| shift | -2.6 % | -3.0 % | -3.1 % | -3.5 % | -3.4 % | -3.7 % | -3.8 % | -3.9 % |
+| schematic, GHz | 3.495 | 4.016 | 4.538 | 5.059 | 5.587 | 6.108 | 6.632 | 7.154 |
+| extraction, GHz | 3.403 | 3.898 | 4.398 | 4.882 | 5.394 | 5.881 | 6.384 | 6.864 |
+| shift | -2.6 % | -2.9 % | -3.1 % | -3.5 % | -3.5 % | -3.7 % | -3.7 % | -4.1 % |
 
-In the same split study, the wiring resistance of the resistor paths gave about 2.3 % of it at code 0 and 3.5 % at code 7, and the outputs' coupling the rest. The shift is not a row, because a bench on the extraction cannot read the schematic's centres. The centring above includes it.
+In the split study above, the wiring resistance of the resistor paths gave about 2.3 % of the shift at code 0 and 3.5 % at code 7, and the outputs' coupling the rest. The shift is not a row, because a bench on the extraction cannot read the schematic's centres. The centring above includes it.
 
 ### Layout budgets
 
 | budget | figure | limit |
 |---|---|---|
-| area | 14,828 um2 (100.95 by 146.9 um) | at most 12,000 um2, missed |
-| wiring on I_P, I_N, Q_P, Q_N | 21.53, 21.90, 22.25, 22.45 fF | at most 25 fF |
-| capacitance to the supplies | 15.79, 15.83, 15.28, 15.53 fF, spread 0.55 fF | within 0.5 fF, missed |
-| coupling to IN_P | 0.51, 0.35, 1.75, 0.46 fF, spread 1.41 fF | within 0.5 fF, missed |
-| coupling to IN_N | 0.79, 1.24, 0.47, 1.75 fF, spread 1.29 fF | within 0.5 fF, missed |
+| area | 11,827 um2 (96.06 by 123.12 um) | at most 12,000 um2 |
+| wiring on I_P, I_N, Q_P, Q_N | 21.75, 22.27, 22.50, 22.64 fF | at most 25 fF |
+| capacitance to the supplies | 15.90, 15.89, 15.47, 15.67 fF, spread 0.42 fF | within 0.5 fF |
+| coupling to IN_P | 0.57, 0.35, 1.75, 0.46 fF, spread 1.41 fF | within 0.5 fF, missed |
+| coupling to IN_N | 0.79, 1.50, 0.47, 1.75 fF, spread 1.29 fF | within 0.5 fF, missed |
 | MOS fingers | 126 | at most 150 |
 
-A Q output couples to its own input more than an I output does because the Q capacitor's top plate is the input. Each unit's TopVia2 pad and TopMetal2 stub stand over its own Metal5 plate, about 0.33 fF a unit, where an I unit's top plate is on VSS and the same capacitance counts as supply. That is about 1.3 fF of the 1.41 fF, a floor of this bank's structure, and it stands in parallel with the capacitor it belongs to, so it moves the Q centre a little and does not turn the I/Q phase. Each I output also couples to the other input more than to its own (I_P: 0.79 fF to IN_N against 0.51 fF to IN_P), which the bank's gap tracks give. The area misses by 24 %: the two branches side by side are 73 um wide against the bank's 63 um, the static nets run round the outside on 14 columns, and the inverters sit on top.
+A Q output couples to its own input more than an I output does because the Q capacitor's top plate is the input. Each unit's TopMetal1 pad for its TopVia2, and its TopMetal2 stub, stand over its own Metal5 plate, about 0.33 fF a unit, where an I unit's top plate is on VSS and the same capacitance counts as supply. That is about 1.3 fF of the 1.41 fF, a floor of this bank's structure, and it stands in parallel with the capacitor it belongs to, so it moves the Q centre a little and does not turn the I/Q phase. Each I output also couples to the other input more than to its own (I_P: 0.79 fF to IN_N against 0.57 fF to IN_P), which the bank's gap tracks give. To bring the spread under 0.5 fF, every output would need about 1.3 fF of matched coupling to each input that the others do not have, about 2.6 fF more wiring per output against 2.4 fF of headroom.
 
 ## Commands
 
