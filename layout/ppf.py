@@ -133,6 +133,15 @@ def reach(cell, pin, y):
     cell.box(layer, db.Box(box.left, min(y, box.bottom), box.right, max(y, box.top)))
 
 
+def band_to_column(cell, band, x):
+    """Join a guard ring's Metal1 band to the Metal4 VSS column at x on Metal3; returns the join's height."""
+    y = band.center().y
+    route.via(cell, band.center().x, y, "Metal1", "Metal3")
+    route.hwire(cell, "Metal3", band.center().x, x, y)
+    route.via(cell, x, y, "Metal3", "Metal4")
+    return y
+
+
 def draw(cell, sizes):
     """The capacitor bank in the middle, a branch at each corner facing it, the static nets round the outside."""
     # Capacitor bank, centred on the origin
@@ -306,12 +315,7 @@ def draw(cell, sizes):
             ports.setdefault(net, ("Metal3", boxes[0].transformed(shift)))
 
     # the inverters' ptap ring to the VSS column
-    band = vss_ring.pin("tap_right")[1]
-    y = band.center().y
-    route.via(cell, band.center().x, y, "Metal1", "Metal3")
-    route.hwire(cell, "Metal3", band.center().x, vss_x, y)
-    route.via(cell, vss_x, y, "Metal3", "Metal4")
-    vss_ys.append(y)
+    vss_ys.append(band_to_column(cell, vss_ring.pin("tap_right")[1], vss_x))
     ports["VDD"] = vdd_ring.pin("tap_top")
     ports["VSS"] = returns["IN_N"]
 
@@ -334,12 +338,7 @@ def draw(cell, sizes):
         reach(cell, (layer, spine), moved_track.center().y)
         descend(cell, x, moved_track.center().y, layer)
         ring = group.moved(shift.disp.x, shift.disp.y)
-        band = ring.pin("tap_right")[1]
-        y = band.center().y
-        route.via(cell, band.center().x, y, "Metal1", "Metal3")
-        route.hwire(cell, "Metal3", band.center().x, vss_x, y)
-        route.via(cell, vss_x, y, "Metal3", "Metal4")
-        vss_ys.append(y)
+        vss_ys.append(band_to_column(cell, ring.pin("tap_right")[1], vss_x))
     route.vwire(cell, "Metal4", vss_x, min(vss_ys), max(vss_ys))
 
     # Label the ports

@@ -10,11 +10,10 @@ from kinvec.devices import Size
 from kinvec.primitives.mim_array import check_centroids, mim_array, mirror_roles
 from kinvec.primitives.unit_array import parse_map
 from tests.conftest import CASES, ROOT
+from tests.plates import Plates
 
 FILTER = ["BDCA", "ACDB", "CABD", "DBAC"]
 UNIT_AREA = 4.14 * 4.14
-STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1",
-         "TopVia2", "TopMetal2"]
 
 
 def build(pattern):
@@ -81,33 +80,14 @@ def test_spine_on_the_wrong_side_refused(net, side, message):
 
 def plate_areas(path):
     """MIM area in um2 by the (top plate, bottom plate) nets that the port labels name."""
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cells()[0]
-    netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = {name: netlist.make_layer(layout.layer(*tech.LAYERS[name]), name) for name in STACK}
-    for lower, upper in zip(STACK, STACK[1:]):
-        netlist.connect(layers[lower])
-        netlist.connect(layers[lower], layers[upper])
-    netlist.connect(layers[STACK[-1]])
-    netlist.extract_netlist()
-
-    # Name nets by the port labels
-    names = {}
-    for metal in ("Metal1", "Metal4", "Metal5", "TopMetal1", "TopMetal2"):
-        for shape in top.shapes(layout.layer(*tech.LAYERS[metal + ".pin"])).each(db.Shapes.STexts):
-            net = netlist.probe_net(layers[metal], shape.text.trans.disp.to_p())
-            names[net.cluster_id] = shape.text.string
+    plates = Plates(path, ("Metal1", "Metal4", "Metal5", "TopMetal1", "TopMetal2"))
 
     # Sum the MIM area under each pair of plate nets
     areas = {}
-    for polygon in db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["MIM"]))).merged().each():
-        centre = polygon.bbox().center()
-        plates = []
-        for layer in ("TopMetal1", "Metal5"):
-            net = netlist.probe_net(layers[layer], centre)
-            plates.append(names.get(net.cluster_id, "unnamed") if net is not None else "open")
-        areas[tuple(plates)] = areas.get(tuple(plates), 0.0) + polygon.area() * layout.dbu ** 2
+    mim = db.Region(plates.top.begin_shapes_rec(plates.layout.layer(*tech.LAYERS["MIM"]))).merged()
+    for polygon in mim.each():
+        pair = plates.at(polygon.bbox().center())
+        areas[pair] = areas.get(pair, 0.0) + polygon.area() * plates.layout.dbu ** 2
     return areas
 
 

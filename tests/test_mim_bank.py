@@ -1,19 +1,17 @@
 # MIM bank primitive: map and net checks, and the plates of the example cell read back
-import klayout.db as db
 import pytest
 
-from kinvec import Cell, tech
+from kinvec import Cell
 from kinvec.devices import Size
 from kinvec.primitives.mim_array import mim_bank
 from kinvec.primitives.unit_array import parse_map
 from tests.conftest import copy_project, make
+from tests.plates import Plates
 
 FILTER = ["BDCA", "ACDB", "CABD", "DBAC"]
 NETS = {"A": ("VSS", "I_P"), "B": ("IN_P", "Q_P"), "C": ("VSS", "I_N"), "D": ("IN_N", "Q_N")}
 ENDS = {"I_P": "top left", "Q_P": "top right", "I_N": "bottom left", "Q_N": "bottom right"}
 UNIT = Size("cap_cmim", 4.14, 4.14)
-STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1",
-         "TopVia2", "TopMetal2"]
 LABELS = ["Metal1", "Metal5", "TopMetal1", "TopMetal2"]
 
 
@@ -51,34 +49,12 @@ def bank_gds(tmp_path_factory):
 
 def plate_nets(path):
     """The unit cell's name and, for every placed unit, its centre and its (top plate, bottom plate) nets by port label."""
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cells()[0]
-    netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = {name: netlist.make_layer(layout.layer(*tech.LAYERS[name]), name) for name in STACK}
-    for lower, upper in zip(STACK, STACK[1:]):
-        netlist.connect(layers[lower])
-        netlist.connect(layers[lower], layers[upper])
-    netlist.connect(layers[STACK[-1]])
-    netlist.extract_netlist()
-
-    # Name nets by the port labels
-    names = {}
-    for metal in LABELS:
-        for shape in top.shapes(layout.layer(*tech.LAYERS[metal + ".pin"])).each(db.Shapes.STexts):
-            net = netlist.probe_net(layers[metal], shape.text.trans.disp.to_p())
-            names[net.cluster_id] = shape.text.string
-
-    # Probe both plates at the middle of every unit
-    cells = {layout.cell(instance.cell_index).name for instance in top.each_inst()}
+    plates = Plates(path, LABELS)
+    cells = {plates.layout.cell(instance.cell_index).name for instance in plates.top.each_inst()}
     units = []
-    for instance in top.each_inst():
+    for instance in plates.top.each_inst():
         centre = instance.bbox().center()
-        plates = []
-        for layer in ("TopMetal1", "Metal5"):
-            net = netlist.probe_net(layers[layer], centre)
-            plates.append(names.get(net.cluster_id, "unnamed") if net is not None else "open")
-        units.append((centre, tuple(plates)))
+        units.append((centre, plates.at(centre)))
     return cells, units
 
 

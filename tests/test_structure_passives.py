@@ -193,3 +193,39 @@ def test_garbled_passive_case_fails(drawn, tmp_path):
     print(f"expecting StructureError from a cut copy of {path.name}")
     with pytest.raises(StructureError, match="mim_good.gds"):
         check(path)
+
+
+# A leg end that reaches its port only on TopMetal2, as the PPF's bias resistors reach the bank's input spines
+def stacked_leg(folder, name, top_via2):
+    sketch = Sketch(name)
+    sketch.rect("PolyRes", 0, 0, 0.5, 2.0)
+    sketch.rect("GatPoly", 0, -0.43, 0.5, 0.0)
+    sketch.rect("GatPoly", 0, 2.0, 0.5, 2.43)
+    for y in (-0.28, 2.28):
+        sketch.square("Cont", 0.25, y, 0.16)
+        sketch.rect("Metal1", 0.02, y - 0.15, 0.48, y + 0.15)
+    sketch.label("Metal1", 0.25, -0.28, "A")
+    for metal in ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"):
+        sketch.square(metal, 0.25, 2.28, 0.46)
+    for via in ("Via1", "Via2", "Via3", "Via4", "TopVia1"):
+        sketch.square(via, 0.25, 2.28, 0.19)
+    if top_via2:
+        sketch.square("TopVia2", 0.25, 2.28, 0.19)
+    sketch.rect("TopMetal2", -1.0, 1.5, 6.0, 3.0)
+    sketch.label("TopMetal2", 5.0, 2.28, "B")
+    return inspect(sketch.write(folder, name))
+
+
+def test_leg_reaches_port_on_topmetal2(tmp_path):
+    report = stacked_leg(tmp_path, "leg_topmetal2", top_via2=True)
+    for miss in report.misses:
+        print(f"  {miss}")
+    assert report.legs == 1
+    assert report.misses == []
+
+
+def test_leg_without_top_via2_floats(tmp_path):
+    report = stacked_leg(tmp_path, "leg_no_top_via2", top_via2=False)
+    for miss in report.misses:
+        print(f"  {miss}")
+    assert [miss.text.split(" end")[0].split()[-1] for miss in report.misses] == ["top"]

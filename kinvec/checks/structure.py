@@ -11,7 +11,7 @@ from kinvec import tech
 CHAIN_GAP = 3.0
 PROBE_OFFSET = 0.01
 ARRAY_SIDE = 3
-LABEL_METALS = [*tech.METALS, "TopMetal1"]
+LABEL_METALS = [*tech.METALS, "TopMetal1", "TopMetal2"]
 LEG_ENDS = {"vertical": ("bottom", "top"), "horizontal": ("left", "right")}
 
 
@@ -314,6 +314,10 @@ def find_nets(layout, top, index, devices, taps, labels=()):
     netlist.connect(metal_via, metals["TopMetal1"])
     netlist.connect(mim, plate_via)
     netlist.connect(plate_via, metals["TopMetal1"])
+    top_via2 = layer("TopVia2")
+    netlist.connect(top_via2)
+    netlist.connect(metals["TopMetal1"], top_via2)
+    netlist.connect(top_via2, metals["TopMetal2"])
     netlist.extract_netlist()
 
     def net_at(conductor, point):

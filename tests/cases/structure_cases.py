@@ -52,6 +52,10 @@ class Sketch:
         self.rect(layer, outer.left, inner.bottom, inner.left, inner.top)
         self.rect(layer, inner.right, inner.bottom, outer.right, inner.top)
 
+    def label(self, layer, x, y, text):
+        index = self.layout.layer(*tech.LAYERS[layer + ".pin"])
+        self.cell.shapes(index).insert(db.DText(text, x, y))
+
     def write(self, folder, name):
         path = folder / f"{name}.gds"
         self.layout.write(str(path))

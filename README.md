@@ -359,7 +359,7 @@ The check also reads every unit array, that is instances of one cell in one pare
 
 The planted cases in `tests/cases/array_*.patch` remove an edge dummy and a corner dummy from the `unit_array` cell and leave one dummy floating, `quad_dummy_removed.patch` and `quad_dummy_floating.patch` leave out one dummy leg of the `resistor_quad` cell and leave another untied, and `mim_bank_ring_unit_removed.patch` takes one ring unit out of the capacitor bank of the `ppf` cell and of the `mim_array` cell. Each must fail (`tests/test_planted.py`).
 
-Nets run from diffusion and poly through every metal up to TopMetal1. The resistor body is cut out of the poly, so the two ends of a leg stay two nets. A TopVia1 or Vmim over the MIM joins TopMetal1 to the top plate only, and a TopVia1 away from the MIM joins Metal5 to TopMetal1, as in the kit's LVS. Port labels are read from the top cell on Metal1 to Metal5 and TopMetal1. A passing layout prints its counts of fingers, rings, resistor legs, MIM units and unit arrays.
+Nets run from diffusion and poly through every metal up to TopMetal2. The resistor body is cut out of the poly, so the two ends of a leg stay two nets. A TopVia1 or Vmim over the MIM joins TopMetal1 to the top plate only, and a TopVia1 away from the MIM joins Metal5 to TopMetal1, as in the kit's LVS; a TopVia2 joins TopMetal1 to TopMetal2. Port labels are read from the top cell on Metal1 to Metal5, TopMetal1 and TopMetal2. A passing layout prints its counts of fingers, rings, resistor legs, MIM units and unit arrays.
 
 A missing or unreadable file, or a layout with no MOS finger, resistor leg or MIM, is an error (exit 2). The known weaknesses of the check are listed in `doc/misses.md`.
 
