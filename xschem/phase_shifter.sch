@@ -58,7 +58,7 @@ C {lab_pin.sym} 720 210 0 0 {name=l_xqsw_i_2 lab=SIGN_I}
 C {lab_pin.sym} 880 170 0 1 {name=l_xqsw_i_3 lab=SI_P}
 C {lab_pin.sym} 880 190 0 1 {name=l_xqsw_i_4 lab=SI_N}
 C {lab_pin.sym} 880 210 0 1 {name=l_xqsw_i_5 lab=VDD}
-C {lab_pin.sym} 880 230 0 1 {name=l_xqsw_i_6 lab=VSS}
+C {lab_pin.sym} 720 230 0 0 {name=l_xqsw_i_7 lab=SIGN_I_N}
 C {vga.sym} 1200 200 0 0 {name=xvga_i}
 C {lab_pin.sym} 1120 140 0 0 {name=l_xvga_i_0 lab=SI_P}
 C {lab_pin.sym} 1120 160 0 0 {name=l_xvga_i_1 lab=SI_N}
@@ -91,7 +91,7 @@ C {lab_pin.sym} 720 710 0 0 {name=l_xqsw_q_2 lab=SIGN_Q}
 C {lab_pin.sym} 880 670 0 1 {name=l_xqsw_q_3 lab=SQ_P}
 C {lab_pin.sym} 880 690 0 1 {name=l_xqsw_q_4 lab=SQ_N}
 C {lab_pin.sym} 880 710 0 1 {name=l_xqsw_q_5 lab=VDD}
-C {lab_pin.sym} 880 730 0 1 {name=l_xqsw_q_6 lab=VSS}
+C {lab_pin.sym} 720 730 0 0 {name=l_xqsw_q_7 lab=SIGN_Q_N}
 C {vga.sym} 1200 700 0 0 {name=xvga_q}
 C {lab_pin.sym} 1120 640 0 0 {name=l_xvga_q_0 lab=SQ_P}
 C {lab_pin.sym} 1120 660 0 0 {name=l_xvga_q_1 lab=SQ_N}
@@ -121,3 +121,23 @@ C {lab_pin.sym} 80 390 0 1 {name=l_xppf_7 lab=Q_P}
 C {lab_pin.sym} 80 410 0 1 {name=l_xppf_8 lab=Q_N}
 C {lab_pin.sym} 80 430 0 1 {name=l_xppf_9 lab=VDD}
 C {lab_pin.sym} 80 450 0 1 {name=l_xppf_10 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=MSI1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 330 0 1 {name=l_msi1_0 lab=SIGN_I_N}
+C {lab_pin.sym} 580 300 0 0 {name=l_msi1_1 lab=SIGN_I}
+C {lab_pin.sym} 620 270 0 1 {name=l_msi1_2 lab=VDD}
+C {lab_pin.sym} 620 300 0 1 {name=l_msi1_3 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MSI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 370 0 1 {name=l_msi2_0 lab=SIGN_I_N}
+C {lab_pin.sym} 580 400 0 0 {name=l_msi2_1 lab=SIGN_I}
+C {lab_pin.sym} 620 430 0 1 {name=l_msi2_2 lab=VSS}
+C {lab_pin.sym} 620 400 0 1 {name=l_msi2_3 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=MSQ1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 830 0 1 {name=l_msq1_0 lab=SIGN_Q_N}
+C {lab_pin.sym} 580 800 0 0 {name=l_msq1_1 lab=SIGN_Q}
+C {lab_pin.sym} 620 770 0 1 {name=l_msq1_2 lab=VDD}
+C {lab_pin.sym} 620 800 0 1 {name=l_msq1_3 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=MSQ2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 870 0 1 {name=l_msq2_0 lab=SIGN_Q_N}
+C {lab_pin.sym} 580 900 0 0 {name=l_msq2_1 lab=SIGN_Q}
+C {lab_pin.sym} 620 930 0 1 {name=l_msq2_2 lab=VSS}
+C {lab_pin.sym} 620 900 0 1 {name=l_msq2_3 lab=VSS}
