@@ -1,10 +1,10 @@
 # Kinvec build and sign-off
 
 # Cells with a layout generator, and cells drawn so far as schematics only
-LAID_OUT := guard_ring diffpair vga_unit unit_array resistor_quad mim_array ppf vga summing_load
-SCHEMATIC_ONLY := damp quadrant_switch bias phase_shifter
+LAID_OUT := guard_ring diffpair vga_unit unit_array resistor_quad mim_array ppf vga summing_load quadrant_switch
+SCHEMATIC_ONLY := damp bias phase_shifter
 # Cells that the structure check reads; it refuses a layout without MOS fingers, resistor legs or MIM units
-STRUCTURED := guard_ring diffpair vga_unit unit_array resistor_quad mim_array ppf vga
+STRUCTURED := guard_ring diffpair vga_unit unit_array resistor_quad mim_array ppf vga quadrant_switch
 CELLS ?= $(LAID_OUT) $(SCHEMATIC_ONLY)
 KINVEC_KIT ?= ihp-sg13g2
 PYTHON ?= python3
@@ -56,6 +56,9 @@ $(BUILD)/gds/vga.gds: layout/vga_unit.py layout/vga_input.py
 
 # The PPF draws its four branches with a generator of their own
 $(BUILD)/gds/ppf.gds: layout/ppf_branch.py
+
+# The quadrant switch draws its strips with the PPF branch's strip generator
+$(BUILD)/gds/quadrant_switch.gds: layout/ppf_branch.py
 
 check: check-schematics layout
 	$(PYTHON) -m kinvec.checks.structure $(patsubst %,$(BUILD)/gds/%.gds,$(filter $(STRUCTURED),$(CELLS)))

@@ -161,27 +161,28 @@ class Strip:
         return len(self.stripes) - 1
 
 
-def draw_strip(cell, size, stripes, gates, x, wide=()):
+def draw_strip(cell, size, stripes, gates, x, wide=(), tie="VSS", below=()):
     """Draw a strip of single fingers from X, gate heads above, contacts on every stripe.
 
-    A strip that ends in a VSS stripe takes its dummy finger on that stripe; any other end gets a
-    dummy island of its own beyond a gap. Stripes whose net is in WIDE are drawn wider.
+    A strip that ends in a stripe on TIE takes its dummy finger on that stripe; any other end gets a
+    dummy island of its own beyond a gap. Stripes whose net is in WIDE are drawn wider, and gates
+    whose net is in BELOW take their heads below the strip.
     """
     width, length = um(size.w), um(size.l)
     stripes, gates = list(stripes), list(gates)
-    left_island, right_island = stripes[0] != "VSS", stripes[-1] != "VSS"
+    left_island, right_island = stripes[0] != tie, stripes[-1] != tie
     if not left_island:
-        stripes, gates = ["VSS"] + stripes, ["VSS"] + gates
+        stripes, gates = [tie] + stripes, [tie] + gates
     if not right_island:
-        stripes, gates = stripes + ["VSS"], gates + ["VSS"]
+        stripes, gates = stripes + [tie], gates + [tie]
     strip = Strip()
 
     def island(start, outer):
         box = cell.box("Activ", db.Box(start, 0, start + 2 * STRIPE + length, width))
         strip.actives.append(box)
-        first = strip.add_stripe("VSS", start + STRIPE // 2)
-        second = strip.add_stripe("VSS", start + STRIPE + length + STRIPE // 2)
-        strip.gates.append("VSS")
+        first = strip.add_stripe(tie, start + STRIPE // 2)
+        second = strip.add_stripe(tie, start + STRIPE + length + STRIPE // 2)
+        strip.gates.append(tie)
         strip.gate_x.append(start + STRIPE + length // 2)
         strip.flanks.append((first, second, first if outer == "left" else second))
         return box.right
@@ -218,17 +219,20 @@ def draw_strip(cell, size, stripes, gates, x, wide=()):
 
     # Fingers with a head, a contact and a Metal1 pad above the strip
     strip.pad_y = width + PAD_Y
-    for middle in strip.gate_x:
+    for net, middle in zip(strip.gates, strip.gate_x):
         shapes = [("GatPoly", db.Box(middle - length // 2, -GATE_EXTENSION, middle + length // 2, width + GATE_EXTENSION)),
                   ("GatPoly", db.Box(middle - POLY_HALF, width + GATE_EXTENSION - OVERLAP, middle + POLY_HALF, width + POLY_TOP)),
                   ("Cont", db.Box(middle - CONTACT // 2, strip.pad_y - CONTACT // 2, middle + CONTACT // 2, strip.pad_y + CONTACT // 2)),
                   ("Metal1", db.Box(middle - PAD_HALF, strip.pad_y - PAD_HALF, middle + PAD_HALF, strip.pad_y + PAD_HALF + PAD_REACH))]
-        for layer, box in shapes:
-            cell.box(layer, box)
 
-    # Each dummy's gate joined above the strip to its outer VSS stripe
+        # mirror a lower head about the strip's middle
+        flip = db.Trans(db.Trans.M0, db.Vector(0, width)) if net in below else db.Trans()
+        for layer, box in shapes:
+            cell.box(layer, box.transformed(flip))
+
+    # Each dummy's gate joined above the strip to its outer tie stripe
     for net, gate, flank in zip(strip.gates, strip.gate_x, strip.flanks):
-        if net != "VSS":
+        if net != tie:
             continue
         side = strip.stripe_x[flank[2]]
         cell.box("Metal1", db.Box(side - CONTACT // 2, width - OVERLAP, side + CONTACT // 2, strip.pad_y + PAD_HALF))

@@ -22,18 +22,21 @@ NETS = {
     "vga": ["IN_P", "IN_N", "vp", "vn", "OUT_P", "OUT_N"],
     "ppf": ["IN_P", "IN_N", "I_P", "I_N", "Q_P", "Q_N"],
     "vga_unit": ["IN_P", "IN_N", "OUT_P", "OUT_N"],
+    "quadrant_switch": ["IN_P", "IN_N", "OUT_P", "OUT_N"],
     "summing_load": ["OUT_P", "OUT_N"],
 }
 PAIRS = {
     "vga": [("IN_P", "IN_N"), ("vp", "vn"), ("OUT_P", "OUT_N")],
     "ppf": [("IN_P", "IN_N"), ("I_P", "I_N"), ("Q_P", "Q_N")],
     "vga_unit": [("IN_P", "IN_N"), ("OUT_P", "OUT_N")],
+    "quadrant_switch": [("IN_P", "IN_N"), ("OUT_P", "OUT_N")],
     "summing_load": [("OUT_P", "OUT_N")],
 }
 GROUPS = {
     "vga": {"out": ["OUT_P", "OUT_N"], "in": ["IN_P", "IN_N"], "gate": ["vp", "vn"]},
     "ppf": {"outputs": ["I_P", "I_N", "Q_P", "Q_N"], "inputs": ["IN_P", "IN_N"]},
     "vga_unit": {"in": ["IN_P", "IN_N"], "out": ["OUT_P", "OUT_N"]},
+    "quadrant_switch": {"signal": ["IN_P", "IN_N", "OUT_P", "OUT_N"]},
     "summing_load": {"out": ["OUT_P", "OUT_N"]},
 }
 OUTPUTS = ["I_P", "I_N", "Q_P", "Q_N"]
@@ -103,6 +106,9 @@ LIMIT_CASES = {
                                                         "OUT_N": 20 * (1 - value / 200)}),
     "ppf_wiring": lambda value: made_up("ppf", {"I_N": value, "Q_P": value - 1}),
     "ppf_wiring_balance": lambda value: made_up("ppf", {"Q_P": 1 + value}),
+    "quadrant_wiring": lambda value: made_up("quadrant_switch", {"IN_N": value, "OUT_P": value - 1}),
+    "quadrant_wiring_balance": lambda value: made_up("quadrant_switch", {"OUT_N": 5 * (1 + value / 200),
+                                                                         "OUT_P": 5 * (1 - value / 200)}),
 }
 
 
@@ -117,24 +123,25 @@ def test_row_limits(row, above, tmp_path):
     assert (found[figure] > limit) == above
 
 
-def made_up_size(fingers, resistors):
-    """A made-up VGA extraction of FINGERS MOS fingers (one NMOS of ng=2 and m=3, one PMOS, the rest one-finger NMOS lines) and RESISTORS wiring resistors."""
+def made_up_size(fingers, resistors, cell="vga"):
+    """A made-up extraction of CELL with FINGERS MOS fingers (one NMOS of ng=2 and m=3, one PMOS, the rest one-finger NMOS lines) and RESISTORS wiring resistors."""
     lines = ["X0 OUT_P vp a VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=3"]
     lines += [f"X{k} OUT_N vn b{k} VSS sg13_lv_nmos w=4u l=0.13u" for k in range(1, fingers - 6)]
     lines += [f"R{k} a{k} b{k} 1.5" for k in range(resistors)]
     lines += ["X9999 VBV vp VSS rhigh l=10u w=0.5u b=0", "X9998 VDD c VDD VDD sg13_lv_pmos w=2u l=0.13u"]
-    return made_up("vga", lines=lines)
+    return made_up(cell, lines=lines)
 
 
 @pytest.mark.parametrize("above", [True, False], ids=["above", "below"])
-@pytest.mark.parametrize("row, figure", [("vga_size_fingers", "mos_fingers"), ("vga_size_resistors", "wiring_resistors")])
+@pytest.mark.parametrize("row, figure", [("vga_size_fingers", "mos_fingers"), ("vga_size_resistors", "wiring_resistors"),
+                                         ("quadrant_size_fingers", "mos_fingers")])
 def test_size_row_limits(row, figure, above, tmp_path):
     cell, name, limit = judged(row)
     assert name == figure
     value = int(limit) + 1 if above else int(limit) - 1
-    counts = {"mos_fingers": 300, "wiring_resistors": 2000} | {figure: value}
+    counts = {"mos_fingers": min(300, int(limit)), "wiring_resistors": 2000} | {figure: value}
     print(f"{row}: {counts} against max {limit}")
-    found = figures(cell, made_up_size(counts["mos_fingers"], counts["wiring_resistors"]), tmp_path)
+    found = figures(cell, made_up_size(counts["mos_fingers"], counts["wiring_resistors"], cell), tmp_path)
     assert found["mos_fingers"] == counts["mos_fingers"]
     assert found["wiring_resistors"] == counts["wiring_resistors"]
     assert (found[figure] > limit) == above
