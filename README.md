@@ -189,14 +189,17 @@ The differential amplifier of one branch. The inputs are AC-coupled through 18 u
 
 ### quadrant_switch
 
-Four 16 um PMOS pass devices. SIGN low turns on the straight pair, SIGN high the crossed pair, through an own inverter. Their channels sit at the DAMP output common mode, at least 0.73 V at the slow corner (0.737 V at 125 C).
+Four PMOS pass devices of four 4 um fingers each. SIGN low turns on the straight pair (M1 from IN_P to OUT_P, M2 from IN_N to OUT_N), SIGN_N low the crossed pair (M3 from IN_P to OUT_N, M4 from IN_N to OUT_P). The block draws one sign inverter per branch (MSI1, MSI2 and MSQ1, MSQ2), so that each switch's two gate inputs can be wired apart. Their channels sit at the DAMP output common mode, at least 0.73 V at the slow corner (0.737 V at 125 C).
 
 | pin | direction | function |
 |---|---|---|
 | IN_P, IN_N | input | from the DAMP |
-| SIGN | input | low passes straight, high crossed |
+| SIGN | input | low passes straight |
+| SIGN_N | input | low passes crossed, the complement of SIGN |
 | OUT_P, OUT_N | inout | to the VGA's coupling capacitors |
-| VDD, VSS | supply | |
+| VDD | supply | the devices' bulk and the n-tap ring |
+
+`layout/quadrant_switch.py` draws the sixteen fingers as two islands of eight in one row, every stripe shared, with a dummy island at each end of each island and one n-tap ring around them. The finger order is `ACCADBBD` and `BDDBCAAC` (A to D are M1 to M4). Every device has its centroid at the middle of the row, the right island is the left one with P and N exchanged, and the row mirrored about its middle is itself with the straight and crossed pairs exchanged. So both pairs see the same neighbours, the same diffusion and the same wiring, which is what the straight-to-crossed budget of the architecture asks (design review R22). The SIGN gates take their heads above the strip and SIGN_N below it, each on its own Metal1 bus that leaves on Metal2 to the left. The output stripes are strapped on Metal2 to two Metal3 tracks above the ring and the input stripes to two tracks below it. Each pair of tracks swaps in the middle of the row, so each net runs half its length on the inner track. At the swap one net steps through Metal2 and the other crosses over on Metal4, each through one pair of vias. The cell measures 19.28 by 11.80 um (227.5 um2) and holds 20 fingers, four of them dummies. The generator checks the centroids and refuses devices of unequal size, and `tests/test_quadrant_layout.py` checks the order, the ports and the mirror symmetry of the drawn diffusion.
 
 ### vga
 
