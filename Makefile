@@ -1,10 +1,10 @@
 # Kinvec build and sign-off
 
 # Cells with a layout generator, and cells drawn so far as schematics only
-LAID_OUT := guard_ring diffpair vga_unit unit_array resistor_quad mim_array ppf vga summing_load
-SCHEMATIC_ONLY := damp quadrant_switch bias phase_shifter
+LAID_OUT := guard_ring diffpair vga_unit unit_array resistor_quad mim_array ppf vga summing_load bias
+SCHEMATIC_ONLY := damp quadrant_switch phase_shifter
 # Cells that the structure check reads; it refuses a layout without MOS fingers, resistor legs or MIM units
-STRUCTURED := guard_ring diffpair vga_unit unit_array resistor_quad mim_array ppf vga
+STRUCTURED := guard_ring diffpair vga_unit unit_array resistor_quad mim_array ppf vga bias
 CELLS ?= $(LAID_OUT) $(SCHEMATIC_ONLY)
 KINVEC_KIT ?= ihp-sg13g2
 PYTHON ?= python3
