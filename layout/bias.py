@@ -23,6 +23,11 @@ GROUPS = {
 LOWER = ("nmos", "damp", "vga")
 SUPPLY = {"n": "VDD", "p": "VSS"}
 
+# The replica's source carries 75 uA, and the two single cuts of each of its drop and its track's tie
+# (9 ohm a cut) would lift it by 3 mV over the unit's, so a Metal1 bar takes it to the ring directly
+SOURCE_BAR = um(0.5)
+REPLICA = 1
+
 RING_GAP = um(1.2)
 WELL_GAP = um(2.5)
 JOIN_PITCH = um(1.0)
@@ -51,7 +56,24 @@ def draw_group(cell, sizes, name):
         tie(part, ring, row.pins[supply])
     pins = dict(row.pins)
     pins.update(ring.pins)
+    if name == "vga":
+        pins["source_bar"] = source_bar(part, row, REPLICA)
     return part, type(ring)(ring.bbox, pins)
+
+
+def stripes(part, index):
+    """The Metal1 stripes of the INDEX-th device from the left in PART, left to right."""
+    instances = sorted(part.cell.each_inst(), key=lambda instance: instance.bbox().left)
+    instance = instances[index]
+    metal = db.Region(instance.cell.begin_shapes_rec(part.layer("Metal1"))).merged().transformed(instance.trans)
+    return sorted((polygon.bbox() for polygon in metal.each()), key=lambda box: box.left)
+
+
+def source_bar(part, row, index):
+    """Join the source of the INDEX-th device to the ring's left side on Metal1, over the dummy's strap."""
+    source = stripes(part, index)[0]
+    bar = db.Box(row.inside.left - um(0.3), source.top, source.right, source.top + SOURCE_BAR)
+    return ("Metal1", part.box("Metal1", bar))
 
 
 def track_via(cell, x, track):
@@ -134,12 +156,12 @@ def draw(cell, sizes):
     x_supply = min(right, span("pmos", "VDD")[1]) - JOIN_PITCH
     join(cell, x_supply, [track("vga", "VDD"), track("pmos", "VDD")])
 
-    # Label the ports
-    cell.port("IBIAS", track("nmos", "IBIAS"))
-    cell.port("VBG", track("damp", "VBG"))
-    cell.port("VBV", track("vga", "VBV"))
+    # Label the ports where no current flows past the replicas' gates and source
+    cell.port("IBIAS", track("nmos", "IBIAS_D"))
+    cell.port("VBG", track("damp", "VBG_G"))
+    cell.port("VBV", track("vga", "VBV_G"))
     cell.port("VDD", track("pmos", "tap_left"))
-    cell.port("VSS", track("nmos", "tap_left"))
+    cell.port("VSS", track("vga", "source_bar"))
     box = cell.cell.bbox()
     print(f"bias: {box.width() / 1000:.2f} um by {box.height() / 1000:.2f} um, {box.width() * box.height() / 1e6:.0f} um2")
 
