@@ -77,7 +77,7 @@ def source_bar(part, row, index):
 
 
 def track_via(cell, x, track):
-    return route.via(cell, x, track[1].center().y, "Metal3", "Metal4")
+    return route.via(cell, x, track[1].center().y, "Metal3", "Metal4", columns=2)
 
 
 def join(cell, x, tracks, top=None):
@@ -92,8 +92,8 @@ def join(cell, x, tracks, top=None):
 
 def hop(cell, x1, x2, y):
     """Carry a Metal4 column at X1 over to one at X2 on Metal5 at height Y."""
-    route.via(cell, x1, y, "Metal4", "Metal5")
-    route.via(cell, x2, y, "Metal4", "Metal5")
+    route.via(cell, x1, y, "Metal4", "Metal5", columns=2, rows=2)
+    route.via(cell, x2, y, "Metal4", "Metal5", columns=2, rows=2)
     route.hwire(cell, "Metal5", x1, x2, y)
 
 
