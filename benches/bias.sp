@@ -11,7 +11,9 @@ VSB vdd vddb 0
 Xbias ibias vbg vbv vddb 0 bias
 
 * The replica's current cannot be probed inside an extracted cell, so a second operating point
-* pulls VBV to 0 V through RF: the replica stops, and its PMOS mirror's current flows out through VF
+* pulls VBV to 0 V through RF: the replica stops, and its PMOS mirror's current flows out through VF.
+* This holds only while VBV comes from that mirror alone; tests/test_bias_bench.py holds the figure
+* equal to the replica device's own current on the schematic.
 RF vbv force 1e12
 VF force 0 0
 

@@ -7,8 +7,6 @@ from kinvec.primitives.guard_ring import tie
 from kinvec.sizes import from_netlist
 from kinvec.tech import um
 
-PORTS = ("IBIAS", "VBG", "VBV", "VDD", "VSS")
-
 # Matched groups, each one row in one ring: the PMOS mirror on top, and below it from the left the
 # NMOS mirror, the DAMP replica and the VGA unit replica. Each device is (role, instance, gate, drain,
 # source). A row cannot hold one net both above and below its devices, so a diode's drain, and a
@@ -23,8 +21,8 @@ GROUPS = {
 LOWER = ("nmos", "damp", "vga")
 SUPPLY = {"n": "VDD", "p": "VSS"}
 
-# The replica's source carries 75 uA, and the two single cuts of each of its drop and its track's tie
-# (9 ohm a cut) would lift it by 3 mV over the unit's, so a Metal1 bar takes it to the ring directly
+# The replica's source carries 75 uA, and the four single cuts of its drop and its track's tie (9 ohm
+# a cut) lifted it 3 mV above the unit's source, so a Metal1 bar takes it to the ring directly
 SOURCE_BAR = um(0.5)
 REPLICA = 1
 
@@ -132,15 +130,12 @@ def draw(cell, sizes):
         box = track(group, net)[1]
         return box.left, box.right
 
-    # Diode and node joins inside each ring, with PB carried on from the NMOS mirror's drain
-    left, right = span("nmos", "PB")
-    low, high = span("pmos", "PB")
-    x_pb = max(left, low) + JOIN_PITCH
+    # Join the diodes and split nodes, and carry PB up from the NMOS mirror's drain
+    x_pb = max(span("nmos", "PB")[0], span("pmos", "PB")[0]) + JOIN_PITCH
     join(cell, x_pb, [track("nmos", "PB"), track("pmos", "PB"), track("pmos", "PB_D")])
-    left, right = span("nmos", "IBIAS")
-    join(cell, right - JOIN_PITCH, [track("nmos", "IBIAS"), track("nmos", "IBIAS_D")])
+    join(cell, span("nmos", "IBIAS")[1] - JOIN_PITCH, [track("nmos", "IBIAS"), track("nmos", "IBIAS_D")])
 
-    # VBG from the PMOS mirror down to the DAMP replica's diode, NS across the channel to its source
+    # Bring VBG down to the DAMP replica's diode, and NS across the channel to its source
     left, right = span("damp", "VBG")
     join(cell, right - JOIN_PITCH, [track("damp", "VBG_G"), track("damp", "VBG"), track("pmos", "VBG")])
     x_ns = left + JOIN_PITCH
@@ -149,7 +144,7 @@ def draw(cell, sizes):
     join(cell, x_source, [track("nmos", "NS")], top=channel)
     hop(cell, x_source, x_ns, channel)
 
-    # VBV from the PMOS mirror to the replica's drain and gate, the replica's node, and its switch gate on VDD
+    # Bring VBV down to the unit replica's drain and gate, and its switch gate to VDD
     left, right = span("vga", "VBV")
     join(cell, left + JOIN_PITCH, [track("vga", "VBV_G"), track("vga", "VBV"), track("pmos", "VBV")])
     join(cell, left + 2 * JOIN_PITCH, [track("vga", "NV"), track("vga", "NV_S")])
