@@ -295,6 +295,18 @@ Mirrors from the 50 uA IBIAS reference. VBV comes from a replica of one side of 
 | VBV | output | VGA input bias |
 | VDD, VSS | supply | |
 
+`layout/bias.py` draws the PMOS mirror (M4, M3 and M6, twenty 8 um by 1 um fingers) as one row in an n-tap ring, and below it three rows in p-tap rings: the NMOS mirror (M2, M1 and M8), the DAMP replica (M7) and the VGA unit replica (M5, then M9 with its gate on VDD). Every row ends in a dummy at both ends. M5's source reaches its ring on a Metal1 bar, because four single via cuts there (about 43 ohm) lifted VBV by about 4 mV and the unit's current by about 4 %. IBIAS, VBG and VBV are labelled where no current flows. The cell measures 45.68 by 29.26 um (1,336.6 um2) and holds 43 fingers, 8 of them dummies.
+
+The `bias` bench (`benches/bias.sp`) sets one extracted VGA unit as it sits in the block, its inputs on VBV from the extracted bias cell and its outputs on the summing load, which 29 more units' currents load as well. It prints the unit's current over twice its replica's (`bias.unit_ratio`), which row bias_unit_current holds within 15 % at every corner and at -40, 25 and 125 C. The replica cannot be probed inside an extraction, so a second operating point pulls VBV to 0 V and reads the replica's current from its mirror. `tests/test_bias_bench.py` holds that figure equal to the replica device's own current on the schematic.
+
+| corner | -40 C | 25 C | 125 C |
+|---|---|---|---|
+| typical | 1.0132 | 1.0261 | 1.0616 |
+| slow | 1.0035 | 1.0056 | 1.0113 |
+| fast | 1.0674 | 1.1026 | 1.1581 |
+
+The figures are from `signoff sim signoff/phase_shifter.toml bias` on commit d34da4e. Fast, 125 C misses by 0.008, as the schematic does (1.1588), and the row stands on the pending list. The replica's switch M9 drains into VBV (0.488 V there), while the unit's switch drains into the output (0.910 V), so the unit's 0.13 um input device sees about 0.25 V more drain voltage than the replica's. At the slow corner the two drains lie within 12 mV and the ratio is about 1.00. No resizing of this circuit closes the gap, because a drain reached through M9 cannot rise above VBV. A replica drained through an rppd from VDD, with an amplifier setting VBV from it, is the fix to study. It is not built, and its figures are not recorded here.
+
 ### phase_shifter
 
 The block, drawn as a schematic. Its ports are those of `doc/phase_shifter.md`, with each bus written bit by bit (PPF0 to PPF2, TRIM_I0 to TRIM_I2, TRIM_Q0 to TRIM_Q2, GAIN_I0 to GAIN_I3, GAIN_Q0 to GAIN_Q3). On the schematic, with the I branch alone at full scale, PPF code 4, trims at code 4 and a 1 V open-circuit differential source of 100 ohm at 5 GHz, the differential output is 0.18 V at the typical corner and 25 C, 0.10 to 0.26 V over the nine corner and temperature points (`ppf` bench of `signoff run`). After calibration the short-form constellation on the schematic is within 0.51 degrees and 0.13 dB RMS at 4, 5 and 6 GHz at every corner and temperature, the confirmed I/Q error is at most 0.0161, every ring down to 8 dB meets both RMS limits, and the output impedance changes by at most 2.6 % over the VGA codes. `doc/constellation.md` gives the figures and the runs that made them.
