@@ -1,0 +1,66 @@
+Quadrant switch state bench
+* The source stands for the DAMP output. Its impedance per side, 209 ohm in parallel with
+* 129 fF, is the DAMP cell's own output admittance at 5 GHz (typical, 25 C, trim code 4,
+* half-step leg off, gates driven from the PPF's 450 ohm and 100 fF), read from a differential
+* test current into its outputs with tests/cases/damp_output.sp. Over 4 to 6 GHz and the nine
+* points the DAMP moves between 185 and 244 ohm and 113 and 141 fF.
+VDD vdd 0 {vdd}
+VIB vib 0 {vdd}
+IB vib ibias 50u
+
+Xbias ibias vbg vbv vdd 0 bias
+
+* DAMP output common mode from a half copy of the DAMP's DC path
+* The trim legs return to VDD through capacitors and carry no DC, so one pair device on half
+* the tail and one load resistor give the output common mode at every corner. The DAMP has no
+* layout yet, and an instance of it would hold the extracted rows back until it has.
+XMC1 cm vbg tail 0 sg13_lv_nmos w=4u l=0.13u ng=4 m=6
+XMC3 tail ibias 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=30
+XRC3 vdd cm 0 rppd w=1u l=7u m=4 b=0
+ECM cmb 0 cm 0 1
+
+* differential source, 1 V open circuit
+VSP sp cmb dc 0 ac 0.5
+VSN sn cmb dc 0 ac 0.5 180
+RSP sp inp 209
+CSP sp inp 129f
+RSN sn inn 209
+CSN sn inn 129f
+
+* sign gates follow the supply, switched by their gain in the loop below
+ESIGN sign 0 vdd 0 0
+ESIGNN sign_n 0 vdd 0 1
+
+Xdut inp inn sign sign_n outp outn vdd quadrant_switch
+
+* VGA at full scale on the summing load
+Xvga outp outn vdd vdd vdd vdd vbv vga_p vga_n vdd 0 vga
+Xsum vga_p vga_n vdd 0 summing_load
+
+.control
+set num_threads=1
+
+* both states at 4, 5 and 6 GHz
+* Each ac solves its own operating point, so no op runs ahead of it.
+* SIGN low passes straight and SIGN high crossed
+foreach sign 0 1
+  alter esign gain = $sign
+  alter esignn gain = 1 - $sign
+
+  ac lin 3 4e9 6e9
+  let output = v(outp) - v(outn)
+  let input = v(inp) - v(inn)
+  let point = 0
+  while point < 3
+    let ghz = real(frequency[point]) / 1e9
+    let out_re = real(output[point])
+    let out_im = imag(output[point])
+    let in_re = real(input[point])
+    let in_im = imag(input[point])
+    echo "quadrant_state $sign $&ghz $&out_re $&out_im $&in_re $&in_im"
+    let point = point + 1
+  end
+  destroy all
+end
+.endc
+.end
