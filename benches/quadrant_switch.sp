@@ -10,13 +10,16 @@ IB vib ibias 50u
 
 Xbias ibias vbg vbv vdd 0 bias
 
-* DAMP output common mode from a half copy of the DAMP's DC path
-* The trim legs return to VDD through capacitors and carry no DC, so one pair device on half
-* the tail and one load resistor give the output common mode at every corner. The DAMP has no
-* layout yet, and an instance of it would hold the extracted rows back until it has.
+* DAMP output common mode from a half copy of the DAMP's DC path at trim code 4
+* One pair device on half the tail, the load resistor, and the on trim leg with the rhigh
+* that holds its return at VDD, give the DAMP's output common mode at every corner. The DAMP
+* has no layout yet, and an instance of it would hold the extracted rows back until it has.
 XMC1 cm vbg tail 0 sg13_lv_nmos w=4u l=0.13u ng=4 m=6
 XMC3 tail ibias 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=30
 XRC3 vdd cm 0 rppd w=1u l=7u m=4 b=0
+XMC2 cm 0 leg vdd sg13_lv_pmos w=5.5u l=0.13u ng=2 m=8
+XRC2 leg ret 0 rppd w=0.5u l=8.6u m=8 b=0
+XRC5 vdd ret 0 rhigh w=0.5u l=10u m=1 b=0
 ECM cmb 0 cm 0 1
 
 * differential source, 1 V open circuit
