@@ -43,9 +43,8 @@ Xsum vga_p vga_n vdd 0 summing_load
 .control
 set num_threads=1
 
-* both states at 4, 5 and 6 GHz
+* run both states at 4, 5 and 6 GHz, SIGN low straight and SIGN high crossed
 * Each ac solves its own operating point, so no op runs ahead of it.
-* SIGN low passes straight and SIGN high crossed
 foreach sign 0 1
   alter esign gain = $sign
   alter esignn gain = 1 - $sign
@@ -53,6 +52,7 @@ foreach sign 0 1
   ac lin 3 4e9 6e9
   let output = v(outp) - v(outn)
   let input = v(inp) - v(inn)
+  * print the output over the 1 V open circuit, and the input at the switch
   let point = 0
   while point < 3
     let ghz = real(frequency[point]) / 1e9

@@ -315,3 +315,30 @@ def test_common_mode_copy_gives_the_damps(tmp_path, corner, temp):
     print(f"{corner} {temp} C: DAMP {found['damp_v'][0]:.5f} V, copy {found['copy_v'][0]:.5f} V")
     assert found["copy_v"][0] == pytest.approx(found["damp_v"][0], abs=0.5e-3)
     assert 0.6 < found["damp_v"][0] < 1.1
+
+
+# a switch whose states differ misses both rows, with the weaker state's sense
+
+@pytest.mark.parametrize("old, new, weaker", [
+    ("XM4 OUT_P SIGN_N IN_N VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=4",
+     "XM4 OUT_P SIGN_N IN_N VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=3", "crossed"),
+    ("XM1 OUT_P SIGN IN_P VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=4",
+     "XM1 OUT_P SIGN IN_P VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=3", "straight"),
+], ids=["M4 narrower", "M1 narrower"])
+def test_unequal_states_miss_both_rows(tmp_path, old, new, weaker):
+    switch = (NETLISTS / "quadrant_switch.spice").read_text()
+    assert old in switch, f"the schematic no longer holds '{old}'"
+    changed = tmp_path / "quadrant_switch.spice"
+    changed.write_text(switch.replace(old, new))
+    netlist = cells(tmp_path / "run", changed, "vga", "bias", "summing_load")
+    spice.run_deck(DECK, netlist, tmp_path / "run", "typical", 25)
+    result = run_post(tmp_path / "run")
+    assert result.returncode == 0, result.stderr
+    found = printed(result.stdout)
+    print(f"{new.split()[0]} at m=3: phase {found['phase_error_deg']:.4f} deg, gain {found['gain_difference_db']:.4f} dB, "
+          f"at 5 GHz {found['phase_error_5ghz_deg']:+.4f} deg and {found['gain_difference_5ghz_db']:+.4f} dB")
+    assert found["phase_error_deg"] > own_limit("phase_error_deg")
+    assert found["gain_difference_db"] > own_limit("gain_difference_db")
+
+    # the gain difference is straight over crossed, so a weaker crossed state reads positive
+    assert (found["gain_difference_5ghz_db"] > 0) == (weaker == "crossed")
