@@ -65,7 +65,7 @@ def source_impedance(ghz):
 
 # logs of chosen state errors
 
-def write_log(folder, phases, gains, zero_crossed=False):
+def write_log(folder, phases, gains):
     """Straight and crossed outputs whose state errors at 4, 5 and 6 GHz are PHASES and GAINS."""
     lines = ["", "Circuit: quadrant switch state bench", ""]
     for sign in (0, 1):
@@ -73,7 +73,6 @@ def write_log(folder, phases, gains, zero_crossed=False):
             output = STRAIGHT
             if sign:
                 output = -STRAIGHT / (10 ** (gain / 20) * cmath.exp(1j * math.radians(phase)))
-                output = 0 if zero_crossed and ghz == 5 else output
             lines.append(f"quadrant_state {sign} {ghz:.6e} {output.real:.12g} {output.imag:.12g} 0.635 -0.0485")
     (folder / "run.log").write_text("\n".join(lines) + "\n")
 
@@ -94,7 +93,7 @@ def test_state_errors_by_hand():
     assert phase == pytest.approx(1.0, abs=1e-9)
     assert gain == pytest.approx(20 * math.log10(1 / 0.9), abs=1e-9)
 
-    # a crossed state that is not inverted reads 180 degrees
+    # a crossed state that is not inverted reads the 180 degrees less the 1 degree
     phase, _ = state_errors(straight, -crossed)
     print(f"crossed not inverted: {phase:.4f} deg")
     assert abs(phase) == pytest.approx(179.0, abs=1e-9)
