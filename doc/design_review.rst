@@ -196,7 +196,7 @@ The calibration was run with two choice rules on the block's schematic, and the 
 Fourth round
 ------------
 
-The first layouts of the VGA and the PPF were put into the block's schematic netlist in place of their schematics, and the plan's run-cost and layout budgets were read against the result. This round's finding R22 belongs to the quadrant switch and comes into this table with its part. R24 came in with the second VGA layout, which holds the VGA's share of the DAMP output path, and R23 with the second PPF layout.
+The first layouts of the VGA and the PPF were put into the block's schematic netlist in place of their schematics, and the plan's run-cost and layout budgets were read against the result. R24 came in with the second VGA layout, which holds the VGA's share of the DAMP output path, R23 with the second PPF layout and R22 with the quadrant switch layout.
 
 .. list-table::
    :header-rows: 1
@@ -218,8 +218,14 @@ The first layouts of the VGA and the PPF were put into the block's schematic net
      - The size budgets did not reach the stand-in's target, and the stand-in left cells out
      - 400 fingers and 4,000 wiring resistors per VGA is 4.4 times below the first layout, which scales the 4.6 to 6 s to about 1.1 to 1.4 s, not 0.5 s. The PPF, the DAMP, the quadrant switch, the bias cell and the block routes had no size budget.
      - low
-     - Partly. The architecture gives every cell a finger budget (section "Layout for RF"). ``make standin`` replaces any list of laid-out cells, every laid-out cell of the signal path (``ppf vga summing_load``) when no list is given, checks each extraction's port order against the schematic and refuses a layout changed since its sign-off run. The DAMP, the quadrant switch and the bias cell join the list when they are laid out (build step 6). The VGA was laid out again within its budgets and holds 200 fingers and 1,528 wiring resistors (rows vga_size_fingers and vga_size_resistors, ``signoff run`` on 8d57546); Of the fingers, 128 are the sixteen units', 48 the two edge fingers of each of the 24 dummy units and 24 the bit inverters' with their end dummies, and 1,047 of the resistors are on VSS. The PPF was laid out again within its own budget of 150 fingers and holds 126 fingers and 2,500 wiring resistors (row ppf_size_fingers, ``signoff run`` on ea79201). The one-run target of 0.5 s for the whole block is open: the DAMP, the switch and the routes are not laid out.
+     - Partly. The architecture gives every cell a finger budget (section "Layout for RF"). ``make standin`` replaces any list of laid-out cells, every laid-out cell of the signal path and the bias cell (``ppf vga summing_load quadrant_switch bias``) when no list is given, checks each extraction's port order against the schematic and refuses a layout changed since its sign-off run. The DAMP joins the list when it is laid out (build step 6). The VGA was laid out again within its budgets and holds 200 fingers and 1,528 wiring resistors (rows vga_size_fingers and vga_size_resistors, ``signoff run`` on 8d57546); Of the fingers, 128 are the sixteen units', 48 the two edge fingers of each of the 24 dummy units and 24 the bit inverters' with their end dummies, and 1,047 of the resistors are on VSS. The PPF was laid out again within its own budget of 150 fingers and holds 126 fingers and 2,500 wiring resistors (row ppf_size_fingers, ``signoff run`` on ea79201). The quadrant switch holds 20 fingers, four of them dummies, against its 40, and 102 wiring resistors (row quadrant_size_fingers, ``signoff run`` on 02b7e14), and the bias cell 43 fingers. The one-run target of 0.5 s for the whole block is open: the DAMP and the routes are not laid out.
      - ``tests/test_standin.py``: a missing extraction, ports in another order, fewer or more ports, a layout changed since the run, a substitution written out in full, and the PPF output against a second simulation of the PPF alone within 1 %. The ``make standin`` tables in ``doc/standin.md`` and in every layout issue's closing note.
+   * - R22
+     - A split between straight and crossed quadrant paths that calibration never sees
+     - Calibration sees each branch in its positive state only. A switch at 0 dB straight and -1 dB crossed met the per-cell budget of 1 dB, yet it gives 0.43 dB RMS amplitude error (limit 0.4) and 1.7 degrees RMS phase.
+     - high
+     - The quadrant switch is drawn so that its row, mirrored about its middle, is itself with the straight and crossed pairs exchanged: the finger order ``ACCADBBD`` and ``BDDBCAAC`` gives every device its centroid at the middle, and the output tracks swap in the middle of the row with one via pair on each net. Rows quadrant_state_phase (at most 0.5 degrees) and quadrant_state_gain (at most 0.05 dB) hold the two states on the switch's extraction at 4, 5 and 6 GHz, driven from the DAMP's output impedance and loaded by the extracted VGA.
+     - On the extracted switch, VGA and bias cell (``signoff run`` on commit 02b7e14) the states differ by 0.020 degrees at most (slow, -40 C) and 0.0008 dB at most (typical, 125 C). ``tests/test_quadrant_bench.py`` runs the same deck on a network of known phase and gain differences and reads them back within 0.5 %, and a schematic with M1 or M4 at three quarters of its width misses both rows. ``tests/test_quadrant_layout.py`` checks the finger order and the mirror symmetry of the drawn diffusion.
    * - R23
      - The PPF extraction shift used up the tuning margin
      - With an all-on to all-off ratio of 1.9 and the 0.81 to 1.22 RC spread, the span is 1.2615 against the 1.2222 that the two rows need. A shift growing with the code, which the first layout showed at -4.4 to -7.2 %, leaves 0.12 %. The first layout's extraction read 1.905 to 1.922 and ppf_centre_high_cell missed at 5.038 GHz.
@@ -230,5 +236,5 @@ The first layouts of the VGA and the PPF were put into the block's schematic net
      - Per-cell wiring budgets added up to double the DAMP load
      - The DAMP output, quadrant switch and VGA budgets allowed 140 fF of wiring per side against about 150 fF of VGA gates, which puts p at 2.3 at 5 GHz, so trims made phase-neutral on the schematic turn the branch about 2 degrees per dB; at 4 GHz 1 dB of trim leaves an I/Q error of 0.037 against the 0.0175 target. The first VGA layout carried 128.7 and 142.8 fF on VP and VN behind its coupling capacitors.
      - medium
-     - Partly. The architecture gives the DAMP output path one budget of 100 fF per side, of which the VGA's input and gate net take 15 and 25 fF. The second VGA layout takes 7.02 fF on IN_P and IN_N and 23.39 and 23.24 fF on VP and VN, 30.4 fF per side against its 40. The DAMP output, the quadrant switch and the block routes come with their layouts (build step 6), and the trims are sized against the extracted total then; that part is open.
-     - Rows vga_wiring_in and vga_wiring_gate on the extracted VGA (``signoff run`` on 8d57546). ``make standin CELLS="vga"`` on 8d57546: the quadrant switch output with the VGA extracted lies 0.18 dB below the schematic's, and the block output 0.27 dB.
+     - Partly. The architecture gives the DAMP output path one budget of 100 fF per side, of which the VGA's input and gate net take 15 and 25 fF. The second VGA layout takes 7.02 fF on IN_P and IN_N and 23.39 and 23.24 fF on VP and VN, 30.4 fF per side against its 40. The quadrant switch takes 6.85 and 6.77 fF on IN_P and IN_N and 9.02 and 9.00 fF on OUT_P and OUT_N, against 10 each. The DAMP output and the block routes come with their layouts, and the trims are sized against the extracted total then; that part is open.
+     - Rows vga_wiring_in and vga_wiring_gate on the extracted VGA (``signoff run`` on 8d57546), and quadrant_wiring on the extracted quadrant switch (``signoff run`` on 02b7e14). ``make standin CELLS="vga"`` on 8d57546: the quadrant switch output with the VGA extracted lies 0.18 dB below the schematic's, and the block output 0.27 dB.

@@ -8,7 +8,7 @@ from tests.conftest import ROOT
 
 TABLE = ROOT / "doc" / "design_review.rst"
 COLUMNS = ["id", "finding", "failing case", "severity", "fix, or the reason for none", "test or run that covers it"]
-FINDINGS = [f"R{number}" for number in range(1, 22)] + ["R23", "R24", "R25", "S1", "S2", "S3"]
+FINDINGS = [f"R{number}" for number in range(1, 26)] + ["S1", "S2", "S3"]
 SEVERITIES = {"high", "medium", "low"}
 
 

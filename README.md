@@ -201,6 +201,17 @@ Four PMOS pass devices of four 4 um fingers each. SIGN low turns on the straight
 
 `layout/quadrant_switch.py` draws the sixteen fingers as two islands of eight in one row, every stripe shared, with a dummy island at each end of each island and one n-tap ring around them. The finger order is `ACCADBBD` and `BDDBCAAC` (A to D are M1 to M4). Every device has its centroid at the middle of the row, the right island is the left one with P and N exchanged, and the row mirrored about its middle is itself with the straight and crossed pairs exchanged. So both pairs see the same neighbours, the same diffusion and the same wiring, which is what the straight-to-crossed budget of the architecture asks (design review R22). The SIGN gates take their heads above the strip and SIGN_N below it, each on its own Metal1 bus that leaves on Metal2 to the left. The output stripes are strapped on Metal2 to two Metal3 tracks above the ring and the input stripes to two tracks below it. Each pair of tracks swaps in the middle of the row, so each net runs half its length on the inner track. At the swap one net steps through Metal2 and the other crosses over on Metal4, each through one pair of vias. The cell measures 19.28 by 11.80 um (227.5 um2) and holds 20 fingers, four of them dummies. The generator checks the centroids and refuses devices of unequal size, and `tests/test_quadrant_layout.py` checks the order, the ports and the mirror symmetry of the drawn diffusion.
 
+The `quadrant_switch` bench (`benches/quadrant_switch.sp`) drives the switch from a source with the DAMP's output impedance, 209 ohm in parallel with 129 fF per side at the DAMP output common mode, and loads it with the VGA at full scale on the summing load, its VBV from the bias cell. One ngspice process runs both states at 4, 5 and 6 GHz. It prints the phase difference between the states less 180 degrees, their gain difference and the straight state's insertion gain over the source's 1 V open-circuit voltage. Calibration sees each branch in its positive state only, so a difference between the states reaches every state with that branch negative, and two rows hold it:
+
+| row | figure | limit | extracted, worst of nine points |
+|---|---|---|---|
+| quadrant_state_phase | quadrant_switch.phase_error_deg | at most 0.5 degrees | 0.0204 degrees (slow, -40 C) |
+| quadrant_state_gain | quadrant_switch.gain_difference_db | at most 0.05 dB | 0.00080 dB (typical, 125 C) |
+
+The extracted figures are from `signoff run` on commit 02b7e14, with the switch, the VGA, the summing load and the bias cell extracted. The insertion gain reads -8.11 dB at typical, 25 C (-7.50 dB on the schematic) and -12.55 dB at slow, -40 C (-11.21 dB). The source's impedance is the DAMP cell's own output admittance at typical, 25 C and 5 GHz, which moves between 185 and 244 ohm and 113 and 141 fF over 4 to 6 GHz and the nine points (`tests/cases/damp_output.sp`). A copy of half the DAMP's DC path gives the common mode, because an instance of the DAMP, which has no layout yet, would hold the extracted rows back; a test holds it within 0.5 mV of the DAMP's. `tests/test_quadrant_bench.py` runs the same deck and post script on networks of known phase and gain differences and reads them back within 0.5 %, and holds the insertion gain at typical, 25 C within 10 % of a hand calculation from the devices' on-resistance (241 ohm each), the source and the VGA's input impedance.
+
+In the block (`make standin`, `doc/standin.md`, from the extractions of the `signoff run` on 02b7e14) the extracted switch alone lowers the I branch's switch output by 0.23 dB against the schematic, while the DAMP output rises by 0.19 dB, because the layout's shared stripes carry less junction capacitance than the schematic's single fingers. With the VGA, the PPF, the switch and the bias cell extracted, the switch outputs lie 1.25 dB (I) and 0.94 dB (Q) below the schematic's and the block output 0.97 dB with both branches on. The calibrated confirmed I/Q error is 0.0112 there, against 0.0440 on the schematic, whose PPF is set for its extraction. One `ac` run of that block takes 0.648 s on one core (0.920 s in a first invocation of the same study), and 0.613 s with the summing load extracted too, against 0.077 to 0.126 s on the schematic. That is over the architecture's 0.5 s for the block with every laid-out cell extracted.
+
 ### vga
 
 Sixteen `vga_unit` instances, each repeated and never given `m=`. Bit k drives 2^k units (x1, x2 and x3, x4 to x7, x8 to x15), and x16 is held off with both switch pairs low. The inputs are AC-coupled through 20 um cap_cmim and biased from VBV through rhigh. Each GAIN bit goes through two own inverters to B and B_N.
@@ -418,7 +429,7 @@ Six make targets run studies outside CI. The first three use the schematic netli
 | `make constellation` | all 1024 states, the impedance of all 256 VGA codes and the VGA unit's output admittance (`benches/unit_admittance.sp`) at the nine corner and temperature points | `doc/constellation_tables.md`, `doc/constellation.png` |
 | `make ppf-caps` | `signoff extract` of the PPF, then the extracted capacitance of every branch node (`benches/ppf_caps.py`) | printed: each node in the four branches and their spread |
 | `make vga-cost` | `signoff extract` of the VGA, its load and the unit, then one `op` and one `ac` point at full scale with each solver, and once without the wiring capacitors (`benches/vga_cost.py`, typical, 25 C) | printed: the times, the gains and the wiring capacitance of the VGA's outputs and inputs |
-| `make standin CELLS="vga ppf"` | the block's schematic netlist with each named cell replaced by its extraction from the last `signoff run` (every laid-out cell of the signal path, `ppf vga summing_load`, without CELLS), beside the schematic, at typical, 25 C and 5 GHz with KLU and one thread (`benches/standin.py`, `benches/standin.sp`) | printed and put into `doc/standin.md`, one section for each cell list: the amplitude at each stage for I only, Q only and both, one calibrated constellation point and the time of one `ac` run |
+| `make standin CELLS="vga ppf"` | the block's schematic netlist with each named cell replaced by its extraction from the last `signoff run` (every laid-out cell of the signal path and the bias cell, `ppf vga summing_load quadrant_switch bias`, without CELLS), beside the schematic, at typical, 25 C and 5 GHz with KLU and one thread (`benches/standin.py`, `benches/standin.sp`) | printed and put into `doc/standin.md`, one section for each cell list: the amplitude at each stage for I only, Q only and both, one calibrated constellation point and the time of one `ac` run |
 
 The stand-in takes each extraction from `build/signoff/phase_shifter/netlists`, checks that its ports stand in the order of the schematic's subcircuit, and refuses a cell whose layout has changed since that sign-off run (the run's `report.json` holds a hash of every layout it read). The amplitudes are differential at 5 GHz for a 1 V open-circuit source of 100 ohm behind 8 pF per side, at PPF code 4, both trims at code 4, both signs positive and each branch that is on at gain 15. The nodes are the block input, the PPF outputs (I_P, I_N and Q_P, Q_N), the DAMP gates (GP, GN in each DAMP), the DAMP outputs, the quadrant switch outputs and the block output. The constellation point runs the constellation bench's own calibration and short form. The time of one `ac` run, which solves its own operating point, is the least of three runs of the same state in one process. The architecture's target for the block with every laid-out cell extracted is 0.5 s. `tests/test_standin.py` holds the PPF output of the block on its schematic within 1 % of a second simulation of the PPF alone on both DAMPs, with 150 fF on each DAMP output in place of the quadrant switch and the VGA (`tests/cases/standin_ppf_alone.sp`, 0.5 % apart at typical, 25 C).
 
@@ -483,3 +494,17 @@ The RF layout budgets of the architecture (section "Layout for RF") stand as own
 | ppf_quadrature_cell | ppf_cell.iq_phase_error_max_deg, the largest I/Q phase error in magnitude at any code's centre | at most 0.5 degrees |
 
 The first layouts predated these budgets, and every row but vga_wiring_in missed (`signoff run` on b191ba2). The VGA was laid out again within its budgets (section `vga` above), and every `vga_*` row passes at every point (`signoff run` on 8d57546). The PPF was laid out again too (section `ppf` above). ppf_area (11,827 um2), ppf_wiring (22.64 fF at most), ppf_size_fingers (126) and ppf_quadrature_cell (0.456 degrees at fast, -40 C) pass at every point (`signoff run` on ea79201). ppf_wiring_balance (1.41 fF, the Q outputs' coupling to their own input) misses and stands on the pending list with its reason, which `doc/ppf_study.md` gives in full. The first layout carried 84.2 to 91.8 fF on its outputs and left -3.2 to -4.7 degrees of I/Q phase error at typical, 25 C.
+
+The quadrant switch and the bias cell have rows of their own on their extractions. The wiring rows read the `wiring_quadrant_switch` bench, once, and the others run at every corner and at -40, 25 and 125 C.
+
+| row | figure | limit | `signoff run` on 02b7e14 |
+|---|---|---|---|
+| quadrant_area | quadrant_switch.area_um2 | at most 3,000 um2 | 227.5 um2 |
+| quadrant_wiring | wiring_quadrant_switch.signal_ff, the largest of IN_P, IN_N, OUT_P and OUT_N | at most 10 fF | 9.02 fF (OUT_P) |
+| quadrant_wiring_balance | wiring_quadrant_switch.balance_pct, the larger P/N difference over the pair's mean | at most 2 % | 1.22 % (IN) |
+| quadrant_size_fingers | wiring_quadrant_switch.mos_fingers | at most 40 | 20 |
+| quadrant_state_phase | quadrant_switch.phase_error_deg | at most 0.5 degrees | 0.0204 degrees |
+| quadrant_state_gain | quadrant_switch.gain_difference_db | at most 0.05 dB | 0.00080 dB |
+| bias_unit_current | bias.unit_ratio | 0.85 to 1.15 | 1.0035 to 1.1581, pending at fast, 125 C |
+
+The fault quadrant_gates_swapped (`tests/faults/quadrant_gates_swapped.patch`) swaps the SIGN and SIGN_N wires of the I branch's switch in the block schematic, which mirrors the constellation about the Q axis. A second entry, quadrant_pair_swapped (`tests/faults/quadrant_pair_swapped.patch`), exchanges the gates of M1 and M4 in the switch, so that both outputs follow one input in either state and neither branch passes a differential signal. Both must fail the block's rms_phase_error row on the schematic until the block is laid out whole, and the constellation bench must print failing figures rather than stop. Under the faults the row reads 86.6 to 93.0 degrees and 85.7 to 103.1 degrees at the nine points, against at most 2.5 (`signoff run` on commit 02b7e14).
