@@ -1,10 +1,10 @@
 # Kinvec build and sign-off
 
 # Cells with a layout generator, and cells drawn so far as schematics only
-LAID_OUT := guard_ring diffpair vga_unit unit_array resistor_quad mim_array ppf vga summing_load quadrant_switch bias
-SCHEMATIC_ONLY := damp phase_shifter
+LAID_OUT := guard_ring diffpair vga_unit unit_array resistor_quad mim_array ppf vga summing_load quadrant_switch bias damp
+SCHEMATIC_ONLY := phase_shifter
 # Cells that the structure check reads; it refuses a layout without MOS fingers, resistor legs or MIM units
-STRUCTURED := guard_ring diffpair vga_unit unit_array resistor_quad mim_array ppf vga quadrant_switch bias
+STRUCTURED := guard_ring diffpair vga_unit unit_array resistor_quad mim_array ppf vga quadrant_switch bias damp
 CELLS ?= $(LAID_OUT) $(SCHEMATIC_ONLY)
 KINVEC_KIT ?= ihp-sg13g2
 PYTHON ?= python3
@@ -59,6 +59,9 @@ $(BUILD)/gds/ppf.gds: layout/ppf_branch.py
 
 # The quadrant switch draws its strips with the PPF branch's strip generator
 $(BUILD)/gds/quadrant_switch.gds: layout/ppf_branch.py
+
+# The DAMP draws its trim row with a generator of its own, from the PPF branch's strips
+$(BUILD)/gds/damp.gds: layout/damp_trim.py layout/ppf_branch.py
 
 check: check-schematics layout
 	$(PYTHON) -m kinvec.checks.structure $(patsubst %,$(BUILD)/gds/%.gds,$(filter $(STRUCTURED),$(CELLS)))

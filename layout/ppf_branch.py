@@ -161,19 +161,20 @@ class Strip:
         return len(self.stripes) - 1
 
 
-def draw_strip(cell, size, stripes, gates, x, wide=(), tie="VSS", below=()):
+def draw_strip(cell, size, stripes, gates, x, wide=(), tie="VSS", below=(), ends=True):
     """Draw a strip of single fingers from X, gate heads above, contacts on every stripe.
 
     A strip that ends in a stripe on TIE takes its dummy finger on that stripe; any other end gets a
     dummy island of its own beyond a gap. Stripes whose net is in WIDE are drawn wider, and gates
-    whose net is in BELOW take their heads below the strip.
+    whose net is in BELOW take their heads below the strip. Without ENDS no dummy is added, for a
+    strip that stands between others in one row.
     """
     width, length = um(size.w), um(size.l)
     stripes, gates = list(stripes), list(gates)
-    left_island, right_island = stripes[0] != tie, stripes[-1] != tie
-    if not left_island:
+    left_island, right_island = ends and stripes[0] != tie, ends and stripes[-1] != tie
+    if ends and not left_island:
         stripes, gates = [tie] + stripes, [tie] + gates
-    if not right_island:
+    if ends and not right_island:
         stripes, gates = stripes + [tie], gates + [tie]
     strip = Strip()
 

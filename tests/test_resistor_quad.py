@@ -34,6 +34,14 @@ def test_quad_refuses_an_offset_map(rows):
         resistor_quad(Cell("quad"), LEG, {"A": ("A", "X"), "B": ("B", "X")}, pattern=rows)
 
 
+# A column that holds A below and B above would drop both legs' inner ends to the tracks between the
+# rows at one x, and the two drops would short OUT_P to OUT_N
+@pytest.mark.parametrize("rows", [("ABBA", "BAAB"), ("BAAB", "ABBA")])
+def test_quad_refuses_two_roles_in_a_column(rows):
+    with pytest.raises(ValueError, match="would join"):
+        resistor_quad(Cell("quad"), LEG, {"A": ("VDD", "OUT_P"), "B": ("VDD", "OUT_N")}, pattern=rows)
+
+
 def test_quad_refuses_three_rows():
     with pytest.raises(ValueError, match="two rows"):
         resistor_quad(Cell("quad"), LEG, {"A": ("A", "B")}, pattern=("AA", "AA", "AA"))

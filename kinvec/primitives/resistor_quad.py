@@ -60,6 +60,15 @@ def resistor_rows(cell, size, rows, nets, dummies=1, tap="p", widths=None, pitch
         if missing:
             raise ValueError(f"roles {sorted(missing)} have no nets")
 
+    # Two legs of one column drop to the tracks between their rows at the same x, so they must end on one net there
+    for number, ((line, flipped), (after, turned)) in enumerate(zip(parsed, parsed[1:])):
+        for column, (lower, upper) in enumerate(zip(line, after)):
+            below_end = nets[lower][0 if flipped else 1]
+            above_end = nets[upper][1 if turned else 0]
+            if below_end != above_end:
+                raise ValueError(f"column {column} of rows {number} and {number + 1} would join {below_end} and "
+                                 f"{above_end} between the rows; give the column one role")
+
     # Tracks below each row, between rows, and above the last one
     def ends(line, flipped):
         lower = [nets[role][1 if flipped else 0] for role in line]
