@@ -132,15 +132,16 @@ def draw(cell, sizes):
     return_box, return_pins = put(cell, ret, group, trans)
 
     # Outputs: the pair's drains and the load's tracks down to the trim row's output tracks
-    offset = um(1.5)
+    offset = um(2.0)
     for net, side in (("OUT_P", -1), ("OUT_N", 1)):
-        column(cell, middle + side * offset, [pair_pins[net], trim_pins[net]])
-        column(cell, load_box.center().x + side * offset, [load_pins[net], trim_pins[net]])
+        half = trim_pins[net] if side < 0 else trim_pins[net + "_right"]
+        column(cell, middle + side * offset, [pair_pins[net], half])
+        column(cell, load_box.center().x + side * um(1.5), [load_pins[net], trim_pins[net]])
         ports[net] = trim_pins[net]
 
     # Gates: the pair's gate tracks up to the bias resistors' and on to the capacitors' top plates
     for net, side, cap in (("GP", -1, "XC1"), ("GN", 1, "XC2")):
-        x = middle + side * offset
+        x = middle + side * um(1.5)
         column(cell, x, [pair_pins[net], bias_pins[net]])
         track = bias_pins[net][1]
         plate, outline = caps[cap].terminals[0][1], caps[cap].bbox
@@ -190,9 +191,8 @@ def draw(cell, sizes):
     upper = [box for box in (trim_box,)]
     n_top = rings[0].pins["tap_top"][1]
     n_left, n_right = rings[0].pins["tap_left"][1], rings[0].pins["tap_right"][1]
-    free = trim_pins["gaps"][1].left
-    x = free + round((load_pins["VDD"][1].left + um(2.0) - free) / damp_trim.PITCH) * damp_trim.PITCH
-    route.via(cell, x, load_pins["VDD"][1].center().y, "Metal3", "Metal4")
+    x = trim_pins["gaps"][1].left
+    route.via(cell, x, extend(cell, load_pins["VDD"], x)[1].center().y, "Metal3", "Metal4")
     route.via(cell, x, n_top.center().y, "Metal1", "Metal4", upright=True)
     route.vwire(cell, "Metal4", x, n_top.center().y, load_pins["VDD"][1].center().y)
 

@@ -6,6 +6,7 @@ from kinvec.devices import Size
 from kinvec.primitives import guard_ring
 from kinvec.tech import um
 from layout.ppf_branch import ISLAND_GAP, PAD_HALF, STRIPE, draw_strip, fill_row
+from layout.quadrant_switch import TWIST, twist
 
 # Trim bits by schematic name, with the units of each side; H is the half-step leg
 BITS = {"H": ("XMTH", "XRTH", "HALF_N", 1), "0": ("XMT0", "XRT0", "TRIM0_N", 2),
@@ -28,7 +29,8 @@ LEG_GAP = um(1.0)
 TRACK_GAP = um(0.6)
 GATE_PITCH = um(0.7)
 OUT_GAP = um(0.9)
-OUT_PITCH = um(1.2)
+OUT_PITCH = um(2.4)
+CONTACTED = um(0.85)
 TRACK = um(0.3)
 OUT_TRACK = um(0.4)
 IMPLANT = um(0.3)
@@ -90,7 +92,8 @@ def draw(cell, sizes):
     strips = []
     for (bit, side), x in zip(units, xs):
         y_net, out, gate = f"Y{bit}{side}", f"OUT_{side}", BITS[bit][2]
-        strips.append(draw_strip(cell, finger, [y_net, out, y_net], [gate, gate], x, tie="VDD", ends=False))
+        strips.append(draw_strip(cell, finger, [y_net, out, y_net], [gate, gate], x, tie="VDD", ends=False,
+                                 ends_only={out: ("top", CONTACTED), y_net: ("bottom", CONTACTED)}))
     island = 2 * STRIPE + um(finger.l)
     dummies = [draw_strip(cell, finger, ["VDD", "VDD"], ["VDD"], x, tie="VDD", ends=False)
                for x in (xs[0] - ISLAND_GAP - island, strips[-1].right + ISLAND_GAP)]
@@ -123,18 +126,23 @@ def draw(cell, sizes):
     gate_top = ring.bbox.top + TRACK_GAP
     gate_y = {net: gate_top + k * GATE_PITCH for k, net in enumerate(["HALF_N", "TRIM0_N", "TRIM1_N", "TRIM2_N"])}
     out_low = gate_top + 3 * GATE_PITCH + OUT_GAP
-    out_y = {"OUT_P": out_low, "OUT_N": out_low + OUT_PITCH}
+    # OUT_P runs on the inner track left of the middle and OUT_N right of it, swapped in the middle gap
+    row_middle = (xs[len(units) // 2 - 1] + PITCH + xs[len(units) // 2]) // 2
+    halves = {"OUT_P": (out_low, out_low + OUT_PITCH), "OUT_N": (out_low + OUT_PITCH, out_low)}
     for (bit, side), strip, part in zip(units, strips, legs):
         left, middle, right = strip.stripe_x
         gate = BITS[bit][2]
-        route.hwire(cell, "Metal1", left, strip.gate_x[1] + PAD_HALF, pad_y, 2 * PAD_HALF)
-        route.via(cell, left, pad_y, "Metal1", "Metal2")
-        route.vwire(cell, "Metal2", left, pad_y, gate_y[gate])
-        route.via(cell, left, gate_y[gate], "Metal2", "Metal3")
+        # the gate's strap stands in the gap left of the unit, away from the output's strap
+        gap = strip.left - ISLAND_GAP // 2
+        route.hwire(cell, "Metal1", gap, strip.gate_x[1] + PAD_HALF, pad_y, 2 * PAD_HALF)
+        route.via(cell, gap, pad_y, "Metal1", "Metal2")
+        route.vwire(cell, "Metal2", gap, pad_y, gate_y[gate])
+        route.via(cell, gap, gate_y[gate], "Metal2", "Metal3")
 
         route.via(cell, middle, width - OUT_VIA, "Metal1", "Metal2", rows=2, upright=True)
-        route.vwire(cell, "Metal2", middle, width - OUT_VIA, out_y[f"OUT_{side}"])
-        route.via(cell, middle, out_y[f"OUT_{side}"], "Metal2", "Metal3")
+        target = halves[f"OUT_{side}"][0 if middle < row_middle else 1]
+        route.vwire(cell, "Metal2", middle, width - OUT_VIA, target)
+        route.via(cell, middle, target, "Metal2", "Metal3")
 
         for stripe in (left, right):
             route.vwire(cell, "Metal1", stripe, -Y_JOIN, 0, um(0.16))
@@ -166,10 +174,12 @@ def draw(cell, sizes):
     # Tracks
     ends = (row.left, row.right)
     pins = {net: route.hwire(cell, "Metal3", *ends, y, TRACK) for net, y in gate_y.items()}
-    for net, y in out_y.items():
-        pins[net] = route.hwire(cell, "Metal3", *ends, y, OUT_TRACK)
+    for net, (left_y, right_y) in halves.items():
+        pins[net] = route.hwire(cell, "Metal3", ends[0], row_middle - 2 * TWIST, left_y, OUT_TRACK)
+        pins[net + "_right"] = route.hwire(cell, "Metal3", row_middle + 2 * TWIST, ends[1], right_y, OUT_TRACK)
+    twist(cell, row_middle, *halves["OUT_P"], "Metal2", "Metal4", OUT_TRACK)
     pins["RT"] = rt
-    free = (strips[0].stripe_x[1] + strips[1].stripe_x[0]) // 2
+    free = (dummies[0].stripe_x[0] + dummies[0].stripe_x[1]) // 2
     pins["gaps"] = ("Metal1", db.Box(free, 0, free, 0))
     pins["VDD"] = ring.pin("tap_left")
     pins["VSS"] = leg_ring.pin("tap_left")

@@ -161,14 +161,17 @@ class Strip:
         return len(self.stripes) - 1
 
 
-def draw_strip(cell, size, stripes, gates, x, wide=(), tie="VSS", below=(), ends=True):
+def draw_strip(cell, size, stripes, gates, x, wide=(), tie="VSS", below=(), ends=True, ends_only=None):
     """Draw a strip of single fingers from X, gate heads above, contacts on every stripe.
 
     A strip that ends in a stripe on TIE takes its dummy finger on that stripe; any other end gets a
     dummy island of its own beyond a gap. Stripes whose net is in WIDE are drawn wider, and gates
     whose net is in BELOW take their heads below the strip. Without ENDS no dummy is added, for a
-    strip that stands between others in one row.
+    strip that stands between others in one row. ENDS_ONLY maps a net to ("top" or "bottom", length):
+    its stripes are contacted over that length at that end only, which keeps their Metal1 away from
+    the gates where the diffusion's own resistance is small beside the device's.
     """
+    ends_only = ends_only or {}
     width, length = um(size.w), um(size.l)
     stripes, gates = list(stripes), list(gates)
     left_island, right_island = ends and stripes[0] != tie, ends and stripes[-1] != tie
@@ -210,13 +213,17 @@ def draw_strip(cell, size, stripes, gates, x, wide=(), tie="VSS", below=(), ends
     if right_island:
         strip.right = island(x + ISLAND_GAP, "right")
 
-    # Contacts and Metal1 on every stripe
-    for middle in strip.stripe_x:
-        y = CONTACT_END
-        while y + CONTACT + CONTACT_END <= width:
+    # Contacts and Metal1 on every stripe, or on one end of a stripe in ENDS_ONLY
+    for net, middle in zip(strip.stripes, strip.stripe_x):
+        low, high = 0, width
+        if net in ends_only:
+            reach = ends_only[net][1]
+            low, high = (width - reach, width) if ends_only[net][0] == "top" else (0, reach)
+        y = low + CONTACT_END
+        while y + CONTACT + CONTACT_END <= high:
             cell.box("Cont", db.Box(middle - CONTACT // 2, y, middle + CONTACT // 2, y + CONTACT))
             y += CONTACT_PITCH
-        cell.box("Metal1", db.Box(middle - CONTACT // 2, 0, middle + CONTACT // 2, width))
+        cell.box("Metal1", db.Box(middle - CONTACT // 2, low, middle + CONTACT // 2, high))
 
     # Fingers with a head, a contact and a Metal1 pad above the strip
     strip.pad_y = width + PAD_Y

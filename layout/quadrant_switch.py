@@ -64,7 +64,7 @@ def check_centroids(islands):
             raise ValueError(f"device {role} has its centroid at finger {sum(places) / len(places)}, not {middle}")
 
 
-def twist(cell, x, near, far, step_layer, bridge_layer):
+def twist(cell, x, near, far, step_layer, bridge_layer, track=TRACK):
     """Swap two Metal3 tracks at X, between heights NEAR and FAR.
 
     The net on NEAR at the left steps to FAR on STEP_LAYER, and the other net crosses over it on
@@ -73,19 +73,19 @@ def twist(cell, x, near, far, step_layer, bridge_layer):
     left, right = x - TWIST, x + TWIST
 
     # near on the left to far on the right
-    route.hwire(cell, "Metal3", left - TWIST, x, near, TRACK)
+    route.hwire(cell, "Metal3", left - TWIST, x, near, track)
     route.via(cell, x, near, "Metal3", step_layer)
     route.vwire(cell, step_layer, x, near, far)
     route.via(cell, x, far, "Metal3", step_layer)
-    route.hwire(cell, "Metal3", x, right + TWIST, far, TRACK)
+    route.hwire(cell, "Metal3", x, right + TWIST, far, track)
 
     # far on the left to near on the right, over the first
-    route.hwire(cell, "Metal3", left - TWIST, left, far, TRACK)
+    route.hwire(cell, "Metal3", left - TWIST, left, far, track)
     route.via(cell, left, far, "Metal3", bridge_layer)
     route.vwire(cell, bridge_layer, left, far, near)
     route.hwire(cell, bridge_layer, left, right, near)
     route.via(cell, right, near, "Metal3", bridge_layer)
-    route.hwire(cell, "Metal3", right, right + TWIST, near, TRACK)
+    route.hwire(cell, "Metal3", right, right + TWIST, near, track)
 
 
 def draw(cell, sizes):
