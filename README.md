@@ -175,7 +175,7 @@ In the block with the VGAs, the PPF and the summing load extracted (`make standi
 
 ### damp
 
-The differential amplifier of one branch. The inputs are AC-coupled through 18 um cap_cmim and biased from VBG through rhigh. The pair (6 x 4 um) sits on a 1.5 mA tail mirrored from IBIAS, and its load is an rppd pair of about 470 ohm that carries all of the DC current. Three binary-weighted trim legs and a half-weight leg (HALF) each add a PMOS switch and an rppd in parallel with the load, returning to VDD through a 30 um cap_cmim, so a trim never moves the output common mode. A higher trim code lowers the gain. The Q amplifier has HALF tied high, which puts TRIM_Q half a step from TRIM_I.
+The differential amplifier of one branch. The inputs are AC-coupled through 18 um cap_cmim and biased from VBG through rhigh. The pair (6 x 4 um) sits on a 1.5 mA tail mirrored from IBIAS, and its load is an rppd pair of about 470 ohm that carries all of the DC current. Three binary-weighted trim legs and a half-weight leg (HALF) each add a PMOS switch and an rppd in parallel with the load. The legs of both sides return to one node, RT, which R5 and R6 hold at VDD. RT lies midway between equal legs on OUT_P and OUT_N, so it is an AC ground for the differential signal, and a trim never moves the output common mode. A higher trim code lowers the gain. The Q amplifier has HALF tied high, which puts TRIM_Q half a step from TRIM_I.
 
 | pin | direction | function |
 |---|---|---|
