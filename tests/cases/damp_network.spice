@@ -14,10 +14,10 @@ RLP OUT_P VSS 500
 CLP OUT_P VSS 200f
 RLN OUT_N VSS 500
 CLN OUT_N VSS 200f
-RTP OUT_P YP 5k
+RTP OUT_P YP 3k
 CTP OUT_P YP 4f
 BTP YP VSS V = v(OUT_P) * (1 - (v(HALF) + 2 * v(TRIM0) + 4 * v(TRIM1) + 9 * v(TRIM2)) / v(VDD))
-RTN OUT_N YN 5k
+RTN OUT_N YN 3k
 CTN OUT_N YN 4f
 BTN YN VSS V = v(OUT_N) * (1 - (v(HALF) + 2 * v(TRIM0) + 4 * v(TRIM1) + 9 * v(TRIM2)) / v(VDD))
 .ends
