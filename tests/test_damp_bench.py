@@ -3,6 +3,7 @@ import cmath
 import math
 import re
 import shutil
+import subprocess
 import tomllib
 
 import pytest
@@ -360,3 +361,29 @@ def test_gain_against_the_pairs_gm(tmp_path):
     print("gain at 5 GHz in order of conductance: " + ", ".join(f"{value:.4f}" for value in magnitudes))
     assert all(high > low for high, low in zip(magnitudes, magnitudes[1:]))
     assert printed_figures["trim_up_db"] > 0 > printed_figures["trim_down_db"]
+
+
+# KLU against the default solver on the extracted loads
+
+def test_klu_agrees_with_the_default_solver(tmp_path):
+    command = ["signoff", "extract", "signoff/phase_shifter.toml", "quadrant_switch", "vga", "bias", "summing_load"]
+    print("running " + " ".join(command))
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout[-2000:], result.stderr[-2000:])
+    assert result.returncode == 0, "signoff extract failed"
+    extracted = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in ("quadrant_switch", "vga", "bias", "summing_load")]
+    netlist = cells(tmp_path, NETLISTS / "damp.spice", *extracted)
+
+    # the bench as it stands, and again without its solver option
+    text = DECK.read_text()
+    assert "\noption klu\n" in text, "the damp bench no longer sets KLU"
+    default = tmp_path / "damp_default.sp"
+    default.write_text(text.replace("\noption klu\n", "\n"))
+    spice.run_deck(DECK, netlist, tmp_path / "klu", "typical", 25)
+    spice.run_deck(default, netlist, tmp_path / "default", "typical", 25)
+
+    klu = read_gains(tmp_path / "klu" / "run.log")
+    reference = read_gains(tmp_path / "default" / "run.log")
+    worst = max(abs(klu[key] - reference[key]) / abs(reference[key]) for key in CODES)
+    print(f"code 4 at 5 GHz: KLU {klu[4, 0, 5]:.6f}, default {reference[4, 0, 5]:.6f}; largest difference {worst:.2e}")
+    assert worst <= 1e-4
