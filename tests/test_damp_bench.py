@@ -337,7 +337,14 @@ def test_gain_against_the_pairs_gm(tmp_path):
     gate = complex(values["gate_re"], values["gate_im"])
     load = complex(values["load_re_ms"], values["load_im_ms"]) * 1e-3
     expected = gm * gate / load
-    assert load.real * 1e3 > values["gds_ms"]
+
+    # The conductance by parts, from copies of R3, the leg on at code 4 and the next stage
+    # across OUT_P's voltage, and the pair's gds. The gate-drain capacitance feeds the output
+    # back through the pair and adds the rest, about 8 % here.
+    parts = values["r3_ms"] + values["leg_ms"] + values["next_ms"] + values["gds_ms"]
+    print(f"R3 {values['r3_ms']:.3f}, leg {values['leg_ms']:.3f}, quadrant switch and VGA {values['next_ms']:.3f}, "
+          f"gds {values['gds_ms']:.3f}: {parts:.3f} mS against {load.real * 1e3:.3f} mS at the output")
+    assert 0.9 * load.real * 1e3 <= parts <= load.real * 1e3
 
     # the bench on the same cells, code 4 with HALF low at 5 GHz
     spice.run_deck(DECK, netlist, tmp_path / "bench", "typical", 25)

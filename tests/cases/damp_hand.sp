@@ -21,6 +21,21 @@ Xsum vgap vgan vdd 0 summing_load
 * test current into OUT_P and out of OUT_N, off while the gain is read
 IT outn outp dc 0 ac 0
 
+* copies of R3, of the leg on at code 4 and of the next stage, across OUT_P's voltage
+* Each copy hangs on a voltage source that follows OUT_P (and OUT_N or RT), so it loads
+* nothing, and the source's current is the copy's own.
+ER3 r3_out 0 outp 0 1
+XR3C vdd r3_out 0 rppd w=1u l=7u m=4 b=0
+ELEG leg_out 0 outp 0 1
+ERT leg_return 0 xdut.rt 0 1
+XMLC leg_out 0 leg_mid vdd sg13_lv_pmos w=5.5u l=0.13u ng=2 m=8
+XRLC leg_mid leg_return 0 rppd w=0.5u l=8.6u m=8 b=0
+ENP next_p 0 outp 0 1
+ENN next_n 0 outn 0 1
+Xqsw_copy next_p next_n 0 vdd copy_swp copy_swn vdd quadrant_switch
+Xvga_copy copy_swp copy_swn vdd vdd vdd vdd vbv copy_vgap copy_vgan vdd 0 vga
+Xsum_copy copy_vgap copy_vgan vdd 0 summing_load
+
 .control
 set num_threads=1
 
@@ -67,5 +82,13 @@ let load_re_ms = 1e3 * real(admittance)
 let load_im_ms = 1e3 * imag(admittance)
 echo "load_re_ms = $&load_re_ms"
 echo "load_im_ms = $&load_im_ms"
+
+* conductance of each copy, the current it draws from OUT_P over OUT_P
+let r3_ms = 1e3 * real(-i(er3) / v(outp))
+let leg_ms = 1e3 * real(-i(eleg) / v(outp))
+let next_ms = 1e3 * real(-i(enp) / v(outp))
+echo "r3_ms = $&r3_ms"
+echo "leg_ms = $&leg_ms"
+echo "next_ms = $&next_ms"
 .endc
 .end
