@@ -13,6 +13,7 @@ from kinvec import spice  # noqa: E402
 from kinvec.analysis.damp import figures, read_gains  # noqa: E402
 
 LOADS = ["bias", "quadrant_switch", "vga", "vga_unit", "summing_load"]
+EXTRACTED = ["bias", "quadrant_switch", "vga", "summing_load"]
 DEVICES = ["M1", "M2", "M3"]
 SHOWN = ["gain_db", "trim_up_db", "trim_down_db", "step_max_db", "phase_turn_max_deg", "phase_turn_5ghz_deg"]
 
@@ -59,18 +60,25 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("revisions", nargs="+")
     parser.add_argument("--points", default="typical:25,slow:125,fast:-40")
+    parser.add_argument("--extracted", action="store_true",
+                        help="loads from build/extracted, as signoff extract writes them")
     arguments = parser.parse_args()
     points = [(corner, int(temp)) for corner, temp in (point.split(":") for point in arguments.points.split(","))]
+    loads = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in LOADS]
+    if arguments.extracted:
+        loads = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in EXTRACTED]
+    for load in loads:
+        if not load.is_file():
+            raise SystemExit(f"{load} is missing")
 
-    # run the bench on each revision's DAMP, the loads from build/netlist
+    # run the bench on each revision's DAMP
     rows = []
     with tempfile.TemporaryDirectory() as scratch:
         scratch = Path(scratch)
         for revision in arguments.revisions:
             damp = netlist_at(revision, scratch / revision / "netlist")
             cells = scratch / revision / "cells.spice"
-            cells.write_text("\n".join([damp.read_text()] +
-                                       [(ROOT / "build" / "netlist" / f"{cell}.spice").read_text() for cell in LOADS]))
+            cells.write_text("\n".join([damp.read_text()] + [load.read_text() for load in loads]))
             for corner, temp in points:
                 folder = scratch / revision / f"{corner}_{temp}"
                 spice.run_deck(ROOT / "benches" / "damp.sp", cells, folder, corner, temp)
