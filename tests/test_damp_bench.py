@@ -230,11 +230,11 @@ GOOD_LINE = "damp_gain 3 1 5.000000e+00 0.336194 -0.504658"
 
 
 def good_log():
-    write_log_text = []
+    lines = []
     for code, half, ghz in CODES:
         gain = 0.6 * 10 ** (-(2 * code + half) * 0.25 / 20) * cmath.exp(-0.9j)
-        write_log_text.append(f"damp_gain {code} {half} {ghz:.6e} {gain.real:.6g} {gain.imag:.6g}")
-    text = "\n".join(write_log_text) + "\n"
+        lines.append(f"damp_gain {code} {half} {ghz:.6e} {gain.real:.6g} {gain.imag:.6g}")
+    text = "\n".join(lines) + "\n"
     return re.sub(r"^damp_gain 3 1 5\.000000e\+00 .*$", GOOD_LINE, text, flags=re.M)
 
 

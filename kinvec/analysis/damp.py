@@ -65,12 +65,12 @@ def figures(results):
     check_gains(results)
     found = {}
 
-    # gain at the calibration code, HALF low
+    # read the gain at the calibration code, HALF low
     found["gain_db"] = gain_db(results[REFERENCE, 0, GAIN_GHZ])
     for ghz in FREQUENCIES_GHZ:
         found[f"gain_{ghz}ghz_db"] = gain_db(results[REFERENCE, 0, ghz])
 
-    # range above and below the calibration code, each half on its own
+    # take the range above and below the calibration code, each half on its own
     ups, downs = [], []
     for ghz in FREQUENCIES_GHZ:
         up, down = [], []
@@ -85,7 +85,7 @@ def figures(results):
     found["trim_up_db"] = min(ups)
     found["trim_down_db"] = max(downs)
 
-    # steps between adjacent settings
+    # take the steps between adjacent settings
     largest_steps, least_drops, turns = [], [], {}
     for ghz in FREQUENCIES_GHZ:
         drops, angles = zip(*steps(results, ghz))
