@@ -42,7 +42,7 @@ C {lab_pin.sym} 620 30 0 1 {name=l_M6_0 lab=VBG}
 C {lab_pin.sym} 580 0 0 0 {name=l_M6_1 lab=PB}
 C {lab_pin.sym} 620 -30 0 1 {name=l_M6_2 lab=VDD}
 C {lab_pin.sym} 620 0 0 1 {name=l_M6_3 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M7 l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l_M7_0 lab=VBG}
 C {lab_pin.sym} 580 200 0 0 {name=l_M7_1 lab=VBG}
 C {lab_pin.sym} 620 230 0 1 {name=l_M7_2 lab=NS}
