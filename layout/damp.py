@@ -10,8 +10,8 @@ from kinvec.tech import um
 from layout import damp_trim
 from layout.ppf import mos_group
 
-# The trim row at the bottom; above it the load resistors, the input pair turned over so that its
-# drains face the trim row's output tracks, and the tail; the coupling capacitors and the gate
+# The tail at the bottom, then the trim row; above it the load resistors and the input pair turned
+# over so that its drains face the trim row's output tracks; the coupling capacitors and the gate
 # bias resistors on top, beside them the trim inverters and the return resistors.
 BAND_GAP = um(1.5)
 TOP_GAP = um(3.5)
@@ -81,23 +81,23 @@ def draw(cell, sizes):
     trans = db.Trans(pair_box.left - SIDE_GAP - group.bbox.right, low - group.bbox.bottom)
     load_box, load_pins = put(cell, load, group, trans)
 
-    # Tail on the right, in two matched rows
+    # Tail under the legs, in two matched rows of six units
     tail_boxes, tail_pins = [], []
-    unit = sizes["XM3"].split(6)
+    unit = sizes["XM3"].split(12)
     dummy = type(unit)(unit.model, unit.finger_width, unit.l)
-    y = low
+    y = trim_box.bottom - BAND_GAP
     for number in range(2):
         part = cell.subcell(f"damp_tail{number}")
-        units = [(dummy, None)] + [(unit, "t")] * 3 + [(dummy, None)]
+        units = [(dummy, None)] + [(unit, "t")] * 6 + [(dummy, None)]
         group = mos_group(part, units, {"t": {"gate": "VNB", "drain": "TAIL", "source": "VSS"}}, "p", supply="VSS")
-        trans = db.Trans(pair_box.right + SIDE_GAP - group.bbox.left, y - group.bbox.bottom)
+        trans = db.Trans(middle - group.bbox.center().x, y - group.bbox.top)
         found_box, found = put(cell, part, group, trans)
         tail_boxes.append(found_box)
         tail_pins.append(found)
-        y = found_box.top + BAND_GAP
+        y = found_box.bottom - BAND_GAP
 
     # Coupling capacitors on top, the gate bias resistors between them
-    top = max(pair_box.top, load_box.top, tail_boxes[-1].top) + TOP_GAP
+    top = max(pair_box.top, load_box.top) + TOP_GAP
     bias = cell.subcell("damp_bias")
     group = resistor_rows(bias, sizes["XR1"], ["AB"], {"A": ("VBG", "GP"), "B": ("VBG", "GN")})
     trans = db.Trans(middle - group.bbox.center().x, top - group.bbox.bottom)
@@ -158,16 +158,10 @@ def draw(cell, sizes):
     ports["IN_N"] = caps["XC2"].terminals[1]
     ports["VBG"] = bias_pins["VBG"]
 
-    # Tail: the pair's source track over to the tail rows on Metal5
-    tail_x = tail_boxes[0].left + um(2.0)
-    source = pair_pins["TAIL"][1]
-    route.via(cell, source.right - um(0.3), source.center().y, "Metal3", "Metal5")
-    route.hwire(cell, "Metal5", source.right - um(0.3), tail_x, source.center().y)
-    column(cell, tail_x, [found["TAIL"] for found in tail_pins])
-    route.via(cell, tail_x, source.center().y, "Metal4", "Metal5")
-    route.vwire(cell, "Metal4", tail_x, min(source.center().y, tail_pins[0]["TAIL"][1].center().y),
-                max(source.center().y, tail_pins[-1]["TAIL"][1].center().y))
-    column(cell, tail_boxes[0].left + um(4.0), [found["VNB"] for found in tail_pins])
+    # Tail: the pair's source track down through the trim row to the tail rows
+    tail_x = middle + um(3.0)
+    column(cell, tail_x, [pair_pins["TAIL"]] + [found["TAIL"] for found in tail_pins])
+    column(cell, tail_boxes[0].left + um(3.0), [found["VNB"] for found in tail_pins])
     ports["VNB"] = tail_pins[-1]["VNB"]
 
     # Trim gates from the inverters' outputs, and the trim bits in
@@ -216,21 +210,24 @@ def draw(cell, sizes):
     spine_x = snap(leg_left.center().x)
     rail_y = top - TOP_GAP + BAND_GAP // 2 + SUPPLY // 2
     route.via(cell, spine_x, snap(leg_left.center().y), "Metal1", "Metal5")
-    route.vwire(cell, "Metal5", spine_x, snap(leg_left.center().y), rail_y, SUPPLY)
-    right_end = max(return_box.right, tail_boxes[0].right)
+    lowest = snap(leg_left.center().y)
+    for found in tail_pins:
+        band = found["tap_left"][1]
+        y = snap(band.center().y)
+        route.via(cell, snap(band.center().x), y, "Metal1", "Metal5")
+        route.hwire(cell, "Metal5", snap(band.center().x), spine_x, y, SUPPLY)
+        lowest = min(lowest, y)
+    route.vwire(cell, "Metal5", spine_x, lowest - SUPPLY // 2, rail_y, SUPPLY)
+    right_end = return_box.right
     left_end = min(spine_x, inverter_pins["tap_bottom"][0][1].left) - SUPPLY // 2
     route.hwire(cell, "Metal5", left_end, right_end, rail_y, SUPPLY)
     drops = [pair_pins["tap_top"] if pair_pins["tap_top"][1].top > pair_pins["tap_bottom"][1].top else pair_pins["tap_bottom"],
-             load_pins["tap_top"], tail_pins[-1]["tap_top"], bias_pins["tap_bottom"], return_pins["tap_bottom"],
+             load_pins["tap_top"], bias_pins["tap_bottom"], return_pins["tap_bottom"],
              inverter_pins["tap_bottom"][0]]
     for layer, band in drops:
         x, y = band.left + um(0.8), snap(band.center().y)
         route.via(cell, x, y, "Metal1", "Metal5")
         route.vwire(cell, "Metal5", x, y, rail_y)
-    band = tail_pins[0]["tap_right"][1]
-    x = snap(band.center().x)
-    route.via(cell, x, band.bottom + um(0.8), "Metal1", "Metal5")
-    route.vwire(cell, "Metal5", x, band.bottom + um(0.8), rail_y)
 
     ports["VDD"] = trim_pins["VDD"]
     ports["VSS"] = trim_pins["VSS"]
