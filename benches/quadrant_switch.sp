@@ -1,9 +1,8 @@
 Quadrant switch state bench
-* The source stands for the DAMP output. Its impedance per side, 209 ohm in parallel with
-* 129 fF, is the DAMP cell's own output admittance at 5 GHz (typical, 25 C, trim code 4,
+* The source stands for the DAMP output. Its impedance per side, 192.7 ohm in parallel with
+* 247.5 fF, is the DAMP cell's own output admittance at 5 GHz (typical, 25 C, trim code 4,
 * half-step leg off, gates driven from the PPF's 450 ohm and 100 fF), read from a differential
-* test current into its outputs with tests/cases/damp_output.sp. Over 4 to 6 GHz and the nine
-* points the DAMP moves between 185 and 244 ohm and 113 and 141 fF.
+* test current into its outputs with tests/cases/damp_output.sp on the trims of commit 4f28b27.
 VDD vdd 0 {vdd}
 VIB vib 0 {vdd}
 IB vib ibias 50u
@@ -14,21 +13,21 @@ Xbias ibias vbg vbv vdd 0 bias
 * One pair device on half the tail, the load resistor, and the on trim leg with the rhigh
 * that holds its return at VDD, give the DAMP's output common mode at every corner. The DAMP
 * has no layout yet, and an instance of it would hold the extracted rows back until it has.
-XMC1 cm vbg tail 0 sg13_lv_nmos w=4u l=0.13u ng=4 m=6
+XMC1 cm vbg tail 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=6
 XMC3 tail ibias 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=30
 XRC3 vdd cm 0 rppd w=1u l=7u m=4 b=0
-XMC2 cm 0 leg vdd sg13_lv_pmos w=5.5u l=0.13u ng=2 m=8
-XRC2 leg ret 0 rppd w=0.5u l=8.6u m=8 b=0
+XMC2 cm 0 leg vdd sg13_lv_pmos w=11u l=0.13u ng=2 m=8
+XRC2 leg ret 0 rppd w=0.5u l=9u m=8 b=0
 XRC5 vdd ret 0 rhigh w=0.5u l=10u m=1 b=0
 ECM cmb 0 cm 0 1
 
 * differential source, 1 V open circuit
 VSP sp cmb dc 0 ac 0.5
 VSN sn cmb dc 0 ac 0.5 180
-RSP sp inp 209
-CSP sp inp 129f
-RSN sn inn 209
-CSN sn inn 129f
+RSP sp inp 192.7
+CSP sp inp 247.5f
+RSN sn inn 192.7
+CSN sn inn 247.5f
 
 * sign gates follow the supply, switched by their gain in the loop below
 ESIGN sign 0 vdd 0 0

@@ -302,3 +302,32 @@ def test_klu_gives_the_default_solver_centres(tmp_path):
         key = f"centre_code{code}_ghz"
         print(f"code {code}: KLU {found['klu'][key]:.4f} GHz, default {found['default'][key]:.4f} GHz")
         assert found["klu"][key] == pytest.approx(found["default"][key], rel=1e-4)
+
+
+# The bench draws both DAMPs device for device; the I copy must hold the damp cell's devices
+
+def device_sizes(lines):
+    """Total multiplier by (model, w, l, ng) of the instance lines given."""
+    found = {}
+    for line in lines:
+        fields = line.split()
+        params = dict(field.split("=", 1) for field in fields if "=" in field)
+        model = [field for field in fields[1:] if "=" not in field][-1]
+        size = [float(params[name].rstrip("u")) for name in ("w", "l")]
+        key = (model, *size, params.get("ng", "1"))
+        found[key] = found.get(key, 0) + int(params.get("m", "1"))
+    return found
+
+
+def test_damp_copy_holds_the_cells_devices():
+    deck = DECK.read_text().splitlines()
+    copy = [line for line in deck if re.match(r"X(CI|RI|MI|MTI|RTI)\w* ", line)]
+    cell = ROOT / "build" / "netlist" / "damp.spice"
+    text = cell.read_text()
+    body = text[text.index(".subckt damp"):text.index(".ends", text.index(".subckt damp"))].splitlines()[1:]
+    # the copy ties each trim gate where its inverter holds it, so the inverters stay out
+    devices = [line for line in body if line.startswith("X") and not re.match(r"XMI[H0-9][PN] ", line)]
+    expected, found = device_sizes(devices), device_sizes(copy)
+    for key in sorted(set(expected) | set(found)):
+        print(f"  {key}: cell {expected.get(key, 0)}, copy {found.get(key, 0)}")
+    assert found == expected

@@ -28,8 +28,8 @@ ER3 r3_out 0 outp 0 1
 XR3C vdd r3_out 0 rppd w=1u l=7u m=4 b=0
 ELEG leg_out 0 outp 0 1
 ERT leg_return 0 xdut.rt 0 1
-XMLC leg_out 0 leg_mid vdd sg13_lv_pmos w=5.5u l=0.13u ng=2 m=8
-XRLC leg_mid leg_return 0 rppd w=0.5u l=8.6u m=8 b=0
+XMLC leg_out 0 leg_mid vdd sg13_lv_pmos w=11u l=0.13u ng=2 m=8
+XRLC leg_mid leg_return 0 rppd w=0.5u l=9u m=8 b=0
 ENP next_p 0 outp 0 1
 ENN next_n 0 outn 0 1
 Xqsw_copy next_p next_n 0 vdd copy_swp copy_swn vdd quadrant_switch

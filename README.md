@@ -201,7 +201,7 @@ Four PMOS pass devices of four 4 um fingers each. SIGN low turns on the straight
 
 `layout/quadrant_switch.py` draws the sixteen fingers as two islands of eight in one row, every stripe shared, with a dummy island at each end of each island and one n-tap ring around them. The finger order is `ACCADBBD` and `BDDBCAAC` (A to D are M1 to M4). Every device has its centroid at the middle of the row, the right island is the left one with P and N exchanged, and the row mirrored about its middle is itself with the straight and crossed pairs exchanged. So both pairs see the same neighbours, the same diffusion and the same wiring, which is what the straight-to-crossed budget of the architecture asks (design review R22). The SIGN gates take their heads above the strip and SIGN_N below it, each on its own Metal1 bus that leaves on Metal2 to the left. The output stripes are strapped on Metal2 to two Metal3 tracks above the ring and the input stripes to two tracks below it. Each pair of tracks swaps in the middle of the row, so each net runs half its length on the inner track. At the swap one net steps through Metal2 and the other crosses over on Metal4, each through one pair of vias. The cell measures 19.28 by 11.80 um (227.5 um2) and holds 20 fingers, four of them dummies. The generator checks the centroids and refuses devices of unequal size, and `tests/test_quadrant_layout.py` checks the order, the ports and the mirror symmetry of the drawn diffusion.
 
-The `quadrant_switch` bench (`benches/quadrant_switch.sp`) drives the switch from a source with the DAMP's output impedance, 209 ohm in parallel with 129 fF per side at the DAMP output common mode, and loads it with the VGA at full scale on the summing load, its VBV from the bias cell. One ngspice process runs both states at 4, 5 and 6 GHz. It prints the phase difference between the states less 180 degrees, their gain difference and the straight state's insertion gain over the source's 1 V open-circuit voltage. Calibration sees each branch in its positive state only, so a difference between the states reaches every state with that branch negative, and two rows hold it:
+The `quadrant_switch` bench (`benches/quadrant_switch.sp`) drives the switch from a source with the DAMP's output impedance, 192.7 ohm in parallel with 247.5 fF per side since the DAMP's trims were sized against the extracted load (209 ohm and 129 fF before) at the DAMP output common mode, and loads it with the VGA at full scale on the summing load, its VBV from the bias cell. One ngspice process runs both states at 4, 5 and 6 GHz. It prints the phase difference between the states less 180 degrees, their gain difference and the straight state's insertion gain over the source's 1 V open-circuit voltage. Calibration sees each branch in its positive state only, so a difference between the states reaches every state with that branch negative, and two rows hold it:
 
 | row | figure | limit | extracted, worst of nine points |
 |---|---|---|---|
