@@ -32,7 +32,7 @@ OUT_GAP = um(0.9)
 OUT_PITCH = um(2.4)
 CONTACTED = um(0.85)
 TRACK = um(0.3)
-OUT_TRACK = um(0.4)
+OUT_TRACK = um(0.3)
 IMPLANT = um(0.3)
 RT_BUS = um(0.4)
 
