@@ -95,7 +95,7 @@ vga-cost: all
 
 # The block with laid-out cells replaced by their extractions from the last signoff run;
 # CELLS names them, and without it every laid-out cell of the signal path stands in
-STANDIN := ppf vga summing_load quadrant_switch bias
+STANDIN := ppf vga summing_load quadrant_switch bias damp
 standin: $(BUILD)/netlist/phase_shifter.spice
 	$(PYTHON) benches/standin.py $(if $(filter command line,$(origin CELLS)),$(CELLS),$(STANDIN))
 

@@ -218,7 +218,7 @@ The first layouts of the VGA and the PPF were put into the block's schematic net
      - The size budgets did not reach the stand-in's target, and the stand-in left cells out
      - 400 fingers and 4,000 wiring resistors per VGA is 4.4 times below the first layout, which scales the 4.6 to 6 s to about 1.1 to 1.4 s, not 0.5 s. The PPF, the DAMP, the quadrant switch, the bias cell and the block routes had no size budget.
      - low
-     - Partly. The architecture gives every cell a finger budget (section "Layout for RF"). ``make standin`` replaces any list of laid-out cells, every laid-out cell of the signal path and the bias cell (``ppf vga summing_load quadrant_switch bias``) when no list is given, checks each extraction's port order against the schematic and refuses a layout changed since its sign-off run. The DAMP joins the list when it is laid out (build step 6). The VGA was laid out again within its budgets and holds 200 fingers and 1,528 wiring resistors (rows vga_size_fingers and vga_size_resistors, ``signoff run`` on 8d57546); Of the fingers, 128 are the sixteen units', 48 the two edge fingers of each of the 24 dummy units and 24 the bit inverters' with their end dummies, and 1,047 of the resistors are on VSS. The PPF was laid out again within its own budget of 150 fingers and holds 126 fingers and 2,500 wiring resistors (row ppf_size_fingers, ``signoff run`` on ea79201). The quadrant switch holds 20 fingers, four of them dummies, against its 40, and 102 wiring resistors (row quadrant_size_fingers, ``signoff run`` on 02b7e14), and the bias cell 43 fingers. The one-run target of 0.5 s for the whole block is open: the DAMP and the routes are not laid out.
+     - Partly. The architecture gives every cell a finger budget (section "Layout for RF"). ``make standin`` replaces any list of laid-out cells, every laid-out cell of the signal path and the bias cell (``ppf vga summing_load quadrant_switch bias damp``) when no list is given, checks each extraction's port order against the schematic and refuses a layout changed since its sign-off run. The VGA was laid out again within its budgets and holds 200 fingers and 1,528 wiring resistors (rows vga_size_fingers and vga_size_resistors, ``signoff run`` on 8d57546); Of the fingers, 128 are the sixteen units', 48 the two edge fingers of each of the 24 dummy units and 24 the bit inverters' with their end dummies, and 1,047 of the resistors are on VSS. The PPF was laid out again within its own budget of 150 fingers and holds 126 fingers and 2,500 wiring resistors (row ppf_size_fingers, ``signoff run`` on ea79201). The quadrant switch holds 20 fingers, four of them dummies, against its 40, and 102 wiring resistors (row quadrant_size_fingers, ``signoff run`` on 02b7e14), and the bias cell 43 fingers. The DAMP holds 156 fingers against its 200, and 1,592 wiring resistors (row damp_size_fingers, ``signoff run`` on f8523a8). The one-run target of 0.5 s for the whole block is open, with every cell but the block routes laid out (``doc/standin.md``).
      - ``tests/test_standin.py``: a missing extraction, ports in another order, fewer or more ports, a layout changed since the run, a substitution written out in full, and the PPF output against a second simulation of the PPF alone within 1 %. The ``make standin`` tables in ``doc/standin.md`` and in every layout issue's closing note.
    * - R22
      - A split between straight and crossed quadrant paths that calibration never sees
@@ -236,5 +236,5 @@ The first layouts of the VGA and the PPF were put into the block's schematic net
      - Per-cell wiring budgets added up to double the DAMP load
      - The DAMP output, quadrant switch and VGA budgets allowed 140 fF of wiring per side against about 150 fF of VGA gates, which puts p at 2.3 at 5 GHz, so trims made phase-neutral on the schematic turn the branch about 2 degrees per dB; at 4 GHz 1 dB of trim leaves an I/Q error of 0.037 against the 0.0175 target. The first VGA layout carried 128.7 and 142.8 fF on VP and VN behind its coupling capacitors.
      - medium
-     - Partly. The architecture gives the DAMP output path one budget of 100 fF per side, of which the VGA's input and gate net take 15 and 25 fF. The second VGA layout takes 7.02 fF on IN_P and IN_N and 23.39 and 23.24 fF on VP and VN, 30.4 fF per side against its 40. The quadrant switch takes 6.85 and 6.77 fF on IN_P and IN_N and 9.02 and 9.00 fF on OUT_P and OUT_N, against 10 each. The DAMP output and the block routes come with their layouts, and the trims are sized against the extracted total then; that part is open.
-     - Rows vga_wiring_in and vga_wiring_gate on the extracted VGA (``signoff run`` on 8d57546), and quadrant_wiring on the extracted quadrant switch (``signoff run`` on 02b7e14). ``make standin CELLS="vga"`` on 8d57546: the quadrant switch output with the VGA extracted lies 0.18 dB below the schematic's, and the block output 0.27 dB.
+     - Partly. The architecture gives the DAMP output path one budget of 100 fF per side, of which the VGA's input and gate net take 15 and 25 fF. The second VGA layout takes 7.02 fF on IN_P and IN_N and 23.39 and 23.24 fF on VP and VN, 30.4 fF per side against its 40. The quadrant switch takes 6.85 and 6.77 fF on IN_P and IN_N and 9.02 and 9.00 fF on OUT_P and OUT_N, against 10 each. The DAMP's outputs take 33.47 and 33.12 fF against their 20, so the path comes to 79.75 fF on the P side and 79.15 fF on the N side before the block routes, against 80. The trims were sized against that extracted load (switches 11 um in two fingers, legs 9 um, from 5.5 and 8.6 um), which holds the trim range and the steps on the extraction and brings the largest phase turn per step from 0.75 to 0.62 degrees; it still misses the 0.5 degrees at slow, -40 C and stands on the pending list. The block routes come with the block layout.
+     - Rows vga_wiring_in and vga_wiring_gate on the extracted VGA (``signoff run`` on 8d57546), and quadrant_wiring on the extracted quadrant switch (``signoff run`` on 02b7e14). Rows damp_wiring_out, damp_trim_down, damp_step and damp_phase_turn on the extracted DAMP with every load extracted (``signoff run`` on f8523a8: 33.47 fF, -1.576 dB, 0.476 dB and 0.619 degrees at the worst points), and ``doc/damp.md``, sections Trim sizes and Layout. ``make standin CELLS="vga"`` on 8d57546: the quadrant switch output with the VGA extracted lies 0.18 dB below the schematic's, and the block output 0.27 dB.

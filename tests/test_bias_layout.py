@@ -5,7 +5,11 @@ import pytest
 from kinvec import tech
 from kinvec.checks.structure import inspect
 from kinvec.sizes import from_netlist
+from kinvec.tech import um
 from layout.bias import GROUPS
+
+# Gap between two rows in rings of their own, wider than any gap between fingers of one row
+RING_APART = 2.5
 
 PORTS = {"IBIAS": "Metal3", "VBG": "Metal3", "VBV": "Metal3", "VDD": "Metal1", "VSS": "Metal1"}
 
@@ -44,9 +48,19 @@ def test_ports_on_their_layers(bias_gds):
 def test_every_row_ends_in_dummies(bias_gds):
     # one row per group, keyed by polarity and finger height, in the order of GROUPS
     report = inspect(bias_gds)
-    rows = {}
+    lines = {}
     for finger in report.detail:
-        rows.setdefault((finger.polarity, finger.box.bottom, finger.box.height()), []).append(finger)
+        lines.setdefault((finger.polarity, finger.box.bottom, finger.box.height()), []).append(finger)
+
+    # rows that stand side by side with their bottoms level lie in rings of their own, far apart
+    rows = {}
+    for key, fingers in lines.items():
+        fingers.sort(key=lambda finger: finger.box.left)
+        start = 0
+        for k in range(1, len(fingers) + 1):
+            if k == len(fingers) or fingers[k].box.left - fingers[k - 1].box.right > um(RING_APART):
+                rows[(*key, fingers[start].box.left)] = fingers[start:k]
+                start = k
     assert len(rows) == len(GROUPS)
 
     sizes = from_netlist(bias_gds.parent.parent / "netlist" / "bias.spice")

@@ -293,7 +293,7 @@ def test_cell_among_others(tmp_path):
     ("unset SIGNOFF_NETLIST", "vga", None, "SIGNOFF_NETLIST is not set"),
     ("no subcircuit", "ppf", REAL, "no subcircuit ppf"),
     ("net with no capacitor", "vga", CASES / "wiring_no_capacitor.spice", "no capacitor on net VN"),
-    ("unknown cell", "damp", REAL, "unknown cell 'damp'"),
+    ("unknown cell", "nocell", REAL, "unknown cell 'nocell'"),
 ])
 def test_failures(case, cell, netlist, message, tmp_path):
     print(f"{case}: expecting {message!r}")

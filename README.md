@@ -187,6 +187,25 @@ The differential amplifier of one branch. The inputs are AC-coupled through 18 u
 | OUT_P, OUT_N | output | to the quadrant switch; M1 on IN_P drains OUT_N, so OUT_P - OUT_N follows IN_P - IN_N |
 | VDD, VSS | supply | |
 
+Each trim unit is a PMOS switch of 11 um in two fingers and an rppd leg of 0.5 um by 9 um, one instance each in the schematic, sized against the extracted load that the DAMP output drives (5.5 um and 8.6 um before). `layout/damp.py` and `layout/damp_trim.py` draw the cell: the tail in two rows of 30 fingers at the bottom, the trim row of 30 units with a leg under each, the load quad and the input pair turned over above it, and the coupling capacitors on top. The trim row is its own mirror image with OUT_P and OUT_N exchanged, and every bit of each side has its centroid at its middle. The `damp` bench (`benches/damp.sp`) drives the DAMP from a source with the PPF's output impedance and loads it with the quadrant switch and the VGA by name. It steps the sixteen trim settings in one process and prints the gain at code 4, the trim range, the largest step and the largest phase turn per step. `doc/damp.md` gives the bench, the rows at the nine points, the trim sizes tried and the layout's figures.
+
+| row | figure | limit | extracted, worst of nine points (`signoff run` on f8523a8) |
+|---|---|---|---|
+| damp_gain | damp.gain_db | at least -10.3405 dB | -10.605 dB (fast, 125 C), pending |
+| damp_trim_up | damp.trim_up_db | at least 1.5 dB | 2.668 dB |
+| damp_trim_down | damp.trim_down_db | at most -1.5 dB | -1.576 dB |
+| damp_step | damp.step_max_db | at most 0.6 dB | 0.476 dB |
+| damp_phase_turn | damp.phase_turn_max_deg | at most 0.5 degrees | 0.619 degrees (slow, -40 C), pending |
+| damp_area | damp.area_um2 | at most 3,000 um2 | 8,255 um2, pending |
+| damp_wiring_out | wiring_damp.out_ff | at most 20 fF | 33.47 fF, pending |
+| damp_wiring_gate | wiring_damp.gate_ff | at most 30 fF | 14.28 fF |
+| damp_wiring_balance | wiring_damp.balance_pct | at most 2 % | 9.50 % (GP and GN), pending |
+| damp_size_fingers | wiring_damp.mos_fingers | at most 200 | 156 |
+
+At typical, 25 C and 5 GHz the extracted DAMP, with its loads extracted, reads -9.153 dB and -74.22 degrees at code 4 against -7.864 dB and -68.75 degrees on the schematic (`signoff sim signoff/phase_shifter.toml damp` with and without `--schematic`, typical corner, on commit f8523a8), 1.29 dB and 5.5 degrees apart against the architecture's 1 dB and 2 degrees.
+
+In the block with every laid-out cell extracted (`make standin`, `doc/standin.md`, from the extractions of the `signoff run` on f8523a8, typical, 25 C, 5 GHz), the full-scale output with both branches on reads 0.0939 V against 0.1355 V on the schematic, 3.18 dB lower, and the DAMP outputs lie 2.22 dB (I) and 1.85 dB (Q) below the schematic's. After calibration the confirmed I/Q error is 0.0041 and the RMS phase error 0.49 degrees. One `ac` run takes 0.905 s on one core against 0.095 s on the schematic, over the architecture's 0.5 s.
+
 ### quadrant_switch
 
 Four PMOS pass devices of four 4 um fingers each. SIGN low turns on the straight pair (M1 from IN_P to OUT_P, M2 from IN_N to OUT_N), SIGN_N low the crossed pair (M3 from IN_P to OUT_N, M4 from IN_N to OUT_P). The block draws one sign inverter per branch (MSI1, MSI2 and MSQ1, MSQ2), so that each switch's two gate inputs can be wired apart. Their channels sit at the DAMP output common mode, at least 0.73 V at the slow corner (0.737 V at 125 C).

@@ -1,6 +1,6 @@
 # DAMP
 
-The DAMP is the differential amplifier of one branch, between the PPF and the quadrant switch. The input pair M1 and M2 (six single fingers of 4 um by 0.13 um each) sits on the tail M3 (thirty 8 um by 1 um fingers), whose gate is the IBIAS node, so the tail mirrors IBIAS 30 to 1 (1.68 mA at typical, 25 C). The gates are AC-coupled from the PPF through 18 um cap_cmim and biased from VBG through rhigh. The rppd pair R3 and R4 carries all of the DC current. Each trim leg is a PMOS switch and an rppd from an output to the node RT, and the legs of both sides meet there, an AC ground for the differential signal. R5 and R6 tie RT to VDD, so it sits near the output common mode while any leg is on (0.82 V against 0.81 V at typical, 25 C, code 4) and rises to VDD with every leg off. The legs are weighted by `m`:
+The DAMP is the differential amplifier of one branch, between the PPF and the quadrant switch. The input pair M1 and M2 (six single fingers of 4 um by 0.13 um each) sits on the tail M3 (sixty 4 um by 1 um fingers), whose gate is the IBIAS node, so the tail mirrors IBIAS 30 to 1 (1.5 mA). The gates are AC-coupled from the PPF through 18 um cap_cmim and biased from VBG through rhigh. The rppd pair R3 and R4 carries all of the DC current. Each trim leg is a PMOS switch (11 um in two fingers) and an rppd (0.5 um by 9 um) from an output to the node RT, and the legs of both sides meet there, an AC ground for the differential signal. R5 and R6 tie RT to VDD, so it sits near the output common mode while any leg is on and rises to VDD with every leg off. Each unit of a leg is its own instance in the schematic, as the layout draws it, and the legs are weighted by their unit count:
 
 | leg | input | weight |
 |---|---|---|
@@ -34,17 +34,17 @@ The bench runs with KLU. One invocation takes 1.6 s on one core on the schematic
 
 ## Rows
 
-Each row runs at every corner and at -40, 25 and 125 C. Until the DAMP is laid out, signoff judges their schematic items.
+Each row runs at every corner and at -40, 25 and 125 C, on the extracted DAMP since it is laid out.
 
 | row | figure | limit |
 |---|---|---|
-| damp_gain | damp.gain_db | at least -7.7107 dB, the lowest schematic point (-6.7107 dB at fast, 125 C) less 1 dB |
+| damp_gain | damp.gain_db | at least -10.3405 dB, the lowest schematic point on the final trims (-9.3405 dB at fast, 125 C) less 1 dB |
 | damp_trim_up | damp.trim_up_db | at least 1.5 dB |
 | damp_trim_down | damp.trim_down_db | at most -1.5 dB |
 | damp_step | damp.step_max_db | at most 0.6 dB |
 | damp_phase_turn | damp.phase_turn_max_deg | at most 0.5 degrees |
 
-The schematic's figures at the nine points are below, from `signoff sim signoff/phase_shifter.toml damp --schematic` on commit 3e1f1f0 (the same to the last digit on ab52bd8, before the bench took KLU).
+The schematic's figures at the nine points on the sizes of commit 7848be6, before the trims were sized again (section Trim sizes), are below, from `signoff sim signoff/phase_shifter.toml damp --schematic` on commit 3e1f1f0 (the same to the last digit on ab52bd8, before the bench took KLU).
 
 | corner | temp (C) | gain_db | trim_up_db | trim_down_db | step_max_db | phase_turn_max_deg | phase_turn_5ghz_deg |
 |---|---|---|---|---|---|---|---|
@@ -95,3 +95,33 @@ Commit 7848be6 joined the trim legs of both sides at RT, in place of a return to
 | 7848be6 | fast, -40 C | -5.153 | 2.310 | -1.402 | 0.353 | 0.257 |
 
 The parent met the downward range by 0.01 to 0.03 dB. The new pair and tail raise the gain by 0.8 to 0.9 dB and take 0.03 to 0.06 dB off the downward range. Joining the returns takes a further 0.06 to 0.08 dB off it and 0.05 to 0.06 dB off the upward range, and leaves the gain, the steps and the phase turn within 0.05 dB and 0.02 degrees. Together the two changes bring trim_down_db from -1.51 to -1.53 dB to -1.40 dB, and the row misses. The loss comes from the return capacitors that were removed. C3 and C4 put about 24 ohm of reactance at 5 GHz in series with each side's legs, so each leg switched in a little capacitance with its conductance, about 6 fF per side with every leg on, and that lowered the gain at the high codes a little further. Joining the parent's RP and RN with C3 and C4 kept gives the figures of 7848be6, and a 30 um cap_cmim from RT to VDD changes none of them, because RT is a differential AC ground either way (both checks were netlist edits in a scratch folder and were not kept). The trims need about 0.1 dB more downward range at every point.
+
+## Trim sizes
+
+The joined return left the downward range short on the schematic, and the extraction adds about 33 fF of wiring to each output, so the trims were sized twice. Each row below is the damp bench at the nine points, the worst point of each figure. The first two were run on the schematic, the others on the extracted DAMP with every load extracted, each on the layout that the generator draws from those sizes (`signoff sim signoff/phase_shifter.toml damp`, on the tree of commit bceaa2d with the switch width and leg length of every trim unit changed in `xschem/damp.sch`).
+
+| switch (two fingers) | leg | view | gain_db, least | trim_down_db, greatest | step_max_db | phase_turn_max_deg |
+|---|---|---|---|---|---|---|
+| 5.5 um | 8.6 um | schematic | -7.247 | -1.410 | 0.410 | 0.325 |
+| 6.6 um | 7.6 um | schematic | -7.766 | -1.534 | 0.460 | 0.352 |
+| 6.6 um | 7.6 um | extracted | -9.331 | -1.373 | 0.376 | 0.751 |
+| 8.8 um | 7.0 um | extracted | -10.056 | -1.545 | 0.432 | 0.798 |
+| 5.5 um | 6.0 um | extracted | -9.144 | -1.288 | 0.364 | 1.000 |
+| 11 um | 9.0 um | extracted | -10.594 | -1.574 | 0.476 | 0.577 |
+| 13 um | 10.0 um | extracted | -11.137 | -1.631 | 0.518 | 0.555 |
+
+On the extraction every added leg turns the output phase forward, by 0.5 to 0.75 degrees a step at 6 GHz with the 6.6 um switches: a leg adds conductance and too little capacitance against the wiring that the outputs now carry. Wider switches bring more channel capacitance with each leg, and longer legs keep the conductance, and so the step, in range. The worst point is slow, -40 C throughout, where the switches' on-resistance is highest. The 11 um switches and 9 um legs were kept (commit 4f28b27): the trim range and the steps are met with margin, and 13 um buys 0.02 degrees for 0.5 dB of gain. The 0.3 um output tracks of the final layout (commit f8523a8) raise the worst phase turn to 0.619 degrees. On the schematic these trims are sized for a load they do not see, and the phase turn there reads up to 0.79 degrees a step (`signoff sim signoff/phase_shifter.toml damp --schematic` on commit 4f28b27).
+
+## Layout
+
+`layout/damp.py` draws the tail at the bottom in two rows of 30 fingers in p-tap rings, the trim row above it, and over that the load quad R3 and R4 on the left and the input pair in the middle, turned over so that its drains face the trim row's output tracks. The coupling capacitors stand on top with the gate bias resistors R1 and R2 between them, the trim inverters on their left and the return resistors R5 and R6 on their right. `layout/damp_trim.py` draws the trim row: 30 units of two 5.5 um fingers around their output stripe, each an island of its own, with a dummy island at each end in one n-tap ring, and under each unit its leg, with a dummy leg at each end in one p-tap ring. The units right of the middle run HP 0P 0N 1P 1N 1N 1P 2P 2N 2N 2P 2N 2P 2P 2N from the middle out, and the left half is their mirror image with P and N exchanged. Every bit of each side therefore has its centroid at the middle (bit 0 and the half-step leg within one unit of it), and the row mirrored is itself with OUT_P and OUT_N exchanged. The output tracks swap in the middle of the row, so each output runs half its length on the inner track. An output stripe is contacted over its top 0.85 um only and a leg's stripes over their bottom 0.85 um, which keeps their Metal1 away from the gates, and each unit's gate strap stands in the gap beside it, away from the output strap. The load quad is ABBA in both rows, because a column with one role in each row would drop both legs' inner ends to the tracks between the rows at one x and join OUT_P to OUT_N; `resistor_rows` now refuses such a map.
+
+| figure | extracted (`signoff run` on f8523a8) | budget |
+|---|---|---|
+| area | 79.41 by 103.96 um, 8,255 um2 | 3,000 um2 |
+| OUT_P, OUT_N | 33.47, 33.12 fF | 20 fF, within 2 % (1.1 %) |
+| GP, GN | 12.98, 14.28 fF | 30 fF, within 2 % (9.5 %) |
+| MOS fingers | 156 | 200 |
+| wiring resistors | 1,592 | |
+
+The output wiring is mostly the trim row's own. Each unit's gate heads and strap couple 0.7 to 1.3 fF to its gate net, which is an AC ground, about 15 fF over the fifteen units of a side, and OUT_P couples 8 fF to OUT_N. GN couples 2.8 fF to TAIL and GP 1.1 fF, because the pair primitive stacks the tracks GP, GN and TAIL below the pair in that order. On the DAMP output path the P side carries 33.47 fF in the DAMP, 6.85 and 9.02 fF on the quadrant switch's IN_P and OUT_P, and 7.02 and 23.39 fF on the VGA's IN_P and VP, 79.75 fF against the 80 fF that the architecture leaves before the block routes. The N side carries 79.15 fF.

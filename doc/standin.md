@@ -41,6 +41,45 @@ Made on commit 02b7e14-dirty from the extractions of the `signoff run` whose rep
 | PPF code, TRIM_I, TRIM_Q | 4, 4, 2 | 2, 3, 4 |
 | one `ac` run, least of three (s) | 0.126 | 0.100 |
 
+## bias, damp, ppf, quadrant_switch, summing_load, vga extracted
+
+Made on commit f8523a8-dirty from the extractions of the `signoff run` whose report was written at 2026-12-23 07:27 UTC (verdict FAIL).
+
+| state | node | schematic (V) | stand-in (V) | change (dB) |
+|---|---|---|---|---|
+| I only | block input | 0.8173 | 0.8033 | -0.15 |
+| I only | PPF output, I | 0.4354 | 0.3768 | -1.25 |
+| I only | DAMP gates, I | 0.3996 | 0.3375 | -1.47 |
+| I only | DAMP output, I | 0.2103 | 0.1629 | -2.22 |
+| I only | quadrant switch output, I | 0.1398 | 0.0950 | -3.35 |
+| I only | block output | 0.1051 | 0.0705 | -3.46 |
+| Q only | block input | 0.8173 | 0.8033 | -0.15 |
+| Q only | PPF output, Q | 0.3889 | 0.3491 | -0.94 |
+| Q only | DAMP gates, Q | 0.3571 | 0.3128 | -1.15 |
+| Q only | DAMP output, Q | 0.1802 | 0.1457 | -1.85 |
+| Q only | quadrant switch output, Q | 0.1198 | 0.0850 | -2.98 |
+| Q only | block output | 0.0901 | 0.0630 | -3.11 |
+| both | block input | 0.8173 | 0.8033 | -0.15 |
+| both | PPF output, I | 0.4354 | 0.3768 | -1.25 |
+| both | PPF output, Q | 0.3889 | 0.3491 | -0.94 |
+| both | DAMP gates, I | 0.3996 | 0.3375 | -1.47 |
+| both | DAMP gates, Q | 0.3571 | 0.3128 | -1.15 |
+| both | DAMP output, I | 0.2101 | 0.1628 | -2.22 |
+| both | DAMP output, Q | 0.1804 | 0.1458 | -1.85 |
+| both | quadrant switch output, I | 0.1390 | 0.0944 | -3.36 |
+| both | quadrant switch output, Q | 0.1208 | 0.0857 | -2.98 |
+| both | block output | 0.1355 | 0.0939 | -3.18 |
+
+| figure | schematic | stand-in |
+|---|---|---|
+| RMS phase error (deg) | 0.5781 | 0.4853 |
+| RMS amplitude error (dB) | 0.1346 | 0.1276 |
+| confirmed I/Q error | 0.01484 | 0.00413 |
+| confirmed I/Q phase error (deg) | 0.723 | -0.090 |
+| confirmed I/Q difference (dB) | -0.067 | -0.033 |
+| PPF code, TRIM_I, TRIM_Q | 0, 0, 3 | 5, 6, 3 |
+| one `ac` run, least of three (s) | 0.095 | 0.905 |
+
 ## bias, ppf, quadrant_switch, summing_load, vga extracted
 
 Made on commit 02b7e14-dirty from the extractions of the `signoff run` whose report was written at 2026-12-23 06:23 UTC (verdict OPEN).
