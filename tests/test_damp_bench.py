@@ -124,7 +124,7 @@ def test_post_against_the_definitions(tmp_path):
     gains = gains_from(drops, turns, first_db=-2.0)
     found = post_figures(tmp_path, gains)
     for name, value in by_hand(gains).items():
-        print(f"{name} = {found[name]:.6f}, by hand {value:.6f}")
+        print(f"{name} = {found[name]:.6f}, closed form {value:.6f}")
         assert found[name] == pytest.approx(value, abs=2e-6), name
 
 

@@ -1,4 +1,4 @@
-DAMP gain by hand at trim code 4
+DAMP gain from the pair's gm and the output admittance at trim code 4
 * The circuit of the damp bench at trim code 4 with the half-step leg off.
 VDD vdd 0 {vdd}
 VIB vib 0 {vdd}
