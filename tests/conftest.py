@@ -1,9 +1,11 @@
 # Shared test helpers
+import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,6 +34,31 @@ def run_script(script, folder):
 
 def printed(text):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def refused(result, script, message):
+    """A post script's run that must fail on a bad log: non-zero exit, the reason on stderr, no figure."""
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert script in result.stderr and " = " not in result.stdout
+    assert re.search(message, result.stderr.strip()), result.stderr
+
+
+def port_labels(path):
+    """Each port label of the top cell in the GDS at PATH with the pin layers it stands on."""
+    from kinvec import tech
+
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cells()[0]
+    found = {}
+    for name, (number, datatype) in tech.LAYERS.items():
+        index = layout.find_layer(number, datatype) if name.endswith(".pin") else None
+        if index is None:
+            continue
+        for shape in top.shapes(index).each(db.Shapes.STexts):
+            found.setdefault(shape.text.string, []).append(name[:-len(".pin")])
+    return found
 
 
 def apply_patch(folder, patch):

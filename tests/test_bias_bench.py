@@ -4,9 +4,10 @@ import pytest
 from kinvec import spice
 from kinvec.spice import SimulationError
 from tests.conftest import ROOT
+from tests.decks import cells
 
 DECK = ROOT / "benches" / "bias.sp"
-NETLISTS = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("bias", "vga_unit", "summing_load")]
+CELLS = ("bias", "vga_unit", "summing_load")
 
 # The schematic's notes: the replica of one side of a unit carries 75 uA
 REPLICA_UA = 75.0
@@ -18,14 +19,6 @@ echo "m5_ua = $&m5_ua"
 echo "m1_ua = $&m1_ua"
 destroy all
 """
-
-
-def cells(folder, netlists=NETLISTS):
-    for path in netlists:
-        assert path.is_file(), f"{path} is missing; run make netlist first"
-    path = folder / "cells.spice"
-    path.write_text("\n".join(path.read_text() for path in netlists))
-    return path
 
 
 def probed_deck(folder):
@@ -40,7 +33,7 @@ def probed_deck(folder):
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory):
     folder = tmp_path_factory.mktemp("bias")
-    log = spice.run_deck(probed_deck(folder), cells(folder), folder / "run", "typical", 25)
+    log = spice.run_deck(probed_deck(folder), cells(folder, *CELLS), folder / "run", "typical", 25)
     found = {name: values[0] for name, values in spice.figures(log).items()}
     print(f"typical, 25 C: {found}")
     return found
@@ -65,7 +58,7 @@ def test_unit_current_against_its_devices(typical):
 
 def test_missing_cell_fails(tmp_path):
     print("a run without the bias cell must fail")
-    netlist = cells(tmp_path, NETLISTS[1:])
+    netlist = cells(tmp_path, *CELLS[1:])
     with pytest.raises(SimulationError):
         spice.run_deck(DECK, netlist, tmp_path / "run", "typical", 25)
 

@@ -7,6 +7,7 @@ from kinvec.checks.structure import inspect
 from kinvec.sizes import from_netlist
 from kinvec.tech import um
 from layout.bias import GROUPS
+from tests.conftest import port_labels
 
 # Gap between two rows in rings of their own, wider than any gap between fingers of one row
 RING_APART = 2.5
@@ -26,21 +27,8 @@ def regions(path, *names):
     return [db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS[name]))).merged() for name in names]
 
 
-def labels(path):
-    """Each port label of the top cell with the pin layer it stands on."""
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cells()[0]
-    found = {}
-    for metal in set(PORTS.values()):
-        for shape in top.shapes(layout.layer(*tech.LAYERS[f"{metal}.pin"])).each():
-            if shape.is_text():
-                found.setdefault(shape.text.string, []).append(metal)
-    return found
-
-
 def test_ports_on_their_layers(bias_gds):
-    found = labels(bias_gds)
+    found = port_labels(bias_gds)
     print(f"labels: {found}")
     assert found == {port: [metal] for port, metal in PORTS.items()}
 

@@ -4,55 +4,30 @@ import math
 import re
 import shutil
 import subprocess
-import tomllib
 
 import pytest
 
 from kinvec import spice
 from kinvec.analysis import AnalysisError
 from kinvec.analysis.damp import CODES, FREQUENCIES_GHZ, SETTINGS, figures, read_gains
-from tests.conftest import CASES, ROOT, printed, run_script
+from tests import decks
+from tests.conftest import CASES, ROOT, printed, refused, run_script
+from tests.decks import NETLISTS, cells
 
 DECK = ROOT / "benches" / "damp.sp"
-NETLISTS = ROOT / "build" / "netlist"
 LOADS = ["bias", "quadrant_switch", "vga", "vga_unit", "summing_load"]
-SUFFIX = {"k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def own_limit(figure, bound):
-    rows = tomllib.loads((ROOT / "signoff" / "phase_shifter.toml").read_text())["spec"]
-    return next(row[bound] for row in rows if row["figure"] == f"damp.{figure}")
 
 
 def run_post(folder):
     return run_script("damp_post.py", folder)
 
 
-def cells(folder, *paths):
-    parts = []
-    for path in paths:
-        assert path.is_file(), f"{path} is missing; run make netlist first"
-        parts.append(path.read_text())
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "cells.spice"
-    netlist.write_text("\n".join(parts))
-    return netlist
-
-
-def schematic(folder, *names):
-    return cells(folder, *[NETLISTS / f"{name}.spice" for name in names])
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([kmunpf]?)", text.lower())
-    assert match, f"{text!r} is not a number"
-    return float(match[1]) * SUFFIX.get(match[2], 1)
-
-
 def deck_value(name):
-    lines = [line.split() for line in DECK.read_text().splitlines() if line.split()[:1] == [name]]
-    assert len(lines) == 1, f"the bench holds {len(lines)} lines for {name}"
-    return spice_number(lines[0][3])
+    return decks.deck_value(DECK, name)
+
+
+def own_limit(figure, bound):
+    return decks.own_limit("damp", figure, bound)
 
 
 def source_impedance(ghz):
@@ -259,11 +234,7 @@ def test_bad_log_fails(tmp_path, change, message):
         (tmp_path / "run.log").write_text(text.replace(GOOD_LINE, change) if change else "Circuit: empty\n")
 
     # the post-processing exits with the reason and prints no figure
-    result = run_post(tmp_path)
-    print(result.stderr.strip())
-    assert result.returncode != 0
-    assert "damp_post" in result.stderr and " = " not in result.stdout
-    assert re.search(message, result.stderr.strip()), result.stderr
+    refused(run_post(tmp_path), "damp_post", message)
     if change is not None:
         with pytest.raises(AnalysisError, match=message):
             figures(read_gains(tmp_path / "run.log"))
@@ -312,7 +283,7 @@ def test_bench_against_the_closed_form(tmp_path):
 # the source against the PPF
 
 def test_source_impedance_is_the_ppfs(tmp_path):
-    netlist = schematic(tmp_path, "ppf", "damp", "bias")
+    netlist = cells(tmp_path, "ppf", "damp", "bias")
     found = spice.figures(spice.run_deck(CASES / "ppf_output.sp", netlist, tmp_path / "run", "typical", 25))
     resistance, capacitance = found["resistance_5"][0], found["capacitance_5"][0] * 1e-15
     print(f"PPF output {resistance:.2f} ohm and {capacitance * 1e15:.2f} fF per side, "
@@ -324,7 +295,7 @@ def test_source_impedance_is_the_ppfs(tmp_path):
 # gain of the schematic against the pair's gm and the load
 
 def test_gain_against_the_pairs_gm(tmp_path):
-    netlist = schematic(tmp_path, "damp", *LOADS)
+    netlist = cells(tmp_path, "damp", *LOADS)
     values = {name: numbers[0] for name, numbers in
               spice.figures(spice.run_deck(CASES / "damp_hand.sp", netlist, tmp_path / "hand", "typical", 25)).items()}
     print(", ".join(f"{name} {value:.4g}" for name, value in values.items()))

@@ -5,7 +5,7 @@ import pytest
 from kinvec import tech
 from kinvec.devices import Size
 from layout.damp_trim import BITS, RIGHT, check_order, order, sizes_of
-from tests.conftest import copy_project, make
+from tests.conftest import port_labels
 
 PMOS = "sg13_lv_pmos"
 SWAP = {"P": "N", "N": "P"}
@@ -62,31 +62,25 @@ def test_sizes_refused(changed, text):
 
 
 @pytest.fixture(scope="module")
-def damp_gds(tmp_path_factory):
-    folder = copy_project(tmp_path_factory.mktemp("damp"))
-    make(folder, "layout", "CELLS=damp")
-    layout = db.Layout()
-    layout.read(str(folder / "build" / "gds" / "damp.gds"))
-    return layout
+def damp_gds(clean_build):
+    return clean_build / "damp.gds"
 
 
 def test_ports(damp_gds):
-    top = damp_gds.top_cells()[0]
-    found = {}
-    for name, (number, datatype) in tech.LAYERS.items():
-        if name.endswith(".pin") and damp_gds.find_layer(number, datatype) is not None:
-            for shape in top.shapes(damp_gds.find_layer(number, datatype)).each(db.Shapes.STexts):
-                found[shape.text.string] = name[:-4]
+    found = port_labels(damp_gds)
     print(f"  ports {found}")
-    assert found == {"IN_P": "Metal5", "IN_N": "Metal5", "OUT_P": "Metal3", "OUT_N": "Metal3", "VBG": "Metal3",
-                     "VNB": "Metal3", "HALF": "Metal3", "TRIM0": "Metal3", "TRIM1": "Metal3", "TRIM2": "Metal3",
-                     "VDD": "Metal1", "VSS": "Metal1"}
+    layers = {"IN_P": "Metal5", "IN_N": "Metal5", "OUT_P": "Metal3", "OUT_N": "Metal3", "VBG": "Metal3",
+              "VNB": "Metal3", "HALF": "Metal3", "TRIM0": "Metal3", "TRIM1": "Metal3", "TRIM2": "Metal3",
+              "VDD": "Metal1", "VSS": "Metal1"}
+    assert found == {port: [layer] for port, layer in layers.items()}
 
 
 def test_fingers_within_budget(damp_gds):
-    top = damp_gds.top_cells()[0]
-    activ = db.Region(top.begin_shapes_rec(damp_gds.find_layer(*tech.LAYERS["Activ"])))
-    poly = db.Region(top.begin_shapes_rec(damp_gds.find_layer(*tech.LAYERS["GatPoly"])))
+    layout = db.Layout()
+    layout.read(str(damp_gds))
+    top = layout.top_cells()[0]
+    activ = db.Region(top.begin_shapes_rec(layout.find_layer(*tech.LAYERS["Activ"])))
+    poly = db.Region(top.begin_shapes_rec(layout.find_layer(*tech.LAYERS["GatPoly"])))
     fingers = (activ & poly).merged().count()
     print(f"  {fingers} fingers")
     assert fingers <= 200

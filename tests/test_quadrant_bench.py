@@ -3,54 +3,31 @@ import cmath
 import math
 import re
 import shutil
-import tomllib
 
 import pytest
 
 from kinvec import spice
 from kinvec.analysis import AnalysisError
 from kinvec.analysis.quadrant import FREQUENCIES_GHZ, figures, read_states, state_errors
-from tests.conftest import CASES, ROOT, printed, run_script
+from tests import decks
+from tests.conftest import CASES, ROOT, printed, refused, run_script
+from tests.decks import NETLISTS, cells
 
 DECK = ROOT / "benches" / "quadrant_switch.sp"
-NETLISTS = ROOT / "build" / "netlist"
-SUFFIX = {"k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 STRAIGHT = 0.27 - 0.32j
-
-
-def own_limit(figure):
-    rows = tomllib.loads((ROOT / "signoff" / "phase_shifter.toml").read_text())["spec"]
-    return next(row["max"] for row in rows if row["figure"] == f"quadrant_switch.{figure}")
 
 
 def run_post(folder):
     return run_script("quadrant_switch_post.py", folder)
 
 
-def cells(folder, *names):
-    """One netlist file with the named cells, from build/netlist or, for a path, that file."""
-    parts = []
-    for name in names:
-        path = name if hasattr(name, "read_text") else NETLISTS / f"{name}.spice"
-        assert path.is_file(), f"{path} is missing; run make netlist first"
-        parts.append(path.read_text())
-    netlist = folder / "cells.spice"
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist.write_text("\n".join(parts))
-    return netlist
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([kmunpf]?)", text.lower())
-    assert match, f"{text!r} is not a number"
-    return float(match[1]) * SUFFIX.get(match[2], 1)
-
-
 def deck_value(name):
     """The value of element NAME in the bench deck."""
-    lines = [line.split() for line in DECK.read_text().splitlines() if line.split()[:1] == [name]]
-    assert len(lines) == 1, f"the bench holds {len(lines)} lines for {name}"
-    return spice_number(lines[0][3])
+    return decks.deck_value(DECK, name)
+
+
+def own_limit(figure):
+    return decks.own_limit("quadrant_switch", figure)
 
 
 def impedance(resistance, capacitance, ghz):
@@ -185,11 +162,7 @@ def test_bad_log_fails(tmp_path, change, message):
         (tmp_path / "run.log").write_text(text.replace(GOOD_LINE, change) if change else "Circuit: empty\n")
 
     # the post-processing exits with the reason and prints no figure
-    result = run_post(tmp_path)
-    print(result.stderr.strip())
-    assert result.returncode != 0
-    assert "quadrant_switch_post" in result.stderr and " = " not in result.stdout
-    assert re.search(message, result.stderr.strip()), result.stderr
+    refused(run_post(tmp_path), "quadrant_switch_post", message)
     if change is not None:
         with pytest.raises(AnalysisError, match=message):
             figures(read_states(tmp_path / "run.log"))

@@ -5,7 +5,7 @@ import pytest
 from kinvec import tech
 from kinvec.devices import Size
 from layout.quadrant_switch import DEVICES, ISLANDS, check_centroids, draw, stripes_of
-from tests.conftest import copy_project, make
+from tests.conftest import port_labels
 
 PMOS = "sg13_lv_pmos"
 SWAP_PN = {"IN_P": "IN_N", "IN_N": "IN_P", "OUT_P": "OUT_N", "OUT_N": "OUT_P"}
@@ -62,33 +62,17 @@ def test_sizes_refused(changed, text):
 
 
 @pytest.fixture(scope="module")
-def switch_gds(tmp_path_factory):
-    folder = copy_project(tmp_path_factory.mktemp("quadrant"))
-    make(folder, "layout", "CELLS=quadrant_switch")
+def switch_gds(clean_build):
     layout = db.Layout()
-    layout.read(str(folder / "build" / "gds" / "quadrant_switch.gds"))
+    layout.read(str(clean_build / "quadrant_switch.gds"))
     return layout
 
 
-def labels(layout):
-    top = layout.top_cells()[0]
-    found = {}
-    for name, (number, datatype) in tech.LAYERS.items():
-        if not name.endswith(".pin"):
-            continue
-        index = layout.find_layer(number, datatype)
-        if index is None:
-            continue
-        for shape in top.shapes(index).each(db.Shapes.STexts):
-            found[shape.text.string] = name[:-4]
-    return found
-
-
-def test_ports(switch_gds):
-    found = labels(switch_gds)
+def test_ports(clean_build):
+    found = port_labels(clean_build / "quadrant_switch.gds")
     print(f"  ports {found}")
-    assert found == {"IN_P": "Metal3", "IN_N": "Metal3", "OUT_P": "Metal3", "OUT_N": "Metal3",
-                     "SIGN": "Metal2", "SIGN_N": "Metal2", "VDD": "Metal1"}
+    assert found == {"IN_P": ["Metal3"], "IN_N": ["Metal3"], "OUT_P": ["Metal3"], "OUT_N": ["Metal3"],
+                     "SIGN": ["Metal2"], "SIGN_N": ["Metal2"], "VDD": ["Metal1"]}
 
 
 def test_fingers_and_area(switch_gds):
