@@ -53,7 +53,7 @@ First round
      - At 0.3 V channel and above, slow-cold is worse than slow-hot for the triode devices (680 against 442 ohm) and the PMOS quadrant switches.
      - high
      - Every binding row but the model rows runs at -40, 25 and 125 C at each corner. The crossings (sf, fs and the passive-against-MOS pairs) run once outside CI in ``make crossings``.
-     - Every ``signoff run`` runs the ``ppf`` and ``supply`` benches at -40, 25 and 125 C at each corner. ``make characterise`` runs them at sf and fs, and ``doc/characterise.md`` lists no miss. The other crossings are not run, and ``unbuilt:study:crossings`` is pending.
+     - Every ``signoff run`` runs the ``ppf`` and ``supply`` benches at -40, 25 and 125 C at each corner. ``make characterise`` runs them at sf and fs, and ``doc/characterise.md`` lists no miss. The other crossings are not run, and ``unbuilt:study:crossings`` is pending. The output impedance change fails the 5 % row at ff, 1.32 V, 125 C with wcs resistors and capacitors.
    * - R6
      - VGA bias from the DAMP output breaks the supply row
      - VGA gates at the DAMP output common mode draw about 17 mA at the fast corner against the 10 mA row.

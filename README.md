@@ -339,7 +339,7 @@ The figures are from `signoff sim signoff/phase_shifter.toml bias` on commit d34
 
 ### phase_shifter
 
-The block, drawn as a schematic. Its ports are those of `doc/phase_shifter.md`, with each bus written bit by bit (PPF0 to PPF2, TRIM_I0 to TRIM_I2, TRIM_Q0 to TRIM_Q2, GAIN_I0 to GAIN_I3, GAIN_Q0 to GAIN_Q3). On the schematic, with the I branch alone at full scale, PPF code 4, trims at code 4 and a 1 V open-circuit differential source of 100 ohm at 5 GHz, the differential output is 0.18 V at the typical corner and 25 C, 0.10 to 0.26 V over the nine corner and temperature points (`ppf` bench of `signoff run`). After calibration the short-form constellation on the schematic is within 0.51 degrees and 0.13 dB RMS at 4, 5 and 6 GHz at every corner and temperature, the confirmed I/Q error is at most 0.0161, every ring down to 8 dB meets both RMS limits, and the output impedance changes by at most 2.6 % over the VGA codes. `doc/constellation.md` gives the figures and the runs that made them.
+The block, drawn as a schematic. Its ports are those of `doc/phase_shifter.md`, with each bus written bit by bit (PPF0 to PPF2, TRIM_I0 to TRIM_I2, TRIM_Q0 to TRIM_Q2, GAIN_I0 to GAIN_I3, GAIN_Q0 to GAIN_Q3). On the schematic, with the I branch alone at full scale, PPF code 4, trims at code 4 and a 1 V open-circuit differential source of 100 ohm behind 8 pF per side at 5 GHz, and 100 fF on each output, the differential output is 0.105 V at the typical corner and 25 C, and 0.0705 V with every laid-out cell extracted (`make standin`, `doc/standin.md`, from the extractions of the `signoff run` on f8523a8). After calibration the short-form constellation on the schematic is within 0.51 degrees and 0.13 dB RMS at 4, 5 and 6 GHz at every corner and temperature, the confirmed I/Q error is at most 0.0161, every ring down to 8 dB meets both RMS limits, and the output impedance changes by at most 2.6 % over the VGA codes at the nine corner and temperature points; at fast transistors, 1.32 V and 125 C with slow resistors and capacitors it fails the 5 % row. `doc/constellation.md` gives the figures and the runs that made them.
 
 ## Layout primitives
 
