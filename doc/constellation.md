@@ -90,11 +90,11 @@ The `impedance` bench (`benches/impedance.sp`) terminates the input with the sou
 | slow | 1.61 % | 1.79 % | 2.04 % |
 | fast | 1.59 % | 1.88 % | 2.57 % |
 
-The output impedance change holds at the nine corner and temperature points; at fast transistors, 1.32 V and 125 C with slow resistors and capacitors it fails the 5 % row.
-
 These are from `signoff sim signoff/phase_shifter.toml impedance --schematic`, against the 5 % row, and the sign-off run of `.ci/run` on commit 3743e7a gave the same. At the typical corner and 25 C the output is 226.4 ohm at code a0b0 (177.2 - j140.9 ohm, 3.46 mS in parallel with 87.5 fF) and 221.7 ohm at a15b15. `make constellation` adds the impedance of all 256 VGA codes (both signs low) to `doc/constellation_tables.md`. Over them the change is at most 2.63 % (fast, 125 C), and the 18 codes of the bench give the figures above from the same runs.
 
 Almost all of the change is conductance, which grows with the square of the number of units on. Every unit that is on couples the output back into its VGA's input nodes through its input device, and the units that are on turn that back into output current. The dummy trees share the one node VB, where the two sides cancel. A one-off run on an edited copy of the netlist, not kept in the project, with 100 pF from the VGA input nodes to ground took the typical figure at 25 C from 1.76 % to 0.003 %.
+
+The output impedance change holds at the nine corner and temperature points; at fast transistors, 1.32 V and 125 C with slow resistors and capacitors it fails the 5 % row.
 
 ## VGA unit output admittance
 
