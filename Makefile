@@ -65,6 +65,7 @@ $(BUILD)/gds/damp.gds: layout/damp_trim.py layout/ppf_branch.py
 
 check: check-schematics layout
 	$(PYTHON) -m kinvec.checks.structure $(patsubst %,$(BUILD)/gds/%.gds,$(filter $(STRUCTURED),$(CELLS)))
+	$(PYTHON) -m kinvec.checks.latchup $(patsubst %,$(BUILD)/gds/%.gds,$(filter-out $(SCHEMATIC_ONLY),$(CELLS)))
 
 # Refuse m= on instances of own subcircuits, which the netlist would lose,
 # in the schematics and in the bench decks

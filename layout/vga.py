@@ -3,7 +3,7 @@ import klayout.db as db
 
 from kinvec import Cell, route
 from kinvec.primitives import guard_ring, mos_row
-from kinvec.primitives.guard_ring import tie
+from kinvec.primitives.guard_ring import tap_bar, tie
 from kinvec.primitives.unit_array import unit_array
 from kinvec.sizes import from_netlist
 from kinvec.tech import um
@@ -179,6 +179,12 @@ ring_left, ring_right = ring.pin("tap_left")[1], ring.pin("tap_right")[1]
 for row in rows.values():
     rail = unit.rail.transformed(row[0].shift)
     cell.box("Metal1", db.Box(ring_left.left, rail.bottom, ring_right.right, rail.top))
+
+# The ring's sides lie over 20 um from the middle units of the active rows (latch-up rule LU.b), so a
+# p-tap bar crosses the ring halfway between the active rows' gate pads. There it runs between the
+# Metal3 buses B2_N and VBV, and only Metal2 gate stubs of the static nets and the Metal4 joins and
+# spines, each pair in mirror, cross over it.
+tap_bar(cell, ring, (low_pad + high_pad) // 2)
 
 # The buses over the active columns
 active = [each for each in array.units if not each.dummy]

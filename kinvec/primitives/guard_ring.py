@@ -5,6 +5,8 @@ from kinvec import route, tech
 from kinvec.cell import Group
 
 BAND = tech.um(0.6)
+# A bar is as wide as one contact and the diffusion's enclosure of it on both sides
+BAR = tech.rule("Cnt.a") + 2 * tech.rule("Cnt.c")
 CONTACT = tech.rule("Cnt.a")
 CONTACT_PITCH = tech.um(0.5)
 IMPLANT = tech.um(0.1)
@@ -63,6 +65,25 @@ def guard_ring(cell, around, tap="p", band=BAND):
     pins = {f"tap_{side}": ("Metal1", box) for side, box in bands.items()}
     pins["tap"] = pins["tap_left"]
     return Group(outer, pins)
+
+
+def tap_bar(cell, ring, y, tap="p", width=BAR):
+    """A tap bar across the hole of RING at height Y, joined to its left and right sides in diffusion and
+    Metal1, with contacts along it; TAP must be the ring's. It brings a tie to devices in the middle of
+    a ring too wide for its sides to reach. Returns the bar's Metal1 pin."""
+    if tap not in ("p", "n"):
+        raise ValueError(f"tap must be 'p' or 'n', not '{tap}'")
+    left, right = ring.pin("tap_left")[1], ring.pin("tap_right")[1]
+    bar = db.Box(left.right, y - width // 2, right.left, y + width - width // 2)
+    if bar.bottom < left.bottom or bar.top > left.top:
+        raise ValueError("the tap bar must lie between the ring's bottom and top sides")
+    cell.box("Activ", bar)
+    cell.box("Metal1", bar)
+    _contacts(cell, bar.enlarged(-tech.um(0.3), 0))
+    # The ring's well already covers an n-tap bar; a p-tap bar takes the implant, which meets the ring's
+    if tap == "p":
+        cell.box("pSD", bar.enlarged(IMPLANT, IMPLANT))
+    return ("Metal1", bar)
 
 
 def tie(cell, ring, track):

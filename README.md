@@ -32,7 +32,7 @@ make test PYTHON=.venv/bin/python     # schematic and structure checks, pytest, 
 
 signoff runs the benches and their scripts as `python3` from PATH, and the wiring bench needs numpy, so put the environment first (`. .venv/bin/activate`) before `make test` or `signoff run`. CI does the same.
 
-`make CELLS="vga_unit"` remakes only the named cells. `make check` runs the multiplicity check on every schematic and the structure check on every built layout that holds MOS devices (`STRUCTURED` in the Makefile), which leaves out the summing load. Note that xschem needs a `.xschem` folder in your home folder, which the Makefile creates. The Makefile also sets `PDK` to the kit for xschem, because the kit's xschemrc reads it, and puts `xschem/` on xschem's library path so that a schematic finds the project's own symbols. A netlist in which xschem reports a missing symbol is an error. CI runs `.ci/run`, which installs what it uses, calls `make test` and prints the pending list.
+`make CELLS="vga_unit"` remakes only the named cells. `make check` runs the multiplicity check on every schematic, the structure check on every built layout that holds MOS devices (`STRUCTURED` in the Makefile), which leaves out the summing load, and the latch-up check on every built layout. Note that xschem needs a `.xschem` folder in your home folder, which the Makefile creates. The Makefile also sets `PDK` to the kit for xschem, because the kit's xschemrc reads it, and puts `xschem/` on xschem's library path so that a schematic finds the project's own symbols. A netlist in which xschem reports a missing symbol is an error. CI runs `.ci/run`, which installs what it uses, calls `make test` and prints the pending list.
 
 ## Cells
 
@@ -246,7 +246,7 @@ The layout (`layout/vga.py`) places the sixteen units in a 2 x 8 common-centroid
 
 Bit 3 takes both ends of both rows, bit 2 the places inside them, bit 1 one diagonal of the middle and bit 0 with X the other. The unit pitch is 5.08 um across and 17.595 um up. Bits 1 to 3 are centred; a single unit cannot sit on the middle of an even grid, so bit 0 lies half a pitch off it each way, 9.16 um, and X the same distance on the other side (the generator prints each centroid error).
 
-The two active rows face each other with their gates, and each turns its outputs to the dummy row beyond it. Between them run the gate buses: each row's input bus through its own gate contacts on Metal5 and its other input bus 2.4 um further on, then the static buses on Metal3 (VSS for X, B1, B1_N, B2, B2_N, VBV, B3, B3_N, B0, B0_N from the lower row up). Each gate reaches its bus on a Metal2 stub, and in every column the lower row's bus lies nearer to it than the upper row's, so that the two rows' stubs never meet on different nets (the generator refuses a layout where they do). The upper row's units take VN on IN_P and give OUT_N from the stripe that is OUT_P elsewhere, which is the same circuit, so VP and VN, and OUT_P and OUT_N, each have one bus at the gate contacts and one further out. The output buses run 1.0 and 3.3 um beyond each active row's rail, and the two rows' output buses meet on Metal4 spines one unit either side of the middle, which run down past the ring to the ports. VP and VN come down from the input network on Metal4 two units either side of the middle, and VBV on the middle line, on the lines between units where no unit has Metal4 of its own. The static buses turn up to Metal5 beside the ring and run over the bit inverters, which stand left of the array, to their bit lines. The dummy units carry only their two edge fingers, the array draws the six inner fingers into the active units, and a dummy's diffusion is contacted throughout and tied to VSS, so that LVS drops its fingers as shorted and the schematic holds no dummy units. One p-tap ring encloses the array. The VGA measures 72.0 um by 86.3 um, 6,213 um2.
+The two active rows face each other with their gates, and each turns its outputs to the dummy row beyond it. Between them run the gate buses: each row's input bus through its own gate contacts on Metal5 and its other input bus 2.4 um further on, then the static buses on Metal3 (VSS for X, B1, B1_N, B2, B2_N, VBV, B3, B3_N, B0, B0_N from the lower row up). Each gate reaches its bus on a Metal2 stub, and in every column the lower row's bus lies nearer to it than the upper row's, so that the two rows' stubs never meet on different nets (the generator refuses a layout where they do). The upper row's units take VN on IN_P and give OUT_N from the stripe that is OUT_P elsewhere, which is the same circuit, so VP and VN, and OUT_P and OUT_N, each have one bus at the gate contacts and one further out. The output buses run 1.0 and 3.3 um beyond each active row's rail, and the two rows' output buses meet on Metal4 spines one unit either side of the middle, which run down past the ring to the ports. VP and VN come down from the input network on Metal4 two units either side of the middle, and VBV on the middle line, on the lines between units where no unit has Metal4 of its own. The static buses turn up to Metal5 beside the ring and run over the bit inverters, which stand left of the array, to their bit lines. The dummy units carry only their two edge fingers, the array draws the six inner fingers into the active units, and a dummy's diffusion is contacted throughout and tied to VSS, so that LVS drops its fingers as shorted and the schematic holds no dummy units. One p-tap ring encloses the array. Its sides lie more than 20 um from the middle units of the active rows, so a p-tap bar crosses the ring halfway between the two rows' gate pads, joined to both sides in diffusion and Metal1 (`tap_bar` in `kinvec/primitives/guard_ring.py`). It runs between the B2_N and VBV buses, and only the Metal2 stubs of static gates and the Metal4 joins of VP and VN and the output spines, each pair in mirror, cross it. Every part of the diffusion then lies within 10.5 um of a tie, the bar's edge at 28.995 um less the far edge of the lower row's diffusion at 18.495 um (`make check`, section Latch-up check). The VGA measures 72.0 um by 86.3 um, 6,213 um2.
 
 The extracted figures below are from `signoff run` on commit 8d57546; the run's `report.json` holds them.
 
@@ -365,12 +365,13 @@ cell.write(gds)
 | `kinvec/route.py` | wires, via stacks up to TopMetal1, straps and port labels |
 | `kinvec/sizes.py` | MOS, resistor and MIM sizes from the xschem netlist, by instance name |
 | `kinvec/primitives/row.py` | a row of MOS units with gate straps and a Metal3 track per net |
-| `kinvec/primitives/guard_ring.py` | closed ptap or ntap ring around a device group |
+| `kinvec/primitives/guard_ring.py` | closed ptap or ntap ring around a device group, and a tap bar across a ring |
 | `kinvec/primitives/diffpair.py` | common-centroid pair with end dummies inside a ring |
 | `kinvec/primitives/unit_array.py` | copies of a unit cell on a grid from a common-centroid map, in a ring of dummy units, with Metal5 buses and Metal4 spines |
 | `kinvec/primitives/resistor_quad.py` | rows of rppd or rhigh legs with tied dummy legs at both ends in a ptap ring, and the symmetric quad of two rows |
 | `kinvec/primitives/mim_array.py` | cmim units on a grid from a common-centroid map, in a ring of dummy units tied to a ptap ring: `mim_array` with Metal3 row tracks, Metal4 column tracks and spines of Metal4, Metal5 and TopMetal1, and `mim_bank` with the outputs on the bottom plates and the inputs on TopMetal2 |
 | `kinvec/checks/structure.py` | tap ring and dummy check from geometry |
+| `kinvec/checks/latchup.py` | the kit's latch-up rule LU.b on every part of the N+ diffusion |
 | `kinvec/checks/multiplicity.py` | refuses m= on instances of the project's own subcircuits, in schematics and decks |
 | `kinvec/analysis/ppf.py` | image rejection, PPF centre search, I/Q ratio and the calibration choices |
 | `kinvec/analysis/spice_data.py` | reader for ngspice `wrdata` output |
@@ -407,6 +408,12 @@ The planted cases in `tests/cases/array_*.patch` remove an edge dummy and a corn
 Nets run from diffusion and poly through every metal up to TopMetal2. The resistor body is cut out of the poly, so the two ends of a leg stay two nets. A TopVia1 or Vmim over the MIM joins TopMetal1 to the top plate only, and a TopVia1 away from the MIM joins Metal5 to TopMetal1, as in the kit's LVS; a TopVia2 joins TopMetal1 to TopMetal2. Port labels are read from the top cell on Metal1 to Metal5, TopMetal1 and TopMetal2. A passing layout prints its counts of fingers, rings, resistor legs, MIM units and unit arrays.
 
 A missing or unreadable file, or a layout with no MOS finger, resistor leg or MIM, is an error (exit 2). The known weaknesses of the check are listed in `doc/misses.md`.
+
+## Latch-up check
+
+The kit's rule LU.b reads: the space from any portion of N+ Activ in the p-well to a pSD tie in the p-well is at most 20 um. The kit's DRC deck, which `signoff run` runs, passes a whole diffusion shape as soon as any part of it lies within reach of a tie, so a row of units whose diffusions merge into one shape passes when only its ends are tied. `python -m kinvec.checks.latchup FILE.gds ...` measures every part instead, and fails (exit 1) on each part of N+ Activ in the p-well that lies farther than the rule's distance from a tie. It prints the centre of each such part and its area. The distance comes from the kit's rule table (`LU_b`). The derivations are those of the kit's deck: the p-well is the layout's extent less NWell, the PWell block and the DigiSub edge, N+ Activ is Activ outside pSD and the nSD block, and a tie is pSD Activ in the p-well; a tie counts only where it holds a contact. The reach is drawn as a 256-sided polygon inside its circle, so the check errs strict by at most 0.024 um. `make check` runs it on every built layout.
+
+A missing or unreadable file, a layout with other than one top cell or another database unit, another kit, or a rule table without the distance is an error (exit 2). A layout with no N+ Activ in the p-well passes and says so. `tests/test_latchup.py` holds the limit at 19.95 and 20.05 um, measures a part beyond reach against a hand calculation, and plants `tests/cases/vga_tap_bar_removed.patch`, which draws the VGA without its tap bar: the check then reports the two places at (25.590, 20.947) and (25.590, 37.342), 38.316 um2 each, and `make check` fails. The known weakness of the check is listed in `doc/misses.md`.
 
 ## Multiplicity check
 

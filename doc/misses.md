@@ -44,6 +44,14 @@ The cases below are tested in `tests/test_structure_passives.py` on layouts draw
 
 Every leg of a row counts as a device of its own, so two parallel legs of one resistor already form a matched group and need end dummies, unlike two fingers of one MOS device.
 
+## Latch-up check
+
+| case | test | why |
+|---|---|---|
+| a contacted p+ diffusion whose metal reaches no supply counts as a substrate tie | `tests/test_latchup.py::test_floating_tie_does_not_count` | the check reads geometry and traces no nets; every tie drawn today is joined to VSS on Metal1, which LVS holds |
+
+The kit's DRC deck, which `signoff run` runs, does not see the case that the latch-up check was written for: its LU.b flags a whole N+ Activ shape only when no part of it comes within 20 um of a tie, so the VGA drawn without its tap bar passes it (its two active rows are one diffusion shape each, tied at their ends). The deck is the kit's and is not changed here; `make check` runs the project's check on every built layout.
+
 ## Multiplicity check
 
 The check reads xschem schematics and SPICE decks (`.sp`). In a deck it knows a subcircuit as own by a `type=subcircuit` symbol of the same name in `xschem/` or by a `.subckt` in the deck itself. A subcircuit that a deck pulls in with `.include` or `.lib` is not read, and a kit subcircuit is not meant to be. In a schematic an own symbol counts as own only when it lies in the schematic's own folder, which holds for every schematic under `xschem/`. A deck file whose name does not end in `.sp` is read as a schematic and refused as garbled, which fails safe.
