@@ -7,6 +7,8 @@ from kinvec.cell import Group
 BAND = tech.um(0.6)
 # A bar is as wide as one contact and the diffusion's enclosure of it on both sides
 BAR = tech.rule("Cnt.a") + 2 * tech.rule("Cnt.c")
+# The gap a bar leaves at a side of the ring that it does not join
+OPEN_END = tech.um(1.0)
 CONTACT = tech.rule("Cnt.a")
 CONTACT_PITCH = tech.um(0.5)
 IMPLANT = tech.um(0.1)
@@ -67,14 +69,19 @@ def guard_ring(cell, around, tap="p", band=BAND):
     return Group(outer, pins)
 
 
-def tap_bar(cell, ring, y, tap="p", width=BAR):
-    """A tap bar across the hole of RING at height Y, joined to its left and right sides in diffusion and
-    Metal1, with contacts along it; TAP must be the ring's. It brings a tie to devices in the middle of
-    a ring too wide for its sides to reach. Returns the bar's Metal1 pin."""
+def tap_bar(cell, ring, y, tap="p", width=BAR, sides=("left", "right")):
+    """A tap bar across the hole of RING at height Y, joined in diffusion and Metal1 to the ring's
+    SIDES ("left", "right" or both) and stopping OPEN_END short of a side it does not join, with
+    contacts along it; TAP must be the ring's. It brings a tie to devices in the middle of a ring too
+    wide for its sides to reach. Returns the bar's Metal1 pin."""
     if tap not in ("p", "n"):
         raise ValueError(f"tap must be 'p' or 'n', not '{tap}'")
+    if not sides or set(sides) - {"left", "right"}:
+        raise ValueError(f"sides must name 'left', 'right' or both, not {sides!r}")
     left, right = ring.pin("tap_left")[1], ring.pin("tap_right")[1]
-    bar = db.Box(left.right, y - width // 2, right.left, y + width - width // 2)
+    start = left.right if "left" in sides else left.right + OPEN_END
+    end = right.left if "right" in sides else right.left - OPEN_END
+    bar = db.Box(start, y - width // 2, end, y + width - width // 2)
     if bar.bottom < left.bottom or bar.top > left.top:
         raise ValueError("the tap bar must lie between the ring's bottom and top sides")
     cell.box("Activ", bar)
