@@ -213,12 +213,12 @@ The first layouts of the VGA and the PPF were put into the block's schematic net
      - The point runs of every bench come to 5,708, which at 1 s each is 95 CPU-minutes against 120 on two cores, before the PPF sweeps, the transients, the cells' own rows and the extractions. With the first VGA and PPF layouts extracted, one ``ac`` run of the block takes 4.6 to 6 s, so the benches would need about 6 CPU-hours.
      - medium
      - Partly. The benches keep to one ngspice process per invocation where they can, the PPF sweep is bounded, and the architecture's bench table totals 90 CPU-minutes at 0.5 s a run. ``make standin`` times one run of the block with any set of laid-out cells extracted, so each layout issue reports it. The 0.5 s is not met yet and stays open until the cells are laid out again within the RF layout budgets (build steps 5 and 6). CI is timed on two cores at the block layout (build step 7).
-     - ``make standin`` (``doc/standin.md``, on commit 11c0293 from the extractions of the ``signoff run`` on b191ba2): one ``ac`` run on one core with KLU, the least of three, takes 0.14 to 0.18 s on the schematic, 0.31 s with the PPF extracted, 4.20 s with the VGA extracted and 4.57 s with the PPF, the VGA and the summing load extracted. Repeated invocations of the same study scatter by about 15 %. ``tests/test_standin.py`` reads the time marks. On commit 8d57546, after the VGA was laid out again within its budgets, one run takes 0.249 s with the VGA extracted, 0.209 s with the PPF extracted and 0.450 s with all three, against 0.069 to 0.071 s on the schematic. On commit ea79201, after the PPF was laid out again too, one run takes 0.403 s with the VGA, the PPF and the summing load extracted, against 0.072 s on the schematic.
+     - ``make standin`` (``doc/standin.md``, on commit 11c0293 from the extractions of the ``signoff run`` on b191ba2): one ``ac`` run on one core with KLU, the least of three, takes 0.14 to 0.18 s on the schematic, 0.31 s with the PPF extracted, 4.20 s with the VGA extracted and 4.57 s with the PPF, the VGA and the summing load extracted. Repeated invocations of the same study scatter by about 15 %. ``tests/test_standin.py`` reads the time marks. On commit 8d57546, after the VGA was laid out again within its budgets, one run takes 0.249 s with the VGA extracted, 0.209 s with the PPF extracted and 0.450 s with all three, against 0.069 to 0.071 s on the schematic. On commit ea79201, after the PPF was laid out again too, one run takes 0.403 s with the VGA, the PPF and the summing load extracted, against 0.072 s on the schematic. On commit fd08605, with the VGA's tap bar for latch-up rule LU.b, one run takes 0.451 s with the VGA extracted against 0.170 s on the schematic, and 1.268 s with every laid-out cell extracted against 0.157 s. On the same day the extractions of d38332e, before the bar, gave 0.533 and 0.684 s with the VGA and 1.121 s with every cell, so the seconds scatter by more than the bar changes them. The Newton iterations of one run, which do not scatter, are 29 with the VGA and 31 with every cell, against 30 and 32 before the bar (the stand-in's deck with ``rusage totiter``). The bar joined to both sides of the ring had taken the VGA's count to 51, so it joins one side.
    * - R25
      - The size budgets did not reach the stand-in's target, and the stand-in left cells out
      - 400 fingers and 4,000 wiring resistors per VGA is 4.4 times below the first layout, which scales the 4.6 to 6 s to about 1.1 to 1.4 s, not 0.5 s. The PPF, the DAMP, the quadrant switch, the bias cell and the block routes had no size budget.
      - low
-     - Partly. The architecture gives every cell a finger budget (section "Layout for RF"). ``make standin`` replaces any list of laid-out cells, every laid-out cell of the signal path and the bias cell (``ppf vga summing_load quadrant_switch bias damp``) when no list is given, checks each extraction's port order against the schematic and refuses a layout changed since its sign-off run. The VGA was laid out again within its budgets and holds 200 fingers and 1,528 wiring resistors (rows vga_size_fingers and vga_size_resistors, ``signoff run`` on 8d57546); Of the fingers, 128 are the sixteen units', 48 the two edge fingers of each of the 24 dummy units and 24 the bit inverters' with their end dummies, and 1,047 of the resistors are on VSS. The PPF was laid out again within its own budget of 150 fingers and holds 126 fingers and 2,500 wiring resistors (row ppf_size_fingers, ``signoff run`` on ea79201). The quadrant switch holds 20 fingers, four of them dummies, against its 40, and 102 wiring resistors (row quadrant_size_fingers, ``signoff run`` on 02b7e14), and the bias cell 43 fingers. The DAMP holds 156 fingers against its 200, and 1,592 wiring resistors (row damp_size_fingers, ``signoff run`` on f8523a8). The one-run target of 0.5 s for the whole block is open, with every cell but the block routes laid out (``doc/standin.md``).
+     - Partly. The architecture gives every cell a finger budget (section "Layout for RF"). ``make standin`` replaces any list of laid-out cells, every laid-out cell of the signal path and the bias cell (``ppf vga summing_load quadrant_switch bias damp``) when no list is given, checks each extraction's port order against the schematic and refuses a layout changed since its sign-off run. The VGA was laid out again within its budgets and holds 200 fingers and 1,528 wiring resistors (rows vga_size_fingers and vga_size_resistors, ``signoff run`` on 8d57546); Of the fingers, 128 are the sixteen units', 48 the two edge fingers of each of the 24 dummy units and 24 the bit inverters' with their end dummies, and 1,047 of the resistors are on VSS. With the tap bar across its ring the VGA holds 1,668 wiring resistors, 1,187 of them on VSS (``signoff run`` on fd08605). The PPF was laid out again within its own budget of 150 fingers and holds 126 fingers and 2,500 wiring resistors (row ppf_size_fingers, ``signoff run`` on ea79201). The quadrant switch holds 20 fingers, four of them dummies, against its 40, and 102 wiring resistors (row quadrant_size_fingers, ``signoff run`` on 02b7e14), and the bias cell 43 fingers. The DAMP holds 156 fingers against its 200, and 1,592 wiring resistors (row damp_size_fingers, ``signoff run`` on f8523a8). The one-run target of 0.5 s for the whole block is open, with every cell but the block routes laid out (``doc/standin.md``).
      - ``tests/test_standin.py``: a missing extraction, ports in another order, fewer or more ports, a layout changed since the run, a substitution written out in full, and the PPF output against a second simulation of the PPF alone within 1 %. The ``make standin`` tables in ``doc/standin.md`` and in every layout issue's closing note.
    * - R22
      - A split between straight and crossed quadrant paths that calibration never sees

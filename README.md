@@ -204,7 +204,7 @@ Each trim unit is a PMOS switch of 11 um in two fingers and an rppd leg of 0.5 u
 
 At typical, 25 C and 5 GHz the extracted DAMP, with its loads extracted, reads -9.153 dB and -74.22 degrees at code 4 against -7.864 dB and -68.75 degrees on the schematic (`signoff sim signoff/phase_shifter.toml damp` with and without `--schematic`, typical corner, on commit f8523a8), 1.29 dB and 5.5 degrees apart against the architecture's 1 dB and 2 degrees.
 
-In the block with every laid-out cell extracted (`make standin`, `doc/standin.md`, from the extractions of the `signoff run` on f8523a8, typical, 25 C, 5 GHz), the full-scale output with both branches on reads 0.0939 V against 0.1355 V on the schematic, 3.18 dB lower, and the DAMP outputs lie 2.22 dB (I) and 1.85 dB (Q) below the schematic's. After calibration the confirmed I/Q error is 0.0041 and the RMS phase error 0.49 degrees. One `ac` run takes 0.905 s on one core against 0.095 s on the schematic, over the architecture's 0.5 s.
+In the block with every laid-out cell extracted (`make standin`, `doc/standin.md`, from the extractions of the `signoff run` on fd08605, typical, 25 C, 5 GHz), the full-scale output with both branches on reads 0.0941 V against 0.1355 V on the schematic, 3.16 dB lower, and the DAMP outputs lie 2.22 dB (I) and 1.85 dB (Q) below the schematic's. After calibration the confirmed I/Q error is 0.0041 and the RMS phase error 0.48 degrees. One `ac` run takes 1.268 s on one core against 0.157 s on the schematic, over the architecture's 0.5 s (0.905 s against 0.095 s from the extractions of f8523a8 on an earlier day, and 1.121 s against 0.182 s from those of d38332e, before the VGA's tap bar, on the same day as fd08605's).
 
 ### quadrant_switch
 
@@ -246,23 +246,23 @@ The layout (`layout/vga.py`) places the sixteen units in a 2 x 8 common-centroid
 
 Bit 3 takes both ends of both rows, bit 2 the places inside them, bit 1 one diagonal of the middle and bit 0 with X the other. The unit pitch is 5.08 um across and 17.595 um up. Bits 1 to 3 are centred; a single unit cannot sit on the middle of an even grid, so bit 0 lies half a pitch off it each way, 9.16 um, and X the same distance on the other side (the generator prints each centroid error).
 
-The two active rows face each other with their gates, and each turns its outputs to the dummy row beyond it. Between them run the gate buses: each row's input bus through its own gate contacts on Metal5 and its other input bus 2.4 um further on, then the static buses on Metal3 (VSS for X, B1, B1_N, B2, B2_N, VBV, B3, B3_N, B0, B0_N from the lower row up). Each gate reaches its bus on a Metal2 stub, and in every column the lower row's bus lies nearer to it than the upper row's, so that the two rows' stubs never meet on different nets (the generator refuses a layout where they do). The upper row's units take VN on IN_P and give OUT_N from the stripe that is OUT_P elsewhere, which is the same circuit, so VP and VN, and OUT_P and OUT_N, each have one bus at the gate contacts and one further out. The output buses run 1.0 and 3.3 um beyond each active row's rail, and the two rows' output buses meet on Metal4 spines one unit either side of the middle, which run down past the ring to the ports. VP and VN come down from the input network on Metal4 two units either side of the middle, and VBV on the middle line, on the lines between units where no unit has Metal4 of its own. The static buses turn up to Metal5 beside the ring and run over the bit inverters, which stand left of the array, to their bit lines. The dummy units carry only their two edge fingers, the array draws the six inner fingers into the active units, and a dummy's diffusion is contacted throughout and tied to VSS, so that LVS drops its fingers as shorted and the schematic holds no dummy units. One p-tap ring encloses the array. Its sides lie more than 20 um from the middle units of the active rows, so a p-tap bar crosses the ring halfway between the two rows' gate pads, joined to both sides in diffusion and Metal1 (`tap_bar` in `kinvec/primitives/guard_ring.py`). It runs between the B2_N and VBV buses, and only the Metal2 stubs of static gates and the Metal4 joins of VP and VN and the output spines, each pair in mirror, cross it. Every part of the diffusion then lies within 10.5 um of a tie, the bar's edge at 28.995 um less the far edge of the lower row's diffusion at 18.495 um (`make check`, section Latch-up check). The VGA measures 72.0 um by 86.3 um, 6,213 um2.
+The two active rows face each other with their gates, and each turns its outputs to the dummy row beyond it. Between them run the gate buses: each row's input bus through its own gate contacts on Metal5 and its other input bus 2.4 um further on, then the static buses on Metal3 (VSS for X, B1, B1_N, B2, B2_N, VBV, B3, B3_N, B0, B0_N from the lower row up). Each gate reaches its bus on a Metal2 stub, and in every column the lower row's bus lies nearer to it than the upper row's, so that the two rows' stubs never meet on different nets (the generator refuses a layout where they do). The upper row's units take VN on IN_P and give OUT_N from the stripe that is OUT_P elsewhere, which is the same circuit, so VP and VN, and OUT_P and OUT_N, each have one bus at the gate contacts and one further out. The output buses run 1.0 and 3.3 um beyond each active row's rail, and the two rows' output buses meet on Metal4 spines one unit either side of the middle, which run down past the ring to the ports. VP and VN come down from the input network on Metal4 two units either side of the middle, and VBV on the middle line, on the lines between units where no unit has Metal4 of its own. The static buses turn up to Metal5 beside the ring and run over the bit inverters, which stand left of the array, to their bit lines. The dummy units carry only their two edge fingers, the array draws the six inner fingers into the active units, and a dummy's diffusion is contacted throughout and tied to VSS, so that LVS drops its fingers as shorted and the schematic holds no dummy units. One p-tap ring encloses the array. Its sides lie more than 20 um from the middle units of the active rows, so a p-tap bar crosses the ring halfway between the two rows' gate pads (`tap_bar` in `kinvec/primitives/guard_ring.py`). It joins the ring's left side, where VSS is labelled, in diffusion and Metal1, and stops 1 um short of the right side. It runs between the B2_N and VBV buses, and only the Metal2 stubs of static gates and the Metal4 joins of VP and VN and the output spines, each pair in mirror, cross it. Every part of the diffusion then lies within 10.5 um of a tie, the bar's edge at 28.995 um less the far edge of the lower row's diffusion at 18.495 um (`make check`, section Latch-up check). Joined to both sides, the bar closed a loop in the extraction's VSS mesh, and the block's operating point with the VGA extracted took 51 Newton iterations a run against 30 before the bar; joined to the left side alone it takes 29, and to the right side alone 30. These counts are from the stand-in's deck (`make standin CELLS="vga"`) with `rusage totiter`, at typical, 25 C, on `signoff extract` of each layout, which were not kept; three extractions each of the bar joined to both sides and of the bar joined to the left gave the same counts, and the count before the bar is from one extraction. The VGA measures 72.0 um by 86.3 um, 6,213 um2.
 
-The extracted figures below are from `signoff run` on commit 8d57546; the run's `report.json` holds them.
+The extracted figures below are from `signoff run` on commit fd08605, with the tap bar; the run's `report.json` holds them. The run on 8d57546, before the bar, gave 1,528 wiring resistors and 23.39 and 23.24 fF on VP and VN, and the other figures of the table as now.
 
 | figure | extracted | budget (section "Layout for RF") |
 |---|---|---|
 | area | 6,213 um2 | 8,000 um2 |
 | MOS fingers | 200 | 400 |
-| wiring resistors | 1,528 | 4,000 |
+| wiring resistors | 1,668 | 4,000 |
 | wiring on OUT_P, OUT_N | 23.44, 23.56 fF | 40 fF |
-| wiring on VP, VN | 23.39, 23.24 fF | 25 fF |
+| wiring on VP, VN | 23.41, 23.25 fF | 25 fF |
 | wiring on IN_P, IN_N | 7.02, 7.02 fF | 15 fF |
 | largest P/N difference | 0.68 % (VP, VN) | 3 % |
 
-The `wiring_vga` bench splits each net by its far end. VP carries 11.30 fF to the supplies, 3.87 fF to VN, 1.43 fF to IN_P across C1's edge, 1.10 fF to the outputs and the rest to the bit lines and VBV; OUT_P carries 13.52 fF to the supplies, 4.53 fF to OUT_N and 4.34 fF to other nets. In the layout study for this change (`signoff extract` of intermediate layouts, which were not kept), widening the stripes beside the input fingers from 0.38 to 0.70 um cut VP's coupling to the bit lines from 6.0 to 3.1 fF, while a 1.2 um middle stripe changed nothing. Moving the input buses onto Metal5, 2.4 um apart in place of 1.4, and narrowing them to 0.2 um took a further 1.0 fF off VP. A sparser contact row in the array's ring (2 um) cut 90 resistors but doubled the Newton iterations of the block's operating point, and contacting a dummy's whole diffusion, in place of leaving it open between its edge fingers, brought them back from 43 to 30 a run.
+The `wiring_vga` bench splits each net by its far end. VP carries 11.32 fF to the supplies, 3.87 fF to VN, 1.43 fF to IN_P across C1's edge, 1.10 fF to the outputs and the rest to the bit lines and VBV; OUT_P carries 13.52 fF to the supplies, 4.53 fF to OUT_N and 4.34 fF to other nets. In the layout study for this change (`signoff extract` of intermediate layouts, which were not kept), widening the stripes beside the input fingers from 0.38 to 0.70 um cut VP's coupling to the bit lines from 6.0 to 3.1 fF, while a 1.2 um middle stripe changed nothing. Moving the input buses onto Metal5, 2.4 um apart in place of 1.4, and narrowing them to 0.2 um took a further 1.0 fF off VP. A sparser contact row in the array's ring (2 um) cut 90 resistors but doubled the Newton iterations of the block's operating point, and contacting a dummy's whole diffusion, in place of leaving it open between its edge fingers, brought them back from 43 to 30 a run.
 
-On the extracted VGA with its summing load at 5 GHz (the `vga` bench, nine corner and temperature points), every gain step lies between 0.958 and 1.039 ideal steps, the output impedance changes by at most 0.74 % over the 16 codes, and the full-scale gain reads 0.655 to 2.287 dB. At typical, 25 C the extracted gain lies 0.25 to 0.37 dB below the schematic's at every code from 1 to 15 (6.0 to 6.7 dB below it with the first layout):
+On the extracted VGA with its summing load at 5 GHz (the `vga` bench, nine corner and temperature points, `signoff run` on commit fd08605), every gain step lies between 0.958 and 1.039 ideal steps, the output impedance changes by at most 0.745 % over the 16 codes, and the full-scale gain reads 0.672 to 2.305 dB (0.655 to 2.287 dB and at most 0.74 % on 8d57546, before the tap bar). In the run on 8d57546, at typical, 25 C the extracted gain lay 0.25 to 0.37 dB below the schematic's at every code from 1 to 15 (6.0 to 6.7 dB below it with the first layout):
 
 | code | schematic (dB) | extracted (dB) | difference (dB) |
 |---|---|---|---|
@@ -283,7 +283,7 @@ On the extracted VGA with its summing load at 5 GHz (the `vga` bench, nine corne
 | 14 | 1.42 | 1.06 | -0.36 |
 | 15 | 2.00 | 1.63 | -0.37 |
 
-At code 0 the extracted VGA passes -57 dB from input to output through wiring coupling, against -92 dB on the schematic. The schematic column is `signoff sim signoff/phase_shifter.toml vga --schematic` on commit 8d57546, the extracted one the `vga` bench of its `signoff run`. In the block, with the VGAs extracted and everything else on its schematic (`make standin CELLS="vga"`, `doc/standin.md`, on commit 8d57546), the full-scale output with both branches on reads 0.1876 V against 0.1935 V, 0.27 dB lower, and the quadrant switch output 0.18 dB lower, against 12 dB and 7.4 dB with the first layout. One `ac` run of that block takes 0.249 s on one core against 0.070 s on the schematic, within the VGAs' 0.3 s share of the block's 0.5 s.
+At code 0 the extracted VGA passes -57 dB from input to output through wiring coupling, against -92 dB on the schematic. The schematic column is `signoff sim signoff/phase_shifter.toml vga --schematic` on commit 8d57546, the extracted one the `vga` bench of its `signoff run`. In the block, with the VGAs extracted and everything else on its schematic (`make standin CELLS="vga"`, `doc/standin.md`, from the extractions of the `signoff run` on fd08605), the full-scale output with both branches on reads 0.1316 V against 0.1355 V, 0.25 dB lower, and the quadrant switch outputs 0.18 dB (I) and 0.19 dB (Q) lower; on 8d57546 the output lay 0.27 dB lower, and with the first layout 12 dB. One `ac` run of that block takes 0.451 s on one core against 0.170 s on the schematic, over the VGAs' 0.3 s share of the block's 0.5 s. On the same day the VGA before the tap bar (extractions of d38332e) gave 0.533 and 0.684 s in two invocations on two extractions, and on 8d57546 the run took 0.249 s against 0.070 s; the seconds scatter from day to day and between extractions, and the Newton iterations a run (29 now, 30 before the bar, section vga above) do not.
 
 The input network is drawn by `draw(cell, sizes)` in `layout/vga_input.py`, for the VGA's generator to place. C1, R1, R2 and C2 stand side by side in that order, the C2/R2 side mirroring the C1/R1 side. Each top plate reaches its rhigh end through a TopMetal1 tab, a TopVia1 beside the plate and Metal5 over the ring, and R1 and R2 sit in a ptap ring between two dummy legs whose ends are tied to the ring. The returned group has its lower left corner at the origin and these pins:
 
@@ -339,7 +339,7 @@ The figures are from `signoff sim signoff/phase_shifter.toml bias` on commit d34
 
 ### phase_shifter
 
-The block, drawn as a schematic. Its ports are those of `doc/phase_shifter.md`, with each bus written bit by bit (PPF0 to PPF2, TRIM_I0 to TRIM_I2, TRIM_Q0 to TRIM_Q2, GAIN_I0 to GAIN_I3, GAIN_Q0 to GAIN_Q3). On the schematic, with the I branch alone at full scale, PPF code 4, trims at code 4 and a 1 V open-circuit differential source of 100 ohm behind 8 pF per side at 5 GHz, and 100 fF on each output, the differential output is 0.105 V at the typical corner and 25 C, and 0.0705 V with every laid-out cell extracted (`make standin`, `doc/standin.md`, from the extractions of the `signoff run` on f8523a8). After calibration the short-form constellation on the schematic is within 0.51 degrees and 0.13 dB RMS at 4, 5 and 6 GHz at every corner and temperature, the confirmed I/Q error is at most 0.0161, every ring down to 8 dB meets both RMS limits, and the output impedance changes by at most 2.6 % over the VGA codes at the nine corner and temperature points; at fast transistors, 1.32 V and 125 C with slow resistors and capacitors it fails the 5 % row. `doc/constellation.md` gives the figures and the runs that made them.
+The block, drawn as a schematic. Its ports are those of `doc/phase_shifter.md`, with each bus written bit by bit (PPF0 to PPF2, TRIM_I0 to TRIM_I2, TRIM_Q0 to TRIM_Q2, GAIN_I0 to GAIN_I3, GAIN_Q0 to GAIN_Q3). On the schematic, with the I branch alone at full scale, PPF code 4, trims at code 4 and a 1 V open-circuit differential source of 100 ohm behind 8 pF per side at 5 GHz, and 100 fF on each output, the differential output is 0.105 V at the typical corner and 25 C, and 0.0707 V with every laid-out cell extracted (`make standin`, `doc/standin.md`, from the extractions of the `signoff run` on fd08605). After calibration the short-form constellation on the schematic is within 0.51 degrees and 0.13 dB RMS at 4, 5 and 6 GHz at every corner and temperature, the confirmed I/Q error is at most 0.0161, every ring down to 8 dB meets both RMS limits, and the output impedance changes by at most 2.6 % over the VGA codes at the nine corner and temperature points; at fast transistors, 1.32 V and 125 C with slow resistors and capacitors it fails the 5 % row. `doc/constellation.md` gives the figures and the runs that made them.
 
 ## Layout primitives
 

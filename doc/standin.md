@@ -43,7 +43,7 @@ Made on commit 02b7e14-dirty from the extractions of the `signoff run` whose rep
 
 ## bias, damp, ppf, quadrant_switch, summing_load, vga extracted
 
-Made on commit f8523a8-dirty from the extractions of the `signoff run` whose report was written at 2026-12-23 07:27 UTC (verdict FAIL).
+Made on commit fd08605-dirty from the extractions of the `signoff run` whose report was written at 2026-12-24 18:03 UTC (verdict OPEN).
 
 | state | node | schematic (V) | stand-in (V) | change (dB) |
 |---|---|---|---|---|
@@ -52,13 +52,13 @@ Made on commit f8523a8-dirty from the extractions of the `signoff run` whose rep
 | I only | DAMP gates, I | 0.3996 | 0.3375 | -1.47 |
 | I only | DAMP output, I | 0.2103 | 0.1629 | -2.22 |
 | I only | quadrant switch output, I | 0.1398 | 0.0950 | -3.35 |
-| I only | block output | 0.1051 | 0.0705 | -3.46 |
+| I only | block output | 0.1051 | 0.0707 | -3.45 |
 | Q only | block input | 0.8173 | 0.8033 | -0.15 |
 | Q only | PPF output, Q | 0.3889 | 0.3491 | -0.94 |
 | Q only | DAMP gates, Q | 0.3571 | 0.3128 | -1.15 |
 | Q only | DAMP output, Q | 0.1802 | 0.1457 | -1.85 |
 | Q only | quadrant switch output, Q | 0.1198 | 0.0850 | -2.98 |
-| Q only | block output | 0.0901 | 0.0630 | -3.11 |
+| Q only | block output | 0.0901 | 0.0631 | -3.09 |
 | both | block input | 0.8173 | 0.8033 | -0.15 |
 | both | PPF output, I | 0.4354 | 0.3768 | -1.25 |
 | both | PPF output, Q | 0.3889 | 0.3491 | -0.94 |
@@ -68,17 +68,17 @@ Made on commit f8523a8-dirty from the extractions of the `signoff run` whose rep
 | both | DAMP output, Q | 0.1804 | 0.1458 | -1.85 |
 | both | quadrant switch output, I | 0.1390 | 0.0944 | -3.36 |
 | both | quadrant switch output, Q | 0.1208 | 0.0857 | -2.98 |
-| both | block output | 0.1355 | 0.0939 | -3.18 |
+| both | block output | 0.1355 | 0.0941 | -3.16 |
 
 | figure | schematic | stand-in |
 |---|---|---|
-| RMS phase error (deg) | 0.5781 | 0.4853 |
-| RMS amplitude error (dB) | 0.1346 | 0.1276 |
-| confirmed I/Q error | 0.01484 | 0.00413 |
-| confirmed I/Q phase error (deg) | 0.723 | -0.090 |
+| RMS phase error (deg) | 0.5781 | 0.4834 |
+| RMS amplitude error (dB) | 0.1346 | 0.1280 |
+| confirmed I/Q error | 0.01484 | 0.00412 |
+| confirmed I/Q phase error (deg) | 0.723 | -0.089 |
 | confirmed I/Q difference (dB) | -0.067 | -0.033 |
 | PPF code, TRIM_I, TRIM_Q | 0, 0, 3 | 5, 6, 3 |
-| one `ac` run, least of three (s) | 0.095 | 0.905 |
+| one `ac` run, least of three (s) | 0.157 | 1.268 |
 
 ## bias, ppf, quadrant_switch, summing_load, vga extracted
 
@@ -277,39 +277,39 @@ Made on commit 02b7e14-dirty from the extractions of the `signoff run` whose rep
 
 ## vga extracted
 
-Made on commit 8d57546 from the extractions of the `signoff run` whose report was written at 2026-12-23 02:19 UTC (verdict OPEN).
+Made on commit fd08605-dirty from the extractions of the `signoff run` whose report was written at 2026-12-24 18:03 UTC (verdict OPEN).
 
 | state | node | schematic (V) | stand-in (V) | change (dB) |
 |---|---|---|---|---|
-| I only | block input | 0.8058 | 0.8058 | -0.00 |
-| I only | PPF output, I | 0.4364 | 0.4363 | -0.00 |
-| I only | DAMP gates, I | 0.4048 | 0.4046 | -0.00 |
-| I only | DAMP output, I | 0.2737 | 0.2758 | +0.07 |
-| I only | quadrant switch output, I | 0.1903 | 0.1864 | -0.18 |
-| I only | block output | 0.1431 | 0.1393 | -0.24 |
-| Q only | block input | 0.8059 | 0.8059 | -0.00 |
-| Q only | PPF output, Q | 0.4162 | 0.4161 | -0.00 |
-| Q only | DAMP gates, Q | 0.3862 | 0.3860 | -0.00 |
-| Q only | DAMP output, Q | 0.2524 | 0.2544 | +0.07 |
-| Q only | quadrant switch output, Q | 0.1755 | 0.1719 | -0.18 |
-| Q only | block output | 0.1320 | 0.1282 | -0.26 |
-| both | block input | 0.8059 | 0.8059 | -0.00 |
-| both | PPF output, I | 0.4365 | 0.4363 | -0.00 |
-| both | PPF output, Q | 0.4162 | 0.4161 | -0.00 |
-| both | DAMP gates, I | 0.4049 | 0.4046 | -0.00 |
-| both | DAMP gates, Q | 0.3862 | 0.3860 | -0.00 |
-| both | DAMP output, I | 0.2732 | 0.2754 | +0.07 |
-| both | DAMP output, Q | 0.2529 | 0.2548 | +0.06 |
-| both | quadrant switch output, I | 0.1890 | 0.1852 | -0.18 |
-| both | quadrant switch output, Q | 0.1770 | 0.1732 | -0.19 |
-| both | block output | 0.1935 | 0.1876 | -0.27 |
+| I only | block input | 0.8173 | 0.8173 | -0.00 |
+| I only | PPF output, I | 0.4354 | 0.4353 | -0.00 |
+| I only | DAMP gates, I | 0.3996 | 0.3995 | -0.00 |
+| I only | DAMP output, I | 0.2103 | 0.2118 | +0.06 |
+| I only | quadrant switch output, I | 0.1398 | 0.1369 | -0.18 |
+| I only | block output | 0.1051 | 0.1025 | -0.22 |
+| Q only | block input | 0.8173 | 0.8173 | -0.00 |
+| Q only | PPF output, Q | 0.3889 | 0.3889 | -0.00 |
+| Q only | DAMP gates, Q | 0.3571 | 0.3570 | -0.00 |
+| Q only | DAMP output, Q | 0.1802 | 0.1814 | +0.06 |
+| Q only | quadrant switch output, Q | 0.1198 | 0.1173 | -0.18 |
+| Q only | block output | 0.0901 | 0.0877 | -0.24 |
+| both | block input | 0.8173 | 0.8173 | -0.00 |
+| both | PPF output, I | 0.4354 | 0.4353 | -0.00 |
+| both | PPF output, Q | 0.3889 | 0.3888 | -0.00 |
+| both | DAMP gates, I | 0.3996 | 0.3995 | -0.00 |
+| both | DAMP gates, Q | 0.3571 | 0.3570 | -0.00 |
+| both | DAMP output, I | 0.2101 | 0.2116 | +0.06 |
+| both | DAMP output, Q | 0.1804 | 0.1816 | +0.06 |
+| both | quadrant switch output, I | 0.1390 | 0.1362 | -0.18 |
+| both | quadrant switch output, Q | 0.1208 | 0.1182 | -0.19 |
+| both | block output | 0.1355 | 0.1316 | -0.25 |
 
 | figure | schematic | stand-in |
 |---|---|---|
-| RMS phase error (deg) | 0.5326 | 0.5124 |
-| RMS amplitude error (dB) | 0.1306 | 0.1313 |
-| confirmed I/Q error | 0.00811 | 0.00694 |
-| confirmed I/Q phase error (deg) | -0.380 | -0.029 |
-| confirmed I/Q difference (dB) | 0.041 | -0.060 |
-| PPF code, TRIM_I, TRIM_Q | 2, 4, 6 | 3, 2, 2 |
-| one `ac` run, least of three (s) | 0.070 | 0.249 |
+| RMS phase error (deg) | 0.5781 | 0.5127 |
+| RMS amplitude error (dB) | 0.1346 | 0.1294 |
+| confirmed I/Q error | 0.01484 | 0.00892 |
+| confirmed I/Q phase error (deg) | 0.723 | 0.476 |
+| confirmed I/Q difference (dB) | -0.067 | -0.028 |
+| PPF code, TRIM_I, TRIM_Q | 0, 0, 3 | 0, 0, 3 |
+| one `ac` run, least of three (s) | 0.170 | 0.451 |
