@@ -184,8 +184,9 @@ for row in rows.values():
 # p-tap bar crosses the ring halfway between the active rows' gate pads. There it runs between the
 # Metal3 buses B2_N and VBV, and only Metal2 gate stubs of the static nets and the Metal4 joins and
 # spines, each pair in mirror, cross over it. It joins the ring's left side, where VSS is labelled,
-# and stops short of the right one: joined to both, it closed a loop in the extraction's VSS mesh that
-# took the block's operating point from 29 to 51 Newton iterations a run (README, section vga).
+# and stops short of the right one: joined to both, it closed a loop in the extraction's VSS mesh, and
+# the block's operating point with the VGA extracted took 51 Newton iterations a run against 29 (README,
+# section vga).
 tap_bar(cell, ring, (low_pad + high_pad) // 2, sides=("left",))
 
 # The buses over the active columns

@@ -154,7 +154,7 @@ def test_clean_cells_pass(clean_build):
 # The VGA without its tap bar. By hand: the array's ring has its hole from x = -0.6 to 51.78 and from
 # y = -0.6 (the array's box, 51.18 by 58.29 um, with a 0.6 um margin), so the sides reach x = 19.4 to
 # 31.78 and the bottom y = 19.4, and the top y = 38.89 (hole top 58.89). The lower active row's
-# diffusion runs from y = 18.495 to 22.495 and the upper row's from 35.79 to 39.79, which leaves
+# diffusion runs from y = 18.495 to 22.495 and the upper row's from 35.795 to 39.795, which leaves
 # 12.38 by 3.095 um of each row beyond reach, 38.316 um2, centred at x = 25.59.
 def test_vga_without_tap_bar(tmp_path):
     copy_project(tmp_path)

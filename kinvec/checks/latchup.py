@@ -22,8 +22,9 @@ from kinvec import tech
 RULE = "LU.b"
 RULE_KEY = "LU_b"
 RULE_TABLE = ("libs.tech", "klayout", "tech", "drc", "rule_decks", "sg13g2_tech_default.json")
-# The reach is drawn as a polygon inside the circle of the rule's radius, so the check errs strict by
-# at most 1 - cos(pi / SIDES) of the reach, 0.024 um at 20 um
+# The reach is drawn as a polygon whose corners lie on the circle of the rule's radius, rounded to the
+# database grid: its sides fall inside the circle by at most 1 - cos(pi / SIDES) of the reach, 0.0015 um
+# at 20 um, and its corners lie outside it by less than 0.001 um
 SIDES = 256
 
 # Kit layers that the derivations read besides tech.LAYERS

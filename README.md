@@ -411,7 +411,7 @@ A missing or unreadable file, or a layout with no MOS finger, resistor leg or MI
 
 ## Latch-up check
 
-The kit's rule LU.b reads: the space from any portion of N+ Activ in the p-well to a pSD tie in the p-well is at most 20 um. The kit's DRC deck, which `signoff run` runs, passes a whole diffusion shape as soon as any part of it lies within reach of a tie, so a row of units whose diffusions merge into one shape passes when only its ends are tied. `python -m kinvec.checks.latchup FILE.gds ...` measures every part instead, and fails (exit 1) on each part of N+ Activ in the p-well that lies farther than the rule's distance from a tie. It prints the centre of each such part and its area. The distance comes from the kit's rule table (`LU_b`). The derivations are those of the kit's deck: the p-well is the layout's extent less NWell, the PWell block and the DigiSub edge, N+ Activ is Activ outside pSD and the nSD block, and a tie is pSD Activ in the p-well; a tie counts only where it holds a contact. The reach is drawn as a 256-sided polygon inside its circle, so the check errs strict by at most 0.024 um. `make check` runs it on every built layout.
+The kit's rule LU.b reads: the space from any portion of N+ Activ in the p-well to a pSD tie in the p-well is at most 20 um. The kit's DRC deck, which `signoff run` runs, passes a whole diffusion shape as soon as any part of it lies within reach of a tie, so a row of units whose diffusions merge into one shape passes when only its ends are tied. `python -m kinvec.checks.latchup FILE.gds ...` measures every part instead, and fails (exit 1) on each part of N+ Activ in the p-well that lies farther than the rule's distance from a tie. It prints the centre of each such part and its area. The distance comes from the kit's rule table (`LU_b`). The derivations are those of the kit's deck: the p-well is the layout's extent less NWell, the PWell block and the DigiSub edge, N+ Activ is Activ outside pSD and the nSD block, and a tie is pSD Activ in the p-well; a tie counts only where it holds a contact. The reach is drawn as a 256-sided polygon whose corners lie on its circle, rounded to the database grid, so the check errs by less than 0.002 um either way. `make check` runs it on every built layout.
 
 A missing or unreadable file, a layout with other than one top cell or another database unit, another kit, or a rule table without the distance is an error (exit 2). A layout with no N+ Activ in the p-well passes and says so. `tests/test_latchup.py` holds the limit at 19.95 and 20.05 um, measures a part beyond reach against a hand calculation, and plants `tests/cases/vga_tap_bar_removed.patch`, which draws the VGA without its tap bar: the check then reports the two places at (25.590, 20.947) and (25.590, 37.342), 38.316 um2 each, and `make check` fails. The known weakness of the check is listed in `doc/misses.md`.
 

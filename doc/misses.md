@@ -48,7 +48,7 @@ Every leg of a row counts as a device of its own, so two parallel legs of one re
 
 | case | test | why |
 |---|---|---|
-| a contacted p+ diffusion whose metal reaches no supply counts as a substrate tie | `tests/test_latchup.py::test_floating_tie_does_not_count` | the check reads geometry and traces no nets; every tie drawn today is joined to VSS on Metal1, which LVS holds |
+| a contacted p+ diffusion whose metal reaches no supply counts as a substrate tie | `tests/test_latchup.py::test_floating_tie_does_not_count` | the check reads geometry and traces no nets; every tie drawn today is joined to VSS on Metal1 |
 
 The kit's DRC deck, which `signoff run` runs, does not see the case that the latch-up check was written for: its LU.b flags a whole N+ Activ shape only when no part of it comes within 20 um of a tie, so the VGA drawn without its tap bar passes it (its two active rows are one diffusion shape each, tied at their ends). The deck is the kit's and is not changed here; `make check` runs the project's check on every built layout.
 
