@@ -1,7 +1,6 @@
 # Latch-up check (kit rule LU.b on every part of the diffusion)
 import pytest
 
-from kinvec import tech
 from kinvec.checks import latchup
 from tests.cases.latchup_cases import Plan, strip_beside_tie
 from tests.conftest import apply_patch, copy_project, make
@@ -23,7 +22,7 @@ def test_reach_is_the_kits():
 # The strip's far end just inside and just past the reach of the tie's right edge at x = 0
 @pytest.mark.parametrize("far_end, count", [(19.95, 0), (20.05, 1)])
 def test_strip_at_the_limit(tmp_path, far_end, count):
-    found = misses(strip_beside_tie(tmp_path / "strip.gds", far_end))
+    found = misses(strip_beside_tie(tmp_path, "strip", far_end))
     assert len(found) == count
     if found:
         assert found[0].area == pytest.approx(0.05, rel=0.05)
@@ -32,7 +31,7 @@ def test_strip_at_the_limit(tmp_path, far_end, count):
 def test_beyond_area_against_hand_calculation(tmp_path):
     # Strip from x = 2 to 45 beside a tie whose right edge is at x = 0: x from 20 to 45 lies beyond
     # 20 um, 25 um by 1 um, centred at (32.5, 0.5)
-    found = misses(strip_beside_tie(tmp_path / "strip.gds", 45.0))
+    found = misses(strip_beside_tie(tmp_path, "strip", 45.0))
     assert len(found) == 1
     assert found[0].area == pytest.approx(25.0, rel=0.005)
     assert (found[0].x, found[0].y) == pytest.approx((32.5, 0.5), abs=0.01)
@@ -48,7 +47,7 @@ def test_nearer_tie_counts(tmp_path, near):
         plan.diffusion(2.0, 0.0, 15.0, 1.0)
     else:
         plan.diffusion(45.0, 0.0, 58.0, 1.0)
-    assert misses(plan.write(tmp_path / "two.gds")) == []
+    assert misses(plan.write(tmp_path, "two")) == []
 
 
 def test_middle_beyond_both_ties(tmp_path):
@@ -57,7 +56,7 @@ def test_middle_beyond_both_ties(tmp_path):
     plan.tie(-1.0, 0.0, 0.0, 1.0)
     plan.tie(60.0, 0.0, 61.0, 1.0)
     plan.diffusion(2.0, 0.0, 50.0, 1.0)
-    found = misses(plan.write(tmp_path / "middle.gds"))
+    found = misses(plan.write(tmp_path, "middle"))
     assert len(found) == 1
     assert found[0].area == pytest.approx(20.0, rel=0.005)
     assert found[0].x == pytest.approx(30.0, abs=0.01)
@@ -67,7 +66,7 @@ def test_tie_without_contact_does_not_count(tmp_path):
     plan = Plan()
     plan.tie(-1.0, 0.0, 0.0, 1.0, contact=False)
     plan.diffusion(2.0, 0.0, 5.0, 1.0)
-    found = misses(plan.write(tmp_path / "bare.gds"))
+    found = misses(plan.write(tmp_path, "bare"))
     assert len(found) == 1
     assert found[0].area == pytest.approx(3.0, rel=0.005)
 
@@ -78,7 +77,7 @@ def test_diffusion_in_nwell_and_under_psd_is_not_read(tmp_path):
     plan.rect("NWell", -1.0, -1.0, 51.0, 2.0)
     plan.rect("Activ", 0.0, 10.0, 50.0, 11.0)
     plan.rect("pSD", -0.1, 9.9, 50.1, 11.1)
-    report = latchup.inspect(plan.write(tmp_path / "none.gds"))
+    report = latchup.inspect(plan.write(tmp_path, "none"))
     assert report.diffusions == 0 and report.misses == []
 
 
@@ -90,7 +89,7 @@ def test_floating_tie_does_not_count(tmp_path):
     plan.tie(-1.0, 0.0, 0.0, 1.0)
     plan.rect("Metal1", -1.0, -5.0, 0.0, 1.0)
     plan.diffusion(2.0, 0.0, 5.0, 1.0)
-    assert len(misses(plan.write(tmp_path / "floating.gds"))) == 1
+    assert len(misses(plan.write(tmp_path, "floating"))) == 1
 
 
 def test_missing_file_fails(tmp_path):
@@ -112,7 +111,7 @@ def test_two_top_cells_fail(tmp_path):
     plan.layout.create_cell("second")
     plan.tie(-1.0, 0.0, 0.0, 1.0)
     with pytest.raises(latchup.LatchupError, match="2 top cells"):
-        latchup.check(plan.write(tmp_path / "two_tops.gds"))
+        latchup.check(plan.write(tmp_path, "two_tops"))
 
 
 def test_other_database_unit_fails(tmp_path):
@@ -120,11 +119,11 @@ def test_other_database_unit_fails(tmp_path):
     plan.layout.dbu = 0.005
     plan.diffusion(0.0, 0.0, 1.0, 1.0)
     with pytest.raises(latchup.LatchupError, match="database unit"):
-        latchup.check(plan.write(tmp_path / "dbu.gds"))
+        latchup.check(plan.write(tmp_path, "dbu"))
 
 
 def test_other_kit_fails(tmp_path, monkeypatch):
-    path = strip_beside_tie(tmp_path / "strip.gds", 10.0)
+    path = strip_beside_tie(tmp_path, "strip", 10.0)
     monkeypatch.setenv("KINVEC_KIT", "nokit")
     assert latchup.main([str(path)]) == 2
 
@@ -141,8 +140,8 @@ def test_rule_table_without_value_fails(tmp_path, monkeypatch, table):
 
 
 def test_exit_codes(tmp_path):
-    assert latchup.main([str(strip_beside_tie(tmp_path / "good.gds", 10.0))]) == 0
-    assert latchup.main([str(strip_beside_tie(tmp_path / "bad.gds", 30.0))]) == 1
+    assert latchup.main([str(strip_beside_tie(tmp_path, "good", 10.0))]) == 0
+    assert latchup.main([str(strip_beside_tie(tmp_path, "bad", 30.0))]) == 1
 
 
 def test_clean_cells_pass(clean_build):

@@ -18,6 +18,8 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from kinvec import tech
+from kinvec.checks.structure import StructureError
+from kinvec.checks.structure import read_top as read_layout
 
 RULE = "LU.b"
 RULE_KEY = "LU_b"
@@ -26,11 +28,6 @@ RULE_TABLE = ("libs.tech", "klayout", "tech", "drc", "rule_decks", "sg13g2_tech_
 # database grid: its sides fall inside the circle by at most 1 - cos(pi / SIDES) of the reach, 0.0015 um
 # at 20 um, and its corners lie outside it by less than 0.001 um
 SIDES = 256
-
-# Kit layers that the derivations read besides tech.LAYERS
-NSD_BLOCK = (7, 21)
-PWELL_BLOCK = (46, 21)
-DIGISUB = (60, 0)
 
 
 class LatchupError(RuntimeError):
@@ -74,18 +71,11 @@ def rule_reach():
 
 
 def read_top(path):
-    if not os.path.isfile(path):
-        raise LatchupError(f"{path}: no such file")
-    layout = db.Layout()
+    """The layout at PATH and its one top cell, as the structure check reads them."""
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LatchupError(f"{path}: not a readable layout ({error})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(sorted(cell.name for cell in tops)) or "none"
-        raise LatchupError(f"{path}: layout has {len(tops)} top cells ({names}), expected one")
-    return layout, tops[0]
+        return read_layout(path)
+    except StructureError as error:
+        raise LatchupError(str(error)) from None
 
 
 def inspect(path, reach=None):
@@ -102,8 +92,8 @@ def inspect(path, reach=None):
             return db.Region()
         return db.Region(top.begin_shapes_rec(index)).merged()
 
-    activ, psd, nwell, contacts = (region(tech.LAYERS[name]) for name in ("Activ", "pSD", "NWell", "Cont"))
-    nsd_block, pwell_block, digisub = region(NSD_BLOCK), region(PWELL_BLOCK), region(DIGISUB)
+    names = ("Activ", "pSD", "NWell", "Cont", "nSD.block", "PWell.block", "DigiSub")
+    activ, psd, nwell, contacts, nsd_block, pwell_block, digisub = (region(tech.LAYERS[name]) for name in names)
     pwell = db.Region(top.bbox()) - pwell_block - nwell - (digisub - digisub.sized(-1))
     diffusion = ((activ - (psd + nsd_block)) & pwell).merged()
     ties = ((activ & psd) & pwell).merged().interacting(contacts)
